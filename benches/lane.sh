@@ -1,0 +1,242 @@
+#!/usr/bin/env bash
+# Lane bench at one corner: block characterisation, reference codes, then the transistor lane.
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?the lane runs under signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
+root=$(pwd)
+bin=$root/build/cmake/bin
+lane=$root/benches/lane
+work=$SIGNOFF_DIR
+corner=$SIGNOFF_CORNER
+vdd=$SIGNOFF_VDD
+vddq=$SIGNOFF_VDDQ
+jobs=${LANE_JOBS:-3}
+
+for tool in taprill_stimulus taprill_codes taprill_measure; do
+    [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing, run make build first" >&2; exit 1; }
+done
+
+# DRAM legs per corner, as its own impedance calibration would set them (34 ohm +-10%)
+case $corner in
+    tt) legs=7 ;;
+    slow) legs=8 ;;
+    fast) legs=6 ;;
+    *) echo "lane: no DRAM leg count for corner $corner" >&2; exit 1 ;;
+esac
+
+# bench timing
+tck_ps=1250
+cl_tck=8
+flyby_ps="0 480"     # command fly-by to rank 0 and rank 1; with the board this puts the ranks 0.9 ns apart
+gate_n0=2            # open_early latency of the gate in tCK, checked by the gate run
+
+plan_head() {
+    cat <<END
+tck_ps = $tck_ps
+vdd = $vdd
+vddq = $vddq
+cl_tck = $cl_tck
+pullup_on = 0
+pullup_off = $vddq
+pulldown_on = $vddq
+pulldown_off = 0
+jitter_ps = 3
+jitter_seed = 11
+END
+}
+
+# prepare NAME TEMPLATE STEP PLAN CODES: stimulus and deck in a run folder of its own
+prepare() {
+    local name=$1 template=$2 step=$3 plan=$4 codes=$5
+    local folder=$work/$name stop
+    mkdir -p "$folder"
+    cp "$plan" "$folder/plan.txt"
+    "$bin/taprill_stimulus" "$folder/plan.txt" "$codes" "$folder/sources.spice" "$folder/sent.txt"
+    stop=$(awk -F' = ' '$1 == "end_ps" { print $2 "p" }' "$folder/sent.txt")
+    {
+        echo "* taprill $name at corner $corner"
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+        echo ".include \"$root/analog/rx_top.spice\""
+        echo ".include \"$root/channel/board.spice\""
+        echo ".include \"$root/channel/dram.spice\""
+        echo ".include \"$lane/loads.inc\""
+        echo ".include \"$folder/sources.spice\""
+        echo ".param dram_legs=$legs"
+        echo ".option klu"
+        awk -v step="$step" -v stop="$stop" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" '
+            $0 == "@RX_TOP@" { print "xrx dq_pad dqs_t_pad dqs_c_pad"; while ((getline line < ports) > 0) print line; next }
+            $0 == "@SUPPLIES@" { while ((getline line < supplies) > 0) print line; next }
+            { gsub("@STEP@", step); gsub("@TSTOP@", stop); print }' "$lane/$template"
+        echo ".end"
+    } > "$folder/run.sp"
+}
+
+simulate() {
+    printf '%s\n' "$@" | sed "s|^|$work/|" | xargs -P "$jobs" -n 1 "$lane/simulate.sh"
+}
+
+measure() {
+    "$bin/taprill_measure" "$@"
+}
+
+value() {
+    awk -F' = ' -v key="$1" '$1 == key { print $2 }' "$2"
+}
+
+# Front end: rank 1 alone after an idle bus, then alternating reads from rank 0 at the
+# smallest gap the rank rule allows; the run is repeated if the codes ask for a wider gap.
+front_plan() {
+    plan_head
+    cat <<END
+start_tck = 12
+reads = 7
+lead_gap_tck = 20
+gap_tck = $1
+rank_order = 1 0
+flyby_ps = $flyby_ps
+controller_buses = 0
+END
+}
+front_plan 10 > "$work/front.plan"
+echo "vref_code = 39" > "$work/front.codes"
+
+# the gate alone: open_early latency, its strobe path and the first-edge trim at codes 0, 8 and 15
+gate_cl=$(( 1 + gate_n0 + 2 + 2 ))
+plan_head | sed "s/^cl_tck = .*/cl_tck = $gate_cl/" > "$work/gate.plan"
+cat >> "$work/gate.plan" <<END
+start_tck = 16
+frame_reset_tck = 10
+reads = 3
+gap_tck = 12
+rank_order = 0
+flyby_ps = 0
+strobe_source = 1
+code_load_tck = $(( gate_cl + 2 ))
+END
+cat > "$work/gate.codes" <<END
+vref_code = 0
+trim_rise = 0
+trim_fall = 0
+rank0_coarse = 2
+rank0_gate_code = 0
+rank0_dqs_code = 0
+read0_first_code = 0
+read1_first_code = 8
+read2_first_code = 15
+END
+
+# delay-line tables at every 16th code
+codes_of() { seq 0 16 "$1" | tr '\n' ' '; echo "$1"; }
+cat > "$work/line.plan" <<END
+kind = table
+vdd = $vdd
+source_ohm = 100
+edge_ps = 50
+start_ps = 2000
+idle_ps = 3750
+code_at_ps = 3000
+edges = 6
+spacing_ps = 625
+bits = 8
+codes = $(codes_of 255)
+END
+cat > "$work/fine.plan" <<END
+kind = table
+vdd = $vdd
+source_ohm = 100
+edge_ps = 50
+start_ps = 2000
+idle_ps = 9000
+code_at_ps = 8000
+edges = 2
+spacing_ps = 1250
+bits = 9
+codes = $(codes_of 511)
+END
+
+# slicer trip points by binary search, at every 8th magnitude of each sign
+cat > "$work/slicer.plan" <<END
+kind = slicer
+tck_ps = $tck_ps
+vdd = $vdd
+common_v = 0.72
+range_mv = 100
+steps = 9
+edge_ps = 50
+source_ohm = 100
+codes = 0 8 16 24 31 32 40 48 56 63
+END
+cat > "$work/vref.plan" <<END
+kind = vref
+vdd = $vdd
+vddq = $vddq
+source_ohm = 100
+END
+
+prepare front front.cir 10p "$work/front.plan" "$work/front.codes"
+prepare gate gate.cir 10p "$work/gate.plan" "$work/gate.codes"
+prepare line line.cir 10p "$work/line.plan" "$work/front.codes"
+prepare fine fine.cir 20p "$work/fine.plan" "$work/front.codes"
+prepare slicer slicer.cir 10p "$work/slicer.plan" "$work/front.codes"
+prepare vref vref.cir 10p "$work/vref.plan" "$work/front.codes"
+simulate gate line fine front slicer vref
+
+{
+    echo "tck_ps = $tck_ps"
+    echo "vddq = $vddq"
+    measure gate "$work/gate/waves.txt" "$work/gate/sent.txt"
+    measure table line "$work/line/waves.txt" "$work/line/plan.txt"
+    measure table fine "$work/fine/waves.txt" "$work/fine/plan.txt"
+    measure slicer "$work/slicer/run.log"
+    measure vref "$work/vref/run.log"
+} > "$work/parts.txt"
+if [ "$(value gate_n0 "$work/parts.txt")" != "$gate_n0" ]; then
+    echo "lane: the gate opens $(value gate_n0 "$work/parts.txt") tCK after capture, the runs assumed $gate_n0" >&2
+    exit 1
+fi
+measure combine "$work/parts.txt" > "$work/blocks.txt"
+
+characterise() {
+    measure front "$work/$1/waves.txt" "$work/$1/sent.txt" > "$work/$1.txt"
+    { cat "$work/blocks.txt" "$work/$1.txt"; echo "ranks = 2"; } > "$work/characterisation.txt"
+    "$bin/taprill_codes" "$work/characterisation.txt" > "$work/codes.txt"
+}
+characterise front
+gap=$(value gap_tck "$work/codes.txt")
+fronts="front"
+if [ "$gap" != 10 ]; then
+    front_plan "$gap" > "$work/front_gap.plan"
+    prepare front_gap front.cir 10p "$work/front_gap.plan" "$work/front.codes"
+    simulate front_gap
+    characterise front_gap
+    fronts="front front_gap"
+    if [ "$(value gap_tck "$work/codes.txt")" != "$gap" ]; then
+        echo "lane: the gap moved between the two front-end runs" >&2
+        exit 1
+    fi
+fi
+
+# the whole transistor lane with the codes found
+plan_head > "$work/lane.plan"
+cat >> "$work/lane.plan" <<END
+start_tck = 20
+reads = 8
+gap_tck = $gap
+rank_order = 0 1
+flyby_ps = $flyby_ps
+END
+prepare lane lane.cir 10p "$work/lane.plan" "$work/codes.txt"
+simulate lane
+measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/codes.txt" "$work/characterisation.txt" > "$work/figures.txt"
+
+# figures, the codes used and the CPU time of every run
+cat "$work/figures.txt"
+grep -E '^(vref_code|trim_rise|trim_fall|gap_tck|delta_tck|cpt|rank[0-9]_(coarse|gate_code|dqs_code|first_code|bit0_idle_ps|bit0_alt_ps)) ' "$work/codes.txt" \
+    | sed 's/^/code_/'
+for run in $fronts gate line fine slicer vref lane; do
+    echo "cpu_${run}_s = $(cat "$work/$run/cpu_seconds")"
+done
+times > "$work/times.txt"
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"
+awk -F' = ' -v cpu="$(cat "$work/lane/cpu_seconds")" '$1 == "end_ps" { printf "lane_ui = %.0f\nlane_cpu_s_per_ui = %.2f\n", $2 / 625, cpu / ($2 / 625) }' "$work/lane/sent.txt"

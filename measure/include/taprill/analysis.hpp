@@ -1,0 +1,40 @@
+// Figures from the bench runs: characterisation tables and the lane's results.
+//
+// Each run writes one wrdata file whose columns are named as below, and the stimulus
+// writes a record of the reads it issued (burst<i>_rank, _command_ps, _edge0_ps, _bits and
+// the codes of each read). Times in records are in ps, levels in V.
+#pragma once
+
+#include "taprill/record.hpp"
+#include "taprill/waveform.hpp"
+
+namespace taprill {
+
+// Columns: dq ctle_p ctle_n dqs_rx. Per rank: edge -2 after idle and after the other
+// rank, data edges at the gate input, eye centres at the slicer input, pad levels.
+Record analyse_front(const WaveTable& waves, const Record& sent);
+
+// Columns: in out, and outb where the output of falling edges is inverted. The table plan
+// (codes, edges, spacing_ps, idle_ps, start_ps); keys <name>_code, _rise_ps, _fall_ps and
+// _first_ps (the first rising edge after idle).
+Record analyse_table(const WaveTable& waves, const Record& plan, const std::string& name);
+
+// Columns: dqs_in dqs_gated open_early open_late enable state (the gate's strobe enable
+// and latch state). The gate alone: n0, td, the time to open after open_late and to close
+// after the 9th falling edge, its data path and its first edge by first-edge code.
+Record analyse_gate(const WaveTable& waves, const Record& sent);
+
+// Lines "trip_rise CODE MV" and "trip_fall CODE MV" from an ngspice log.
+Record analyse_slicer(const std::string& log, const std::string& origin);
+
+// The characterisation that the reference routine reads, from the parts above.
+Record combine(const Record& parts);
+
+// Lines "vref_ratio CODE VALUE" from an ngspice log.
+Record analyse_vref(const std::string& log, const std::string& origin);
+
+// Columns: dq vref ctle_p ctle_n dqs_t dqs_c dqs_rx clk clkb rq0..rq3 rwclk rfirst
+// fq0..fq3 fwclk ffirst missing idd iref. Errors, eyes, energy, phases and latency.
+Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& codes, const Record& characterisation);
+
+}  // namespace taprill

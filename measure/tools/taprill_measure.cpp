@@ -1,0 +1,66 @@
+// Figures from ngspice runs of the benches; prints `name = value` lines.
+#include <exception>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <string>
+
+#include "taprill/analysis.hpp"
+
+namespace {
+
+int usage()
+{
+    std::cerr << "usage: taprill_measure front WAVES SENT\n"
+                 "       taprill_measure gate WAVES SENT\n"
+                 "       taprill_measure table NAME WAVES PLAN\n"
+                 "       taprill_measure slicer LOG\n"
+                 "       taprill_measure vref LOG\n"
+                 "       taprill_measure combine PARTS\n"
+                 "       taprill_measure lane WAVES SENT CODES CHARACTERISATION\n";
+    return 2;
+}
+
+std::string text_of(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(path + ": cannot open");
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    using namespace taprill;
+    if (argc < 3)
+        return usage();
+    const std::string what = argv[1];
+    try {
+        Record out;
+        if (what == "vref" && argc == 3)
+            out = analyse_vref(text_of(argv[2]), argv[2]);
+        else if (what == "slicer" && argc == 3)
+            out = analyse_slicer(text_of(argv[2]), argv[2]);
+        else if (what == "combine" && argc == 3)
+            out = combine(Record::read(argv[2]));
+        else if (what == "table" && argc == 5)
+            out = analyse_table(WaveTable::read(argv[3]), Record::read(argv[4]), argv[2]);
+        else if (what == "lane" && argc == 6)
+            out = analyse_lane(WaveTable::read(argv[2]), Record::read(argv[3]), Record::read(argv[4]), Record::read(argv[5]));
+        else if (argc == 4 && (what == "front" || what == "gate")) {
+            const auto waves = WaveTable::read(argv[2]);
+            const auto record = Record::read(argv[3]);
+            out = what == "front" ? analyse_front(waves, record) : analyse_gate(waves, record);
+        } else
+            return usage();
+        std::cout << out.text();
+    } catch (const std::exception& error) {
+        std::cerr << "taprill_measure " << what << ": " << error.what() << '\n';
+        return 1;
+    }
+    return 0;
+}

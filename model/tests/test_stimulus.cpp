@@ -1,0 +1,109 @@
+#include <string>
+
+#include "check.hpp"
+#include "taprill/prbs.hpp"
+#include "taprill/stimulus.hpp"
+
+namespace {
+
+taprill::Record codes()
+{
+    std::string text = "vref_code = 37\ntrim_rise = 33\ntrim_fall = 2\n";
+    for (int r = 0; r < 2; ++r) {
+        const std::string p = "rank" + std::to_string(r) + "_";
+        text += p + "coarse = " + std::to_string(5 + r) + "\n" + p + "gate_code = 100\n" + p + "dqs_code = 77\n" + p + "first_code = 3\n";
+        text += p + "open_late_ps = " + std::to_string(11000 + 900 * r) + "\n";
+    }
+    return taprill::Record::parse(text, "codes");
+}
+
+int count(const std::string& text, const std::string& word)
+{
+    int found = 0;
+    for (auto at = text.find(word); at != std::string::npos; at = text.find(word, at + 1))
+        ++found;
+    return found;
+}
+
+}  // namespace
+
+TEST_CASE("bursts alternate and carry PRBS7 running on")
+{
+    taprill::LanePlan plan;
+    plan.flyby_ps = {0, 800};
+    const auto stimulus = taprill::make_stimulus(plan, codes());
+    CHECK(stimulus.bursts.size() == 8);
+    taprill::Prbs7 prbs;
+    for (const auto& burst : stimulus.bursts)
+        for (int bit : burst.bits)
+            CHECK(bit == prbs.next());
+    CHECK(stimulus.bursts[1].rank == 1 && stimulus.bursts[2].rank == 0);
+    // read 1 at 34 tCK: edge 0 leaves rank 1 at (34 + 8 + 1) tCK plus its fly-by
+    CHECK_NEAR(stimulus.bursts[1].edge0_ps, 43 * 1250 + 800, 1e-6);
+    CHECK_NEAR(stimulus.bursts[1].open_late_ps, 34 * 1250 + 11900, 1e-6);
+    CHECK(count(stimulus.spice, "v_dram1_dqst_pu ") == 1);
+    CHECK(count(stimulus.spice, "v_gcode_in8 ") == 1 && count(stimulus.spice, "v_trim_f0 ") == 1);
+}
+
+TEST_CASE("reads of one rank 10 tCK apart keep its termination off throughout")
+{
+    taprill::LanePlan plan;
+    plan.ranks.assign(1, 0);
+    plan.flyby_ps.assign(1, 0.0);
+    const auto stimulus = taprill::make_stimulus(plan, codes());
+    const auto at = stimulus.spice.find("v_dram0_odt ");
+    const auto end = stimulus.spice.find("r_dram0_odt ");
+    CHECK(at != std::string::npos && end > at);
+    // one window: a single fall and a single rise after the constant start
+    CHECK(count(stimulus.spice.substr(at, end - at), "\n+ ") == 5);
+}
+
+TEST_CASE("the first read can stand apart from the rest")
+{
+    taprill::LanePlan plan;
+    plan.reads = 4;
+    plan.ranks = {1, 0};
+    plan.lead_gap_tck = 20;
+    plan.controller_buses = false;
+    const auto stimulus = taprill::make_stimulus(plan, taprill::Record::parse("vref_code = 40\n", "vref"));
+    CHECK(stimulus.bursts[0].rank == 1 && stimulus.bursts[1].rank == 0);
+    CHECK_NEAR(stimulus.bursts[1].command_ps - stimulus.bursts[0].command_ps, 20 * 1250, 1e-6);
+    CHECK_NEAR(stimulus.bursts[3].command_ps - stimulus.bursts[2].command_ps, 10 * 1250, 1e-6);
+}
+
+TEST_CASE("a characterisation run needs no read codes")
+{
+    taprill::LanePlan plan;
+    plan.controller_buses = false;
+    const auto stimulus = taprill::make_stimulus(plan, taprill::Record::parse("vref_code = 40\n", "vref"));
+    CHECK(count(stimulus.spice, "v_rd_start") == 0);
+    CHECK(count(stimulus.spice, "v_vref_code5 ") == 1);
+}
+
+TEST_CASE("missing codes and impossible plans are refused")
+{
+    taprill::LanePlan plan;
+    CHECK_THROWS(taprill::make_stimulus(plan, taprill::Record::parse("vref_code = 40\n", "short")), "no entry trim_rise");
+    plan.flyby_ps = {0};
+    CHECK_THROWS(taprill::make_stimulus(plan, codes()), "no fly-by");
+    plan.flyby_ps = {0, 0};
+    plan.dram_edge_ps = 700;  // edges longer than a UI overlap
+    CHECK_THROWS(taprill::make_stimulus(plan, codes()), "overlap");
+}
+
+TEST_CASE("jitter is seeded")
+{
+    taprill::Gauss first(7), again(7), other(8);
+    double sum = 0, squares = 0;
+    for (int i = 0; i < 20000; ++i) {
+        const double x = first.next();
+        CHECK(x == again.next());
+        sum += x;
+        squares += x * x;
+    }
+    CHECK(first.next() != other.next());
+    CHECK_NEAR(sum / 20000, 0, 0.03);
+    CHECK_NEAR(squares / 20000, 1, 0.05);
+}
+
+TEST_MAIN()
