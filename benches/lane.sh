@@ -101,8 +101,10 @@ END
 front_plan 10 > "$work/front.plan"
 echo "vref_code = 39" > "$work/front.codes"
 
-# the gate alone: open_early latency, its strobe path and the first-edge trim at codes 0, 8 and 15
-gate_cl=$(( 1 + gate_n0 + 2 + 2 ))
+# the gate alone: open_early latency, its strobe path and the first-edge trim at codes 0, 8 and 15.
+# The preamble comes 3 tCK after open_early: the gate delay line at code 0 and the enable
+# take about 2 tCK at slow (at 2 tCK the enable rose 33 ps after edge -2).
+gate_cl=$(( 1 + gate_n0 + 2 + 3 ))
 plan_head | sed "s/^cl_tck = .*/cl_tck = $gate_cl/" > "$work/gate.plan"
 cat >> "$work/gate.plan" <<END
 start_tck = 16
@@ -232,7 +234,7 @@ measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/codes.txt" "$wo
 
 # figures, the codes used and the CPU time of every run
 cat "$work/figures.txt"
-grep -E '^(vref_code|trim_rise|trim_fall|gap_tck|delta_tck|cpt|rank[0-9]_(coarse|gate_code|dqs_code|first_code|bit0_idle_ps|bit0_alt_ps)) ' "$work/codes.txt" \
+grep -E '^(vref_code|trim_rise|trim_fall|gap_tck|guard_raised|delta_tck|cpt|rank[0-9]_(coarse|gate_code|dqs_code|first_code|gate_margin_ps|bit0_idle_ps|bit0_alt_ps)) ' "$work/codes.txt" \
     | sed 's/^/code_/'
 for run in $fronts gate line fine slicer vref lane; do
     echo "cpu_${run}_s = $(cat "$work/$run/cpu_seconds")"

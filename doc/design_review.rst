@@ -91,9 +91,16 @@ printed.
      - At a 0.9 ns rank spread the clearance after rank A's last edge is 350 ps,
        not 975 ps.
      - serious
-     - Gap rules restated; the gate opens 0.4 tCK before the preamble.
-     - Lane at the computed gap at every corner (``gap_over_base_tck``, ``errors``).
-       The model's ``trained_gap`` row is pending.
+     - Gap rules restated; the gate opens 0.4 tCK before the preamble. In
+       simulation edge -2 comes early and the latch closes about 0.3 tCK after
+       the last edge, so the reference routine now places each rank's gate in
+       the middle of its window at the tightest switch, from the gate's measured
+       opening and closing times, and raises the guard if a window is narrower
+       than 0.1 tCK.
+     - Lane at the computed gap at every corner (``gap_over_base_tck``,
+       ``errors``, ``code_rank*_gate_margin_ps``); ctest ``model_reference``
+       (window placement and guard raise). The model's ``trained_gap`` row is
+       pending.
    * - 10
      - dq_term misses +-10% over corners from the rppd spread alone.
      - minor

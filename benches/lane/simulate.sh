@@ -3,12 +3,14 @@
 set -euo pipefail
 folder=$1
 cd "$folder"
-if ! ngspice -b run.sp > run.log 2>&1; then
-    echo "lane: ngspice stopped in $folder, see run.log" >&2
+# the control scripts print their results on stdout (run.log); ngspice's notes go to
+# stderr (run.err), so that a note can never split a result line
+if ! ngspice -b run.sp > run.log 2> run.err; then
+    echo "lane: ngspice stopped in $folder, see run.log and run.err" >&2
     exit 1
 fi
-if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|is not a valid|^Undefined parameter' run.log; then
-    echo "lane: ngspice reported a fault in $folder/run.log" >&2
+if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|is not a valid|^Undefined parameter' run.log run.err; then
+    echo "lane: ngspice reported a fault in $folder/run.log or run.err" >&2
     exit 1
 fi
 if grep -q wrdata run.sp; then
