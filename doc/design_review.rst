@@ -56,7 +56,8 @@ printed.
      - The gate passes 18 edges, data edges 14 and 15 only flush, and the demux
        sequencer counts 9 edges and loads word 2 after the 8th sample.
      - Lane: ``bits`` counts all 128 bits of 8 bursts; ``lost_words`` and
-       ``flag_errors``. The logic's isolated-read case is pending.
+       ``flag_errors`` are held to 0 by the rows ``lost_words`` and
+       ``first_flag``. The logic's isolated-read case is pending.
    * - 5
      - Calibration, gate sweeps or a reset mid-burst leave the word clock and the
        edge counter out of step, and every later word mixes two bursts.
@@ -112,7 +113,9 @@ printed.
      - blocking
      - A per-rank first-edge trim in the gate delays only the first rising edge.
      - Lane: ``rank*_bit0_phase_ui``, ``rank*_bit1_phase_ui`` and
-       ``rank*_data_phase_ui`` at every corner. The model cases are pending.
+       ``rank*_data_phase_ui`` at every corner; the rows ``bit0_phase_rank0``
+       and ``bit0_phase_rank1`` hold bit 0 within 0.1 UI of its eye centre. The
+       model cases are pending.
    * - 12
      - Same-rank reads at tCCD + 1 make a continuous strobe; the next gate opens as
        the last closes.
@@ -143,8 +146,8 @@ printed.
      - The gate closes a latch still open at the next opening and raises
        ``missing``; traffic stops until frame_rst.
      - The gate makes the check at open_late (case B). Lane:
-       ``missing_events`` must stay 0 in mission traffic. The logic case with a
-       dropped strobe is pending.
+       ``missing_events`` is held to 0 in mission traffic by the row
+       ``missing_strobe``. The logic case with a dropped strobe is pending.
    * - 16
      - At idle the DQS common mode is VDDQ, where a mirror-loaded pair reads high.
      - serious
@@ -191,8 +194,8 @@ printed.
      - The check is made at open_late; a latch still set there is closed, raises
        ``missing`` and stays closed until frame_rst.
      - Built into the gate; its design deck cuts a burst and checks the flag.
-       Lane: ``missing_events`` is 0 with a far-to-near switch at 0.28 tCK
-       margin. The logic case is pending.
+       Lane: the row ``missing_strobe`` holds ``missing_events`` to 0 with the
+       far-to-near switch at the computed gap. The logic case is pending.
    * - C
      - Ranks with equal delays get G = tCCD + 1, under the same-rank minimum.
      - serious
@@ -207,8 +210,9 @@ printed.
      - The trim is computed after the gap is set, centred between the bit-0
        windows after an idle bus and after the other rank.
      - ctest ``model_reference``; lane: ``idle_bit0_phase_ui`` against
-       ``rank0_bit0_phase_ui``, and ``code_rank*_bit0_idle_ps`` and
-       ``code_rank*_bit0_alt_ps``. Same-rank reads and bit 0 at both values in the
+       ``rank0_bit0_phase_ui`` (rows ``bit0_phase_idle`` and
+       ``bit0_phase_rank0``, within 0.1 UI), and ``code_rank*_bit0_idle_ps``
+       and ``code_rank*_bit0_alt_ps``. Same-rank reads and bit 0 at both values in the
        model are pending.
    * - E
      - frame_rst does not flush the read FIFO, so recovery from a missing strobe

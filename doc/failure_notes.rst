@@ -35,6 +35,14 @@ its hysteresis has two stable states at zero differential, and the DC operating
 point took the high one. Fix: the ``.nodeset`` above. The receiver's own design
 deck shows that it powers up low from a ramped supply.
 
+**DQS receiver read high at fast despite the nodeset.** At fast the front-end run
+started with dqs_rx high, and the measurement found a strobe that began with a
+falling edge. Cause: the operating point needed gmin stepping, which drops the
+nodeset, and the solution came out in the receiver's high state. Fix: the benches
+hold the receiver's output at 0.2 V by ``.ic`` while the operating point is found;
+the transient then starts in the low state and settles at the receiver's own low
+level (0.28 V at fast).
+
 **Bursts told apart by time gaps.** The measurement first split strobe edges
 into bursts wherever two edges were more than 0.64 tCK apart, and found 12 bursts
 in a run of 8. Cause: edge -2 rises from a zero-differential bus and crosses
@@ -83,8 +91,12 @@ UI, both trainable. Cause: the DQS line carries an 800 MHz strobe, so each node 
 take at most about 170 to 200 ps at the slow full code, and the locked range at
 fast then needs 24 nodes of about 60 ps each even when unloaded. A second design
 with fewer, more heavily loaded stages, a buffered gate input and a resized clock
-buffer is under way; until the slow corner trains, the lane's slow-corner rows
-stand in ``signoff/pending``.
+buffer was started and not finished, so it has no result. The lane at slow
+(``signoff sim signoff/taprill.toml lane --corner slow``, 2026-12-20, schematic)
+confirms the cause: the latency is 3.01 UI at code 0, the routine can only choose
+code 0, every bit is sampled about 0.5 UI late and 66 of 128 bits are wrong. The
+far-rank eye itself is open at slow (401 mV, 0.84 UI). Until the slow corner
+trains, its rows stand in ``signoff/pending``.
 
 **DQS line not monotonic with scaled LSB capacitors.** A line with smaller
 capacitors for bits 2 to 0 reversed at every carry into bit 3 (127 to 128 moved

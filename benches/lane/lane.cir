@@ -14,7 +14,9 @@ xdram1_dqsc dram1_dqsc dram1_dqsc_pu dram1_dqsc_pd dram1_odt vddq_dram 0 dram_po
 
 * The receiver holds its state at zero differential, so the run starts it low, as every
 * postamble leaves it; its power-up from a ramped supply is shown in its design deck.
-.nodeset v(xrx.dqs_rx)=0
+* A nodeset is lost when the operating point needs gmin stepping (at fast it came out
+* high), so the output is held low while the operating point is found and then released.
+.ic v(xrx.dqs_rx)=0.2
 
 .control
 set num_threads=1

@@ -42,7 +42,48 @@ The board and the DRAM drivers are the project's own bench models (`channel/`).
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the `lane` bench of `signoff/taprill.toml`, run at
+one corner at a time with `signoff sim signoff/taprill.toml lane --corner CORNER`
+on 2026-12-20, on the schematic of every block (no layout is extracted yet). The
+lane ran with the codes of the C++ reference routine (`model/src/reference.cpp`)
+computed from the blocks' own characterisation at the corner, not yet with codes
+found by the logic on the link model, which is not built. Each lane reads 8 bursts
+of BL16, alternating rank 0 (near) and rank 1 (far), with PRBS7 running on across
+the bursts, so 128 bits are compared. A run of 128 bits proves no error rate.
+
+| figure | row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors | prbs, prbs_typical | 0 | 0 | 66 | 0 | schematic, lane |
+| bits compared | prbs_bits, prbs_bits_typical | at least 127 | 128 | 128 | 128 | schematic, lane |
+| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | 403 | 401 | 339 | schematic, lane |
+| far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | 0.84 | 0.84 | 0.91 | schematic, lane |
+| energy per bit (pJ) | energy | at most 15 at tt | 3.85 | 3.36 | 5.12 | schematic, lane |
+| rank-to-rank gap over the tCCD baseline (tCK) | | | 2 | 3 | 2 | reference routine on the schematic's timing |
+| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | 2.51 / 2.46 | 3.01 / 3.01 | 2.49 / 2.47 | schematic, lane |
+| strobe latency at DQS code 0, rank 0 (UI) | | | 2.26 | 3.01 | 1.73 | schematic, lane |
+| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.051 / 0.037 / -0.030 | 0.399 / 0.357 / 0.395 | 0.058 / 0.047 / -0.030 | schematic, lane |
+| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, lane |
+| lane CPU time (CPU-s for 223 UI) | | | 1959 (8.8 a UI) | 1859 (7.8 a UI, 237 UI) | 1821 (8.2 a UI) | ngspice, one thread |
+
+At slow the strobe latency at DQS code 0 is already 3.01 UI, above the 2.5 UI
+that puts strobe edge j on bit j+2, so the routine can only choose code 0 and every
+bit is sampled about 0.5 UI late. The slow corner therefore fails the PRBS row and
+the bit-0 rows, and its gap carries one extra tCK of guard because the gate window
+was narrower than 0.1 tCK at 10 tCK. The DQS delay line must be redesigned with a
+lower intrinsic delay before the slow corner trains.
+
+The CTLE's output is the slicer input, so the eye height includes its gain. The
+gap at tt is 10 tCK (tCCD 8, rank spread 0.69 tCK rounded up, guard 1); the gate
+sits 112 ps and 549 ps inside its window at the tightest switch for rank 0 and
+rank 1. The whole lane bench at tt used 3261 CPU-s, of which the transistor lane
+took 1959. Rows not met yet, with the reason for each, are listed in
+`signoff/pending` and printed by CI; `doc/failure_notes.rst` keeps the design
+failures met so far.
+
+![Board loss](doc/plots/channel_loss.png)
+![Far-rank eye at tt](doc/plots/far_eye.png)
+
+The eye plot is made by `doc/plots/make_plots.py` from the lane's run folder at tt.
 
 ## Commands
 
