@@ -16,8 +16,10 @@ model evaluated at every time point, and an 800 MHz clock in the gate that holds
 the time step near 9 ps even while the bus is idle. Fix so far: vref_gen went from
 578 to 205 devices, the characterisation runs simulate only the blocks they
 measure, and the lane decks use KLU and the default relative tolerance (about 1.5
-times faster on a 12 ns test). Open: the lane still costs several CPU-s a UI, so
-CI runs near an hour rather than 30 minutes.
+times faster on a 12 ns test). Open: the lane still costs several CPU-s a UI. In the CI run of
+2026-12-20 the lane took 1979 CPU-s at tt (8.9 a UI), and the ``spec`` check ran
+for 2609 s with the three corners side by side, against the 30 minutes that CI
+aims at.
 
 **Operating point of the whole lane.** The first lane run stopped with
 gmin stepping, source stepping and the transient operating point all failing.

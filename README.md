@@ -42,9 +42,9 @@ The board and the DRAM drivers are the project's own bench models (`channel/`).
 
 ## Results
 
-The figures below come from the `lane` bench of `signoff/taprill.toml`, run at
-one corner at a time with `signoff sim signoff/taprill.toml lane --corner CORNER`
-on 2026-12-20, on the schematic of every block (no layout is extracted yet). The
+The figures below come from the `lane` bench of `signoff/taprill.toml` in the
+run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run`, all three corners),
+on the schematic of every block (no layout is extracted yet). The
 lane ran with the codes of the C++ reference routine (`model/src/reference.cpp`)
 computed from the blocks' own characterisation at the corner, not yet with codes
 found by the logic on the link model, which is not built. Each lane reads 8 bursts
@@ -61,9 +61,9 @@ the bursts, so 128 bits are compared. A run of 128 bits proves no error rate.
 | rank-to-rank gap over the tCCD baseline (tCK) | | | 2 | 3 | 2 | reference routine on the schematic's timing |
 | strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | 2.51 / 2.46 | 3.01 / 3.01 | 2.49 / 2.47 | schematic, lane |
 | strobe latency at DQS code 0, rank 0 (UI) | | | 2.26 | 3.01 | 1.73 | schematic, lane |
-| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.051 / 0.037 / -0.030 | 0.399 / 0.357 / 0.395 | 0.058 / 0.047 / -0.030 | schematic, lane |
+| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.045 / 0.037 / -0.057 | 0.399 / 0.357 / 0.395 | 0.058 / 0.047 / -0.030 | schematic, lane |
 | missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, lane |
-| lane CPU time (CPU-s for 223 UI) | | | 1959 (8.8 a UI) | 1859 (7.8 a UI, 237 UI) | 1821 (8.2 a UI) | ngspice, one thread |
+| lane CPU time (CPU-s for 223 UI) | | | 1979 (8.9 a UI) | 1927 (8.1 a UI, 237 UI) | 1962 (8.8 a UI) | ngspice, one thread |
 
 At slow the strobe latency at DQS code 0 is already 3.01 UI, above the 2.5 UI
 that puts strobe edge j on bit j+2, so the routine can only choose code 0 and every
@@ -75,10 +75,11 @@ lower intrinsic delay before the slow corner trains.
 The CTLE's output is the slicer input, so the eye height includes its gain. The
 gap at tt is 10 tCK (tCCD 8, rank spread 0.69 tCK rounded up, guard 1); the gate
 sits 112 ps and 549 ps inside its window at the tightest switch for rank 0 and
-rank 1. The whole lane bench at tt used 3261 CPU-s, of which the transistor lane
-took 1959. Rows not met yet, with the reason for each, are listed in
-`signoff/pending` and printed by CI; `doc/failure_notes.rst` keeps the design
-failures met so far.
+rank 1. The whole lane bench at tt used 3217 CPU-s, of which the transistor lane
+took 1979, and the `spec` check of that CI run took 2609 s with the three corners
+side by side, well above the 30 minutes that CI aims at. Rows not met yet, with
+the reason for each, are listed in `signoff/pending` and printed by CI;
+`doc/failure_notes.rst` keeps the design failures met so far.
 
 ![Board loss](doc/plots/channel_loss.png)
 ![Far-rank eye at tt](doc/plots/far_eye.png)
