@@ -83,5 +83,12 @@ let flight_dqs_near_ps = -phase_dqs_near/(2*pi*0.8g)*1e12
 let flight_dqs_far_ps = -phase_dqs_far/(2*pi*0.8g)*1e12
 print loss_near_db loss_far_db loss_dqs_near_db loss_dqs_far_db
 print flight_near_ps flight_far_ps flight_dqs_near_ps flight_dqs_far_ps
+
+* DQ loss against frequency, for the loss plot
+set wr_singlescale
+set wr_vecnames
+let near = db_dq_near - dc_dq_near
+let far = db_dq_far - dc_dq_far
+wrdata channel_loss.txt near far
 .endc
 .end

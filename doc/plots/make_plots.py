@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
 
 
 def table(path):
@@ -36,11 +37,14 @@ def record(path):
 
 def channel_loss():
     with tempfile.TemporaryDirectory() as folder:
-        deck = (HERE / "channel_loss.sp").read_text().replace("../../channel/", str(HERE.parent.parent / "channel") + "/")
+        deck = (ROOT / "benches/design/channel.sp").read_text().replace("../../channel/", str(ROOT / "channel") + "/")
         (pathlib.Path(folder) / "loss.sp").write_text(deck)
         subprocess.run(["ngspice", "-b", "loss.sp"], cwd=folder, check=True, capture_output=True)
         names, data = table(pathlib.Path(folder) / "channel_loss.txt")
     frequency = data[:, 0] / 1e9
+    shown = frequency <= 3
+    frequency = frequency[shown]
+    data = data[shown]
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(frequency, data[:, names.index("near")], label="rank 0 (near)")
     axis.plot(frequency, data[:, names.index("far")], label="rank 1 (far)")

@@ -84,7 +84,8 @@ the reason for each, are listed in `signoff/pending` and printed by CI;
 ![Board loss](doc/plots/channel_loss.png)
 ![Far-rank eye at tt](doc/plots/far_eye.png)
 
-The eye plot is made by `doc/plots/make_plots.py` from the lane's run folder at tt.
+The eye plot is made by `doc/plots/make_plots.py` from the tt lane of that CI run
+(schematic); the loss plot is the ac run of `benches/design/channel.sp`.
 
 ## Commands
 
