@@ -5,20 +5,20 @@
 + fcode_in3 fcode_in2 fcode_in1 fcode_in0
 + vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
 + trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0 trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0
-+ odt_en cal_en gate_train frame_rst
++ odt_en odt_one cal_en gate_train frame_rst
 + rq3 rq2 rq1 rq0 rwclk rfirst fq3 fq2 fq1 fq0 fwclk ffirst gate_sample missing
 + vddq vdd_ref vdd vss
 
 * DQ path
-xdq_term dq odt_en vddq vdd vss dq_term
+xdq_term dq odt_en odt_one vddq vdd vss dq_term
 xvref vref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vdd_ref vdd vss vref_gen
 xctle dq vref cal_en ctle_p ctle_n vdd vss ctle
 xslicer_r ctle_p ctle_n clk trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0 rise_q rise_qb vdd vss slicer
 xslicer_f ctle_p ctle_n clkb trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 fall_q fall_qb vdd vss slicer
 
 * strobe path
-xdqs_term_t dqs_t odt_en vddq vdd vss dqs_term
-xdqs_term_c dqs_c odt_en vddq vdd vss dqs_term
+xdqs_term_t dqs_t odt_en odt_one vddq vdd vss dqs_term
+xdqs_term_c dqs_c odt_en odt_one vddq vdd vss dqs_term
 xdqs_rx dqs_t dqs_c dqs_rx vdd vss dqs_rx
 xgate dqs_rx clk800 rd_start rd_phase1 rd_phase0 coarse3 coarse2 coarse1 coarse0
 + gcode_in8 gcode_in7 gcode_in6 gcode_in5 gcode_in4 gcode_in3 gcode_in2 gcode_in1 gcode_in0

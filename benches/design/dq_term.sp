@@ -6,6 +6,11 @@
 .param vsup=1.2
 
 .include ../../analog/dq_term.spice
+.include ../../channel/board.spice
+.include ../../channel/dram.spice
+
+* DRAM legs for 34 ohm: 7 at tt, 8 at slow, 6 at fast
+.param dram_legs=7
 
 * supplies and enable through a gate-like source impedance
 vvddq vddq 0 {vsup}
@@ -15,7 +20,25 @@ rsrc enable odt_en 150
 
 * pad held by a stiff source for the resistance and admittance
 vpad pad 0 {0.8*vsup} ac 1
-xterm pad odt_en vddq vdd 0 dq_term
+venable_one enable_one 0 0
+rsrc_one enable_one odt_one 150
+xterm pad odt_en odt_one vddq vdd 0 dq_term
+
+* One DIMM of one rank in slot 0, slot 1 empty, its pull-down on.
+* No channel deck sets this up, so the route is built here from the board's own cells.
+vdram vddq_dram 0 {vsup}
+xmain1 pad_1d1r n1 board_cell len={board_length_main/4}
+xmain2 n1 n2 board_cell len={board_length_main/4}
+xmain3 n2 n3 board_cell len={board_length_main/4}
+xmain4 n3 slot0 board_cell len={board_length_main/4}
+xslots slot0 slot1 board_cell len={board_length_slots}
+xstub0 slot0 dram0 board_cell len={board_length_stub0}
+cpad_ctrl pad_1d1r 0 200f
+cpad_dram dram0 0 250f
+xrank0 dram0 vddq_dram vddq_dram 0 vddq_dram 0 dram_pod legs={dram_legs}
+vodt_1d1r odt_1d1r 0 {vsup}
+vodt_one_1d1r odt_one_1d1r 0 {vsup}
+xterm_1d1r pad_1d1r odt_1d1r odt_one_1d1r vddq vdd 0 dq_term
 
 .control
 set num_threads=1
@@ -48,6 +71,32 @@ let rmin = vecmin(r)
 let rmax = vecmax(r)
 set r_min = "$&rmin"
 set r_max = "$&rmax"
+
+* one-rank leg, both legs on
+let r_main = r
+alter venable_one dc=$vq
+dc vpad $&op1.lo $&op1.hi $&op1.step
+let r_both = ($vq - v(pad))/i(vpad)
+let r_one = 1/(1/r_both - 1/dc1.r_main)
+let r_one_075 = r_one[5]
+let r_both_075 = r_both[5]
+set r_one_075 = "$&r_one_075"
+set r_both_075 = "$&r_both_075"
+let rmin = vecmin(r_one)
+let rmax = vecmax(r_one)
+set r_one_min = "$&rmin"
+set r_one_max = "$&rmax"
+alter venable_one dc=0
+
+* one DIMM of one rank: low level with and without the one-rank leg
+op
+let level = v(pad_1d1r)/$vq
+set level_1d1r = "$&level"
+alter vodt_one_1d1r dc=0
+op
+let level = v(pad_1d1r)/$vq
+set level_1d1r_off = "$&level"
+alter vodt_one_1d1r dc=$vq
 
 * small-signal at pad = VDDQ
 alter vpad dc=$vq
@@ -119,6 +168,12 @@ echo "c_pad_off_ff = $c_off"
 echo "i_vddq_080_ma = $i_on"
 echo "i_pad_off_ua = $i_off"
 echo "i_vdd_static_ua = $i_vdd"
+echo "r_one_075_ohm = $r_one_075"
+echo "r_one_min_ohm = $r_one_min"
+echo "r_one_max_ohm = $r_one_max"
+echo "r_both_075_ohm = $r_both_075"
+echo "level_1d1r_ratio = $level_1d1r"
+echo "level_1d1r_off_ratio = $level_1d1r_off"
 echo "t_on_ns = $&t_on"
 echo "t_off_ns = $&t_off"
 .endc

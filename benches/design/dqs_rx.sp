@@ -5,11 +5,17 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../analog/dqs_rx.spice
+.include ../../analog/dqs_term.spice
+.include ../../channel/board.spice
+.include ../../channel/dram.spice
 
 .param vq=1.2
 .temp 25
 .param swing=0.1
 .csparam vq={vq}
+
+* DRAM legs for 34 ohm: 7 at tt, 8 at slow, 6 at fast
+.param dram_legs=7
 
 * pad leg: channel impedance, on-die termination, pad
 .subckt pad_leg src pad vddq
@@ -83,6 +89,40 @@ xlpc vdd_power ppc vdd_power pad_leg
 xpower ppt ppc outpower vdd_power 0 dqs_rx
 xloadpower outpower rx_load
 
+* One DIMM of one rank in slot 0, slot 1 empty, one-rank termination on, the DRAM
+* driving DQS_t low and DQS_c high. No channel deck sets this up, so the route is built
+* here from the board's own pair cells.
+vdd_1d1r vdd_1d1r 0 {vq}
+vdram vddq_dram 0 {vq}
+vpu_t pu_t 0 {vq}
+vpd_t pd_t 0 {vq}
+vpu_c pu_c 0 0
+vpd_c pd_c 0 0
+xmain1 pad_t_1d1r pad_c_1d1r n1t n1c board_pair_cell len={board_length_main/4}
+xmain2 n1t n1c n2t n2c board_pair_cell len={board_length_main/4}
+xmain3 n2t n2c n3t n3c board_pair_cell len={board_length_main/4}
+xmain4 n3t n3c slot0t slot0c board_pair_cell len={board_length_main/4}
+xslots slot0t slot0c slot1t slot1c board_pair_cell len={board_length_slots}
+xstub0 slot0t slot0c dram0t dram0c board_pair_cell len={board_length_stub0}
+cpad_ctrl_t pad_t_1d1r 0 200f
+cpad_ctrl_c pad_c_1d1r 0 200f
+cpad_dram_t dram0t 0 250f
+cpad_dram_c dram0c 0 250f
+xrank0_t dram0t pu_t pd_t 0 vddq_dram 0 dram_pod legs={dram_legs}
+xrank0_c dram0c pu_c pd_c 0 vddq_dram 0 dram_pod legs={dram_legs}
+xterm_t pad_t_1d1r vdd_1d1r vdd_1d1r vddq vdd_1d1r 0 dqs_term
+xterm_c pad_c_1d1r vdd_1d1r vdd_1d1r vddq vdd_1d1r 0 dqs_term
+xrx_1d1r pad_t_1d1r pad_c_1d1r out_1d1r vdd_1d1r 0 dqs_rx
+xload_1d1r out_1d1r rx_load
+
+* trip points at the one-rank common mode, set in the control block
+vt_one st_one 0 {drive(0.8*vq)}
+vc_one sc_one 0 {drive(0.8*vq)}
+xlt_one st_one pt_one vddq pad_leg
+xlc_one sc_one pc_one vddq pad_leg
+xrx_one pt_one pc_one out_one vdd_trip 0 dqs_rx
+xload_one out_one rx_load
+
 .control
 set num_threads=1
 let vhalf = vq/2
@@ -115,9 +155,62 @@ foreach k 75 80 90 100
   print trip_fall_mv_$k
 end
 
+* one DIMM of one rank: burst common mode and the read of both polarities
+set cm_one = 0
+set out_one_low = 99
+set out_one_high = -99
+op
+let cm_1d1r_ratio = (v(pad_t_1d1r) + v(pad_c_1d1r))/2/{vq}
+let swing_1d1r_mv = (v(pad_c_1d1r) - v(pad_t_1d1r))*1e3
+let out_1d1r_low = v(out_1d1r)
+print cm_1d1r_ratio swing_1d1r_mv out_1d1r_low
+set cm_one = "$&cm_1d1r_ratio"
+set out_one_low = "$&out_1d1r_low"
+alter vpu_t dc=0
+alter vpd_t dc=0
+alter vpu_c dc=$&vq
+alter vpd_c dc=$&vq
+op
+let out_1d1r_high = v(out_1d1r)
+print out_1d1r_high
+set out_one_high = "$&out_1d1r_high"
+alter vpu_t dc=$&vq
+alter vpd_t dc=$&vq
+alter vpu_c dc=0
+alter vpd_c dc=0
+
+* trip points at the one-rank common mode
+let centre = 2*{vq}*$cm_one - {vq}
+alter vc_one dc=$&centre
+let base = 2*({vq}*$cm_one - 0.06) - {vq}
+let top = 2*({vq}*$cm_one + 0.06) - {vq}
+dc vt_one $&base $&top 0.5m
+let vdiff = v(pt_one) - v(pc_one)
+let trip = -1e3
+meas dc trip find vdiff when v(out_one)=$&vhalf rise=1
+if trip = -1e3
+  let count = $trips_missing + 1
+  set trips_missing = "$&count"
+end
+let trip_rise_mv_one = 1e3*trip
+print trip_rise_mv_one
+dc vt_one $&top $&base -0.5m
+let vdiff = v(pt_one) - v(pc_one)
+let trip = -1e3
+meas dc trip find vdiff when v(out_one)=$&vhalf fall=1
+if trip = -1e3
+  let count = $trips_missing + 1
+  set trips_missing = "$&count"
+end
+let trip_fall_mv_one = 1e3*trip
+print trip_fall_mv_one
+
 tran 2p 20n 0 5p
 let vhalf = vq/2
 let missing = $trips_missing
+if $out_one_low > vhalf | $out_one_high < vhalf | $cm_one < 0.5
+  let missing = missing + 1
+end
 
 * idle after the postamble, and during power-up while the bias settles
 let idle_peak = -1
