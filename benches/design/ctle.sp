@@ -1,216 +1,313 @@
-* CTLE design bench
-.param vdd=1.2 vddq=1.2
-.param level_high={vddq} level_low={0.2*vddq}
+* CTLE testbench: gain, boost and headroom at the pad's levels with the lane's load
+* The corner sets vdd and vddq, so the deck defines neither.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../analog/ctle.spice
+.include ../../analog/dq_term.spice
+.include ../../analog/slicer.spice
+.include ../../analog/strobe_buf.spice
+.include ../../channel/board.spice
+.include ../../channel/dram.spice
 
-* Stand-in board section, 40 ohm and 80 ps, with skin and dielectric loss rungs.
-* Twelve sections give about 9 dB at 0.8 GHz (far rank), eight about 6 dB (near rank).
-.subckt channel_section a b
-lline a skin_in 1.7n
-lskin skin_in skin_out 1.5n
-rskin skin_in skin_out 8
-rseries skin_out b 0.25
-cline b 0 1.3p
-rdielectric b dielectric 300
-cdielectric dielectric 0 0.7p
-.ends channel_section
+* The impedance calibration below overrides this leg count before any measurement.
+.param dram_legs=7
 
-* supplies and vref
+* supplies
 vsupply vdd 0 {vdd}
-vsupply_tran vdd_tran 0 {vdd}
+vsupply_one vdd_one 0 {vdd}
+vdd_load vdd_load 0 {vdd}
 vtermination vddq 0 {vddq}
-vref_dac vref_dac 0 {0.8*vddq}
-vcal cal_in 0 0
+vdram vddq_dram 0 {vddq}
+vodt_on odt_on 0 {vdd}
+vodt_off odt_off 0 0
 
-* ac path: pad at 0.8 x vddq from a 40 ohm source against the termination
-vdrive drive 0 {0.6*vddq} ac 1
-rdrive drive pad 40
-xterm vddq pad 0 rppd w=20u l=2.8u
-cpad pad 0 200f
+* DRAM impedance calibration, one pull-down of each leg count with its pad at VDDQ/2
+vcal_pad6 cal_pad6 0 {vddq/2}
+vcal_pad7 cal_pad7 0 {vddq/2}
+vcal_pad8 cal_pad8 0 {vddq/2}
+xcal6 cal_pad6 vddq_dram vddq_dram 0 vddq_dram 0 dram_pod legs=6
+xcal7 cal_pad7 vddq_dram vddq_dram 0 vddq_dram 0 dram_pod legs=7
+xcal8 cal_pad8 vddq_dram vddq_dram 0 vddq_dram 0 dram_pod legs=8
+
+* Two DIMMs of one rank each: rank 1 drives, rank 0 terminates.
+* The driving DRAM holds its pull-down on, and its ground, gates and bulk move with the
+* stimulus, which so sets the pad level (0 gives the low level, VDDQ the high one) and
+* carries the ac signal.
+vstimulus ground_drive 0 dc 0 ac 1
+vgate_drive gate_drive ground_drive {vddq}
+vdram_drive vddq_drive ground_drive {vddq}
+xboard pad dram0 dram1 board_dq
+xrank0 dram0 vddq_dram 0 vddq_dram vddq_dram 0 dram_pod legs={dram_legs}
+xrank1 dram1 vddq_drive gate_drive ground_drive vddq_drive ground_drive dram_pod legs={dram_legs}
+xterm pad odt_on odt_off vddq vdd 0 dq_term
+cw_dq pad 0 20f
+
+* trained VREF at the middle level, through the DAC's source impedance
+vref_dac vref_dac 0 {0.79*vddq}
 rvref vref_dac vref 2k
 cvref vref 0 2p
+
+* device under test
+vcal cal_in 0 0
 rcal cal_in cal_en 200
 vsense_in pad pad_in 0
 xdut pad_in vref cal_en outp outn vdd 0 ctle
-cw_load_outp outp 0 20f
-cw_load_outn outn 0 20f
 
-* PRBS7 POD source: 1 pulls to vddq, 0 to 0.2 x vddq, through 40 ohm
-vprbs_far prbs_far 0 ac 1 pwl(
-+ 0p {level_high} 625p {level_high} 685p {level_low} 4375p {level_low} 4435p {level_high} 5000p {level_high}
-+ 5060p {level_low} 8125p {level_low} 8185p {level_high} 9375p {level_high} 9435p {level_low} 11875p {level_low}
-+ 11935p {level_high} 12500p {level_high} 12560p {level_low} 13125p {level_low} 13185p {level_high} 13750p {level_high}
-+ 13810p {level_low} 15625p {level_low} 15685p {level_high} 18125p {level_high} 18185p {level_low} 19375p {level_low}
-+ 19435p {level_high} 20000p {level_high} 20060p {level_low} 21875p {level_low} 21935p {level_high} 22500p {level_high}
-+ 22560p {level_low} 23125p {level_low} 23185p {level_high} 24375p {level_high} 24435p {level_low} 25625p {level_low}
-+ 25685p {level_high} 27500p {level_high} 27560p {level_low} 28125p {level_low} 28185p {level_high} 28750p {level_high}
-+ 28810p {level_low} 29375p {level_low} 29435p {level_high} 30000p {level_high} 30060p {level_low} 31250p {level_low}
-+ 31310p {level_high} 34375p {level_high} 34435p {level_low} 35000p {level_low} 35060p {level_high} 35625p {level_high}
-+ 35685p {level_low} 38125p {level_low} 38185p {level_high} 40000p {level_high} 40060p {level_low} 41875p {level_low}
-+ 41935p {level_high} 42500p {level_high} 42560p {level_low} 43750p {level_low} 43810p {level_high} 44375p {level_high}
-+ 44435p {level_low} 45625p {level_low} 45685p {level_high} 46875p {level_high} 46935p {level_low} 47500p {level_low}
-+ 47560p {level_high} 48750p {level_high} 48810p {level_low} 49375p {level_low} 49435p {level_high} 50000p {level_high}
-+ 50060p {level_low} 50625p {level_low} 50685p {level_high} 51875p {level_high} 51935p {level_low} 52500p {level_low}
-+ 52560p {level_high} 55000p {level_high} 55060p {level_low} 55625p {level_low} 55685p {level_high} 56875p {level_high}
-+ 56935p {level_low} 58750p {level_low} 58810p {level_high} 60000p {level_high} 60060p {level_low} 60625p {level_low}
-+ 60685p {level_high} 61250p {level_high} 61310p {level_low} 62500p {level_low} 62560p {level_high} 63125p {level_high}
-+ 63185p {level_low} 63750p {level_low} 63810p {level_high} 65625p {level_high} 65685p {level_low} 66250p {level_low}
-+ 66310p {level_high} 68125p {level_high} 68185p {level_low} 69375p {level_low} 69435p {level_high} 70625p {level_high}
-+ 70685p {level_low} 71875p {level_low} 71935p {level_high} 72500p {level_high} 72560p {level_low} 73125p {level_low}
-+ 73185p {level_high} 73750p {level_high} 73810p {level_low} 74375p {level_low} 74435p {level_high} 75000p {level_high}
-+ 75060p {level_low} 75625p {level_low} 75685p {level_high} 79375p {level_high}
-+ ) r=0
-rprbs_far prbs_far line_far0 40
-xfar1 line_far0 line_far1 channel_section
-xfar2 line_far1 line_far2 channel_section
-xfar3 line_far2 line_far3 channel_section
-xfar4 line_far3 line_far4 channel_section
-xfar5 line_far4 line_far5 channel_section
-xfar6 line_far5 line_far6 channel_section
-xfar7 line_far6 line_far7 channel_section
-xfar8 line_far7 line_far8 channel_section
-xfar9 line_far8 line_far9 channel_section
-xfar10 line_far9 line_far10 channel_section
-xfar11 line_far10 line_far11 channel_section
-xfar12 line_far11 pad_far channel_section
-xterm_far vddq pad_far 0 rppd w=20u l=2.8u
-cpad_far pad_far 0 200f
-rvref_far vref_dac vref_far 2k
-cvref_far vref_far 0 2p
-rcal_far cal_in cal_far 200
-xctle_far pad_far vref_far cal_far outp_far outn_far vdd_tran 0 ctle
-cw_load_outp_far outp_far 0 20f
-cw_load_outn_far outn_far 0 20f
+* lane load: wires, the rise slicer deciding and the fall slicer in reset
+cw_ctle_p outp 0 8f
+cw_ctle_n outn 0 8f
+vstrobe strobe_source 0 {vdd}
+rstrobe strobe_source strobe 150
+xstrobe_buf strobe clk clkb vdd_load 0 strobe_buf
+cw_clk clk 0 10f
+cw_clkb clkb 0 10f
+cdemux_clk clk 0 3.4f
+cdemux_clkb clkb 0 3.4f
+xslicer_r outp outn clk 0 0 0 0 0 0 rise_q rise_qb vdd_load 0 slicer
+xslicer_f outp outn clkb 0 0 0 0 0 0 fall_q fall_qb vdd_load 0 slicer
+cw_rise_q rise_q 0 3f
+cw_fall_q fall_q 0 3f
 
-vprbs_near prbs_near 0 ac 1 pwl(
-+ 0p {level_high} 625p {level_high} 685p {level_low} 4375p {level_low} 4435p {level_high} 5000p {level_high}
-+ 5060p {level_low} 8125p {level_low} 8185p {level_high} 9375p {level_high} 9435p {level_low} 11875p {level_low}
-+ 11935p {level_high} 12500p {level_high} 12560p {level_low} 13125p {level_low} 13185p {level_high} 13750p {level_high}
-+ 13810p {level_low} 15625p {level_low} 15685p {level_high} 18125p {level_high} 18185p {level_low} 19375p {level_low}
-+ 19435p {level_high} 20000p {level_high} 20060p {level_low} 21875p {level_low} 21935p {level_high} 22500p {level_high}
-+ 22560p {level_low} 23125p {level_low} 23185p {level_high} 24375p {level_high} 24435p {level_low} 25625p {level_low}
-+ 25685p {level_high} 27500p {level_high} 27560p {level_low} 28125p {level_low} 28185p {level_high} 28750p {level_high}
-+ 28810p {level_low} 29375p {level_low} 29435p {level_high} 30000p {level_high} 30060p {level_low} 31250p {level_low}
-+ 31310p {level_high} 34375p {level_high} 34435p {level_low} 35000p {level_low} 35060p {level_high} 35625p {level_high}
-+ 35685p {level_low} 38125p {level_low} 38185p {level_high} 40000p {level_high} 40060p {level_low} 41875p {level_low}
-+ 41935p {level_high} 42500p {level_high} 42560p {level_low} 43750p {level_low} 43810p {level_high} 44375p {level_high}
-+ 44435p {level_low} 45625p {level_low} 45685p {level_high} 46875p {level_high} 46935p {level_low} 47500p {level_low}
-+ 47560p {level_high} 48750p {level_high} 48810p {level_low} 49375p {level_low} 49435p {level_high} 50000p {level_high}
-+ 50060p {level_low} 50625p {level_low} 50685p {level_high} 51875p {level_high} 51935p {level_low} 52500p {level_low}
-+ 52560p {level_high} 55000p {level_high} 55060p {level_low} 55625p {level_low} 55685p {level_high} 56875p {level_high}
-+ 56935p {level_low} 58750p {level_low} 58810p {level_high} 60000p {level_high} 60060p {level_low} 60625p {level_low}
-+ 60685p {level_high} 61250p {level_high} 61310p {level_low} 62500p {level_low} 62560p {level_high} 63125p {level_high}
-+ 63185p {level_low} 63750p {level_low} 63810p {level_high} 65625p {level_high} 65685p {level_low} 66250p {level_low}
-+ 66310p {level_high} 68125p {level_high} 68185p {level_low} 69375p {level_low} 69435p {level_high} 70625p {level_high}
-+ 70685p {level_low} 71875p {level_low} 71935p {level_high} 72500p {level_high} 72560p {level_low} 73125p {level_low}
-+ 73185p {level_high} 73750p {level_high} 73810p {level_low} 74375p {level_low} 74435p {level_high} 75000p {level_high}
-+ 75060p {level_low} 75625p {level_low} 75685p {level_high} 79375p {level_high}
-+ ) r=0
-rprbs_near prbs_near line_near0 40
-xnear1 line_near0 line_near1 channel_section
-xnear2 line_near1 line_near2 channel_section
-xnear3 line_near2 line_near3 channel_section
-xnear4 line_near3 line_near4 channel_section
-xnear5 line_near4 line_near5 channel_section
-xnear6 line_near5 line_near6 channel_section
-xnear7 line_near6 line_near7 channel_section
-xnear8 line_near7 pad_near channel_section
-xterm_near vddq pad_near 0 rppd w=20u l=2.8u
-cpad_near pad_near 0 200f
-rvref_near vref_dac vref_near 2k
-cvref_near vref_near 0 2p
-rcal_near cal_in cal_near 200
-xctle_near pad_near vref_near cal_near outp_near outn_near vdd_tran 0 ctle
-cw_load_outp_near outp_near 0 20f
-cw_load_outn_near outn_near 0 20f
+* One DIMM of one rank in slot 0, slot 1 empty, one-rank termination on.
+* No channel deck sets this up, so the route is built here from the board's own cells.
+vstimulus_one ground_one 0 dc 0 ac 1
+vgate_one gate_one ground_one {vddq}
+vdram_one vddq_one ground_one {vddq}
+xmain1_one pad_one n1_one board_cell len={board_length_main/4}
+xmain2_one n1_one n2_one board_cell len={board_length_main/4}
+xmain3_one n2_one n3_one board_cell len={board_length_main/4}
+xmain4_one n3_one slot0_one board_cell len={board_length_main/4}
+xslots_one slot0_one slot1_one board_cell len={board_length_slots}
+xstub0_one slot0_one dram0_one board_cell len={board_length_stub0}
+cpad_ctrl_one pad_one 0 200f
+cpad_dram_one dram0_one 0 250f
+xrank0_one dram0_one vddq_one gate_one ground_one vddq_one ground_one dram_pod legs={dram_legs}
+vodt_one odt_one_en 0 {vdd}
+xterm_one pad_one odt_on odt_one_en vddq vdd 0 dq_term
+cw_dq_one pad_one 0 20f
+vref_dac_one vref_dac_one 0 {0.79*vddq}
+rvref_one vref_dac_one vref_one 2k
+cvref_one vref_one 0 2p
+rcal_one odt_off cal_en_one 200
+xdut_one pad_one vref_one cal_en_one outp_one outn_one vdd_one 0 ctle
+cw_ctle_p_one outp_one 0 8f
+cw_ctle_n_one outn_one 0 8f
+xstrobe_buf_one strobe clk_one clkb_one vdd_load 0 strobe_buf
+cw_clk_one clk_one 0 10f
+cw_clkb_one clkb_one 0 10f
+cdemux_clk_one clk_one 0 3.4f
+cdemux_clkb_one clkb_one 0 3.4f
+xslicer_r_one outp_one outn_one clk_one 0 0 0 0 0 0 rise_q_one rise_qb_one vdd_load 0 slicer
+xslicer_f_one outp_one outn_one clkb_one 0 0 0 0 0 0 fall_q_one fall_qb_one vdd_load 0 slicer
+cw_rise_q_one rise_q_one 0 3f
+cw_fall_q_one fall_q_one 0 3f
 
 .control
 set num_threads=1
+set failures = 0
 
-* operating point
+* DRAM impedance calibration: the leg count nearest 34 ohm
 op
-let out_cm = (v(outp) + v(outn))/2
-let supply_ma = -i(vsupply)*1000
-let vdd_level = v(vdd)
-print out_cm supply_ma
+let vq = v(vddq)
+let r6 = vq/2/abs(i(vcal_pad6))
+let r7 = vq/2/abs(i(vcal_pad7))
+let r8 = vq/2/abs(i(vcal_pad8))
+let legs = 6
+let r_driver = r6
+if abs(r7 - 34) < abs(r_driver - 34)
+  let legs = 7
+  let r_driver = r7
+end
+if abs(r8 - 34) < abs(r_driver - 34)
+  let legs = 8
+  let r_driver = r8
+end
+set legs = "$&legs"
+set r_driver = "$&r_driver"
+alterparam dram_legs = $legs
+reset
 
-* gain and boost
-ac dec 50 1e5 2e10
-let gain = mag(v(outp) - v(outn))/mag(v(pad))
-let gain_db = db(gain)
-meas ac dc_gain_db find gain_db at=1e6
-meas ac gain_0p8g_db find gain_db at=0.8e9
-meas ac peak_gain_db max gain_db from=1e8 to=1e10
-let slope = deriv(gain_db)
-meas ac peak_freq when slope=0 fall=1 from=1e8
-let boost_db = gain_0p8g_db - dc_gain_db
-let dc_gain = 10^(dc_gain_db/20)
-let peak_freq_ghz = peak_freq/1e9
-print dc_gain boost_db peak_freq_ghz
-let switch_db = db(mag(v(xdut.gate_dq))/mag(v(pad)))
-meas ac switch_loss_db find switch_db at=0.8e9
+* pad levels: low with the pull-down on, high at VDDQ, middle by one secant step
+op
+let value = v(vddq)
+set vq = "$&value"
+let value = v(vddq)/2
+set half = "$&value"
+let value = v(vdd)
+set supply = "$&value"
+set pad_low = "$&v(pad)"
+set pad_low_one = "$&v(pad_one)"
+alter vodt_one dc = 0
+op
+set level_one_off = "$&v(pad_one)"
+alter vodt_one dc = $supply
+alter vstimulus dc = $vq
+alter vstimulus_one dc = $vq
+op
+set pad_high = "$&v(pad)"
+set pad_high_one = "$&v(pad_one)"
+alter vstimulus dc = $half
+alter vstimulus_one dc = $half
+op
+let target = ($pad_low + $pad_high)/2
+let target_one = ($pad_low_one + $pad_high_one)/2
+let ground = $half + (target - v(pad))*$vq/($pad_high - $pad_low)
+let ground_one = $half + (target_one - v(pad_one))*$vq/($pad_high_one - $pad_low_one)
+set ground_mid = "$&ground"
+set ground_mid_one = "$&ground_one"
+alter vref_dac dc = $&target
+alter vref_dac_one dc = $&target_one
+
+* operating point and ac at the low, middle and high levels
+* results are kept as variables named by level, 0 low, 1 middle, 2 high
+set level = 0
+foreach ground 0 $ground_mid $vq
+  alter vstimulus dc = $ground
+  op
+  let value = v(pad)/$vq
+  set level_$level = "$&value"
+  let value = (v(outp) + v(outn))/2
+  set out_cm_$level = "$&value"
+  let value = -i(vsupply)*1000
+  set current_$level = "$&value"
+  * vsat is the model's own Vds - Vdsat
+  let margin = min(@n.xdut.xpair_dq.nsg13_lv_nmos[vsat], @n.xdut.xpair_ref.nsg13_lv_nmos[vsat])
+  let margin = min(margin, min(@n.xdut.xtail_dq.nsg13_lv_nmos[vsat], @n.xdut.xtail_ref.nsg13_lv_nmos[vsat]))
+  let value = margin*1000
+  set headroom_$level = "$&value"
+  ac dec 20 1e6 1e10
+  let gain_db = db(mag(v(outp) - v(outn))/mag(v(pad)))
+  let dc_db = -999
+  let hf_db = -999
+  meas ac dc_db find gain_db at=1e6
+  meas ac hf_db find gain_db at=0.8e9
+  if dc_db < -900 | hf_db < -900
+    let count = $failures + 1
+    set failures = "$&count"
+  end
+  let value = 10^(dc_db/20)
+  set dc_gain_$level = "$&value"
+  let value = hf_db - dc_db
+  set boost_$level = "$&value"
+  let switch_db = db(mag(v(xdut.gate_dq))/mag(v(pad)))
+  let switch_level = 999
+  meas ac switch_level find switch_db at=0.8e9
+  if switch_level > 900
+    let count = $failures + 1
+    set failures = "$&count"
+  end
+  set switch_$level = "$&switch_level"
+  let value = $level + 1
+  set level = "$&value"
+end
+
+* input capacitance at the middle level
+alter vstimulus dc = $ground_mid
+op
+ac dec 20 1e6 1e10
 let input_femtofarad = imag(i(vsense_in)/v(pad_in))/(2*pi*frequency)*1e15
-meas ac input_cap_ff find input_femtofarad at=0.8e9
-* stand-in channels against a matched thru, which gives half the source
-let far_loss = db(2*mag(v(pad_far)))
-let near_loss = db(2*mag(v(pad_near)))
-meas ac far_channel_db find far_loss at=0.8e9
-meas ac near_channel_db find near_loss at=0.8e9
+let input_cap = -999
+meas ac input_cap find input_femtofarad at=0.8e9
+if input_cap < -900
+  let count = $failures + 1
+  set failures = "$&count"
+end
+set input_cap = "$&input_cap"
 
-* output noise, termination included
-noise v(outp,outn) vdrive dec 20 1e6 2e10
-setplot noise1
-* 20 points a decade from 1 MHz: index 0 is 1 MHz, index 60 is 1 GHz
-let noise_density_1m_nv = onoise_spectrum[0]*1e9
-let noise_density_1g_nv = onoise_spectrum[60]*1e9
-print noise_density_1m_nv noise_density_1g_nv
-setplot noise2
-let output_noise_mv = onoise_total*1000
-print output_noise_mv
+* output noise at the middle level, termination and DRAM included
+noise v(outp,outn) vstimulus dec 20 1e6 2e10
+let total = onoise_total*1000
+set noise_total = "$&total"
 
-* calibration mode
-setplot op1
-alter vcal dc = $&vdd_level
+* calibration mode: zero input, the CTLE's own offset, isolation from the pad
+alter vcal dc = $supply
 op
-let cal_offset_mv = (v(outp) - v(outn))*1000
-print cal_offset_mv
+let offset = (v(outp) - v(outn))*1000
+set cal_offset = "$&offset"
 ac dec 10 1e6 1e10
 let leak_db = db(mag(v(outp) - v(outn))/mag(v(pad)))
-meas ac cal_isolation_db find leak_db at=0.8e9
+let isolation = 999
+meas ac isolation find leak_db at=0.8e9
+if isolation > 900
+  let count = $failures + 1
+  set failures = "$&count"
+end
+set cal_isolation = "$&isolation"
 alter vcal dc = 0
 
-* PRBS7 eyes
-tran 5p 161.25n 0 5p
-let far_pad = v(pad_far) - v(vref_far)
-let far_out = v(outp_far) - v(outn_far)
-let near_out = v(outp_near) - v(outn_near)
-linearize far_pad far_out near_out
-compose bits values 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1
-* Eye: fold the second PRBS period at every 5 ps delay up to 2.5 ns, bit by bit.
-foreach signal far_pad far_out near_out
-  let trace = {$signal}
-  let low1 = vector(500)*0 + 10
-  let high0 = vector(500)*0 - 10
-  let k = 0
-  while k < 127
-    let first = 15875 + k*125
-    let last = first + 499
-    let window = trace[first, last]
-    if bits[k] > 0.5
-      let low1 = (low1 + window - abs(low1 - window))/2
-    else
-      let high0 = (high0 + window + abs(high0 - window))/2
-    end
-    let k = k + 1
-  end
-  let height = low1 - high0
-  let {$signal}_eye_mv = vecmax(height)*1000
-  let open = height gt 0
-  let {$signal}_eye_ui = mean(open)*length(open)/125
-  print {$signal}_eye_mv {$signal}_eye_ui
+* one-rank mode at its own low level, VREF at its own middle level
+alter vstimulus dc = 0
+alter vstimulus_one dc = 0
+op
+let level = v(pad_one)/$vq
+set level_one = "$&level"
+let level = v(vref_one)/$vq
+set vref_one = "$&level"
+let out_cm = (v(outp_one) + v(outn_one))/2
+set out_cm_one = "$&out_cm"
+let margin = min(@n.xdut_one.xpair_dq.nsg13_lv_nmos[vsat], @n.xdut_one.xpair_ref.nsg13_lv_nmos[vsat])
+let margin = min(margin, min(@n.xdut_one.xtail_dq.nsg13_lv_nmos[vsat], @n.xdut_one.xtail_ref.nsg13_lv_nmos[vsat]))
+let headroom = margin*1000
+set headroom_one = "$&headroom"
+ac dec 20 1e6 1e10
+let gain_db = db(mag(v(outp_one) - v(outn_one))/mag(v(pad_one)))
+let dc_db = -999
+let hf_db = -999
+meas ac dc_db find gain_db at=1e6
+meas ac hf_db find gain_db at=0.8e9
+if dc_db < -900 | hf_db < -900
+  let count = $failures + 1
+  set failures = "$&count"
 end
+let dc_gain_one = 10^(dc_db/20)
+let boost_db_one = hf_db - dc_db
+
+* figures
+let level_low_ratio = $level_0
+let level_mid_ratio = $level_1
+let dc_gain_low = $dc_gain_0
+let dc_gain_mid = $dc_gain_1
+let dc_gain_high = $dc_gain_2
+let gain_spread = max(abs(dc_gain_low/dc_gain_mid - 1), abs(dc_gain_high/dc_gain_mid - 1))
+let boost_db_low = $boost_0
+let boost_db_mid = $boost_1
+let boost_db_high = $boost_2
+let boost_db = min(boost_db_low, min(boost_db_mid, boost_db_high))
+let headroom_low_mv = $headroom_0
+let headroom_mid_mv = $headroom_1
+let headroom_high_mv = $headroom_2
+let headroom_mv = min(headroom_low_mv, min(headroom_mid_mv, headroom_high_mv))
+let out_cm_low = $out_cm_0
+let out_cm_mid = $out_cm_1
+let out_cm_high = $out_cm_2
+let supply_ma = max($current_0, max($current_1, $current_2))
+let switch_loss_db = min($switch_0, min($switch_1, $switch_2))
+let input_cap_ff = $input_cap
+let output_noise_mv = $noise_total
+let cal_offset_mv = $cal_offset
+let cal_isolation_db = $cal_isolation
+let level_one_ratio = $level_one
+let level_one_off_ratio = $level_one_off/$vq
+let vref_one_ratio = $vref_one
+let out_cm_one = $out_cm_one
+let headroom_one_mv = $headroom_one
+let dram_legs = $legs
+let dram_pull_down_ohm = $r_driver
+let failures = $failures
+
+echo
+print dram_legs dram_pull_down_ohm level_low_ratio level_mid_ratio
+print dc_gain_low dc_gain_mid dc_gain_high gain_spread
+print boost_db_low boost_db_mid boost_db_high boost_db
+print headroom_low_mv headroom_mid_mv headroom_high_mv headroom_mv
+print out_cm_low out_cm_mid out_cm_high supply_ma
+print switch_loss_db input_cap_ff
+print output_noise_mv
+print cal_offset_mv cal_isolation_db
+print level_one_ratio level_one_off_ratio vref_one_ratio out_cm_one
+print dc_gain_one boost_db_one headroom_one_mv
+print failures
+rusage all
 .endc
 .end
