@@ -89,7 +89,7 @@ cw_dq_one pad_one 0 20f
 vref_dac_one vref_dac_one 0 {0.79*vddq}
 rvref_one vref_dac_one vref_one 2k
 cvref_one vref_one 0 2p
-rcal_one odt_off cal_en_one 200
+rcal_one cal_in cal_en_one 200
 xdut_one pad_one vref_one cal_en_one outp_one outn_one vdd_one 0 ctle
 cw_ctle_p_one outp_one 0 8f
 cw_ctle_n_one outn_one 0 8f
@@ -169,6 +169,10 @@ foreach ground 0 $ground_mid $vq
   set level_$level = "$&value"
   let value = (v(outp) + v(outn))/2
   set out_cm_$level = "$&value"
+  let value = max(v(outp), v(outn))
+  set out_top_$level = "$&value"
+  let value = min(v(outp), v(outn))
+  set out_bottom_$level = "$&value"
   let value = -i(vsupply)*1000
   set current_$level = "$&value"
   * vsat is the model's own Vds - Vdsat
@@ -281,6 +285,8 @@ let headroom_mv = min(headroom_low_mv, min(headroom_mid_mv, headroom_high_mv))
 let out_cm_low = $out_cm_0
 let out_cm_mid = $out_cm_1
 let out_cm_high = $out_cm_2
+let out_max = max($out_top_0, max($out_top_1, $out_top_2))
+let out_min = min($out_bottom_0, min($out_bottom_1, $out_bottom_2))
 let supply_ma = max($current_0, max($current_1, $current_2))
 let switch_loss_db = min($switch_0, min($switch_1, $switch_2))
 let input_cap_ff = $input_cap
@@ -295,13 +301,19 @@ let headroom_one_mv = $headroom_one
 let dram_legs = $legs
 let dram_pull_down_ohm = $r_driver
 let failures = $failures
+* A failed measure fails every row rather than leaving an old value in a figure.
+if failures > 0
+  let gain_spread = 999
+  let boost_db = -999
+  let headroom_mv = -999
+end
 
 echo
 print dram_legs dram_pull_down_ohm level_low_ratio level_mid_ratio
 print dc_gain_low dc_gain_mid dc_gain_high gain_spread
 print boost_db_low boost_db_mid boost_db_high boost_db
 print headroom_low_mv headroom_mid_mv headroom_high_mv headroom_mv
-print out_cm_low out_cm_mid out_cm_high supply_ma
+print out_cm_low out_cm_mid out_cm_high out_max out_min supply_ma
 print switch_loss_db input_cap_ff
 print output_noise_mv
 print cal_offset_mv cal_isolation_db

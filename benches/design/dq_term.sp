@@ -176,5 +176,6 @@ echo "level_1d1r_ratio = $level_1d1r"
 echo "level_1d1r_off_ratio = $level_1d1r_off"
 echo "t_on_ns = $&t_on"
 echo "t_off_ns = $&t_off"
+rusage all
 .endc
 .end

@@ -286,6 +286,7 @@ print idle_out idle_peak power_peak
 print duty_error_ui delay_rise_ps delay_fall_ps delay_first_ps
 print idd_toggle_ua idd_idle_ua supply_ua
 print missing
+rusage all
 .endc
 
 .end
