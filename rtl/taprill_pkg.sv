@@ -41,29 +41,38 @@ package taprill_pkg;
   } mode_e;
 
   // register word addresses
-  localparam logic [7:0] RegId          = 8'h00;
-  localparam logic [7:0] RegControl     = 8'h01;
-  localparam logic [7:0] RegConfig      = 8'h02;
-  localparam logic [7:0] RegStatus      = 8'h03;
-  localparam logic [7:0] RegFlags       = 8'h04;
-  localparam logic [7:0] RegStepTimeout = 8'h05;
-  localparam logic [7:0] RegReadTimeout = 8'h06;
-  localparam logic [7:0] RegVrefStartA  = 8'h07;
-  localparam logic [7:0] RegVrefStartB  = 8'h08;
-  localparam logic [7:0] RegVref        = 8'h09;
-  localparam logic [7:0] RegTrim        = 8'h0a;
-  localparam logic [7:0] RegGap         = 8'h0b;
-  localparam logic [7:0] RegCpt         = 8'h0c;
-  localparam logic [7:0] RegHold        = 8'h0d;
-  localparam logic [7:0] RegRankGate    = 8'h10;  // 0x10 to 0x13, one a rank
-  localparam logic [7:0] RegRankStrobe  = 8'h14;  // 0x14 to 0x17
-  localparam logic [7:0] RegRankWindow  = 8'h18;  // 0x18 to 0x1b
-  localparam logic [7:0] RegRankEye     = 8'h1c;  // 0x1c to 0x1f
-  localparam logic [7:0] RegMission     = 8'h20;
+  localparam logic [7:0] RegId           = 8'h00;
+  localparam logic [7:0] RegControl      = 8'h01;
+  localparam logic [7:0] RegConfig       = 8'h02;
+  localparam logic [7:0] RegStatus       = 8'h03;
+  localparam logic [7:0] RegFlags        = 8'h04;
+  localparam logic [7:0] RegStepTimeout  = 8'h05;
+  localparam logic [7:0] RegReadTimeout  = 8'h06;
+  localparam logic [7:0] RegVrefStartA   = 8'h07;
+  localparam logic [7:0] RegVrefStartB   = 8'h08;
+  localparam logic [7:0] RegVref         = 8'h09;
+  localparam logic [7:0] RegTrim         = 8'h0a;
+  localparam logic [7:0] RegGap          = 8'h0b;
+  localparam logic [7:0] RegCpt          = 8'h0c;
+  localparam logic [7:0] RegHold         = 8'h0d;
+  localparam logic [7:0] RegRankGate     = 8'h10;  // one a rank, 0x10 to 0x13
+  localparam logic [7:0] RegRankStrobe   = 8'h14;
+  localparam logic [7:0] RegRankWindow   = 8'h18;
+  localparam logic [7:0] RegRankEye      = 8'h1c;
+  localparam logic [7:0] RegMission      = 8'h20;
   localparam logic [7:0] RegMissionReads = 8'h21;
-  localparam logic [7:0] RegErrors      = 8'h22;
-  localparam logic [7:0] RegBits        = 8'h23;
-  localparam logic [7:0] RegReadsDone   = 8'h24;
+  localparam logic [7:0] RegErrors       = 8'h22;
+  localparam logic [7:0] RegBits         = 8'h23;
+  localparam logic [7:0] RegReadsDone    = 8'h24;
+  localparam logic [7:0] RegRankEdge     = 8'h28;
+  localparam logic [7:0] RegRankFirst    = 8'h2c;
+
+  // control bits, each a single-cycle command
+  localparam int unsigned ControlTrain      = 0;
+  localparam int unsigned ControlMission    = 1;
+  localparam int unsigned ControlStop       = 2;
+  localparam int unsigned ControlFrameReset = 3;
+  localparam int unsigned ControlFlagsClear = 4;
 
   localparam logic [31:0] IdValue = 32'h5441_5052;
 

@@ -41,24 +41,162 @@ module taprill_top
   output logic        train_fail_o
 );
 
-  assign reg_rdata_o   = '0;
-  assign rd_start_o    = 1'b0;
-  assign rd_phase_o    = '0;
-  assign rd_rank_o     = '0;
-  assign coarse_o      = '0;
-  assign gate_code_o   = '0;
-  assign dqs_code_o    = '0;
-  assign first_code_o  = '0;
-  assign vref_code_o   = '0;
-  assign trim_rise_o   = '0;
-  assign trim_fall_o   = '0;
-  assign odt_one_o     = 1'b0;
-  assign cal_en_o      = 1'b0;
-  assign gate_train_o  = 1'b0;
-  assign frame_rst_o   = 1'b0;
-  assign rdata_o       = '0;
-  assign rdata_valid_o = 1'b0;
-  assign train_done_o  = 1'b0;
-  assign train_fail_o  = 1'b0;
+  // synchronisers
+  logic gate_sample, missing;
+
+  taprill_sync u_sample_sync (.clk_i, .rst_ni, .d_i(gate_sample_i), .q_o(gate_sample));
+  taprill_sync u_missing_sync (.clk_i, .rst_ni, .d_i(missing_i), .q_o(missing));
+
+  // registers
+  logic [31:0] control, configuration, step_timeout, read_timeout, vref, trim, gap, cpt, hold;
+  logic [31:0] mission, mission_reads, status, errors, bits, reads_done;
+  logic [63:0] vref_start;
+  read_codes_t [Ranks-1:0] rank_codes;
+  logic [Ranks*13-1:0] rank_edge;
+  logic        update;
+  logic [7:0]  update_addr;
+  logic [31:0] update_data, update_mask;
+  logic [Flags-1:0] flag_set;
+  logic        flags_clear;
+
+  taprill_regs u_regs (
+    .clk_i,
+    .rst_ni,
+    .reg_req_i,
+    .reg_we_i,
+    .reg_addr_i,
+    .reg_wdata_i,
+    .reg_rdata_o,
+    .update_i        (update),
+    .update_addr_i   (update_addr),
+    .update_data_i   (update_data),
+    .update_mask_i   (update_mask),
+    .control_o       (control),
+    .config_o        (configuration),
+    .step_timeout_o  (step_timeout),
+    .read_timeout_o  (read_timeout),
+    .vref_start_o    (vref_start),
+    .vref_o          (vref),
+    .trim_o          (trim),
+    .gap_o           (gap),
+    .cpt_o           (cpt),
+    .hold_o          (hold),
+    .mission_o       (mission),
+    .mission_reads_o (mission_reads),
+    .rank_codes_o    (rank_codes),
+    .rank_edge_o     (rank_edge),
+    .status_i        (status),
+    .flag_set_i      (flag_set),
+    .flags_clear_i   (flags_clear),
+    .errors_i        (errors),
+    .bits_i          (bits),
+    .reads_done_i    (reads_done)
+  );
+
+  assign vref_code_o = vref[5:0];
+  assign trim_rise_o = trim[5:0];
+  assign trim_fall_o = trim[13:8];
+
+  // read FIFO and pairing
+  logic [15:0] burst;
+  logic        burst_valid, pair_error;
+
+  taprill_rdfifo u_rdfifo (
+    .clk_i,
+    .rst_ni,
+    .frame_rst_i   (frame_rst_o),
+    .cal_en_i      (cal_en_o),
+    .rise_wclk_i,
+    .rise_word_i,
+    .rise_first_i,
+    .fall_wclk_i,
+    .fall_word_i,
+    .fall_first_i,
+    .burst_o       (burst),
+    .burst_valid_o (burst_valid),
+    .pair_error_o  (pair_error)
+  );
+
+  assign rdata_o       = burst;
+  assign rdata_valid_o = burst_valid;
+
+  // read issue
+  logic          request_valid, request_ready, result_valid, stray;
+  logic          frame_request, frame_done, count_clear, count;
+  read_request_t request;
+  read_result_t  result;
+
+  taprill_issue u_issue (
+    .clk_i,
+    .rst_ni,
+    .request_valid_i (request_valid),
+    .request_i       (request),
+    .request_ready_o (request_ready),
+    .cpt_i           (cpt[9:0]),
+    .hold_margin_i   (hold[3:0]),
+    .read_timeout_i  (read_timeout[13:0]),
+    .frame_request_i (frame_request),
+    .frame_done_o    (frame_done),
+    .idle_o          (),
+    .burst_i         (burst),
+    .burst_valid_i   (burst_valid),
+    .sample_i        (gate_sample),
+    .stray_o         (stray),
+    .result_valid_o  (result_valid),
+    .result_o        (result),
+    .count_clear_i   (count_clear),
+    .count_i         (count),
+    .errors_o        (errors),
+    .bits_o          (bits),
+    .rd_start_o,
+    .rd_phase_o,
+    .rd_rank_o,
+    .coarse_o,
+    .gate_code_o,
+    .dqs_code_o,
+    .first_code_o,
+    .frame_rst_o
+  );
+
+  // training and mission control
+  taprill_seq u_seq (
+    .clk_i,
+    .rst_ni,
+    .control_i       (control),
+    .config_i        (configuration),
+    .step_timeout_i  (step_timeout),
+    .vref_start_i    (vref_start),
+    .gap_i           (gap),
+    .cpt_i           (cpt),
+    .mission_i       (mission),
+    .mission_reads_i (mission_reads),
+    .rank_codes_i    (rank_codes),
+    .rank_edge_i     (rank_edge),
+    .missing_i       (missing),
+    .pair_error_i    (pair_error),
+    .stray_i         (stray),
+    .request_valid_o (request_valid),
+    .request_o       (request),
+    .request_ready_i (request_ready),
+    .result_valid_i  (result_valid),
+    .result_i        (result),
+    .frame_request_o (frame_request),
+    .frame_done_i    (frame_done),
+    .update_o        (update),
+    .update_addr_o   (update_addr),
+    .update_data_o   (update_data),
+    .update_mask_o   (update_mask),
+    .status_o        (status),
+    .flag_set_o      (flag_set),
+    .flags_clear_o   (flags_clear),
+    .count_clear_o   (count_clear),
+    .count_o         (count),
+    .reads_done_o    (reads_done),
+    .cal_en_o,
+    .gate_train_o,
+    .odt_one_o,
+    .train_done_o,
+    .train_fail_o
+  );
 
 endmodule

@@ -1,0 +1,315 @@
+// Read issue: places each requested read on a whole tCK (rd_start with rd_phase), holds the
+// codes of a read from its rd_start until after its open_late and then steps them to the
+// next queued read's codes, and returns one result a read in issue order (the checked burst,
+// or gate_sample for a gate-only read, or a lost flag after the read time-out). It also owns
+// frame_rst, which it applies only after every read has finished and the strobe is idle.
+module taprill_issue
+  import taprill_pkg::*;
+(
+  input  logic          clk_i,
+  input  logic          rst_ni,
+
+  input  logic          request_valid_i,
+  input  read_request_t request_i,
+  output logic          request_ready_o,
+
+  input  logic [9:0]    cpt_i,
+  input  logic [3:0]    hold_margin_i,
+  input  logic [13:0]   read_timeout_i,
+
+  input  logic          frame_request_i,
+  output logic          frame_done_o,
+  output logic          idle_o,
+
+  input  logic [15:0]   burst_i,
+  input  logic          burst_valid_i,
+  input  logic          sample_i,
+  output logic          stray_o,
+
+  output logic          result_valid_o,
+  output read_result_t  result_o,
+
+  input  logic          count_clear_i,
+  input  logic          count_i,
+  output logic [31:0]   errors_o,
+  output logic [31:0]   bits_o,
+
+  output logic          rd_start_o,
+  output logic [1:0]    rd_phase_o,
+  output logic [1:0]    rd_rank_o,
+  output logic [3:0]    coarse_o,
+  output logic [8:0]    gate_code_o,
+  output logic [7:0]    dqs_code_o,
+  output logic [3:0]    first_code_o,
+  output logic          frame_rst_o
+);
+
+  localparam int unsigned CodeDepth = 8;
+  localparam int unsigned ResultDepth = 16;
+  localparam int unsigned QuietCycles = 16;
+  localparam int unsigned FrameCycles = 4;
+
+  // time base in clk_i cycles and tCK
+  logic [13:0] cycle_q;
+  logic [13:0] next_cycle;
+  logic [15:0] next_tck;
+
+  assign next_cycle = cycle_q + 14'd1;
+  assign next_tck   = {next_cycle, 2'b00};
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) cycle_q <= '0;
+    else         cycle_q <= next_cycle;
+  end
+
+  // fine delay of the head read in whole tCK, rounded up
+  logic [3:0] fine_tck;
+
+  always_comb begin
+    fine_tck = '0;
+    if (cpt_i == '0) begin
+      fine_tck = 4'(request_i.codes.gate_code >> FineShiftTck) + 4'd1;
+    end else begin
+      for (int k = 1; k <= 8; k++)
+        if (13'(request_i.codes.gate_code) > 13'(k) * 13'(cpt_i)) fine_tck = 4'(k + 1);
+      if (request_i.codes.gate_code != '0 && fine_tck == '0) fine_tck = 4'd1;
+    end
+  end
+
+  // placement of the head read
+  logic        started_q;
+  logic [15:0] last_start_q, release_q;
+  logic [15:0] after_last, after_release, earliest, start_tck, switch_tck;
+  logic [15:0] lead;
+  logic [13:0] switch_cycle;
+  logic [1:0]  phase;
+  logic        code_full, result_full, issue, frame_busy;
+
+  assign after_last    = last_start_q + 16'(request_i.spacing_tck);
+  assign after_release = release_q + 16'd2 - 16'(GateN0) - 16'(request_i.codes.coarse);
+
+  always_comb begin
+    earliest = next_tck;
+    if (started_q) begin
+      earliest = after_last;
+      if ($signed(after_release - after_last) > 0) earliest = after_release;
+    end
+    lead = earliest - next_tck;
+    phase = $signed(lead) < 0 ? 2'd0 : lead[1:0];
+  end
+
+  assign issue = request_valid_i && !frame_busy && !code_full && !result_full && $signed(lead) <= 3;
+  assign request_ready_o = issue;
+
+  assign start_tck    = next_tck + 16'(phase);
+  assign switch_tck   = start_tck + 16'(GateN0) + 16'(request_i.codes.coarse) + 16'(fine_tck) + 16'(hold_margin_i);
+  assign switch_cycle = 14'((switch_tck + 16'd3) >> 2);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      started_q    <= 1'b0;
+      last_start_q <= '0;
+      release_q    <= '0;
+    end else if (issue) begin
+      started_q    <= 1'b1;
+      last_start_q <= start_tck;
+      release_q    <= {switch_cycle, 2'b00} + (request_i.gate_only ? 16'(4 * (SampleSettleCycles + 1)) : 16'd0);
+    end
+  end
+
+  // command outputs
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rd_start_o <= 1'b0;
+      rd_phase_o <= '0;
+      rd_rank_o  <= '0;
+      coarse_o   <= '0;
+    end else begin
+      rd_start_o <= issue;
+      if (issue) begin
+        rd_phase_o <= phase;
+        rd_rank_o  <= request_i.rank;
+        coarse_o   <= request_i.codes.coarse;
+      end
+    end
+  end
+
+  // code queue: one entry a read until its codes may step
+  logic [13:0] code_switch_q [CodeDepth];
+  read_codes_t code_value_q [CodeDepth];
+  logic [2:0]  code_head_q, code_tail_q;
+  logic [3:0]  code_count_q;
+  logic        code_pop;
+  read_codes_t codes_q, codes_d;
+
+  assign code_full = code_count_q == 4'(CodeDepth);
+  assign code_pop  = code_count_q != '0 && $signed(next_cycle - code_switch_q[code_head_q]) >= 0;
+
+  always_comb begin
+    codes_d = codes_q;
+    if (code_pop) begin
+      if (code_count_q > 4'd1)   codes_d = code_value_q[code_head_q + 3'd1];
+      else if (request_valid_i) codes_d = request_i.codes;
+    end else if (issue && code_count_q == '0) begin
+      codes_d = request_i.codes;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      code_head_q  <= '0;
+      code_tail_q  <= '0;
+      code_count_q <= '0;
+      codes_q      <= '0;
+    end else begin
+      codes_q <= codes_d;
+      if (issue) code_tail_q <= code_tail_q + 3'd1;
+      if (code_pop) code_head_q <= code_head_q + 3'd1;
+      code_count_q <= code_count_q + 4'(issue) - 4'(code_pop);
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (issue) begin
+      code_switch_q[code_tail_q] <= switch_cycle;
+      code_value_q[code_tail_q]  <= request_i.codes;
+    end
+  end
+
+  assign gate_code_o  = codes_q.gate_code;
+  assign dqs_code_o   = codes_q.dqs_code;
+  assign first_code_o = codes_q.first_code;
+
+  // expected bursts and checker
+  logic [15:0] expected;
+  logic [15:0] error_bits;
+  logic [15:0] head_expected;
+  logic        count_burst, count_lost;
+
+  taprill_prbs u_prbs (
+    .clk_i,
+    .rst_ni,
+    .advance_i     (issue),
+    .expected_o    (expected),
+    .received_i    (burst_i),
+    .compare_i     (head_expected),
+    .error_bits_o  (error_bits),
+    .count_clear_i,
+    .count_i       (count_burst),
+    .count_lost_i  (count_lost),
+    .errors_o,
+    .bits_o
+  );
+
+  // result queue, in issue order
+  logic [11:0] result_tag_q [ResultDepth];
+  logic [15:0] result_expected_q [ResultDepth];
+  logic [13:0] result_due_q [ResultDepth];
+  logic        result_gate_q [ResultDepth];
+  logic [3:0]  result_head_q, result_tail_q;
+  logic [4:0]  result_count_q;
+  logic        result_any, head_gate, head_due, result_pop;
+  logic        take_burst, take_sample, take_lost;
+
+  assign result_full   = result_count_q == 5'(ResultDepth);
+  assign result_any    = result_count_q != '0;
+  assign head_gate     = result_gate_q[result_head_q];
+  assign head_expected = result_expected_q[result_head_q];
+  assign head_due      = $signed(cycle_q - result_due_q[result_head_q]) >= 0;
+
+  assign take_burst  = result_any && !head_gate && burst_valid_i;
+  assign take_sample = result_any && head_gate && head_due;
+  assign take_lost   = result_any && !head_gate && !burst_valid_i && head_due;
+  assign result_pop  = take_burst || take_sample || take_lost;
+  assign stray_o     = burst_valid_i && !(result_any && !head_gate);
+  assign count_burst = count_i && take_burst;
+  assign count_lost  = count_i && take_lost;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      result_head_q  <= '0;
+      result_tail_q  <= '0;
+      result_count_q <= '0;
+    end else begin
+      if (issue) result_tail_q <= result_tail_q + 4'd1;
+      if (result_pop) result_head_q <= result_head_q + 4'd1;
+      result_count_q <= result_count_q + 5'(issue) - 5'(result_pop);
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (issue) begin
+      result_tag_q[result_tail_q]      <= request_i.tag;
+      result_expected_q[result_tail_q] <= expected;
+      result_gate_q[result_tail_q]     <= request_i.gate_only;
+      result_due_q[result_tail_q]      <= request_i.gate_only ? switch_cycle + 14'(SampleSettleCycles)
+                                                              : switch_cycle + read_timeout_i;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      result_valid_o <= 1'b0;
+      result_o       <= '0;
+    end else begin
+      result_valid_o <= result_pop;
+      if (result_pop) begin
+        result_o.tag        <= result_tag_q[result_head_q];
+        result_o.data       <= take_burst ? burst_i : '0;
+        result_o.error_bits <= take_burst ? error_bits : {16{take_lost}};
+        result_o.sample     <= take_sample && sample_i;
+        result_o.lost       <= take_lost;
+      end
+    end
+  end
+
+  // frame reset once the strobe is idle
+  typedef enum logic [1:0] {FrameIdle, FrameWait, FramePulse, FrameDone} frame_state_e;
+
+  frame_state_e frame_state_q;
+  logic [4:0]   frame_count_q;
+
+  assign frame_busy = frame_state_q != FrameIdle;
+  assign idle_o     = code_count_q == '0 && result_count_q == '0;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      frame_state_q <= FrameIdle;
+      frame_count_q <= '0;
+      frame_rst_o   <= 1'b0;
+      frame_done_o  <= 1'b0;
+    end else begin
+      frame_done_o <= 1'b0;
+      case (frame_state_q)
+        FrameIdle: begin
+          frame_count_q <= '0;
+          if (frame_request_i) frame_state_q <= FrameWait;
+        end
+        FrameWait: begin
+          if (!idle_o || issue) begin
+            frame_count_q <= '0;
+          end else if (frame_count_q == 5'(QuietCycles)) begin
+            frame_count_q <= '0;
+            frame_rst_o   <= 1'b1;
+            frame_state_q <= FramePulse;
+          end else begin
+            frame_count_q <= frame_count_q + 5'd1;
+          end
+        end
+        FramePulse: begin
+          if (frame_count_q == 5'(FrameCycles - 1)) begin
+            frame_rst_o   <= 1'b0;
+            frame_done_o  <= 1'b1;
+            frame_state_q <= FrameDone;
+          end else begin
+            frame_count_q <= frame_count_q + 5'd1;
+          end
+        end
+        default: begin
+          if (!frame_request_i) frame_state_q <= FrameIdle;
+        end
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,63 @@
+// PRBS7 expected bursts, aligned burst checker and mission error and bit counters
+module taprill_prbs
+  import taprill_pkg::*;
+(
+  input  logic        clk_i,
+  input  logic        rst_ni,
+
+  input  logic        advance_i,
+  output logic [15:0] expected_o,
+
+  input  logic [15:0] received_i,
+  input  logic [15:0] compare_i,
+  output logic [15:0] error_bits_o,
+
+  input  logic        count_clear_i,
+  input  logic        count_i,
+  input  logic        count_lost_i,
+  output logic [31:0] errors_o,
+  output logic [31:0] bits_o
+);
+
+  localparam logic [6:0] Seed = 7'h7f;
+
+  // generator, one burst a read in issue order
+  logic [6:0]  state_q;
+  logic [22:0] step;
+
+  assign step       = prbs_burst(state_q);
+  assign expected_o = step[15:0];
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni)        state_q <= Seed;
+    else if (advance_i) state_q <= step[22:16];
+  end
+
+  // aligned checker
+  assign error_bits_o = received_i ^ compare_i;
+
+  // counters
+  logic [4:0] burst_errors;
+
+  always_comb begin
+    burst_errors = '0;
+    for (int i = 0; i < 16; i++) burst_errors = burst_errors + 5'(error_bits_o[i]);
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      errors_o <= '0;
+      bits_o   <= '0;
+    end else if (count_clear_i) begin
+      errors_o <= '0;
+      bits_o   <= '0;
+    end else if (count_lost_i) begin
+      errors_o <= errors_o + 32'd16;
+      bits_o   <= bits_o + 32'd16;
+    end else if (count_i) begin
+      errors_o <= errors_o + 32'(burst_errors);
+      bits_o   <= bits_o + 32'd16;
+    end
+  end
+
+endmodule
