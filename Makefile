@@ -4,7 +4,7 @@ BUILD := build/cmake
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build unit lane signoff pending test sizing clean
+.PHONY: all build unit lane signoff pending test sizing clean rtl-lint
 
 all: build
 
@@ -33,3 +33,12 @@ sizing:
 
 clean:
 	rm -rf build
+
+# the logic: Verilator lint of taprill_top, then a Yosys synthesis that must map no latch
+RTL_SOURCES := rtl/taprill_pkg.sv $(filter-out rtl/taprill_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module taprill_top $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL_SOURCES); synth -top taprill_top; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR* ; stat" > /dev/null
+	@echo "rtl-lint: Verilator clean, Yosys mapped taprill_top with no latch"

@@ -29,7 +29,10 @@ module taprill_gate_train
   output read_request_t request_o,
   input  logic          request_ready_i,
   input  logic          result_valid_i,
+  // Each engine reads only its own fields of the shared result.
+  /* verilator lint_off UNUSEDSIGNAL */
   input  read_result_t  result_i,
+  /* verilator lint_on UNUSEDSIGNAL */
   output logic          frame_request_o,
   input  logic          frame_done_i,
 

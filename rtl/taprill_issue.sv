@@ -19,7 +19,6 @@ module taprill_issue
 
   input  logic          frame_request_i,
   output logic          frame_done_o,
-  output logic          idle_o,
 
   input  logic [15:0]   burst_i,
   input  logic          burst_valid_i,
@@ -268,9 +267,10 @@ module taprill_issue
 
   frame_state_e frame_state_q;
   logic [4:0]   frame_count_q;
+  logic         idle;
 
   assign frame_busy = frame_state_q != FrameIdle;
-  assign idle_o     = code_count_q == '0 && result_count_q == '0;
+  assign idle       = code_count_q == '0 && result_count_q == '0;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -286,7 +286,7 @@ module taprill_issue
           if (frame_request_i) frame_state_q <= FrameWait;
         end
         FrameWait: begin
-          if (!idle_o || issue) begin
+          if (!idle || issue) begin
             frame_count_q <= '0;
           end else if (frame_count_q == 5'(QuietCycles)) begin
             frame_count_q <= '0;

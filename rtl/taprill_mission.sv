@@ -11,7 +11,10 @@ module taprill_mission
   input  logic          stop_i,
   input  logic          resume_i,
   input  logic [2:0]    ranks_i,
-  input  logic [31:0]   mission_i,
+  input  logic [1:0]    rank_a_i,
+  input  logic [1:0]    rank_b_i,
+  input  logic          every_rank_i,
+  input  logic [4:0]    gap_override_i,
   input  logic [31:0]   reads_i,
   input  logic [4:0]    gap_i,
   input  logic [4:0]    same_rank_tck_i,
@@ -89,11 +92,11 @@ module taprill_mission
           if (start_i) begin
             target_q      <= reads_i;
             issued_q      <= '0;
-            rank_a_q      <= mission_i[1:0];
-            rank_b_q      <= mission_i[3:2];
-            every_rank_q  <= mission_i[4];
-            next_rank_q   <= mission_i[4] ? 2'd0 : mission_i[1:0];
-            gap_q         <= mission_i[12:8] != '0 ? mission_i[12:8] : gap_i;
+            rank_a_q      <= rank_a_i;
+            rank_b_q      <= rank_b_i;
+            every_rank_q  <= every_rank_i;
+            next_rank_q   <= every_rank_i ? 2'd0 : rank_a_i;
+            gap_q         <= gap_override_i != '0 ? gap_override_i : gap_i;
             same_rank_q   <= same_rank_tck_i;
             ranks_q       <= ranks_i;
             started_q     <= 1'b0;

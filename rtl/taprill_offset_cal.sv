@@ -18,7 +18,10 @@ module taprill_offset_cal
   output read_request_t request_o,
   input  logic          request_ready_i,
   input  logic          result_valid_i,
+  // Each engine reads only its own fields of the shared result.
+  /* verilator lint_off UNUSEDSIGNAL */
   input  read_result_t  result_i,
+  /* verilator lint_on UNUSEDSIGNAL */
 
   output logic          update_o,
   output logic [7:0]    update_addr_o,

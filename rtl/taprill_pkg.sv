@@ -3,7 +3,6 @@ package taprill_pkg;
 
   // lane geometry
   localparam int unsigned Ranks = 4;
-  localparam int unsigned BurstBits = 16;
   localparam int unsigned GateN0 = 2;            // open_early = t_capture + (n0 + rd_phase + coarse) tCK + td
   localparam int unsigned CoarseMax = 15;
   localparam int unsigned GateCodeMax = 511;
@@ -23,7 +22,6 @@ package taprill_pkg;
   localparam int unsigned CalReadsPerStep = 8;   // 8 decisions per slicer a read, 64 a step
   localparam int unsigned CalMajority = 32;
   localparam int unsigned TrimMagnitudeMax = 31;
-  localparam int unsigned SyncStages = 2;
   localparam int unsigned SampleSettleCycles = 3;  // gate_sample read this long after the code step
 
   // The fine delay of the gate is at most one tCK per 64 codes (step at most 19.5 ps), so

@@ -18,17 +18,21 @@ module taprill_regs
   input  logic [31:0] update_data_i,
   input  logic [31:0] update_mask_i,
 
-  output logic [31:0] control_o,
-  output logic [31:0] config_o,
+  output logic [4:0]  control_o,
+  output logic [2:0]  mode_o,
+  output logic [3:0]  tccd_o,
+  output logic [3:0]  guard_o,
+  output logic [1:0]  raises_o,
   output logic [31:0] step_timeout_o,
-  output logic [31:0] read_timeout_o,
-  output logic [63:0] vref_start_o,
-  output logic [31:0] vref_o,
-  output logic [31:0] trim_o,
-  output logic [31:0] gap_o,
-  output logic [31:0] cpt_o,
-  output logic [31:0] hold_o,
-  output logic [31:0] mission_o,
+  output logic [13:0] read_timeout_o,
+  output logic [35:0] vref_start_o,
+  output logic [5:0]  vref_o,
+  output logic [5:0]  trim_rise_o,
+  output logic [5:0]  trim_fall_o,
+  output logic [4:0]  gap_o,
+  output logic [9:0]  cpt_o,
+  output logic [3:0]  hold_o,
+  output logic [9:0]  mission_o,
   output logic [31:0] mission_reads_o,
   output read_codes_t [Ranks-1:0] rank_codes_o,
   output logic [Ranks*13-1:0] rank_edge_o,
@@ -52,7 +56,7 @@ module taprill_regs
       RegVrefStartB:  reset_value = {16'h0000, 2'b00, 6'd39, 2'b00, 6'd39};
       RegVref:        reset_value = 32'd39;
       RegGap:         reset_value = 32'd10;
-      RegHold:        reset_value = 32'd2;
+      RegHold:        reset_value = 32'd3;
       RegMissionReads: reset_value = 32'd1000;
       RegMission:     reset_value = {28'h0, 2'd1, 2'd0};
       default:        reset_value = '0;
@@ -102,7 +106,7 @@ module taprill_regs
   end
 
   // commands
-  assign control_o = (reg_req_i && reg_we_i && reg_addr_i == RegControl) ? reg_wdata_i : '0;
+  assign control_o = (reg_req_i && reg_we_i && reg_addr_i == RegControl) ? reg_wdata_i[4:0] : '0;
 
   // flags
   logic [Flags-1:0] flags_q;
@@ -132,16 +136,22 @@ module taprill_regs
   end
 
   // fields to the logic
-  assign config_o        = word_q[RegConfig[5:0]];
+  assign mode_o          = word_q[RegConfig[5:0]][2:0];
+  assign tccd_o          = word_q[RegConfig[5:0]][7:4];
+  assign guard_o         = word_q[RegConfig[5:0]][11:8];
+  assign raises_o        = word_q[RegConfig[5:0]][13:12];
   assign step_timeout_o  = word_q[RegStepTimeout[5:0]];
-  assign read_timeout_o  = word_q[RegReadTimeout[5:0]];
-  assign vref_start_o    = {word_q[RegVrefStartB[5:0]], word_q[RegVrefStartA[5:0]]};
-  assign vref_o          = word_q[RegVref[5:0]];
-  assign trim_o          = word_q[RegTrim[5:0]];
-  assign gap_o           = word_q[RegGap[5:0]];
-  assign cpt_o           = word_q[RegCpt[5:0]];
-  assign hold_o          = word_q[RegHold[5:0]];
-  assign mission_o       = word_q[RegMission[5:0]];
+  assign read_timeout_o  = word_q[RegReadTimeout[5:0]][13:0];
+  assign vref_start_o    = {word_q[RegVrefStartB[5:0]][13:8], word_q[RegVrefStartB[5:0]][5:0],
+                            word_q[RegVrefStartA[5:0]][29:24], word_q[RegVrefStartA[5:0]][21:16],
+                            word_q[RegVrefStartA[5:0]][13:8], word_q[RegVrefStartA[5:0]][5:0]};
+  assign vref_o          = word_q[RegVref[5:0]][5:0];
+  assign trim_rise_o     = word_q[RegTrim[5:0]][5:0];
+  assign trim_fall_o     = word_q[RegTrim[5:0]][13:8];
+  assign gap_o           = word_q[RegGap[5:0]][4:0];
+  assign cpt_o           = word_q[RegCpt[5:0]][9:0];
+  assign hold_o          = word_q[RegHold[5:0]][3:0];
+  assign mission_o       = {word_q[RegMission[5:0]][12:8], word_q[RegMission[5:0]][4:0]};
   assign mission_reads_o = word_q[RegMissionReads[5:0]];
 
   for (genvar r = 0; r < Ranks; r++) begin : g_rank

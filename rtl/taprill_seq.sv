@@ -9,13 +9,16 @@ module taprill_seq
   input  logic          clk_i,
   input  logic          rst_ni,
 
-  input  logic [31:0]   control_i,
-  input  logic [31:0]   config_i,
+  input  logic [4:0]    control_i,
+  input  logic [2:0]    mode_i,
+  input  logic [3:0]    tccd_i,
+  input  logic [3:0]    guard_i,
+  input  logic [1:0]    raises_i,
   input  logic [31:0]   step_timeout_i,
-  input  logic [63:0]   vref_start_i,
-  input  logic [31:0]   gap_i,
-  input  logic [31:0]   cpt_i,
-  input  logic [31:0]   mission_i,
+  input  logic [35:0]   vref_start_i,
+  input  logic [4:0]    gap_i,
+  input  logic [9:0]    cpt_i,
+  input  logic [9:0]    mission_i,
   input  logic [31:0]   mission_reads_i,
   input  read_codes_t [Ranks-1:0] rank_codes_i,
   input  logic [Ranks*13-1:0] rank_edge_i,
@@ -75,10 +78,10 @@ module taprill_seq
   logic [4:0]  same_rank_tck;
   logic [5:0]  vref_start;
 
-  assign mode          = mode_e'(config_i[2:0]);
-  assign tccd          = config_i[7:4];
-  assign guard         = config_i[11:8];
-  assign raises        = config_i[13:12];
+  assign mode          = mode_e'(mode_i);
+  assign tccd          = tccd_i;
+  assign guard         = guard_i;
+  assign raises        = raises_i;
   assign same_rank_tck = 5'(tccd) + 5'(SameRankMinTck);
 
   always_comb begin
@@ -88,7 +91,7 @@ module taprill_seq
       Mode2D1R2R, Mode2D2R1R:  ranks = 3'd3;
       default:                 ranks = 3'd4;
     endcase
-    vref_start = vref_start_i[8 * 32'(config_i[2:0]) +: 6];
+    vref_start = mode_i > 3'd5 ? vref_start_i[5:0] : vref_start_i[6 * 32'(mode_i) +: 6];
   end
 
   assign last_rank = 2'(ranks - 3'd1);
@@ -146,8 +149,8 @@ module taprill_seq
     .abort_i         (abort),
     .rank_i          (rank_q),
     .partner_i       (partner),
-    .gap_i           (gap_i[4:0]),
-    .cpt_i           (cpt_i[9:0]),
+    .gap_i           (gap_i),
+    .cpt_i           (cpt_i),
     .done_o          (done_gate),
     .flag_o          (flag_gate),
     .rank_codes_i,
@@ -174,7 +177,7 @@ module taprill_seq
     .abort_i         (abort),
     .rank_i          (rank_q),
     .partner_i       (partner),
-    .gap_i           (gap_i[4:0]),
+    .gap_i           (gap_i),
     .same_rank_tck_i (same_rank_tck),
     .done_o          (done_dqs),
     .flag_o          (flag_dqs),
@@ -222,8 +225,8 @@ module taprill_seq
     .tccd_i          (tccd),
     .guard_i         (guard),
     .raised_i        (raised_q),
-    .cpt_i           (cpt_i[9:0]),
-    .gap_i           (gap_i[4:0]),
+    .cpt_i           (cpt_i),
+    .gap_i           (gap_i),
     .done_o          (done_r2r),
     .pass_o          (pass_r2r),
     .flag_o          (flag_r2r),
@@ -248,9 +251,12 @@ module taprill_seq
     .stop_i          (control_i[ControlStop]),
     .resume_i        (mission_resume),
     .ranks_i         (ranks),
-    .mission_i,
+    .rank_a_i        (mission_i[1:0]),
+    .rank_b_i        (mission_i[3:2]),
+    .every_rank_i    (mission_i[4]),
+    .gap_override_i  (mission_i[9:5]),
     .reads_i         (mission_reads_i),
-    .gap_i           (gap_i[4:0]),
+    .gap_i           (gap_i),
     .same_rank_tck_i (same_rank_tck),
     .busy_o          (mission_busy),
     .stopped_o       (mission_stopped),
@@ -331,6 +337,7 @@ module taprill_seq
     if (timed_out) flags_now[FlagStepTimeout] = 1'b1;
     if (stray_i && training) flags_now[FlagReadTimeout] = 1'b1;
     if (state_q == Raise && raised_q == 4'(raises)) flags_now[FlagVerify] = 1'b1;
+    if (state_q == Start && mode_i > 3'd5) flags_now[FlagConfig] = 1'b1;
   end
 
   assign abort = timed_out || (flags_now != '0 && state_q != Mission);

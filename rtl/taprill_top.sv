@@ -48,9 +48,16 @@ module taprill_top
   taprill_sync u_missing_sync (.clk_i, .rst_ni, .d_i(missing_i), .q_o(missing));
 
   // registers
-  logic [31:0] control, configuration, step_timeout, read_timeout, vref, trim, gap, cpt, hold;
-  logic [31:0] mission, mission_reads, status, errors, bits, reads_done;
-  logic [63:0] vref_start;
+  logic [4:0]  control;
+  logic [2:0]  mode;
+  logic [3:0]  tccd, guard, hold;
+  logic [1:0]  raises;
+  logic [31:0] step_timeout, mission_reads, status, errors, bits, reads_done;
+  logic [13:0] read_timeout;
+  logic [35:0] vref_start;
+  logic [4:0]  gap;
+  logic [9:0]  cpt;
+  logic [9:0]  mission;
   read_codes_t [Ranks-1:0] rank_codes;
   logic [Ranks*13-1:0] rank_edge;
   logic        update;
@@ -72,12 +79,16 @@ module taprill_top
     .update_data_i   (update_data),
     .update_mask_i   (update_mask),
     .control_o       (control),
-    .config_o        (configuration),
+    .mode_o          (mode),
+    .tccd_o          (tccd),
+    .guard_o         (guard),
+    .raises_o        (raises),
     .step_timeout_o  (step_timeout),
     .read_timeout_o  (read_timeout),
     .vref_start_o    (vref_start),
-    .vref_o          (vref),
-    .trim_o          (trim),
+    .vref_o          (vref_code_o),
+    .trim_rise_o,
+    .trim_fall_o,
     .gap_o           (gap),
     .cpt_o           (cpt),
     .hold_o          (hold),
@@ -92,10 +103,6 @@ module taprill_top
     .bits_i          (bits),
     .reads_done_i    (reads_done)
   );
-
-  assign vref_code_o = vref[5:0];
-  assign trim_rise_o = trim[5:0];
-  assign trim_fall_o = trim[13:8];
 
   // read FIFO and pairing
   logic [15:0] burst;
@@ -132,12 +139,11 @@ module taprill_top
     .request_valid_i (request_valid),
     .request_i       (request),
     .request_ready_o (request_ready),
-    .cpt_i           (cpt[9:0]),
-    .hold_margin_i   (hold[3:0]),
-    .read_timeout_i  (read_timeout[13:0]),
+    .cpt_i           (cpt),
+    .hold_margin_i   (hold),
+    .read_timeout_i  (read_timeout),
     .frame_request_i (frame_request),
     .frame_done_o    (frame_done),
-    .idle_o          (),
     .burst_i         (burst),
     .burst_valid_i   (burst_valid),
     .sample_i        (gate_sample),
@@ -163,7 +169,10 @@ module taprill_top
     .clk_i,
     .rst_ni,
     .control_i       (control),
-    .config_i        (configuration),
+    .mode_i          (mode),
+    .tccd_i          (tccd),
+    .guard_i         (guard),
+    .raises_i        (raises),
     .step_timeout_i  (step_timeout),
     .vref_start_i    (vref_start),
     .gap_i           (gap),
