@@ -1,9 +1,11 @@
 // DQS training of one rank. In eye mode the DQS code is swept in steps of two, four reads a
 // code 10 tCK apart, and the aligned checker judges bits 2 to 15; the longest passing run
 // must have a failing code on both sides, and the code goes to its centre. In first-edge mode
-// the trim code is swept with bit 0 judged twice a code, once in reads that follow an idle
-// bus and once in reads that follow the partner at the trained gap, and the code is placed
-// midway between the centres of the two passing windows.
+// the trim code is swept with bit 0 judged in reads after an idle bus and in reads after the
+// partner at the trained gap, each at the DQS codes of both eye edges. At the right edge bit 0
+// passes up to the trim that centres it and at the left edge from there on, so the two counts
+// give each window's centre even where the trim range clips the window. The code is placed
+// midway between the idle and the partner centre.
 module taprill_dqs_train
   import taprill_pkg::*;
 (
@@ -20,6 +22,7 @@ module taprill_dqs_train
   output logic [Flags-1:0] flag_o,
 
   input  read_codes_t [Ranks-1:0] rank_codes_i,
+  input  logic [Ranks*16-1:0] rank_eye_i,
   input  logic          missing_i,
   input  logic          pair_error_i,
 
@@ -41,7 +44,8 @@ module taprill_dqs_train
   localparam int unsigned EyeStep = 2;
   localparam int unsigned EyeCodes = (DqsCodeMax + 1) / EyeStep;
   localparam int unsigned EyeReads = EyeCodes * DqsBurstsPerCode;
-  localparam int unsigned FirstReadsPerCode = 6;  // idle, idle, partner, rank, partner, rank
+  localparam int unsigned FirstReadsPerCode = 6;  // idle, idle, partner, rank, partner, rank,
+                                                  // each pair of rank reads at the right then left eye edge
   localparam int unsigned FirstReads = (FirstCodeMax + 1) * FirstReadsPerCode;
 
   typedef enum logic [2:0] {Idle, Sweep, Centre, Write, Fail} state_e;
@@ -60,8 +64,8 @@ module taprill_dqs_train
   logic [7:0]  run_start_q, best_start_q, best_end_q;
   logic [7:0]  centre_q;
 
-  // first-edge windows, one pass bit a code
-  logic [15:0] idle_pass_q, after_pass_q;
+  // first-edge passes at the eye's right and left edge, one bit a trim code
+  logic [15:0] idle_right_q, idle_left_q, after_right_q, after_left_q;
 
   // request of read number issued_q
   logic [6:0]  issue_code;
@@ -73,6 +77,11 @@ module taprill_dqs_train
   read_codes_t own_codes;
 
   assign own_codes = rank_codes_i[rank_q];
+
+  logic [7:0] eye_left, eye_right;
+
+  assign eye_left  = rank_eye_i[rank_q*16 +: 8];
+  assign eye_right = rank_eye_i[rank_q*16 + 8 +: 8];
 
   always_comb begin
     issue_code   = 7'(issued_q >> 2);
@@ -94,6 +103,7 @@ module taprill_dqs_train
       request_o.codes.dqs_code = 8'(issue_code) << 1;
     end else begin
       request_o.codes.first_code = issue_first;
+      request_o.codes.dqs_code   = (issue_slot == 3'd0 || issue_slot == 3'd3) ? eye_right : eye_left;
       case (issue_slot)
         3'd0, 3'd1: request_o.spacing_tck = 5'(GateSpacingTck);
         3'd2, 3'd4: begin
@@ -106,34 +116,21 @@ module taprill_dqs_train
     end
   end
 
-  // longest run of ones in a window, as (start, end)
-  function automatic logic [8:0] window_of(input logic [15:0] pass);
-    logic [3:0] start, best_start, best_end;
-    logic       open, found;
-    start = '0; best_start = '0; best_end = '0; open = 1'b0; found = 1'b0;
-    for (int k = 0; k < 16; k++) begin
-      if (pass[k]) begin
-        if (!open) start = 4'(k);
-        open = 1'b1;
-        if (!found || (4'(k) - start) > (best_end - best_start)) begin
-          best_start = start;
-          best_end   = 4'(k);
-          found      = 1'b1;
-        end
-      end else begin
-        open = 1'b0;
-      end
-    end
-    return {found, best_start, best_end};
+  function automatic logic [4:0] ones(input logic [15:0] pass);
+    ones = '0;
+    for (int k = 0; k < 16; k++) ones = ones + 5'(pass[k]);
   endfunction
 
-  logic [8:0] idle_window, after_window;
-  logic [5:0] first_sum;
+  // at the right edge bit 0 passes up to the centring trim, at the left edge from it on
+  logic [4:0] idle_right, idle_left, after_right, after_left;
+  logic [6:0] first_sum;
 
-  assign idle_window  = window_of(idle_pass_q);
-  assign after_window = window_of(after_pass_q);
-  assign first_sum    = 6'(idle_window[7:4]) + 6'(idle_window[3:0]) + 6'(after_window[7:4])
-                      + 6'(after_window[3:0]) + 6'd2;
+  assign idle_right  = ones(idle_right_q);
+  assign idle_left   = ones(idle_left_q);
+  assign after_right = ones(after_right_q);
+  assign after_left  = ones(after_left_q);
+  assign first_sum   = 7'd30 + 7'(idle_right) + 7'(after_right) - 7'(idle_left) - 7'(after_left) + 7'd2;
+
 
   logic bits_clean, bit0_clean, last_result;
 
@@ -160,8 +157,10 @@ module taprill_dqs_train
       best_start_q <= '0;
       best_end_q   <= '0;
       centre_q     <= '0;
-      idle_pass_q  <= '0;
-      after_pass_q <= '0;
+      idle_right_q  <= '0;
+      idle_left_q   <= '0;
+      after_right_q <= '0;
+      after_left_q  <= '0;
       done_o       <= 1'b0;
       flag_o       <= '0;
       update_o     <= 1'b0;
@@ -188,8 +187,10 @@ module taprill_dqs_train
               code_pass_q  <= 1'b1;
               run_open_q   <= 1'b0;
               best_valid_q <= 1'b0;
-              idle_pass_q  <= '1;
-              after_pass_q <= '1;
+              idle_right_q  <= '1;
+              idle_left_q   <= '1;
+              after_right_q <= '1;
+              after_left_q  <= '1;
               state_q      <= Sweep;
             end
           end
@@ -202,10 +203,15 @@ module taprill_dqs_train
             end else if (result_valid_i) begin
               received_q <= received_q + 11'd1;
               if (first_q) begin
-                if ((result_slot == 3'd0 || result_slot == 3'd1) && !bit0_clean)
-                  idle_pass_q[result_first] <= 1'b0;
-                if ((result_slot == 3'd3 || result_slot == 3'd5) && !bit0_clean)
-                  after_pass_q[result_first] <= 1'b0;
+                if (!bit0_clean) begin
+                  case (result_slot)
+                    3'd0:    idle_right_q[result_first] <= 1'b0;
+                    3'd1:    idle_left_q[result_first] <= 1'b0;
+                    3'd3:    after_right_q[result_first] <= 1'b0;
+                    3'd5:    after_left_q[result_first] <= 1'b0;
+                    default: ;
+                  endcase
+                end
                 if (last_result) state_q <= Centre;
               end else begin
                 // four reads a code, judged together
@@ -233,11 +239,12 @@ module taprill_dqs_train
           Centre: begin
             write_step_q <= 1'b0;
             if (first_q) begin
-              if (!idle_window[8] || !after_window[8]) begin
+              // no pass at either edge means no bit-0 eye at all
+              if ((idle_right_q == '0 && idle_left_q == '0) || (after_right_q == '0 && after_left_q == '0)) begin
                 fail_flag_q <= Flags'(1) << FlagFirstEdge;
                 state_q     <= Fail;
               end else begin
-                centre_q <= 8'(first_sum >> 2);
+                centre_q <= first_sum > 7'd63 ? 8'd15 : (first_sum < 7'd2 ? 8'd0 : 8'(first_sum >> 2));
                 state_q  <= Write;
               end
             end else if (!best_valid_q || best_start_q == '0 || best_end_q == 8'(DqsCodeMax + 1 - EyeStep)) begin
@@ -260,8 +267,8 @@ module taprill_dqs_train
                 update_mask_o <= 32'h0000_0f00;
               end else begin
                 update_addr_o <= RegRankFirst + 8'(rank_q);
-                update_data_o <= {16'h0, after_window[3:0], after_window[7:4], idle_window[3:0], idle_window[7:4]};
-                update_mask_o <= 32'h0000_ffff;
+                update_data_o <= {3'h0, after_left, 3'h0, after_right, 3'h0, idle_left, 3'h0, idle_right};
+                update_mask_o <= 32'h1f1f_1f1f;
               end
             end else begin
               if (!write_step_q) begin

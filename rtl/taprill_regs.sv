@@ -36,6 +36,7 @@ module taprill_regs
   output logic [31:0] mission_reads_o,
   output read_codes_t [Ranks-1:0] rank_codes_o,
   output logic [Ranks*13-1:0] rank_edge_o,
+  output logic [Ranks*16-1:0] rank_eye_o,
 
   input  logic [31:0] status_i,
   input  logic [Flags-1:0] flag_set_i,
@@ -160,6 +161,7 @@ module taprill_regs
     assign rank_codes_o[r].dqs_code   = word_q[RegRankStrobe[5:0] + 6'(r)][7:0];
     assign rank_codes_o[r].first_code = word_q[RegRankStrobe[5:0] + 6'(r)][11:8];
     assign rank_edge_o[r*13 +: 13]    = word_q[RegRankEdge[5:0] + 6'(r)][12:0];
+    assign rank_eye_o[r*16 +: 16]     = word_q[RegRankEye[5:0] + 6'(r)][15:0];
   end
 
 endmodule

@@ -22,6 +22,7 @@ module taprill_seq
   input  logic [31:0]   mission_reads_i,
   input  read_codes_t [Ranks-1:0] rank_codes_i,
   input  logic [Ranks*13-1:0] rank_edge_i,
+  input  logic [Ranks*16-1:0] rank_eye_i,
 
   input  logic          missing_i,
   input  logic          pair_error_i,
@@ -182,6 +183,7 @@ module taprill_seq
     .done_o          (done_dqs),
     .flag_o          (flag_dqs),
     .rank_codes_i,
+    .rank_eye_i,
     .missing_i,
     .pair_error_i,
     .request_valid_o (valid_dqs),

@@ -60,6 +60,7 @@ module taprill_top
   logic [9:0]  mission;
   read_codes_t [Ranks-1:0] rank_codes;
   logic [Ranks*13-1:0] rank_edge;
+  logic [Ranks*16-1:0] rank_eye;
   logic        update;
   logic [7:0]  update_addr;
   logic [31:0] update_data, update_mask;
@@ -96,6 +97,7 @@ module taprill_top
     .mission_reads_o (mission_reads),
     .rank_codes_o    (rank_codes),
     .rank_edge_o     (rank_edge),
+    .rank_eye_o      (rank_eye),
     .status_i        (status),
     .flag_set_i      (flag_set),
     .flags_clear_i   (flags_clear),
@@ -181,6 +183,7 @@ module taprill_top
     .mission_reads_i (mission_reads),
     .rank_codes_i    (rank_codes),
     .rank_edge_i     (rank_edge),
+    .rank_eye_i      (rank_eye),
     .missing_i       (missing),
     .pair_error_i    (pair_error),
     .stray_i         (stray),

@@ -3,7 +3,7 @@
 module taprill_reset_tb;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        reg_req = 1'b0;
   logic        reg_we = 1'b0;
   logic [7:0]  reg_addr = '0;
@@ -74,7 +74,9 @@ module taprill_reset_tb;
     end
   end
 
+  // a real falling edge, so the asynchronous resets fire without a clock
   initial begin
+    #1 rst_n = 1'b0;
     repeat (8) @(posedge clk);
     checking = 1'b1;
     #1 rst_n = 1'b1;
