@@ -27,6 +27,9 @@ module taprill_lane_tb;
   int  vref_low [4];
   int  vref_high [4];
   int  mode = 2;
+  int  every = 0;
+  int  gap_override = 0;
+  int  ranks;
   int  mission_reads = 2000;
 
   logic        clk = 1'b0;
@@ -161,8 +164,11 @@ module taprill_lane_tb;
     deliver(got, pad + 20.0 * Ui - $realtime);
   endtask
 
-  // commands
+  // commands, with the spacing of mission reads
   real start_time;
+  real last_start = -1.0e9;
+  real spacing_min = 1.0e9, spacing_max = 0.0;
+  logic in_mission = 1'b0;
   logic [15:0] sent;
 
   // seen half a cycle after the clk_i edge that starts the read
@@ -170,6 +176,11 @@ module taprill_lane_tb;
     if (rd_start) begin
       start_time = $realtime - 2500.0 + rd_phase * Tck;
       sent = next_burst();
+      if (in_mission && last_start > 0.0) begin
+        if (start_time - last_start < spacing_min) spacing_min = start_time - last_start;
+        if (start_time - last_start > spacing_max) spacing_max = start_time - last_start;
+      end
+      last_start = start_time;
       fork
         read(start_time, rd_rank, coarse, sent, gate_train, cal_en);
       join_none
@@ -210,11 +221,19 @@ module taprill_lane_tb;
   endtask
 
   initial begin
-    flight[0] = 300.0; flight[1] = 1200.0; flight[2] = 800.0; flight[3] = 1000.0;
     vref_low[0] = 20; vref_high[0] = 52; vref_low[1] = 26; vref_high[1] = 58;
     vref_low[2] = 22; vref_high[2] = 55; vref_low[3] = 24; vref_high[3] = 56;
     if ($value$plusargs("mode=%d", mode)) ;
     if ($value$plusargs("reads=%d", mission_reads)) ;
+    if ($value$plusargs("every=%d", every)) ;
+    if ($value$plusargs("gap=%d", gap_override)) ;
+    // ranks along the fly-by bus, 0.9 ns from first to last; one-rank mode centres lower
+    ranks = mode == 0 ? 1 : (mode <= 2 ? 2 : (mode <= 4 ? 3 : 4));
+    for (int r = 0; r < ranks; r++) flight[r] = ranks == 1 ? 300.0 : 300.0 + r * 900.0 / (ranks - 1);
+    if (mode == 0) begin
+      vref_low[0] = 8;
+      vref_high[0] = 30;
+    end
     #1000 rst_n = 1'b0;
     repeat (4) @(posedge clk);
     rst_n = 1'b1;
@@ -245,7 +264,7 @@ module taprill_lane_tb;
     expect_value("gap_tck", value[4:0], 10, 10);
     read_register(8'h0c, value); $display("cpt %0d delta %0d", value[9:0], value[28:16]);
     expect_value("cpt", value[9:0], 154, 158);
-    for (int r = 0; r < 2; r++) begin
+    for (int r = 0; r < ranks; r++) begin
       read_register(8'h10 + r, value); $display("rank %0d coarse %0d gate_code %0d offset %0d", r, value[3:0], value[16:8], value[23:20]);
       read_register(8'h14 + r, value); $display("rank %0d dqs_code %0d first_code %0d", r, value[7:0], value[11:8]);
       read_register(8'h18 + r, value); $display("rank %0d position %0d window %0d", r, value[12:0], value[28:16]);
@@ -256,13 +275,18 @@ module taprill_lane_tb;
 
     // mission traffic
     write_register(8'h21, mission_reads);
-    write_register(8'h20, 32'h4);
+    // the first and last rank alternating, or every rank in turn
+    write_register(8'h20, (every ? 32'h10 : 32'((ranks - 1) << 2)) | 32'(gap_override << 8));
+    in_mission = 1'b1;
+    last_start = -1.0e9;
     write_register(8'h01, 32'h2);
     repeat (4) @(posedge clk);
     value = 32'h80;
     while (value[7]) read_register(8'h03, value);
     read_register(8'h22, value); expect_value("errors", value, 0, 0);
     read_register(8'h23, value); expect_value("bits", value, 16 * mission_reads, 16 * mission_reads);
+    expect_value("mission_spacing_min_tck", int'(spacing_min / Tck), gap_override == 0 ? 10 : gap_override, gap_override == 0 ? 10 : gap_override);
+    expect_value("mission_spacing_max_tck", int'(spacing_max / Tck), gap_override == 0 ? 10 : gap_override, gap_override == 0 ? 10 : gap_override);
     $display("failures = %0d", failures);
     $finish;
   end
