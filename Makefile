@@ -4,7 +4,7 @@ BUILD := build/cmake
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build unit lane signoff pending test sizing clean rtl-lint
+.PHONY: all build unit lane signoff pending test sizing clean rtl-lint rtl-test
 
 all: build
 
@@ -42,3 +42,8 @@ rtl-lint:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL_SOURCES); synth -top taprill_top; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR* ; stat" > /dev/null
 	@echo "rtl-lint: Verilator clean, Yosys mapped taprill_top with no latch"
+
+# the logic's own benches: Verilator unit benches, then the behavioural lane under Icarus
+rtl-test:
+	tb/unit.sh
+	tb/lane.sh

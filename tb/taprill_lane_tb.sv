@@ -9,7 +9,6 @@ module taprill_lane_tb;
   localparam int  N0 = 2;
   localparam real GateTd = 100.0;
   localparam real GateFine0 = 300.0;
-  localparam real GateStep = 8.0;
   localparam real GateOpen = 150.0;
   localparam real GateClose = 200.0;
   localparam real StrobeZero = 900.0;
@@ -19,11 +18,15 @@ module taprill_lane_tb;
   localparam real EarlyIdle = 150.0;
   localparam real EarlyAfter = 80.0;
   localparam real EdgeLate = 30.0;
-  localparam real OffsetRise = -11.0;   // mV
   localparam real OffsetFall = 7.0;
   localparam real TrimStep = 2.0;
 
   real flight [4];
+  real GateStep = 8.0;        // ps a gate fine code
+  real OffsetRise = -11.0;    // mV
+  real shift = 0.0;           // ps added to every rank's flight
+  int  drop = -1;             // mission read whose strobe is lost
+  int  mission_index = 0;
   int  vref_low [4];
   int  vref_high [4];
   int  mode = 2;
@@ -116,7 +119,7 @@ module taprill_lane_tb;
 
   // one read, from its command at time start
   task automatic read(input real start, input int rank, input int coarse_taken, input logic [15:0] sent,
-                      input logic training, input logic calibrating);
+                      input logic training, input logic calibrating, input logic lost);
     real pad, open_late, early, strobe, sample, centre, vos_rise, vos_fall, idle_gap;
     int  fine, dqs, first, vref;
     logic [15:0] got;
@@ -139,7 +142,7 @@ module taprill_lane_tb;
 
     if (latch_stuck || (!calibrating && open_late < latch_close)) missing = 1'b1;
     if (missing) return;
-    if (!calibrating && open_late + GateOpen > pad - early) begin
+    if (lost || (!calibrating && open_late + GateOpen > pad - early)) begin
       latch_stuck = 1'b1;
       return;
     end
@@ -181,8 +184,9 @@ module taprill_lane_tb;
         if (start_time - last_start > spacing_max) spacing_max = start_time - last_start;
       end
       last_start = start_time;
+      if (in_mission) mission_index = mission_index + 1;
       fork
-        read(start_time, rd_rank, coarse, sent, gate_train, cal_en);
+        read(start_time, rd_rank, coarse, sent, gate_train, cal_en, in_mission && mission_index == drop);
       join_none
     end
   end
@@ -211,6 +215,15 @@ module taprill_lane_tb;
   int failures = 0;
   logic [31:0] value;
 
+  // the trim rule on a noiseless slicer: sign from d0, then the largest magnitude keeping d0
+  function automatic int rule_code(input real offset);
+    int magnitude;
+    magnitude = 0;
+    for (int m = 0; m < 32; m++)
+      if ((offset < 0.0) ? (offset + m * TrimStep < 0.0) : (offset - m * TrimStep >= 0.0)) magnitude = m;
+    return (offset < 0.0 ? 32 : 0) + magnitude;
+  endfunction
+
   task automatic expect_value(input string name, input int got, input int low, input int high);
     if (got < low || got > high) begin
       failures = failures + 1;
@@ -227,9 +240,13 @@ module taprill_lane_tb;
     if ($value$plusargs("reads=%d", mission_reads)) ;
     if ($value$plusargs("every=%d", every)) ;
     if ($value$plusargs("gap=%d", gap_override)) ;
+    if ($value$plusargs("gatestep=%f", GateStep)) ;
+    if ($value$plusargs("offset=%f", OffsetRise)) ;
+    if ($value$plusargs("shift=%f", shift)) ;
+    if ($value$plusargs("drop=%d", drop)) ;
     // ranks along the fly-by bus, 0.9 ns from first to last; one-rank mode centres lower
     ranks = mode == 0 ? 1 : (mode <= 2 ? 2 : (mode <= 4 ? 3 : 4));
-    for (int r = 0; r < ranks; r++) flight[r] = ranks == 1 ? 300.0 : 300.0 + r * 900.0 / (ranks - 1);
+    for (int r = 0; r < ranks; r++) flight[r] = shift + (ranks == 1 ? 300.0 : 300.0 + r * 900.0 / (ranks - 1));
     if (mode == 0) begin
       vref_low[0] = 8;
       vref_high[0] = 30;
@@ -254,16 +271,25 @@ module taprill_lane_tb;
     $display("training ended at %0.1f us", $realtime / 1.0e6);
     read_register(8'h03, value); $display("status 0x%08x", value);
     read_register(8'h04, value); $display("flags  0x%08x", value);
+    if (rule_code(OffsetRise) % 32 == 31) begin
+      // beyond the trim range: flagged, trim left at full magnitude
+      expect_value("trim_rise_flag", value[0], 1, 1);
+      expect_value("train_fail", train_fail, 1, 1);
+      read_register(8'h0a, value);
+      expect_value("trim_rise", value[5:0], rule_code(OffsetRise), rule_code(OffsetRise));
+      $display("failures = %0d", failures);
+      $finish;
+    end
     expect_value("flags", value, 0, 0);
     expect_value("train_done", train_done, 1, 1);
     read_register(8'h0a, value);
-    expect_value("trim_rise", value[5:0], 37, 37);
-    expect_value("trim_fall", value[13:8], 3, 3);
+    expect_value("trim_rise", value[5:0], rule_code(OffsetRise), rule_code(OffsetRise));
+    expect_value("trim_fall", value[13:8], rule_code(OffsetFall), rule_code(OffsetFall));
     read_register(8'h09, value); $display("vref %0d", value);
     read_register(8'h0b, value); $display("gap 0x%08x", value);
     expect_value("gap_tck", value[4:0], 10, 10);
     read_register(8'h0c, value); $display("cpt %0d delta %0d", value[9:0], value[28:16]);
-    expect_value("cpt", value[9:0], 154, 158);
+    expect_value("cpt", value[9:0], int'(Tck / GateStep) - 2, int'(Tck / GateStep) + 2);
     for (int r = 0; r < ranks; r++) begin
       read_register(8'h10 + r, value); $display("rank %0d coarse %0d gate_code %0d offset %0d", r, value[3:0], value[16:8], value[23:20]);
       read_register(8'h14 + r, value); $display("rank %0d dqs_code %0d first_code %0d", r, value[7:0], value[11:8]);
@@ -283,8 +309,30 @@ module taprill_lane_tb;
     repeat (4) @(posedge clk);
     value = 32'h80;
     while (value[7]) read_register(8'h03, value);
-    read_register(8'h22, value); expect_value("errors", value, 0, 0);
-    read_register(8'h23, value); expect_value("bits", value, 16 * mission_reads, 16 * mission_reads);
+    if (drop >= 0) begin
+      // the lost strobe stops traffic with a flag; frame_rst releases it
+      read_register(8'h04, value); expect_value("missing_flag", value[13], 1, 1);
+      read_register(8'h03, value); expect_value("mission_stopped", value[8], 1, 1);
+      read_register(8'h24, value); $display("reads before the stop %0d", value);
+      write_register(8'h01, 32'h8);
+      value = 32'h100;
+      while (value[8]) read_register(8'h03, value);
+      write_register(8'h01, 32'h10);
+      drop = -1;
+      last_start = -1.0e9;
+      spacing_min = 1.0e9;
+      spacing_max = 0.0;
+      write_register(8'h01, 32'h2);
+      repeat (4) @(posedge clk);
+      value = 32'h80;
+      while (value[7]) read_register(8'h03, value);
+      read_register(8'h04, value); expect_value("flags_after_frame_rst", value, 0, 0);
+    end
+    // a rank switch under tCCD + 2 may collide on the bus, so only its spacing is judged
+    if (gap_override == 0 || gap_override >= 10) begin
+      read_register(8'h22, value); expect_value("errors", value, 0, 0);
+      read_register(8'h23, value); expect_value("bits", value, 16 * mission_reads, 16 * mission_reads);
+    end
     expect_value("mission_spacing_min_tck", int'(spacing_min / Tck), gap_override == 0 ? 10 : gap_override, gap_override == 0 ? 10 : gap_override);
     expect_value("mission_spacing_max_tck", int'(spacing_max / Tck), gap_override == 0 ? 10 : gap_override, gap_override == 0 ? 10 : gap_override);
     $display("failures = %0d", failures);
