@@ -44,7 +44,7 @@ module taprill_gate_train
 
   typedef enum logic [4:0] {
     Idle, CoarseSweep, PickSlot, FineSweep, FineNext, IsolationStart, Isolation, IsolationCheck,
-    Place, Divide, Write, ProbeSetup, ProbeReads, ProbeFrame, ProbeNext, Fail
+    Place, Divide, Write, ProbeSetup, ProbeReads, ProbeFrame, ProbeNext, WindowCheck, Fail
   } state_e;
 
   typedef enum logic [1:0] {FindEdge, FindCpt} find_e;
@@ -493,15 +493,20 @@ module taprill_gate_train
               run_open_q <= 1'b0;
             end
             if (scan_q + 13'(scan_stride_q) > scan_end_q) begin
-              if (!best_valid_q && !probe_pass_q) begin
-                fail_flag_q <= Flags'(1) << FlagWindow;
-                state_q     <= Fail;
-              end else begin
-                state_q <= Place;
-              end
+              state_q <= WindowCheck;
             end else begin
               scan_q  <= scan_q + 13'(scan_stride_q);
               state_q <= ProbeSetup;
+            end
+          end
+
+          // a window under 0.1 tCK is no window
+          WindowCheck: begin
+            if (!best_valid_q || 13'd10 * (best_end_q - best_start_q) < 13'(cpt_q)) begin
+              fail_flag_q <= Flags'(1) << FlagWindow;
+              state_q     <= Fail;
+            end else begin
+              state_q <= Place;
             end
           end
 

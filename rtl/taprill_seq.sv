@@ -339,6 +339,8 @@ module taprill_seq
     if (timed_out) flags_now[FlagStepTimeout] = 1'b1;
     if (stray_i && training) flags_now[FlagReadTimeout] = 1'b1;
     if (state_q == Raise && raised_q == 4'(raises)) flags_now[FlagVerify] = 1'b1;
+    // a window too narrow at the gap raises the guard like a failed verify, until the last raise
+    if (state_q == Window && raised_q != 4'(raises)) flags_now[FlagWindow] = 1'b0;
     if (state_q == Start && mode_i > 3'd5) flags_now[FlagConfig] = 1'b1;
   end
 
@@ -447,7 +449,14 @@ module taprill_seq
           end
 
           Gate, Dqs, DqsAgain, Window, First: begin
-            if (done_gate || done_dqs) begin
+            if (state_q == Window && flag_gate[FlagWindow]) begin
+              step_count_q     <= '0;
+              engine_started_q <= 1'b0;
+              rank_q           <= '0;
+              frame_request_o  <= 1'b1;
+              after_frame_q    <= Raise;
+              state_q          <= Frame;
+            end else if (done_gate || done_dqs) begin
               step_count_q     <= '0;
               engine_started_q <= 1'b0;
               if (last_of(rank_q, ranks)) begin
@@ -544,7 +553,7 @@ module taprill_seq
       end
 
       // the gate engine asks for frame_rst between window probes
-      if (state_q == Window && !done_gate) frame_request_o <= frame_gate;
+      if (state_q == Window && !done_gate && flag_gate == '0) frame_request_o <= frame_gate;
     end
   end
 

@@ -45,6 +45,9 @@ for offset in -70 -11 -0.5 0.5 9 61 62; do
 done
 run missing +mode=2 +drop=100 +reads=500
 
+# a slow latch close narrows the far-to-near window, so verify raises the guard once
+run guard_raise +mode=2 +close=700 +expect_gap=11 +reads=500
+
 # arrival over one tCK in 64 steps, at fine steps from 5 to 19.5 ps
 for step in 5 8 12 19.5; do
     for k in $(seq 0 63); do

@@ -10,7 +10,6 @@ module taprill_lane_tb;
   localparam real GateTd = 100.0;
   localparam real GateFine0 = 300.0;
   localparam real GateOpen = 150.0;
-  localparam real GateClose = 200.0;
   localparam real StrobeZero = 900.0;
   localparam real StrobeStep = 5.0;
   localparam real FirstStep = 16.0;
@@ -23,6 +22,9 @@ module taprill_lane_tb;
 
   real flight [4];
   real GateStep = 8.0;        // ps a gate fine code
+  real GateClose = 200.0;     // ps from the 9th falling edge to the latch's close
+  int  expect_gap = 10;
+  int  expect_flags = 0;
   real OffsetRise = -11.0;    // mV
   real shift = 0.0;           // ps added to every rank's flight
   int  drop = -1;             // mission read whose strobe is lost
@@ -244,6 +246,9 @@ module taprill_lane_tb;
     if ($value$plusargs("offset=%f", OffsetRise)) ;
     if ($value$plusargs("shift=%f", shift)) ;
     if ($value$plusargs("drop=%d", drop)) ;
+    if ($value$plusargs("close=%f", GateClose)) ;
+    if ($value$plusargs("expect_gap=%d", expect_gap)) ;
+    if ($value$plusargs("expect_flags=%d", expect_flags)) ;
     // ranks along the fly-by bus, 0.9 ns from first to last; one-rank mode centres lower
     ranks = mode == 0 ? 1 : (mode <= 2 ? 2 : (mode <= 4 ? 3 : 4));
     for (int r = 0; r < ranks; r++) flight[r] = shift + (ranks == 1 ? 300.0 : 300.0 + r * 900.0 / (ranks - 1));
@@ -280,14 +285,18 @@ module taprill_lane_tb;
       $display("failures = %0d", failures);
       $finish;
     end
-    expect_value("flags", value, 0, 0);
+    expect_value("flags", value, expect_flags, expect_flags);
+    if (expect_flags != 0) begin
+      $display("failures = %0d", failures);
+      $finish;
+    end
     expect_value("train_done", train_done, 1, 1);
     read_register(8'h0a, value);
     expect_value("trim_rise", value[5:0], rule_code(OffsetRise), rule_code(OffsetRise));
     expect_value("trim_fall", value[13:8], rule_code(OffsetFall), rule_code(OffsetFall));
     read_register(8'h09, value); $display("vref %0d", value);
     read_register(8'h0b, value); $display("gap 0x%08x", value);
-    expect_value("gap_tck", value[4:0], 10, 10);
+    expect_value("gap_tck", value[4:0], expect_gap, expect_gap);
     read_register(8'h0c, value); $display("cpt %0d delta %0d", value[9:0], value[28:16]);
     expect_value("cpt", value[9:0], int'(Tck / GateStep) - 2, int'(Tck / GateStep) + 2);
     for (int r = 0; r < ranks; r++) begin
@@ -333,8 +342,8 @@ module taprill_lane_tb;
       read_register(8'h22, value); expect_value("errors", value, 0, 0);
       read_register(8'h23, value); expect_value("bits", value, 16 * mission_reads, 16 * mission_reads);
     end
-    expect_value("mission_spacing_min_tck", int'(spacing_min / Tck), gap_override == 0 ? 10 : gap_override, gap_override == 0 ? 10 : gap_override);
-    expect_value("mission_spacing_max_tck", int'(spacing_max / Tck), gap_override == 0 ? 10 : gap_override, gap_override == 0 ? 10 : gap_override);
+    expect_value("mission_spacing_min_tck", int'(spacing_min / Tck), gap_override == 0 ? expect_gap : gap_override, gap_override == 0 ? expect_gap : gap_override);
+    expect_value("mission_spacing_max_tck", int'(spacing_max / Tck), gap_override == 0 ? expect_gap : gap_override, gap_override == 0 ? expect_gap : gap_override);
     $display("failures = %0d", failures);
     $finish;
   end
