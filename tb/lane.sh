@@ -18,16 +18,19 @@ if ! iverilog -g2012 -Wno-timescale -s taprill_lane_tb -o "$work/lane.vvp" \
     exit 1
 fi
 
-cases=0
-failures=0
+# cases run two at a time, each judged by its own log at the end
+names=()
+running=0
 run() {
     local name=$1
     shift
-    cases=$((cases + 1))
-    if ! vvp -n "$work/lane.vvp" "$@" > "$work/$name.log" 2>&1 \
-            || ! grep -q '^failures = 0$' "$work/$name.log"; then
-        failures=$((failures + 1))
-        echo "lane_tb: case $name failed ($*)" >&2
+    names+=("$name")
+    echo "$*" > "$work/$name.args"
+    vvp -n "$work/lane.vvp" "$@" > "$work/$name.log" 2>&1 &
+    running=$((running + 1))
+    if [ "$running" -ge 2 ]; then
+        wait -n
+        running=$((running - 1))
     fi
 }
 
@@ -55,7 +58,16 @@ for step in 5 8 12 19.5; do
     done
 done
 
+wait
+failures=0
+for name in "${names[@]}"; do
+    if ! grep -q '^failures = 0$' "$work/$name.log"; then
+        failures=$((failures + 1))
+        echo "lane_tb: case $name failed ($(cat "$work/$name.args"))" >&2
+    fi
+done
 echo "failures = $failures"
-echo "cases = $cases"
+echo "cases = ${#names[@]}"
 times > "$work/times.txt"
 awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "lane_tb: %.1f CPU-s\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt" >&2
+[ "$failures" -eq 0 ]

@@ -21,6 +21,7 @@ module taprill_lane_tb;
   localparam real TrimStep = 2.0;
 
   real flight [4];
+  real skew [4];             // DQ later than DQS, ps, so each rank has its own DQS code
   real GateStep = 8.0;        // ps a gate fine code
   real GateClose = 200.0;     // ps from the 9th falling edge to the latch's close
   int  expect_gap = 10;
@@ -130,7 +131,7 @@ module taprill_lane_tb;
     idle_gap = bursts == 0 ? 1.0e9 : pad - (preamble[(bursts - 1) % 1024] + 18.0 * Ui);
     preamble[bursts % 1024] = pad;
     bursts = bursts + 1;
-    early = idle_gap > 2.0 * Tck ? EarlyIdle : EarlyAfter;
+    early = (idle_gap > 2.0 * Tck ? EarlyIdle : EarlyAfter) + 20.0 * rank;
 
     #(start + (N0 + coarse_taken) * Tck - $realtime);
     fine = gate_code;
@@ -160,7 +161,7 @@ module taprill_lane_tb;
       if (k == 0)      sample = pad - early + first * FirstStep + strobe;
       else if (k == 1) sample = pad + Ui + EdgeLate + strobe;
       else             sample = pad + k * Ui + strobe;
-      centre = pad + 2.0 * Ui + k * Ui + 0.5 * Ui;
+      centre = pad + 2.0 * Ui + k * Ui + 0.5 * Ui + skew[rank];
       if (calibrating) got[k] = k % 2 == 0 ? rise_decision : fall_decision;
       else if ((sample - centre) < HalfEye && (centre - sample) < HalfEye
                && vref >= vref_low[rank] && vref <= vref_high[rank]) got[k] = sent[k];
@@ -251,7 +252,10 @@ module taprill_lane_tb;
     if ($value$plusargs("expect_flags=%d", expect_flags)) ;
     // ranks along the fly-by bus, 0.9 ns from first to last; one-rank mode centres lower
     ranks = mode == 0 ? 1 : (mode <= 2 ? 2 : (mode <= 4 ? 3 : 4));
-    for (int r = 0; r < ranks; r++) flight[r] = shift + (ranks == 1 ? 300.0 : 300.0 + r * 900.0 / (ranks - 1));
+    for (int r = 0; r < ranks; r++) begin
+      flight[r] = shift + (ranks == 1 ? 300.0 : 300.0 + r * 900.0 / (ranks - 1));
+      skew[r] = 40.0 * r;
+    end
     if (mode == 0) begin
       vref_low[0] = 8;
       vref_high[0] = 30;
