@@ -1,11 +1,9 @@
 // DQS training of one rank. In eye mode the DQS code is swept in steps of two, four reads a
-// code 10 tCK apart, and the aligned checker judges bits 2 to 15; the longest passing run
-// must have a failing code on both sides, and the code goes to its centre. In first-edge mode
-// the trim code is swept with bit 0 judged in reads after an idle bus and in reads after the
-// partner at the trained gap, each at the DQS codes of both eye edges. At the right edge bit 0
-// passes up to the trim that centres it and at the left edge from there on, so the two counts
-// give each window's centre even where the trim range clips the window. The code is placed
-// midway between the idle and the partner centre.
+// code 10 tCK apart, with bits 2 to 15 judged by the aligned checker, and the code goes to the
+// centre of the longest passing run, which must fail on both sides. In first-edge mode the trim
+// code is swept with bit 0 judged after an idle bus and after the partner at the trained gap,
+// each at both eye edges, where bit 0 passes up to and from the centring trim respectively.
+// The code is placed midway between the idle and the partner centre.
 module taprill_dqs_train
   import taprill_pkg::*;
 (
@@ -44,8 +42,9 @@ module taprill_dqs_train
   localparam int unsigned EyeStep = 2;
   localparam int unsigned EyeCodes = (DqsCodeMax + 1) / EyeStep;
   localparam int unsigned EyeReads = EyeCodes * DqsBurstsPerCode;
-  localparam int unsigned FirstReadsPerCode = 6;  // idle, idle, partner, rank, partner, rank,
-                                                  // each pair of rank reads at the right then left eye edge
+  // A trim code takes two reads after idle and two partner and rank pairs, the rank reads
+  // of each kind first at the right and then at the left eye edge.
+  localparam int unsigned FirstReadsPerCode = 6;
   localparam int unsigned FirstReads = (FirstCodeMax + 1) * FirstReadsPerCode;
 
   typedef enum logic [2:0] {Idle, Sweep, Centre, Write, Fail} state_e;
@@ -55,7 +54,7 @@ module taprill_dqs_train
   logic [1:0]  rank_q, partner_q;
   logic [4:0]  gap_q, same_rank_q;
   logic [Flags-1:0] fail_flag_q;
-  logic [10:0] issued_q, received_q;
+  logic [10:0] sent_q, received_q;
   logic        code_pass_q;
   logic        write_step_q;
 
@@ -67,10 +66,10 @@ module taprill_dqs_train
   // first-edge passes at the eye's right and left edge, one bit a trim code
   logic [15:0] idle_right_q, idle_left_q, after_right_q, after_left_q;
 
-  // request of read number issued_q
-  logic [6:0]  issue_code;
-  logic [3:0]  issue_first;
-  logic [2:0]  issue_slot;
+  // request of read number sent_q
+  logic [6:0]  send_code;
+  logic [3:0]  send_first;
+  logic [2:0]  send_slot;
   logic [7:0]  result_code;
   logic [3:0]  result_first;
   logic [2:0]  result_slot;
@@ -84,27 +83,27 @@ module taprill_dqs_train
   assign eye_right = rank_eye_i[rank_q*16 + 8 +: 8];
 
   always_comb begin
-    issue_code   = 7'(issued_q >> 2);
-    issue_first  = 4'(issued_q / 11'(FirstReadsPerCode));
-    issue_slot   = 3'(issued_q % 11'(FirstReadsPerCode));
+    send_code   = 7'(sent_q >> 2);
+    send_first  = 4'(sent_q / 11'(FirstReadsPerCode));
+    send_slot   = 3'(sent_q % 11'(FirstReadsPerCode));
     result_code  = 8'(received_q >> 2) << 1;
     result_first = 4'(received_q / 11'(FirstReadsPerCode));
     result_slot  = 3'(received_q % 11'(FirstReadsPerCode));
   end
 
   always_comb begin
-    request_valid_o       = state_q == Sweep && issued_q < (first_q ? 11'(FirstReads) : 11'(EyeReads));
+    request_valid_o       = state_q == Sweep && sent_q < (first_q ? 11'(FirstReads) : 11'(EyeReads));
     request_o.rank        = rank_q;
     request_o.codes       = own_codes;
     request_o.spacing_tck = same_rank_q;
     request_o.gate_only   = 1'b0;
-    request_o.tag         = 12'(issued_q);
+    request_o.tag         = 12'(sent_q);
     if (!first_q) begin
-      request_o.codes.dqs_code = 8'(issue_code) << 1;
+      request_o.codes.dqs_code = 8'(send_code) << 1;
     end else begin
-      request_o.codes.first_code = issue_first;
-      request_o.codes.dqs_code   = (issue_slot == 3'd0 || issue_slot == 3'd3) ? eye_right : eye_left;
-      case (issue_slot)
+      request_o.codes.first_code = send_first;
+      request_o.codes.dqs_code   = (send_slot == 3'd0 || send_slot == 3'd3) ? eye_right : eye_left;
+      case (send_slot)
         3'd0, 3'd1: request_o.spacing_tck = 5'(GateSpacingTck);
         3'd2, 3'd4: begin
           request_o.rank        = partner_q;
@@ -121,7 +120,7 @@ module taprill_dqs_train
     for (int k = 0; k < 16; k++) ones = ones + 5'(pass[k]);
   endfunction
 
-  // at the right edge bit 0 passes up to the centring trim, at the left edge from it on
+  // pass counts
   logic [4:0] idle_right, idle_left, after_right, after_left;
   logic [6:0] first_sum;
 
@@ -147,7 +146,7 @@ module taprill_dqs_train
       gap_q        <= '0;
       same_rank_q  <= '0;
       fail_flag_q  <= '0;
-      issued_q     <= '0;
+      sent_q     <= '0;
       received_q   <= '0;
       code_pass_q  <= 1'b1;
       write_step_q <= 1'b0;
@@ -182,7 +181,7 @@ module taprill_dqs_train
               partner_q    <= partner_i;
               gap_q        <= gap_i;
               same_rank_q  <= same_rank_tck_i;
-              issued_q     <= '0;
+              sent_q     <= '0;
               received_q   <= '0;
               code_pass_q  <= 1'b1;
               run_open_q   <= 1'b0;
@@ -196,7 +195,7 @@ module taprill_dqs_train
           end
 
           Sweep: begin
-            if (request_valid_o && request_ready_i) issued_q <= issued_q + 11'd1;
+            if (request_valid_o && request_ready_i) sent_q <= sent_q + 11'd1;
             if (missing_i || pair_error_i) begin
               fail_flag_q <= Flags'(1) << (missing_i ? FlagMissing : FlagFirstPair);
               state_q     <= Fail;

@@ -57,11 +57,11 @@ module taprill_gate_train
   logic [Flags-1:0] fail_flag_q;
 
   // coarse sweep bookkeeping
-  logic [3:0]  issue_coarse_q, issue_step_q;
-  logic [7:0]  issued_q, received_q;
+  logic [3:0]  send_coarse_q, send_step_q;
+  logic [7:0]  sent_q, received_q;
   logic [3:0]  first_high_q [16];
 
-  // fine sweep: count reads at base + k * stride in one slot
+  // fine sweep in one slot
   logic [3:0]  sweep_slot_q;
   logic [8:0]  sweep_base_q;
   logic [3:0]  sweep_stride_q;
@@ -97,16 +97,16 @@ module taprill_gate_train
 
   assign own_codes     = rank_codes_i[rank_q];
   assign partner_codes = rank_codes_i[partner_q];
-  assign sweep_code    = sweep_base_q + 9'(sweep_stride_q) * 9'(issued_q);
+  assign sweep_code    = sweep_base_q + 9'(sweep_stride_q) * 9'(sent_q);
 
-  assign coarse_phase    = state_q == CoarseSweep && issued_q < 8'(16 * GateStrideSteps);
-  assign fine_phase      = state_q == FineSweep && issued_q < sweep_count_q;
-  assign isolation_phase = state_q == Isolation && issued_q < 8'd3;
-  assign probe_phase     = state_q == ProbeReads && issued_q < 8'd4;
+  assign coarse_phase    = state_q == CoarseSweep && sent_q < 8'(16 * GateStrideSteps);
+  assign fine_phase      = state_q == FineSweep && sent_q < sweep_count_q;
+  assign isolation_phase = state_q == Isolation && sent_q < 8'd3;
+  assign probe_phase     = state_q == ProbeReads && sent_q < 8'd4;
 
   // positions a quarter, a half and three quarters of a tCK before the edge
   always_comb begin
-    isolation_offset   = 13'(cpt_q >> 2) * 13'(issued_q + 8'd1);
+    isolation_offset   = 13'(cpt_q >> 2) * 13'(sent_q + 8'd1);
     if (13'(edge_code_q) >= isolation_offset) begin
       isolation_slot = slot_q;
       isolation_code = 9'(13'(edge_code_q) - isolation_offset);
@@ -128,11 +128,11 @@ module taprill_gate_train
     request_o.codes       = own_codes;
     request_o.spacing_tck = 5'(GateSpacingTck);
     request_o.gate_only   = !window_q;
-    request_o.tag         = 12'(issued_q);
+    request_o.tag         = 12'(sent_q);
     if (coarse_phase) begin
-      request_o.codes.coarse    = issue_coarse_q;
-      request_o.codes.gate_code = 9'(GateStride) * 9'(issue_step_q);
-      request_o.tag             = {4'h0, issue_coarse_q, issue_step_q};
+      request_o.codes.coarse    = send_coarse_q;
+      request_o.codes.gate_code = 9'(GateStride) * 9'(send_step_q);
+      request_o.tag             = {4'h0, send_coarse_q, send_step_q};
     end else if (fine_phase) begin
       request_o.codes.coarse    = sweep_slot_q;
       request_o.codes.gate_code = sweep_code;
@@ -140,10 +140,10 @@ module taprill_gate_train
       request_o.codes.coarse    = isolation_slot;
       request_o.codes.gate_code = isolation_code;
     end else if (probe_phase) begin
-      // partner, rank, partner, rank: the first read follows an idle bus
-      request_o.rank  = issued_q[0] ? rank_q : partner_q;
-      request_o.codes = issued_q[0] ? probe_codes : partner_codes;
-      if (issued_q != '0) request_o.spacing_tck = gap_q;
+      // partner and rank in turn, after an idle bus
+      request_o.rank  = sent_q[0] ? rank_q : partner_q;
+      request_o.codes = sent_q[0] ? probe_codes : partner_codes;
+      if (sent_q != '0) request_o.spacing_tck = gap_q;
     end
   end
 
@@ -162,8 +162,8 @@ module taprill_gate_train
     end
   end
 
-  logic [12:0] lead;
-  assign lead = 13'(cpt_q >> 2) + 13'(cpt_q >> 3) + 13'(cpt_q >> 5);
+  logic [12:0] gate_early;
+  assign gate_early = 13'(cpt_q >> 2) + 13'(cpt_q >> 3) + 13'(cpt_q >> 5);
 
   logic accepted;
   assign accepted = request_valid_o && request_ready_i;
@@ -178,9 +178,9 @@ module taprill_gate_train
       gap_q           <= '0;
       window_q        <= 1'b0;
       fail_flag_q     <= '0;
-      issue_coarse_q  <= '0;
-      issue_step_q    <= '0;
-      issued_q        <= '0;
+      send_coarse_q  <= '0;
+      send_step_q    <= '0;
+      sent_q        <= '0;
       received_q      <= '0;
       for (int c = 0; c < 16; c++) first_high_q[c] <= 4'hf;
       sweep_slot_q    <= '0;
@@ -229,7 +229,7 @@ module taprill_gate_train
               partner_q  <= partner_i;
               gap_q      <= gap_i;
               window_q   <= window_i;
-              issued_q   <= '0;
+              sent_q   <= '0;
               received_q <= '0;
               if (window_i) begin
                 // scan from 1.5 tCK before the edge to 0.25 tCK after it
@@ -245,8 +245,8 @@ module taprill_gate_train
                 best_end_q    <= '0;
                 state_q       <= ProbeSetup;
               end else begin
-                issue_coarse_q <= '0;
-                issue_step_q   <= '0;
+                send_coarse_q <= '0;
+                send_step_q   <= '0;
                 for (int c = 0; c < 16; c++) first_high_q[c] <= 4'hf;
                 state_q        <= CoarseSweep;
               end
@@ -256,12 +256,12 @@ module taprill_gate_train
           // coarse sweep, every slot at fine codes 0, 28, ... 280
           CoarseSweep: begin
             if (accepted) begin
-              issued_q <= issued_q + 8'd1;
-              if (issue_step_q == 4'(GateStrideSteps - 1)) begin
-                issue_step_q   <= '0;
-                issue_coarse_q <= issue_coarse_q + 4'd1;
+              sent_q <= sent_q + 8'd1;
+              if (send_step_q == 4'(GateStrideSteps - 1)) begin
+                send_step_q   <= '0;
+                send_coarse_q <= send_coarse_q + 4'd1;
               end else begin
-                issue_step_q <= issue_step_q + 4'd1;
+                send_step_q <= send_step_q + 4'd1;
               end
             end
             if (result_valid_i) begin
@@ -276,13 +276,13 @@ module taprill_gate_train
             find_q         <= FindEdge;
             sweep_stride_q <= 4'd8;
             sweep_found_q  <= 1'b0;
-            issued_q       <= '0;
+            sent_q       <= '0;
             received_q     <= '0;
             if (!slot_found) begin
               fail_flag_q <= Flags'(1) << FlagGateEdge;
               state_q     <= Fail;
             end else if (first_high_q[slot_first] != '0) begin
-              // edge between the last low and the first high sample of this slot
+              // edge inside this slot
               sweep_slot_q  <= slot_first;
               sweep_base_q   <= 9'(GateStride) * 9'(first_high_q[slot_first] - 4'd1);
               sweep_stride_q <= 4'd7;
@@ -292,7 +292,7 @@ module taprill_gate_train
               fail_flag_q <= Flags'(1) << FlagGateEdge;
               state_q     <= Fail;
             end else begin
-              // high from fine code 0: the edge lies past the last sample of the slot before
+              // A slot that is high from fine code 0 has its edge past the last sample of the slot before.
               sweep_slot_q  <= slot_first - 4'd1;
               sweep_base_q  <= 9'(GateSweepSpan);
               sweep_count_q <= 8'((GateCodeMax - GateSweepSpan) / 8 + 1);
@@ -300,9 +300,9 @@ module taprill_gate_train
             end
           end
 
-          // first high sample of a sweep; the first sample must be low
+          // first high sample of a sweep
           FineSweep: begin
-            if (accepted) issued_q <= issued_q + 8'd1;
+            if (accepted) sent_q <= sent_q + 8'd1;
             if (result_valid_i) begin
               received_q <= received_q + 8'd1;
               if (result_i.sample && !sweep_found_q) begin
@@ -314,7 +314,7 @@ module taprill_gate_train
           end
 
           FineNext: begin
-            issued_q      <= '0;
+            sent_q      <= '0;
             received_q    <= '0;
             sweep_found_q <= 1'b0;
             if (!sweep_found_q || (sweep_stride_q != 4'd1 && sweep_first_q == '0)) begin
@@ -332,7 +332,7 @@ module taprill_gate_train
               find_q         <= FindCpt;
               sweep_stride_q <= 4'd8;
               if (sweep_base_q + 9'(sweep_first_q) >= 9'(CptSlotSplit)) begin
-                // later slot: the edge sits one tCK lower in fine code
+                // same edge from the later slot
                 if (sweep_slot_q == 4'(CoarseMax)) begin
                   fail_flag_q <= Flags'(1) << FlagCpt;
                   state_q     <= Fail;
@@ -346,7 +346,7 @@ module taprill_gate_train
                 fail_flag_q <= Flags'(1) << FlagCpt;
                 state_q     <= Fail;
               end else begin
-                // earlier slot: the edge sits one tCK higher, after a tCK of low
+                // same edge from the earlier slot, after a tCK of low
                 sweep_slot_q  <= sweep_slot_q - 4'd1;
                 sweep_base_q  <= sweep_base_q + 9'(sweep_first_q);
                 sweep_count_q <= 8'((9'(GateCodeMax) - sweep_base_q - 9'(sweep_first_q)) >> 3) + 8'd1;
@@ -375,7 +375,7 @@ module taprill_gate_train
           end
 
           Isolation: begin
-            if (accepted) issued_q <= issued_q + 8'd1;
+            if (accepted) sent_q <= sent_q + 8'd1;
             if (result_valid_i) begin
               received_q <= received_q + 8'd1;
               if (result_i.sample) isolation_low_q <= 2'd1;
@@ -387,12 +387,12 @@ module taprill_gate_train
             if (isolation_low_q != '0) begin
               fail_flag_q <= Flags'(1) << FlagGateIsolated;
               state_q     <= Fail;
-            end else if (edge_q < lead) begin
+            end else if (edge_q < gate_early) begin
               fail_flag_q <= Flags'(1) << FlagCoarseRange;
               state_q     <= Fail;
             end else begin
-              position_q  <= edge_q - lead;
-              remainder_q <= edge_q - lead;
+              position_q  <= edge_q - gate_early;
+              remainder_q <= edge_q - gate_early;
               coarse_q    <= '0;
               return_q    <= Write;
               write_step_q <= '0;
@@ -443,11 +443,11 @@ module taprill_gate_train
             endcase
           end
 
-          // window scan: one probe of four reads a position
+          // window scan, four reads a position
           ProbeSetup: begin
             remainder_q  <= scan_q;
             coarse_q     <= '0;
-            issued_q     <= '0;
+            sent_q     <= '0;
             received_q   <= '0;
             probe_pass_q <= 1'b1;
             return_q     <= ProbeReads;
@@ -455,7 +455,7 @@ module taprill_gate_train
           end
 
           ProbeReads: begin
-            if (accepted) issued_q <= issued_q + 8'd1;
+            if (accepted) sent_q <= sent_q + 8'd1;
             if (missing_i || pair_error_i) probe_pass_q <= 1'b0;
             if (result_valid_i) begin
               received_q <= received_q + 8'd1;

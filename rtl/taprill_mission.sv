@@ -1,7 +1,7 @@
-// Mission traffic: a register-set number of reads, alternating between two ranks or taking
-// every rank in turn, at the trained gap (tCCD + 2 between reads of one rank). Every burst is
-// counted by the aligned checker. A missing strobe or a bad word pair stops the traffic with
-// a flag until frame_rst has been applied.
+// Mission traffic. A register-set number of reads alternates between two ranks, or takes
+// every rank in turn, at the trained gap (tCCD + 2 between reads of one rank), and every burst
+// is counted by the aligned checker. A missing strobe or a bad word pair stops the traffic
+// with a flag until frame_rst has been applied.
 module taprill_mission
   import taprill_pkg::*;
 (
@@ -39,7 +39,7 @@ module taprill_mission
   typedef enum logic [1:0] {Idle, Run, Drain, Stopped} state_e;
 
   state_e      state_q;
-  logic [31:0] issued_q, target_q;
+  logic [31:0] sent_q, target_q;
   logic [1:0]  rank_a_q, rank_b_q, next_rank_q, previous_rank_q;
   logic        every_rank_q, started_q;
   logic [4:0]  gap_q, same_rank_q;
@@ -51,13 +51,13 @@ module taprill_mission
   assign count_o       = busy_o;
 
   always_comb begin
-    request_valid_o       = state_q == Run && (target_q == '0 || issued_q < target_q);
+    request_valid_o       = state_q == Run && (target_q == '0 || sent_q < target_q);
     request_o.rank        = next_rank_q;
     request_o.codes       = rank_codes_i[next_rank_q];
     request_o.spacing_tck = !started_q ? 5'(GateSpacingTck)
                           : (next_rank_q == previous_rank_q ? same_rank_q : gap_q);
     request_o.gate_only   = 1'b0;
-    request_o.tag         = 12'(issued_q);
+    request_o.tag         = 12'(sent_q);
   end
 
   logic accepted;
@@ -66,7 +66,7 @@ module taprill_mission
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q         <= Idle;
-      issued_q        <= '0;
+      sent_q        <= '0;
       target_q        <= '0;
       rank_a_q        <= '0;
       rank_b_q        <= '0;
@@ -91,7 +91,7 @@ module taprill_mission
         Idle: begin
           if (start_i) begin
             target_q      <= reads_i;
-            issued_q      <= '0;
+            sent_q      <= '0;
             rank_a_q      <= rank_a_i;
             rank_b_q      <= rank_b_i;
             every_rank_q  <= every_rank_i;
@@ -108,7 +108,7 @@ module taprill_mission
 
         Run: begin
           if (accepted) begin
-            issued_q        <= issued_q + 32'd1;
+            sent_q        <= sent_q + 32'd1;
             started_q       <= 1'b1;
             previous_rank_q <= next_rank_q;
             if (every_rank_q) next_rank_q <= (3'(next_rank_q) + 3'd1 >= ranks_q) ? 2'd0 : next_rank_q + 2'd1;
@@ -117,7 +117,7 @@ module taprill_mission
           if (missing_i || pair_error_i) begin
             flag_o  <= Flags'(1) << (missing_i ? FlagMissing : FlagFirstPair);
             state_q <= Stopped;
-          end else if (stop_i || (target_q != '0 && issued_q + 32'(accepted) >= target_q)) begin
+          end else if (stop_i || (target_q != '0 && sent_q + 32'(accepted) >= target_q)) begin
             state_q <= Drain;
           end
         end

@@ -1,8 +1,8 @@
 // Slicer offset calibration. With cal_en on, the CTLE input sits at vref and clk800 clocks
 // the strobe path, so each read returns eight decisions of the rise slicer (even bits) and
-// eight of the fall slicer (odd bits). Both slicers are trimmed together: the decision d0 at
-// code 0 sets the sign, then a successive approximation keeps each magnitude bit whose
-// decision is still d0. A slicer that keeps d0 at full magnitude is flagged and left there.
+// eight of the fall slicer (odd bits). Both slicers are trimmed together, the decision d0 at
+// code 0 setting the sign and a successive approximation then keeping each magnitude bit
+// whose decision is still d0. A slicer that keeps d0 at full magnitude is flagged and left there.
 module taprill_offset_cal
   import taprill_pkg::*;
 (
@@ -34,8 +34,8 @@ module taprill_offset_cal
   typedef enum logic [2:0] {Idle, Apply, Settle, Collect, Decide, Finish} state_e;
 
   state_e     state_q;
-  logic [2:0] round_q;        // 0: code 0, 1 to 5: magnitude bits 4 to 0
-  logic [3:0] issued_q, received_q;
+  logic [2:0] round_q;        // code 0, then magnitude bits 4 to 0
+  logic [3:0] sent_q, received_q;
   logic [2:0] settle_q;
   logic [6:0] ones_rise_q, ones_fall_q;
   logic       first_rise_q, first_fall_q;      // d0 of each slicer
@@ -62,12 +62,12 @@ module taprill_offset_cal
   end
 
   // reads
-  assign request_valid_o        = state_q == Collect && issued_q < 4'(CalReadsPerStep);
+  assign request_valid_o        = state_q == Collect && sent_q < 4'(CalReadsPerStep);
   assign request_o.rank         = 2'd0;
   assign request_o.codes        = codes_i;
   assign request_o.spacing_tck  = 5'(DqsSpacingTck);
   assign request_o.gate_only    = 1'b0;
-  assign request_o.tag          = 12'(issued_q);
+  assign request_o.tag          = 12'(sent_q);
 
   // trim codes of this round, sign-magnitude
   logic [5:0] code_rise, code_fall;
@@ -79,7 +79,7 @@ module taprill_offset_cal
     if (!rst_ni) begin
       state_q          <= Idle;
       round_q          <= '0;
-      issued_q         <= '0;
+      sent_q         <= '0;
       received_q       <= '0;
       settle_q         <= '0;
       ones_rise_q      <= '0;
@@ -123,7 +123,7 @@ module taprill_offset_cal
           Settle: begin
             settle_q <= settle_q + 3'd1;
             if (settle_q == 3'(SettleCycles)) begin
-              issued_q    <= '0;
+              sent_q    <= '0;
               received_q  <= '0;
               ones_rise_q <= '0;
               ones_fall_q <= '0;
@@ -132,7 +132,7 @@ module taprill_offset_cal
           end
 
           Collect: begin
-            if (request_valid_o && request_ready_i) issued_q <= issued_q + 4'd1;
+            if (request_valid_o && request_ready_i) sent_q <= sent_q + 4'd1;
             if (result_valid_i) begin
               if (result_i.lost) begin
                 flag_o[FlagReadTimeout] <= 1'b1;

@@ -1,4 +1,4 @@
-// Taprill logic: shared constants, register map and types
+// Taprill logic constants, register map and types
 package taprill_pkg;
 
   // lane geometry
@@ -28,7 +28,7 @@ package taprill_pkg;
   // the code hold of an untrained read is counted from the code's upper bits.
   localparam int unsigned FineShiftTck = 6;
 
-  // modes of the bus (ranks: 1, 2, 2, 3, 3, 4)
+  // modes of the bus, with 1, 2, 2, 3, 3 and 4 ranks
   typedef enum logic [2:0] {
     Mode1D1R   = 3'd0,
     Mode1D2R   = 3'd1,
@@ -117,7 +117,7 @@ package taprill_pkg;
     logic [3:0] first_code;
   } read_codes_t;
 
-  // a read asked of the issuer
+  // a read asked of the command logic
   typedef struct packed {
     logic [1:0]  rank;
     read_codes_t codes;
@@ -126,7 +126,7 @@ package taprill_pkg;
     logic [11:0] tag;
   } read_request_t;
 
-  // what came back for one read, in issue order
+  // what came back for one read, in command order
   typedef struct packed {
     logic [11:0] tag;
     logic [15:0] error_bits;   // received XOR expected, bit 0 first
@@ -135,7 +135,7 @@ package taprill_pkg;
     logic        lost;         // no burst within the read time-out
   } read_result_t;
 
-  // PRBS7 (x^7 + x^6 + 1) advanced by one burst: {next state, 16 bits with bit 0 first}
+  // PRBS7 (x^7 + x^6 + 1) one burst at a time, as {next state, bits with bit 0 first}
   function automatic logic [22:0] prbs_burst(input logic [6:0] state);
     logic [6:0] s;
     logic [15:0] bits;

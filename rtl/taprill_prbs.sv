@@ -21,7 +21,7 @@ module taprill_prbs
 
   localparam logic [6:0] Seed = 7'h7f;
 
-  // generator, one burst a read in issue order
+  // generator, one burst a read in command order
   logic [6:0]  state_q;
   logic [22:0] step;
 

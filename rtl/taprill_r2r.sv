@@ -1,9 +1,8 @@
-// Rank-to-rank training. The gap step takes the first and last rank of the mode, computes
-// the spread of their trained edge positions (coarse times cpt plus fine, so two ranks in
-// different coarse slots compare correctly), rounds it up to whole tCK and adds tCCD and the
-// guard, never below tCCD + 2. It also checks that every middle rank lies inside that span.
-// The verify step reads the pair, then every rank in turn, at the gap and checks all bits.
-// The compress step makes the smallest coarse slot the read-latency base.
+// Rank-to-rank training. The gap step rounds the spread of the first and last rank's edge
+// positions (coarse times cpt plus fine, so ranks in different coarse slots compare correctly)
+// up to whole tCK, adds tCCD and the guard, never going below tCCD + 2, and checks that every
+// middle rank lies inside that span. The verify step reads the pair and then every rank in
+// turn at the gap, and the compress step makes the smallest coarse slot the read-latency base.
 module taprill_r2r
   import taprill_pkg::*;
 (
@@ -52,7 +51,7 @@ module taprill_r2r
   logic [1:0]  last_rank;
   logic [12:0] delta_q, covered_q;
   logic [3:0]  spread_q;
-  logic [6:0]  issued_q, received_q;
+  logic [6:0]  sent_q, received_q;
   logic        pass_q;
   logic [2:0]  write_step_q;
   logic [6:0]  total_reads;
@@ -83,7 +82,7 @@ module taprill_r2r
     end
   end
 
-  // verify reads: the pair alternating, then every rank in turn
+  // verify reads
   logic [4:0] gap_value;
   logic [4:0] gap_q;
 
@@ -92,12 +91,12 @@ module taprill_r2r
                    : 5'(tccd_i) + 5'(spread_q) + 5'(guard_i) + 5'(raised_i);
 
   always_comb begin
-    request_valid_o       = state_q == Verify && issued_q < total_reads;
-    request_o.rank        = issued_q < 7'(PairReads) ? (issued_q[0] ? last_rank : 2'd0) : cycle_rank_q;
+    request_valid_o       = state_q == Verify && sent_q < total_reads;
+    request_o.rank        = sent_q < 7'(PairReads) ? (sent_q[0] ? last_rank : 2'd0) : cycle_rank_q;
     request_o.codes       = rank_codes_i[request_o.rank];
-    request_o.spacing_tck = issued_q == '0 ? 5'(GateSpacingTck) : gap_q;
+    request_o.spacing_tck = sent_q == '0 ? 5'(GateSpacingTck) : gap_q;
     request_o.gate_only   = 1'b0;
-    request_o.tag         = 12'(issued_q);
+    request_o.tag         = 12'(sent_q);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -107,7 +106,7 @@ module taprill_r2r
       delta_q      <= '0;
       covered_q    <= '0;
       spread_q     <= '0;
-      issued_q     <= '0;
+      sent_q     <= '0;
       received_q   <= '0;
       pass_q       <= 1'b0;
       write_step_q <= '0;
@@ -131,7 +130,7 @@ module taprill_r2r
           Idle: begin
             if (start_i) begin
               ranks_q      <= ranks_i;
-              issued_q     <= '0;
+              sent_q     <= '0;
               received_q   <= '0;
               pass_q       <= 1'b1;
               write_step_q <= '0;
@@ -147,7 +146,7 @@ module taprill_r2r
             end
           end
 
-          // spread rounded up to whole tCK, by repeated addition of cpt
+          // spread in whole tCK, rounded up
           Round: begin
             delta_q <= edge_high - edge_low;
             if (covered_q < edge_high - edge_low && spread_q != 4'hf && cpt_i != '0) begin
@@ -177,8 +176,8 @@ module taprill_r2r
 
           Verify: begin
             if (request_valid_o && request_ready_i) begin
-              issued_q <= issued_q + 7'd1;
-              if (issued_q >= 7'(PairReads))
+              sent_q <= sent_q + 7'd1;
+              if (sent_q >= 7'(PairReads))
                 cycle_rank_q <= (3'(cycle_rank_q) + 3'd1 == ranks_q) ? 2'd0 : cycle_rank_q + 2'd1;
             end
             if (missing_i || pair_error_i) pass_q <= 1'b0;

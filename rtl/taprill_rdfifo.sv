@@ -1,7 +1,7 @@
-// Read FIFO: the rise and fall demux words cross into clk_i through their own four-word
+// Read FIFO. The rise and fall demux words cross into clk_i through their own four-word
 // FIFOs and are paired by their first-of-burst flags into one 16-bit burst. A pair whose
-// flags disagree, or a second word without a first, is reported and dropped. A flush empties
-// both FIFOs and the pairing state; it follows frame_rst and every fall of cal_en.
+// flags disagree, or a second word without a first, is reported and dropped. A flush, which
+// follows frame_rst and every fall of cal_en, empties both FIFOs and the pairing state.
 module taprill_rdfifo
   import taprill_pkg::*;
 (

@@ -1,4 +1,4 @@
-// Register file: configuration, trained codes (read back and writable), status and counters.
+// Register file with the configuration, the trained codes (read back and writable), status and counters.
 // Training writes its results through the update port, which wins over a bus write in the
 // same cycle. Read data appears the cycle after reg_req_i.
 module taprill_regs

@@ -1,4 +1,4 @@
-// Taprill read-path logic: register bus, read issue and training around the analog lane
+// Taprill read-path logic with the register bus, read commands and training around the analog lane
 module taprill_top
   import taprill_pkg::*;
 (
@@ -129,13 +129,13 @@ module taprill_top
   assign rdata_o       = burst;
   assign rdata_valid_o = burst_valid;
 
-  // read issue
+  // read commands
   logic          request_valid, request_ready, result_valid, stray;
   logic          frame_request, frame_done, count_clear, count;
   read_request_t request;
   read_result_t  result;
 
-  taprill_issue u_issue (
+  taprill_command u_command (
     .clk_i,
     .rst_ni,
     .request_valid_i (request_valid),

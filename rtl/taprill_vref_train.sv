@@ -49,7 +49,7 @@ module taprill_vref_train
   logic [5:0] limit_low_q [Ranks];
   logic [5:0] limit_high_q [Ranks];
   logic [3:0] settle_q;
-  logic [2:0] issued_q, received_q;
+  logic [2:0] sent_q, received_q;
   logic       pass_q;
   logic [2:0] write_step_q;
   logic [5:0] common_q;
@@ -68,12 +68,12 @@ module taprill_vref_train
     end
   end
 
-  assign request_valid_o       = state_q == Probe && issued_q < 3'(ProbeReads);
+  assign request_valid_o       = state_q == Probe && sent_q < 3'(ProbeReads);
   assign request_o.rank        = rank_q;
   assign request_o.codes       = rank_codes_i[rank_q];
   assign request_o.spacing_tck = same_rank_q;
   assign request_o.gate_only   = 1'b0;
-  assign request_o.tag         = 12'(issued_q);
+  assign request_o.tag         = 12'(sent_q);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -92,7 +92,7 @@ module taprill_vref_train
         limit_high_q[r] <= 6'(VrefCodeMax);
       end
       settle_q     <= '0;
-      issued_q     <= '0;
+      sent_q     <= '0;
       received_q   <= '0;
       pass_q       <= 1'b0;
       write_step_q <= '0;
@@ -140,7 +140,7 @@ module taprill_vref_train
           Settle: begin
             settle_q <= settle_q + 4'd1;
             if (settle_q == 4'(SettleCycles)) begin
-              issued_q   <= '0;
+              sent_q   <= '0;
               received_q <= '0;
               pass_q     <= 1'b1;
               state_q    <= Probe;
@@ -148,7 +148,7 @@ module taprill_vref_train
           end
 
           Probe: begin
-            if (request_valid_o && request_ready_i) issued_q <= issued_q + 3'd1;
+            if (request_valid_o && request_ready_i) sent_q <= sent_q + 3'd1;
             if (result_valid_i) begin
               received_q <= received_q + 3'd1;
               if (result_i.lost || result_i.error_bits[15:2] != '0) pass_q <= 1'b0;
@@ -156,8 +156,7 @@ module taprill_vref_train
             end
           end
 
-          // lower limit: the lowest passing code in [low, high], high passes;
-          // upper limit: the highest passing code in [low, high], low passes
+          // The lower search keeps high_q passing and the upper search keeps low_q passing.
           Judge: begin
             state_q <= Choose;
             if (!checked_q) begin

@@ -1,4 +1,4 @@
-// Behavioural lane around taprill_top: training of two ranks, then mission traffic
+// Behavioural lane around taprill_top, training every rank of a mode and then running mission traffic
 `timescale 1ps / 1ps
 module taprill_lane_tb;
 
@@ -76,7 +76,7 @@ module taprill_lane_tb;
 
   always #2500 clk = ~clk;
 
-  // bus history: preamble edge of each burst
+  // preamble edge of each burst on the bus
   real preamble [1024];
   int  bursts = 0;
   real latch_close = 0.0;     // when the last opened latch closes
@@ -93,7 +93,7 @@ module taprill_lane_tb;
     end
   endfunction
 
-  // DRAM side PRBS7 (x^7 + x^6 + 1), seed 0x7f, 16 bits a read in issue order
+  // DRAM side PRBS7 (x^7 + x^6 + 1), seed 0x7f, 16 bits a read in command order
   logic [6:0] prbs = 7'h7f;
 
   function automatic logic [15:0] next_burst();
@@ -218,7 +218,7 @@ module taprill_lane_tb;
   int failures = 0;
   logic [31:0] value;
 
-  // the trim rule on a noiseless slicer: sign from d0, then the largest magnitude keeping d0
+  // trim rule on a noiseless slicer
   function automatic int rule_code(input real offset);
     int magnitude;
     magnitude = 0;
@@ -250,7 +250,7 @@ module taprill_lane_tb;
     if ($value$plusargs("close=%f", GateClose)) ;
     if ($value$plusargs("expect_gap=%d", expect_gap)) ;
     if ($value$plusargs("expect_flags=%d", expect_flags)) ;
-    // ranks along the fly-by bus, 0.9 ns from first to last; one-rank mode centres lower
+    // ranks along the fly-by bus, 0.9 ns from first to last, and a lower VREF centre in one-rank mode
     ranks = mode == 0 ? 1 : (mode <= 2 ? 2 : (mode <= 4 ? 3 : 4));
     for (int r = 0; r < ranks; r++) begin
       flight[r] = shift + (ranks == 1 ? 300.0 : 300.0 + r * 900.0 / (ranks - 1));
@@ -281,7 +281,7 @@ module taprill_lane_tb;
     read_register(8'h03, value); $display("status 0x%08x", value);
     read_register(8'h04, value); $display("flags  0x%08x", value);
     if (rule_code(OffsetRise) % 32 == 31) begin
-      // beyond the trim range: flagged, trim left at full magnitude
+      // beyond the trim range, so flagged and left at full magnitude
       expect_value("trim_rise_flag", value[0], 1, 1);
       expect_value("train_fail", train_fail, 1, 1);
       read_register(8'h0a, value);
@@ -323,7 +323,7 @@ module taprill_lane_tb;
     value = 32'h80;
     while (value[7]) read_register(8'h03, value);
     if (drop >= 0) begin
-      // the lost strobe stops traffic with a flag; frame_rst releases it
+      // The lost strobe stops traffic with a flag, and frame_rst releases it.
       read_register(8'h04, value); expect_value("missing_flag", value[13], 1, 1);
       read_register(8'h03, value); expect_value("mission_stopped", value[8], 1, 1);
       read_register(8'h24, value); $display("reads before the stop %0d", value);

@@ -1,4 +1,4 @@
-// Offset calibration against tables of slicer trip points: the final codes must follow the trim rule
+// Offset calibration against tables of slicer trip points, whose final codes must follow the trim rule
 `timescale 1ns / 1ps
 module taprill_offset_cal_tb
   import taprill_pkg::*;
@@ -47,7 +47,7 @@ module taprill_offset_cal_tb
     end
   endtask
 
-  // the rule: d0 at code 0, the sign that turns it over, the largest magnitude still at d0
+  // trim rule, the largest magnitude still at d0 on the side that turns it over
   function automatic int rule(input real trip [64]);
     logic d0;
     int magnitude;
@@ -57,7 +57,7 @@ module taprill_offset_cal_tb
     return (d0 ? 32 : 0) + magnitude;
   endfunction
 
-  // the lane: a zero input decides 1 where the trip point is below zero
+  // A zero input decides 1 where the trip point is below zero.
   always @(posedge clk) begin
     if (update && update_addr == RegTrim) begin
       trim_rise <= update_data[5:0];

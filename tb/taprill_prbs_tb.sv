@@ -1,4 +1,4 @@
-// Unit bench of taprill_prbs: expected bursts, aligned checker and counters
+// Unit bench of taprill_prbs with its expected bursts, aligned checker and counters
 `timescale 1ns / 1ps
 module taprill_prbs_tb;
 

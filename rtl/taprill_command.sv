@@ -1,9 +1,9 @@
-// Read issue: places each requested read on a whole tCK (rd_start with rd_phase), holds the
-// codes of a read from its rd_start until after its open_late and then steps them to the
-// next queued read's codes, and returns one result a read in issue order (the checked burst,
-// or gate_sample for a gate-only read, or a lost flag after the read time-out). It also owns
-// frame_rst, which it applies only after every read has finished and the strobe is idle.
-module taprill_issue
+// Read commands. Each requested read is placed on a whole tCK (rd_start with rd_phase), its
+// codes are held from its rd_start until after its open_late and then stepped to the next
+// queued read's codes, and one result a read comes back in command order (the checked burst,
+// gate_sample for a gate-only read, or a lost flag after the read time-out). The module also
+// owns frame_rst, which it applies only after every read has finished and the strobe is idle.
+module taprill_command
   import taprill_pkg::*;
 (
   input  logic          clk_i,
@@ -79,10 +79,10 @@ module taprill_issue
   logic        started_q;
   logic [15:0] last_start_q, release_q;
   logic [15:0] after_last, after_release, earliest, start_tck, switch_tck;
-  logic [15:0] lead;
+  logic [15:0] wait_tck;
   logic [13:0] switch_cycle;
   logic [1:0]  phase;
-  logic        code_full, result_full, issue, frame_busy;
+  logic        code_full, result_full, launch, frame_busy;
 
   assign after_last    = last_start_q + 16'(request_i.spacing_tck);
   assign after_release = release_q + 16'd2 - 16'(GateN0) - 16'(request_i.codes.coarse);
@@ -93,12 +93,12 @@ module taprill_issue
       earliest = after_last;
       if ($signed(after_release - after_last) > 0) earliest = after_release;
     end
-    lead = earliest - next_tck;
-    phase = $signed(lead) < 0 ? 2'd0 : lead[1:0];
+    wait_tck = earliest - next_tck;
+    phase = $signed(wait_tck) < 0 ? 2'd0 : wait_tck[1:0];
   end
 
-  assign issue = request_valid_i && !frame_busy && !code_full && !result_full && $signed(lead) <= 3;
-  assign request_ready_o = issue;
+  assign launch = request_valid_i && !frame_busy && !code_full && !result_full && $signed(wait_tck) <= 3;
+  assign request_ready_o = launch;
 
   assign start_tck    = next_tck + 16'(phase);
   assign switch_tck   = start_tck + 16'(GateN0) + 16'(request_i.codes.coarse) + 16'(fine_tck) + 16'(hold_margin_i);
@@ -109,7 +109,7 @@ module taprill_issue
       started_q    <= 1'b0;
       last_start_q <= '0;
       release_q    <= '0;
-    end else if (issue) begin
+    end else if (launch) begin
       started_q    <= 1'b1;
       last_start_q <= start_tck;
       release_q    <= {switch_cycle, 2'b00} + (request_i.gate_only ? 16'(4 * (SampleSettleCycles + 1)) : 16'd0);
@@ -124,8 +124,8 @@ module taprill_issue
       rd_rank_o  <= '0;
       coarse_o   <= '0;
     end else begin
-      rd_start_o <= issue;
-      if (issue) begin
+      rd_start_o <= launch;
+      if (launch) begin
         rd_phase_o <= phase;
         rd_rank_o  <= request_i.rank;
         coarse_o   <= request_i.codes.coarse;
@@ -133,7 +133,7 @@ module taprill_issue
     end
   end
 
-  // code queue: one entry a read until its codes may step
+  // code queue, one entry a read
   logic [13:0] code_switch_q [CodeDepth];
   read_codes_t code_value_q [CodeDepth];
   logic [2:0]  code_head_q, code_tail_q;
@@ -149,7 +149,7 @@ module taprill_issue
     if (code_pop) begin
       if (code_count_q > 4'd1)   codes_d = code_value_q[code_head_q + 3'd1];
       else if (request_valid_i) codes_d = request_i.codes;
-    end else if (issue && code_count_q == '0) begin
+    end else if (launch && code_count_q == '0) begin
       codes_d = request_i.codes;
     end
   end
@@ -162,14 +162,14 @@ module taprill_issue
       codes_q      <= '0;
     end else begin
       codes_q <= codes_d;
-      if (issue) code_tail_q <= code_tail_q + 3'd1;
+      if (launch) code_tail_q <= code_tail_q + 3'd1;
       if (code_pop) code_head_q <= code_head_q + 3'd1;
-      code_count_q <= code_count_q + 4'(issue) - 4'(code_pop);
+      code_count_q <= code_count_q + 4'(launch) - 4'(code_pop);
     end
   end
 
   always_ff @(posedge clk_i) begin
-    if (issue) begin
+    if (launch) begin
       code_switch_q[code_tail_q] <= switch_cycle;
       code_value_q[code_tail_q]  <= request_i.codes;
     end
@@ -188,7 +188,7 @@ module taprill_issue
   taprill_prbs u_prbs (
     .clk_i,
     .rst_ni,
-    .advance_i     (issue),
+    .advance_i     (launch),
     .expected_o    (expected),
     .received_i    (burst_i),
     .compare_i     (head_expected),
@@ -200,7 +200,7 @@ module taprill_issue
     .bits_o
   );
 
-  // result queue, in issue order
+  // result queue, in command order
   logic [11:0] result_tag_q [ResultDepth];
   logic [15:0] result_expected_q [ResultDepth];
   logic [13:0] result_due_q [ResultDepth];
@@ -230,14 +230,14 @@ module taprill_issue
       result_tail_q  <= '0;
       result_count_q <= '0;
     end else begin
-      if (issue) result_tail_q <= result_tail_q + 4'd1;
+      if (launch) result_tail_q <= result_tail_q + 4'd1;
       if (result_pop) result_head_q <= result_head_q + 4'd1;
-      result_count_q <= result_count_q + 5'(issue) - 5'(result_pop);
+      result_count_q <= result_count_q + 5'(launch) - 5'(result_pop);
     end
   end
 
   always_ff @(posedge clk_i) begin
-    if (issue) begin
+    if (launch) begin
       result_tag_q[result_tail_q]      <= request_i.tag;
       result_expected_q[result_tail_q] <= expected;
       result_gate_q[result_tail_q]     <= request_i.gate_only;
@@ -286,7 +286,7 @@ module taprill_issue
           if (frame_request_i) frame_state_q <= FrameWait;
         end
         FrameWait: begin
-          if (!idle || issue) begin
+          if (!idle || launch) begin
             frame_count_q <= '0;
           end else if (frame_count_q == 5'(QuietCycles)) begin
             frame_count_q <= '0;
