@@ -242,7 +242,7 @@ errors and 16 bits in ``ERRORS`` and ``BITS``.
    * - ``FLAGS``
      - 9
      - 0
-     - No gate position passes alternating reads at the gap
+     - A gate window under 0.1 tCK at the gap after the last guard raise
    * - ``FLAGS``
      - 10
      - 0
@@ -294,7 +294,8 @@ errors and 16 bits in ``ERRORS`` and ``BITS``.
    * - ``GAP``
      - 11:8
      - 0
-     - Guard raised by verify, in tCK
+     - Guard raised in tCK, one for every verify that failed or gate window
+       under 0.1 tCK
    * - ``GAP``
      - 19:16
      - 0
@@ -385,7 +386,7 @@ an idle bus and 6 and 11 after the partner give centres of 9 and 5 and a code of
 Read timing
 -----------
 
-A read is issued on a whole tCK: ``rd_start_o`` is high for one controller
+A read is placed on a whole tCK: ``rd_start_o`` is high for one controller
 cycle and ``rd_phase_o`` names the clk800 cycle of the read inside it.
 ``coarse_o`` and ``rd_rank_o`` are valid in that cycle. The fine, DQS and
 first-edge codes of a read are on their buses from its ``rd_start_o`` until
@@ -393,6 +394,6 @@ first-edge codes of a read are on their buses from its ``rd_start_o`` until
 the next controller cycle, and then step to the next queued read's codes. The
 gate's open_late comes ``1 + n0 + coarse`` tCK after the read plus td and
 gate_fine(gate_code), so with n0 = 2, ``HOLD`` = 3 and td + gate_fine(0) of
-0.32 tCK the codes step at least 1.68 tCK after open_late. The issue logic never starts a read
+0.32 tCK the codes step at least 1.68 tCK after open_late. The command logic never starts a read
 whose gate code would be loaded before the previous read's codes have stepped,
 and gate-only reads also leave three cycles for gate_sample to be synchronised.
