@@ -61,7 +61,7 @@ module taprill_command
     else         cycle_q <= next_cycle;
   end
 
-  // fine delay of the head read in whole tCK, rounded up
+  // fine delay of a read in whole tCK, rounded up
   logic [3:0] fine_tck;
 
   always_comb begin
@@ -75,6 +75,12 @@ module taprill_command
     end
   end
 
+  // the head read waits in flops, so that its placement starts from a register
+  read_request_t head_q;
+  logic          head_valid_q;
+  logic [3:0]    head_fine_q;
+  logic          take;
+
   // placement of the head read
   logic        started_q;
   logic [15:0] last_start_q, release_q;
@@ -84,8 +90,8 @@ module taprill_command
   logic [1:0]  phase;
   logic        code_full, result_full, launch, frame_busy;
 
-  assign after_last    = last_start_q + 16'(request_i.spacing_tck);
-  assign after_release = release_q + 16'd2 - 16'(GateN0) - 16'(request_i.codes.coarse);
+  assign after_last    = last_start_q + 16'(head_q.spacing_tck);
+  assign after_release = release_q + 16'd2 - 16'(GateN0) - 16'(head_q.codes.coarse);
 
   always_comb begin
     earliest = next_tck;
@@ -97,11 +103,26 @@ module taprill_command
     phase = $signed(wait_tck) < 0 ? 2'd0 : wait_tck[1:0];
   end
 
-  assign launch = request_valid_i && !frame_busy && !code_full && !result_full && $signed(wait_tck) <= 3;
-  assign request_ready_o = launch;
+  assign launch          = head_valid_q && !frame_busy && !code_full && !result_full && $signed(wait_tck) <= 3;
+  assign request_ready_o = !head_valid_q || launch;
+  assign take            = request_valid_i && request_ready_o;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      head_valid_q <= 1'b0;
+      head_q       <= '0;
+      head_fine_q  <= '0;
+    end else if (take) begin
+      head_valid_q <= 1'b1;
+      head_q       <= request_i;
+      head_fine_q  <= fine_tck;
+    end else if (launch) begin
+      head_valid_q <= 1'b0;
+    end
+  end
 
   assign start_tck    = next_tck + 16'(phase);
-  assign switch_tck   = start_tck + 16'(GateN0) + 16'(request_i.codes.coarse) + 16'(fine_tck) + 16'(hold_margin_i);
+  assign switch_tck   = start_tck + 16'(GateN0) + 16'(head_q.codes.coarse) + 16'(head_fine_q) + 16'(hold_margin_i);
   assign switch_cycle = 14'((switch_tck + 16'd3) >> 2);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -112,7 +133,7 @@ module taprill_command
     end else if (launch) begin
       started_q    <= 1'b1;
       last_start_q <= start_tck;
-      release_q    <= {switch_cycle, 2'b00} + (request_i.gate_only ? 16'(4 * (SampleSettleCycles + 1)) : 16'd0);
+      release_q    <= {switch_cycle, 2'b00} + (head_q.gate_only ? 16'(4 * (SampleSettleCycles + 1)) : 16'd0);
     end
   end
 
@@ -127,8 +148,8 @@ module taprill_command
       rd_start_o <= launch;
       if (launch) begin
         rd_phase_o <= phase;
-        rd_rank_o  <= request_i.rank;
-        coarse_o   <= request_i.codes.coarse;
+        rd_rank_o  <= head_q.rank;
+        coarse_o   <= head_q.codes.coarse;
       end
     end
   end
@@ -148,9 +169,9 @@ module taprill_command
     codes_d = codes_q;
     if (code_pop) begin
       if (code_count_q > 4'd1)   codes_d = code_value_q[code_head_q + 3'd1];
-      else if (request_valid_i) codes_d = request_i.codes;
+      else if (head_valid_q)   codes_d = head_q.codes;
     end else if (launch && code_count_q == '0) begin
-      codes_d = request_i.codes;
+      codes_d = head_q.codes;
     end
   end
 
@@ -171,7 +192,7 @@ module taprill_command
   always_ff @(posedge clk_i) begin
     if (launch) begin
       code_switch_q[code_tail_q] <= switch_cycle;
-      code_value_q[code_tail_q]  <= request_i.codes;
+      code_value_q[code_tail_q]  <= head_q.codes;
     end
   end
 
@@ -238,10 +259,10 @@ module taprill_command
 
   always_ff @(posedge clk_i) begin
     if (launch) begin
-      result_tag_q[result_tail_q]      <= request_i.tag;
+      result_tag_q[result_tail_q]      <= head_q.tag;
       result_expected_q[result_tail_q] <= expected;
-      result_gate_q[result_tail_q]     <= request_i.gate_only;
-      result_due_q[result_tail_q]      <= request_i.gate_only ? switch_cycle + 14'(SampleSettleCycles)
+      result_gate_q[result_tail_q]     <= head_q.gate_only;
+      result_due_q[result_tail_q]      <= head_q.gate_only ? switch_cycle + 14'(SampleSettleCycles)
                                                               : switch_cycle + read_timeout_i;
     end
   end

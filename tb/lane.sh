@@ -41,6 +41,7 @@ done
 run every_rank +mode=5 +every=1 +reads=2000
 run gap9 +mode=2 +gap=9 +reads=500
 run gap11 +mode=2 +gap=11 +reads=500
+run bits_1e6 +mode=2 +reads=62500
 
 # offsets inside and beyond the trim range, a lost strobe in mission traffic
 for offset in -70 -11 -0.5 0.5 9 61 62; do

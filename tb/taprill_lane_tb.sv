@@ -277,6 +277,7 @@ module taprill_lane_tb;
         failures = failures + 1;
       end
     join_any
+    disable fork;
     $display("training ended at %0.1f us", $realtime / 1.0e6);
     read_register(8'h03, value); $display("status 0x%08x", value);
     read_register(8'h04, value); $display("flags  0x%08x", value);
