@@ -157,7 +157,7 @@ module taprill_seq
     .rank_codes_i,
     .rank_edge_i,
     .missing_i,
-    .pair_error_i,
+    .pair_error_i    (pair_error_i || stray_i),
     .request_valid_o (valid_gate),
     .request_o       (request_gate),
     .request_ready_i (request_ready_i),
@@ -235,7 +235,7 @@ module taprill_seq
     .rank_codes_i,
     .rank_edge_i,
     .missing_i,
-    .pair_error_i,
+    .pair_error_i    (pair_error_i || stray_i),
     .request_valid_o (valid_r2r),
     .request_o       (request_r2r),
     .request_ready_i (request_ready_i),
@@ -337,7 +337,8 @@ module taprill_seq
   always_comb begin
     flags_now = flag_offset | flag_gate | flag_dqs | flag_vref | flag_r2r | flag_mission;
     if (timed_out) flags_now[FlagStepTimeout] = 1'b1;
-    if (stray_i && training) flags_now[FlagReadTimeout] = 1'b1;
+    // Window probes and verify may meet a late burst from a failing read, which only fails them.
+    if (stray_i && training && state_q != Window && state_q != Verify) flags_now[FlagReadTimeout] = 1'b1;
     if (state_q == Raise && raised_q == 4'(raises)) flags_now[FlagVerify] = 1'b1;
     // a window too narrow at the gap raises the guard like a failed verify, until the last raise
     if (state_q == Window && raised_q != 4'(raises)) flags_now[FlagWindow] = 1'b0;
