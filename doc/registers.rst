@@ -14,7 +14,10 @@ A typical session writes ``CONFIG`` with the mode, writes 1 to
 ``CONTROL.train`` and waits for ``train_done_o`` or ``train_fail_o``. After a
 failure, ``FLAGS`` names the cause and ``STATUS`` the step and rank where the
 first flag was raised. Mission traffic then starts with ``CONTROL.mission``
-and its counts are read from ``ERRORS``, ``BITS`` and ``READS_DONE``.
+and its counts are read from ``ERRORS``, ``BITS`` and ``READS_DONE``. A flag
+raised in mission traffic (a missing strobe or a bad word pair) shows in
+``FLAGS`` and in ``STATUS`` bit 8, and leaves ``train_fail_o`` as training set
+it. Traffic then waits for ``CONTROL.frame_reset``.
 
 Register map
 ------------
