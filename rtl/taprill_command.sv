@@ -49,46 +49,48 @@ module taprill_command
   localparam int unsigned FrameCycles = 4;
 
   // time base in clk_i cycles and tCK
-  logic [13:0] cycle_q;
-  logic [13:0] next_cycle;
+  logic [13:0] cycle_q, next_cycle;
   logic [15:0] next_tck;
 
-  assign next_cycle = cycle_q + 14'd1;
-  assign next_tck   = {next_cycle, 2'b00};
+  assign next_tck = {next_cycle, 2'b00};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) cycle_q <= '0;
-    else         cycle_q <= next_cycle;
+    if (!rst_ni) begin
+      cycle_q    <= '0;
+      next_cycle <= 14'd1;
+    end else begin
+      cycle_q    <= next_cycle;
+      next_cycle <= next_cycle + 14'd1;
+    end
   end
 
-  // fine delay of a read in whole tCK, rounded up
+  // The head read waits in flops for a cycle while its earliest start and its code hold
+  // are computed, so that the launch below starts from registers. A read still starts on
+  // its own tCK at any spacing of 9 tCK or more.
+  read_request_t head_q;
+  logic          head_valid_q, head_ready_q;
+  logic          take;
+  logic [15:0]   earliest_q;
+  logic [5:0]    hold_q;
+
+  // fine delay of the head read in whole tCK, rounded up
   logic [3:0] fine_tck;
 
   always_comb begin
     fine_tck = '0;
     if (cpt_i == '0) begin
-      fine_tck = 4'(request_i.codes.gate_code >> FineShiftTck) + 4'd1;
+      fine_tck = 4'(head_q.codes.gate_code >> FineShiftTck) + 4'd1;
     end else begin
       for (int k = 1; k <= 8; k++)
-        if (13'(request_i.codes.gate_code) > 13'(k) * 13'(cpt_i)) fine_tck = 4'(k + 1);
-      if (request_i.codes.gate_code != '0 && fine_tck == '0) fine_tck = 4'd1;
+        if (13'(head_q.codes.gate_code) > 13'(k) * 13'(cpt_i)) fine_tck = 4'(k + 1);
+      if (head_q.codes.gate_code != '0 && fine_tck == '0) fine_tck = 4'd1;
     end
   end
 
-  // the head read waits in flops, so that its placement starts from a register
-  read_request_t head_q;
-  logic          head_valid_q;
-  logic [3:0]    head_fine_q;
-  logic          take;
-
-  // placement of the head read
+  // earliest start of the head read
   logic        started_q;
   logic [15:0] last_start_q, release_q;
-  logic [15:0] after_last, after_release, earliest, start_tck, switch_tck;
-  logic [15:0] wait_tck;
-  logic [13:0] switch_cycle;
-  logic [1:0]  phase;
-  logic        code_full, result_full, launch, frame_busy;
+  logic [15:0] after_last, after_release, earliest;
 
   assign after_last    = last_start_q + 16'(head_q.spacing_tck);
   assign after_release = release_q + 16'd2 - 16'(GateN0) - 16'(head_q.codes.coarse);
@@ -99,31 +101,48 @@ module taprill_command
       earliest = after_last;
       if ($signed(after_release - after_last) > 0) earliest = after_release;
     end
-    wait_tck = earliest - next_tck;
-    phase = $signed(wait_tck) < 0 ? 2'd0 : wait_tck[1:0];
   end
 
-  assign launch          = head_valid_q && !frame_busy && !code_full && !result_full && $signed(wait_tck) <= 3;
+  // launch
+  logic [15:0] wait_tck, start_tck;
+  logic [15:0] switch_tck;
+  logic [13:0] switch_cycle;
+  logic [1:0]  phase;
+  logic        code_full, result_full, launch, frame_busy;
+
+  assign wait_tck        = earliest_q - next_tck;
+  assign phase           = $signed(wait_tck) < 0 ? 2'd0 : wait_tck[1:0];
+  assign launch          = head_ready_q && !frame_busy && !code_full && !result_full && $signed(wait_tck) <= 3;
   assign request_ready_o = !head_valid_q || launch;
   assign take            = request_valid_i && request_ready_o;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       head_valid_q <= 1'b0;
+      head_ready_q <= 1'b0;
       head_q       <= '0;
-      head_fine_q  <= '0;
-    end else if (take) begin
-      head_valid_q <= 1'b1;
-      head_q       <= request_i;
-      head_fine_q  <= fine_tck;
-    end else if (launch) begin
-      head_valid_q <= 1'b0;
+      earliest_q   <= '0;
+      hold_q       <= '0;
+    end else begin
+      if (take) begin
+        head_valid_q <= 1'b1;
+        head_ready_q <= 1'b0;
+        head_q       <= request_i;
+      end else if (launch) begin
+        head_valid_q <= 1'b0;
+        head_ready_q <= 1'b0;
+      end else if (head_valid_q && !head_ready_q) begin
+        head_ready_q <= 1'b1;
+        earliest_q   <= earliest;
+        hold_q       <= 6'(GateN0) + 6'(head_q.codes.coarse) + 6'(fine_tck) + 6'(hold_margin_i) + 6'd3;
+      end
     end
   end
 
+  // codes step at the first clk_i edge after the hold
   assign start_tck    = next_tck + 16'(phase);
-  assign switch_tck   = start_tck + 16'(GateN0) + 16'(head_q.codes.coarse) + 16'(head_fine_q) + 16'(hold_margin_i);
-  assign switch_cycle = 14'((switch_tck + 16'd3) >> 2);
+  assign switch_tck   = next_tck + 16'(phase) + 16'(hold_q);
+  assign switch_cycle = 14'(switch_tck >> 2);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -224,7 +243,7 @@ module taprill_command
   // result queue, in command order
   logic [11:0] result_tag_q [ResultDepth];
   logic [15:0] result_expected_q [ResultDepth];
-  logic [13:0] result_due_q [ResultDepth];
+  logic [13:0] result_switch_q [ResultDepth];
   logic        result_gate_q [ResultDepth];
   logic [3:0]  result_head_q, result_tail_q;
   logic [4:0]  result_count_q;
@@ -235,7 +254,8 @@ module taprill_command
   assign result_any    = result_count_q != '0;
   assign head_gate     = result_gate_q[result_head_q];
   assign head_expected = result_expected_q[result_head_q];
-  assign head_due      = $signed(cycle_q - result_due_q[result_head_q]) >= 0;
+  assign head_due      = $signed(cycle_q - result_switch_q[result_head_q]
+                                 - (head_gate ? 14'(SampleSettleCycles) : read_timeout_i)) >= 0;
 
   assign take_burst  = result_any && !head_gate && burst_valid_i;
   assign take_sample = result_any && head_gate && head_due;
@@ -262,8 +282,7 @@ module taprill_command
       result_tag_q[result_tail_q]      <= head_q.tag;
       result_expected_q[result_tail_q] <= expected;
       result_gate_q[result_tail_q]     <= head_q.gate_only;
-      result_due_q[result_tail_q]      <= head_q.gate_only ? switch_cycle + 14'(SampleSettleCycles)
-                                                              : switch_cycle + read_timeout_i;
+      result_switch_q[result_tail_q]   <= switch_cycle;
     end
   end
 

@@ -146,7 +146,7 @@ module taprill_dqs_train
       gap_q        <= '0;
       same_rank_q  <= '0;
       fail_flag_q  <= '0;
-      sent_q     <= '0;
+      sent_q       <= '0;
       received_q   <= '0;
       code_pass_q  <= 1'b1;
       write_step_q <= 1'b0;
@@ -181,7 +181,7 @@ module taprill_dqs_train
               partner_q    <= partner_i;
               gap_q        <= gap_i;
               same_rank_q  <= same_rank_tck_i;
-              sent_q     <= '0;
+              sent_q       <= '0;
               received_q   <= '0;
               code_pass_q  <= 1'b1;
               run_open_q   <= 1'b0;

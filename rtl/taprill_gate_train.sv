@@ -178,9 +178,9 @@ module taprill_gate_train
       gap_q           <= '0;
       window_q        <= 1'b0;
       fail_flag_q     <= '0;
-      send_coarse_q  <= '0;
-      send_step_q    <= '0;
-      sent_q        <= '0;
+      send_coarse_q   <= '0;
+      send_step_q     <= '0;
+      sent_q          <= '0;
       received_q      <= '0;
       for (int c = 0; c < 16; c++) first_high_q[c] <= 4'hf;
       sweep_slot_q    <= '0;
@@ -229,7 +229,7 @@ module taprill_gate_train
               partner_q  <= partner_i;
               gap_q      <= gap_i;
               window_q   <= window_i;
-              sent_q   <= '0;
+              sent_q     <= '0;
               received_q <= '0;
               if (window_i) begin
                 // scan from 1.5 tCK before the edge to 0.25 tCK after it
@@ -248,7 +248,7 @@ module taprill_gate_train
                 send_coarse_q <= '0;
                 send_step_q   <= '0;
                 for (int c = 0; c < 16; c++) first_high_q[c] <= 4'hf;
-                state_q        <= CoarseSweep;
+                state_q       <= CoarseSweep;
               end
             end
           end
@@ -276,7 +276,7 @@ module taprill_gate_train
             find_q         <= FindEdge;
             sweep_stride_q <= 4'd8;
             sweep_found_q  <= 1'b0;
-            sent_q       <= '0;
+            sent_q         <= '0;
             received_q     <= '0;
             if (!slot_found) begin
               fail_flag_q <= Flags'(1) << FlagGateEdge;
@@ -314,7 +314,7 @@ module taprill_gate_train
           end
 
           FineNext: begin
-            sent_q      <= '0;
+            sent_q        <= '0;
             received_q    <= '0;
             sweep_found_q <= 1'b0;
             if (!sweep_found_q || (sweep_stride_q != 4'd1 && sweep_first_q == '0)) begin
@@ -447,7 +447,7 @@ module taprill_gate_train
           ProbeSetup: begin
             remainder_q  <= scan_q;
             coarse_q     <= '0;
-            sent_q     <= '0;
+            sent_q       <= '0;
             received_q   <= '0;
             probe_pass_q <= 1'b1;
             return_q     <= ProbeReads;

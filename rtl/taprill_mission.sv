@@ -39,12 +39,12 @@ module taprill_mission
   typedef enum logic [1:0] {Idle, Run, Drain, Stopped} state_e;
 
   state_e      state_q;
-  logic [31:0] sent_q, target_q;
+  logic [31:0] sent_q, target_q, last_index_q;
   logic [1:0]  rank_a_q, rank_b_q, next_rank_q, previous_rank_q;
   logic        every_rank_q, started_q;
   logic [4:0]  gap_q, same_rank_q;
   logic [2:0]  ranks_q;
-  logic [31:0] in_flight_q;
+  logic [4:0]  in_flight_q;
 
   assign busy_o        = state_q == Run || state_q == Drain;
   assign stopped_o     = state_q == Stopped;
@@ -66,8 +66,9 @@ module taprill_mission
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q         <= Idle;
-      sent_q        <= '0;
+      sent_q          <= '0;
       target_q        <= '0;
+      last_index_q    <= '0;
       rank_a_q        <= '0;
       rank_b_q        <= '0;
       next_rank_q     <= '0;
@@ -84,14 +85,15 @@ module taprill_mission
     end else begin
       count_clear_o <= 1'b0;
       flag_o        <= '0;
-      in_flight_q   <= in_flight_q + 32'(accepted) - 32'(result_valid_i && in_flight_q != '0);
+      in_flight_q   <= in_flight_q + 5'(accepted) - 5'(result_valid_i && in_flight_q != '0);
       if (result_valid_i && busy_o) reads_done_o <= reads_done_o + 32'd1;
 
       case (state_q)
         Idle: begin
           if (start_i) begin
             target_q      <= reads_i;
-            sent_q      <= '0;
+            last_index_q  <= reads_i - 32'd1;
+            sent_q        <= '0;
             rank_a_q      <= rank_a_i;
             rank_b_q      <= rank_b_i;
             every_rank_q  <= every_rank_i;
@@ -117,7 +119,7 @@ module taprill_mission
           if (missing_i || pair_error_i) begin
             flag_o  <= Flags'(1) << (missing_i ? FlagMissing : FlagFirstPair);
             state_q <= Stopped;
-          end else if (stop_i || (target_q != '0 && sent_q + 32'(accepted) >= target_q)) begin
+          end else if (stop_i || (target_q != '0 && accepted && sent_q == last_index_q)) begin
             state_q <= Drain;
           end
         end

@@ -79,7 +79,7 @@ module taprill_offset_cal
     if (!rst_ni) begin
       state_q          <= Idle;
       round_q          <= '0;
-      sent_q         <= '0;
+      sent_q           <= '0;
       received_q       <= '0;
       settle_q         <= '0;
       ones_rise_q      <= '0;
@@ -123,7 +123,7 @@ module taprill_offset_cal
           Settle: begin
             settle_q <= settle_q + 3'd1;
             if (settle_q == 3'(SettleCycles)) begin
-              sent_q    <= '0;
+              sent_q      <= '0;
               received_q  <= '0;
               ones_rise_q <= '0;
               ones_fall_q <= '0;

@@ -106,7 +106,7 @@ module taprill_r2r
       delta_q      <= '0;
       covered_q    <= '0;
       spread_q     <= '0;
-      sent_q     <= '0;
+      sent_q       <= '0;
       received_q   <= '0;
       pass_q       <= 1'b0;
       write_step_q <= '0;
@@ -130,7 +130,7 @@ module taprill_r2r
           Idle: begin
             if (start_i) begin
               ranks_q      <= ranks_i;
-              sent_q     <= '0;
+              sent_q       <= '0;
               received_q   <= '0;
               pass_q       <= 1'b1;
               write_step_q <= '0;
