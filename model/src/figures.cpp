@@ -1,0 +1,146 @@
+#include "taprill/figures.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+#include "taprill/eye.hpp"
+#include "taprill/prbs.hpp"
+#include "taprill/waveform.hpp"
+
+namespace taprill {
+
+Codes codes_found(const Characterisation& measured, const std::vector<Lane::Taken>& taken, int vref_code, int trim_rise,
+                  int trim_fall, int gap_tck, int tccd, double cpt)
+{
+    const double tck = measured.tck_ps;
+    Codes codes;
+    codes.vref_code = vref_code;
+    codes.trim_rise = trim_rise;
+    codes.trim_fall = trim_fall;
+    codes.trip_rise_at_code_mv = measured.trip_rise_mv.at(trim_rise & 63);
+    codes.trip_fall_at_code_mv = measured.trip_fall_mv.at(trim_fall & 63);
+    codes.tccd = tccd;
+    codes.gap_tck = gap_tck;
+    codes.cpt = cpt;
+    double margin = std::numeric_limits<double>::infinity();
+    for (std::size_t r = 0; r < measured.ranks.size(); ++r) {
+        const double level = measured.vref_ratio.at(vref_code & 63) * measured.vddq;
+        margin = std::min({margin, measured.ranks[r].high_v - level, level - measured.ranks[r].low_v});
+    }
+    codes.vref_margin_v = margin;
+
+    for (std::size_t r = 0; r < taken.size() && r < measured.ranks.size(); ++r) {
+        const auto& seen = taken[r];
+        if (seen.coarse < 0)
+            throw std::runtime_error("rank " + std::to_string(r) + " was never read in mission");
+        const auto& arrival = measured.ranks[r];
+        RankCodes rank;
+        rank.coarse = seen.coarse;
+        rank.gate_code = seen.gate_code;
+        rank.dqs_code = seen.dqs_code;
+        rank.first_code = seen.first_code;
+        rank.position_tck = rank.coarse + rank.gate_code / cpt;
+        rank.open_late_ps = seen.open_late_ps;
+
+        // the reference routine's window at the tightest switch, for the gate as placed
+        double closed = -std::numeric_limits<double>::infinity();
+        for (std::size_t a = 0; a < measured.ranks.size() && a < taken.size(); ++a) {
+            const int spacing = a == r ? tccd + 2 : gap_tck;
+            closed = std::max(closed, measured.ranks[a].edge_ps[15] + measured.gate_close_ps - spacing * tck);
+        }
+        const double last_open = std::min(arrival.preamble_idle_ps, arrival.preamble_alt_ps) - measured.gate_open_ps;
+        rank.gate_margin_ps = std::min(rank.open_late_ps - closed, last_open - rank.open_late_ps);
+
+        double sum = 0;
+        for (int edge = 0; edge < 14; ++edge) {
+            const auto& strobe = edge % 2 == 0 ? measured.strobe_rise : measured.strobe_fall;
+            sum += arrival.edge_ps[edge] + strobe.at(rank.dqs_code) - arrival.centre_ps[edge + 2];
+        }
+        rank.sample_error_ps = sum / 14;
+        const double strobe = measured.strobe_first.at(rank.dqs_code);
+        rank.bit0_idle_ps = arrival.preamble_idle_ps + strobe + measured.first_trim_ps.at(rank.first_code) - arrival.centre_ps[0];
+        rank.bit0_alt_ps = arrival.preamble_alt_ps + strobe + measured.first_trim_ps.at(rank.first_code) - arrival.centre_ps[0];
+        codes.ranks.push_back(rank);
+    }
+    if (codes.ranks.empty())
+        throw std::runtime_error("no rank codes were taken");
+    codes.delta_tck = std::fabs(codes.ranks.back().position_tck - codes.ranks.front().position_tck);
+    Settings settings;
+    settings.tccd = tccd;
+    codes.guard_raised = std::max(0, gap_tck - rank_gap(codes.delta_tck, settings));
+    return codes;
+}
+
+double bathtub_width_ui(const std::vector<std::vector<double>>& bathtub, double rate)
+{
+    if (bathtub.empty())
+        return 0;
+    double narrowest = std::numeric_limits<double>::infinity();
+    for (const auto& curve : bathtub) {
+        const int steps = static_cast<int>(curve.size());
+        const int middle = steps / 2;
+        if (curve.empty() || !(curve[middle] < rate)) {
+            narrowest = 0;
+            continue;
+        }
+        int low = middle, high = middle;
+        while (low > 0 && curve[low - 1] < rate)
+            --low;
+        while (high < steps - 1 && curve[high + 1] < rate)
+            ++high;
+        narrowest = std::min(narrowest, static_cast<double>(high - low) / (steps - 1));
+    }
+    return narrowest;
+}
+
+double model_eye_mv(const LinkParameters& parameters, int gap_tck, int start_tck, int reads)
+{
+    const double tck = parameters.measured.tck_ps, ui = tck / 2;
+    const auto& channel = parameters.two_dimm;
+    struct Sent {
+        int rank;
+        double edge0;
+        std::vector<int> bits;
+    };
+    std::vector<Sent> sent;
+    Prbs7 prbs;
+    for (int i = 0; i < reads; ++i) {
+        const int rank = i % 2;
+        const double command = (start_tck + i * gap_tck) * tck;
+        sent.push_back({rank, command + parameters.dram_edge0_ps[rank], prbs.take(16)});
+    }
+    auto level = [&](double t) {
+        double v = channel.one_mv;
+        for (const auto& burst : sent) {
+            const auto& pulse = burst.rank == 0 ? channel.near : channel.far;
+            for (int k = 0; k < 16; ++k)
+                if (!burst.bits[k])
+                    v -= pulse.at(t - burst.edge0 - k * ui);
+        }
+        return v;
+    };
+
+    // the far rank's bits on a grid fitted to its own transitions, as the lane measures them
+    Waveform wave{"model", {}, {}};
+    const double begin = sent.front().edge0, end = sent.back().edge0 + 16 * ui + channel.far.start_ps + channel.far.span_ps();
+    for (double t = begin; t <= end; t += ui / 64) {
+        wave.time.push_back(t * 1e-12);
+        wave.value.push_back(level(t) * 1e-3);
+    }
+    std::vector<EyeBit> bits;
+    for (const auto& burst : sent) {
+        if (burst.rank != 1)
+            continue;
+        const double guess = (burst.edge0 + channel.far.start_ps) * 1e-12;
+        const double mid = 0.5 * (*std::max_element(wave.value.begin(), wave.value.end()) + *std::min_element(wave.value.begin(), wave.value.end()));
+        const auto found = crossings(wave, mid, Edge::both, guess + 0.5 * ui * 1e-12, guess + 15.5 * ui * 1e-12);
+        const double start = fit_grid(found, guess, ui * 1e-12);
+        for (int k = 0; k < 16; ++k)
+            bits.push_back({start + k * ui * 1e-12, burst.bits[k]});
+    }
+    return eye_opening(wave, bits, ui * 1e-12).height * 1e3;
+}
+
+}  // namespace taprill

@@ -1,0 +1,173 @@
+// Link model: training through the logic and mission reads in every mode case.
+#include <algorithm>
+#include <cmath>
+#include <ctime>
+#include <exception>
+#include <iostream>
+#include <sstream>
+#include <string>
+
+#include "taprill/figures.hpp"
+#include "taprill/run.hpp"
+#include "taprill/standin.hpp"
+#ifdef TAPRILL_HAVE_RTL
+#include "taprill/verilated_logic.hpp"
+#endif
+
+namespace {
+
+int usage()
+{
+    std::cerr << "usage: taprill_link CHARACTERISATION [codes=FILE] [bits=N] [cases=1D1R,2D1R1R,...] [logic=rtl|stand-in]\n"
+                 "                    [seed=N] [spread_ps=PS] [bathtub_bits=N]\n";
+    return 2;
+}
+
+std::vector<std::string> split(const std::string& text)
+{
+    std::vector<std::string> out;
+    std::istringstream words(text);
+    for (std::string word; std::getline(words, word, ',');)
+        if (!word.empty())
+            out.push_back(word);
+    return out;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    using namespace taprill;
+    if (argc < 2)
+        return usage();
+    try {
+        std::string codes_path, logic_name;
+        long bits = 1000000;
+        unsigned seed = 1;
+        double spread = 900;
+        std::size_t bathtub_bits = 40000;
+        std::vector<std::string> names;
+        for (int i = 2; i < argc; ++i) {
+            const std::string word = argv[i];
+            const auto equals = word.find('=');
+            if (equals == std::string::npos)
+                return usage();
+            const std::string key = word.substr(0, equals), value = word.substr(equals + 1);
+            if (key == "codes")
+                codes_path = value;
+            else if (key == "bits")
+                bits = std::stol(value);
+            else if (key == "cases")
+                names = split(value);
+            else if (key == "logic")
+                logic_name = value;
+            else if (key == "seed")
+                seed = static_cast<unsigned>(std::stoul(value));
+            else if (key == "spread_ps")
+                spread = std::stod(value);
+            else if (key == "bathtub_bits")
+                bathtub_bits = std::stoul(value);
+            else
+                return usage();
+        }
+
+        const auto parameters = LinkParameters::from(Record::read(argv[1]));
+        for (const auto& note : parameters.notes)
+            std::cerr << "taprill_link: " << note << '\n';
+
+#ifdef TAPRILL_HAVE_RTL
+        if (logic_name.empty())
+            logic_name = "rtl";
+#else
+        if (logic_name.empty() || logic_name == "rtl") {
+            if (logic_name == "rtl")
+                throw std::runtime_error("this build has no Verilated taprill_top");
+            logic_name = "stand-in";
+            std::cerr << "taprill_link: no Verilated taprill_top in this build, the C++ stand-in trains instead\n";
+        }
+#endif
+        LogicFactory factory;
+        if (logic_name == "stand-in")
+            factory = [&](const ModeCase& mode) { return std::make_unique<StandInLogic>(mode_characterisation(parameters, mode)); };
+#ifdef TAPRILL_HAVE_RTL
+        else if (logic_name == "rtl")
+            factory = [](const ModeCase&) { return make_verilated_logic(); };
+#endif
+        else
+            throw std::runtime_error("unknown logic " + logic_name);
+
+        const auto table = mode_table(spread);
+        if (names.empty())
+            for (const auto& mode : table)
+                names.push_back(mode.name);
+
+        CaseOptions options;
+        options.bits = bits;
+        options.seed = seed;
+        options.bathtub_bits = bathtub_bits;
+        double train_us = 0, margin = 1, eye = 0;
+        long errors = 0, case_bits = -1;
+        int gap_over = 0, cases = 0;
+        bool have_lane_codes = false;
+        Codes lane_codes;
+        for (const auto& name : names) {
+            const auto& mode = mode_case(table, name);
+            const auto result = run_case(factory, parameters, mode, options);
+            std::cerr << "taprill_link: " << name << ": " << (result.trained ? "trained" : "training failed") << " in "
+                      << result.train_us << " us, flags " << reg::flag_names(result.flags) << ", " << result.check.bits
+                      << " bits, " << result.errors << " errors (logic " << result.logic_errors << " in " << result.logic_bits
+                      << "), gap " << result.gap_tck << " tCK, margin " << result.margin_ui << " UI, " << result.cpu_s
+                      << " CPU-s\n";
+            const std::string prefix = "case_" + name + "_";
+            std::cout << prefix << "trained = " << (result.trained ? 1 : 0) << '\n'
+                      << prefix << "train_us = " << result.train_us << '\n'
+                      << prefix << "bits = " << result.check.bits << '\n'
+                      << prefix << "errors = " << result.errors << '\n'
+                      << prefix << "gap_tck = " << result.gap_tck << '\n'
+                      << prefix << "margin_ui = " << result.margin_ui << '\n';
+            train_us = std::max(train_us, result.train_us);
+            if (!result.trained) {
+                errors += options.bits;
+                case_bits = 0;
+                margin = 0;
+                continue;
+            }
+            ++cases;
+            errors += result.errors + result.odt_faults;
+            case_bits = case_bits < 0 ? result.check.bits : std::min(case_bits, result.check.bits);
+            gap_over = std::max(gap_over, result.gap_tck - options.tccd);
+            margin = std::min(margin, result.margin_ui);
+            if (name == "2D1R1R") {
+                Characterisation pair = parameters.measured;
+                pair.ranks.resize(2);
+                lane_codes = codes_found(pair, result.taken, result.vref_code, result.trim_rise, result.trim_fall, result.gap_tck,
+                                         options.tccd, result.cpt);
+                have_lane_codes = true;
+                eye = model_eye_mv(parameters, result.gap_tck);
+            }
+        }
+
+        if (!codes_path.empty()) {
+            if (!have_lane_codes)
+                throw std::runtime_error("the 2D1R1R case did not train, so there are no codes for the lane");
+            lane_codes.record().write(codes_path);
+        }
+        std::cout << "logic_rtl = " << (logic_name == "rtl" ? 1 : 0) << '\n'
+                  << "train_us = " << train_us << '\n'
+                  << "gap_over_base_tck = " << gap_over << '\n'
+                  << "errors = " << errors << '\n'
+                  << "case_bits = " << std::max(0L, case_bits) << '\n'
+                  << "cases = " << cases << '\n'
+                  << "margin_ui = " << margin << '\n'
+                  << "noise_mv = " << parameters.noise_mv << '\n'
+                  << "noise_assumed = " << (parameters.noise_assumed ? 1 : 0) << '\n'
+                  << "jitter_ps = " << parameters.jitter_ps << '\n';
+        if (have_lane_codes)
+            std::cout << "eye_mv = " << eye << '\n';
+        std::cout << "cpu_s = " << static_cast<double>(std::clock()) / CLOCKS_PER_SEC << '\n';
+    } catch (const std::exception& error) {
+        std::cerr << "taprill_link: " << error.what() << '\n';
+        return 1;
+    }
+    return 0;
+}
