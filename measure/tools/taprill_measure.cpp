@@ -6,6 +6,7 @@
 #include <string>
 
 #include "taprill/analysis.hpp"
+#include "taprill/pulse.hpp"
 
 namespace {
 
@@ -17,7 +18,8 @@ int usage()
                  "       taprill_measure slicer LOG\n"
                  "       taprill_measure vref LOG\n"
                  "       taprill_measure combine PARTS\n"
-                 "       taprill_measure lane WAVES SENT CODES CHARACTERISATION\n";
+                 "       taprill_measure lane WAVES SENT CODES CHARACTERISATION\n"
+                 "       taprill_measure pulse one_dimm|two_dimm WAVES SENT\n";
     return 2;
 }
 
@@ -49,6 +51,8 @@ int main(int argc, char** argv)
             out = combine(Record::read(argv[2]));
         else if (what == "table" && argc == 5)
             out = analyse_table(WaveTable::read(argv[3]), Record::read(argv[4]), argv[2]);
+        else if (what == "pulse" && argc == 5)
+            out = analyse_pulse(WaveTable::read(argv[3]), Record::read(argv[4]), argv[2]);
         else if (what == "lane" && argc == 6)
             out = analyse_lane(WaveTable::read(argv[2]), Record::read(argv[3]), Record::read(argv[4]), Record::read(argv[5]));
         else if (argc == 4 && (what == "front" || what == "gate")) {

@@ -90,6 +90,8 @@ LinkParameters LinkParameters::from(const Record& record)
     out.one_dimm.one_mv = record.number("pulse_one_dimm_one_mv");
     out.one_dimm.near = pulse_from(record, "pulse_one_dimm_near", step);
     out.one_dimm.far = out.one_dimm.near;
+    if (record.has("pulse_one_dimm_vref_v"))
+        out.one_dimm.one_mv -= out.ctle_gain * (out.pulse_vref_v - record.number("pulse_one_dimm_vref_v")) * 1e3;
     if (record.has("ctle_noise_mv")) {
         out.noise_mv = record.number("ctle_noise_mv");
     } else {
