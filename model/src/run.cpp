@@ -149,7 +149,7 @@ CaseResult run_case(const LogicFactory& factory, const LinkParameters& parameter
     const std::clock_t started = std::clock();
     CaseResult result;
     result.name = mode.name;
-    auto logic = factory(mode);
+    auto logic = factory(mode, options.faults);
     LinkRun run(*logic, parameters, mode, options.faults, options.seed);
     run.reset();
     run.cycles(4);

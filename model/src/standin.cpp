@@ -304,7 +304,7 @@ void StandInLogic::start_training()
     try {
         reference_ = reference_codes(placed, settings);
     } catch (const std::exception&) {
-        return fail(9);
+        return fail(reg::window);
     }
     dqs_code_.assign(ranks_, 128);
     frame_cycles_ = 4;

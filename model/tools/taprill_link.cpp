@@ -88,10 +88,10 @@ int main(int argc, char** argv)
 #endif
         LogicFactory factory;
         if (logic_name == "stand-in")
-            factory = [&](const ModeCase& mode) { return std::make_unique<StandInLogic>(mode_characterisation(parameters, mode)); };
+            factory = [&](const ModeCase& mode, const LaneFaults& faults) { return std::make_unique<StandInLogic>(mode_characterisation(parameters, mode, faults)); };
 #ifdef TAPRILL_HAVE_RTL
         else if (logic_name == "rtl")
-            factory = [](const ModeCase&) { return make_verilated_logic(); };
+            factory = [](const ModeCase&, const LaneFaults&) { return make_verilated_logic(); };
 #endif
         else
             throw std::runtime_error("unknown logic " + logic_name);

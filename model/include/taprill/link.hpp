@@ -170,6 +170,8 @@ public:
     };
     const std::deque<Issued>& issued() const { return issued_; }
     long reads() const { return reads_; }
+    // the read with this issue index returns its data with no strobe
+    void drop_strobe(long read) { faults_.drop_strobe_read = read; }
     void forget_issued(std::size_t count);
 
     // slicer input in mV against the slicer's own zero, with the VREF code given

@@ -21,7 +21,7 @@ constexpr std::uint32_t train = 1u << 0, start_mission = 1u << 1, stop = 1u << 2
 constexpr std::uint32_t id_value = 0x54415052;
 
 // flags
-constexpr int trim_rise = 0, trim_fall = 1, gate_edge = 2, dqs_eye = 5, verify = 10, step_timeout_flag = 11, missing = 13;
+constexpr int trim_rise = 0, trim_fall = 1, gate_edge = 2, dqs_eye = 5, window = 9, verify = 10, step_timeout_flag = 11, missing = 13;
 constexpr int first_pair = 14;
 
 // status: step in bits 3..0
@@ -114,8 +114,9 @@ struct CaseResult {
     double cpu_s = 0;
 };
 
-// a fresh logic for a mode case
-using LogicFactory = std::function<std::unique_ptr<Logic>(const ModeCase&)>;
+// A fresh logic for a mode case. The faults are there for the stand-in, which places its gates
+// from the characterisation.
+using LogicFactory = std::function<std::unique_ptr<Logic>(const ModeCase&, const LaneFaults&)>;
 
 CaseResult run_case(const LogicFactory& factory, const LinkParameters& parameters, const ModeCase& mode, const CaseOptions& options);
 

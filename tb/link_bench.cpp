@@ -1,0 +1,243 @@
+// Logic bench: taprill_top trained and run by the link model, with every loop closed.
+#include <cmath>
+#include <ctime>
+#include <exception>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "taprill/run.hpp"
+#include "taprill/standin.hpp"
+#ifdef TAPRILL_HAVE_RTL
+#include "taprill/verilated_logic.hpp"
+#endif
+
+using namespace taprill;
+
+namespace {
+
+struct Outcome {
+    std::string name;
+    bool pass = false;
+    std::string detail;
+};
+
+std::vector<Outcome> outcomes;
+
+void report(const std::string& name, bool pass, const std::string& detail)
+{
+    outcomes.push_back({name, pass, detail});
+    std::cerr << (pass ? "pass " : "FAIL ") << name << ": " << detail << std::endl;
+}
+
+std::string summary(const CaseResult& result)
+{
+    std::ostringstream text;
+    text << (result.trained ? "trained" : result.failed ? "training failed" : "training unfinished") << " in " << result.train_us
+         << " us, flags " << reg::flag_names(result.flags) << ", " << result.check.bits << " bits, " << result.errors
+         << " errors (logic " << result.logic_errors << "), gap " << result.gap_tck << " tCK, cpt " << result.cpt;
+    return text.str();
+}
+
+bool clean(const CaseResult& result, long bits, int tccd)
+{
+    return result.trained && result.errors == 0 && result.check.bits >= bits && result.logic_errors == 0 && result.odt_faults == 0
+           && result.missing_events == 0 && result.gap_tck <= tccd + 2;
+}
+
+// Training, then mission reads with one strobe missing, then frame_rst and mission reads again.
+void missing_strobe(const LogicFactory& factory, const LinkParameters& parameters, const ModeCase& mode)
+{
+    LaneFaults faults;
+    std::ostringstream text;
+    auto logic = factory(mode, faults);
+    LinkRun run(*logic, parameters, mode, faults, 7);
+    run.reset();
+    run.cycles(4);
+    run.write(reg::config, reg::config_word(mode.mode, 8, 1));
+    run.write(reg::control, reg::train);
+    run.wait([&] { return run.outputs().train_done || run.outputs().train_fail; }, 200000);
+    if (!run.outputs().train_done) {
+        report("missing_strobe", false, "training did not finish, flags " + reg::flag_names(run.read(reg::flags)));
+        return;
+    }
+
+    // the 40th mission read returns no strobe
+    run.write(reg::mission_reads, 200);
+    run.start_check();
+    run.lane().drop_strobe(run.lane().reads() + 40);
+    run.write(reg::control, reg::start_mission);
+    run.cycles(4);
+    run.wait([&] { return (run.read(reg::status) & 15) != reg::step_mission; }, 20000);
+    const auto flags = run.read(reg::flags);
+    const bool flagged = flags >> reg::missing & 1;
+    text << "first mission: " << run.check().reads << " reads, flags " << reg::flag_names(flags) << ", lane missing events "
+         << run.lane().missing_events();
+
+    // recovery: frame_rst, flags cleared, then every burst must be right
+    run.write(reg::control, reg::frame_reset | reg::flags_clear);
+    run.cycles(32);
+    run.write(reg::mission_reads, 100);
+    run.start_check();
+    run.write(reg::control, reg::start_mission);
+    run.cycles(4);
+    run.wait([&] { return (run.read(reg::status) & 15) != reg::step_mission; }, 20000);
+    run.cycles(64);
+    const auto& check = run.check();
+    const long errors = check.errors + 16 * std::max(0L, check.reads - check.received);
+    text << "; after frame_rst " << check.reads << " reads, " << check.received << " received, " << errors << " errors";
+    report("missing_strobe", flagged && check.reads == 100 && errors == 0, text.str());
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::string folder = "tests/cases", logic_name;
+    long bits = 20000;
+    int steps = 64;
+    for (int i = 1; i < argc; ++i) {
+        const std::string word = argv[i];
+        const auto equals = word.find('=');
+        const std::string key = word.substr(0, equals), value = equals == std::string::npos ? "" : word.substr(equals + 1);
+        if (key == "cases")
+            folder = value;
+        else if (key == "logic")
+            logic_name = value;
+        else if (key == "bits")
+            bits = std::stol(value);
+        else if (key == "steps")
+            steps = std::stoi(value);
+        else {
+            std::cerr << "usage: taprill_link_bench [cases=FOLDER] [logic=rtl|stand-in] [bits=N] [steps=N]\n";
+            return 2;
+        }
+    }
+
+    try {
+        std::vector<std::pair<std::string, LinkParameters>> corners;
+        for (const char* corner : {"tt", "slow", "fast"})
+            corners.push_back({corner, LinkParameters::from(Record::read(folder + "/characterisation_" + corner + ".txt"))});
+
+#ifdef TAPRILL_HAVE_RTL
+        if (logic_name.empty())
+            logic_name = "rtl";
+#endif
+        LogicFactory factory;
+        const LinkParameters* current = nullptr;
+        if (logic_name == "stand-in")
+            factory = [&](const ModeCase& mode, const LaneFaults& faults) { return std::make_unique<StandInLogic>(mode_characterisation(*current, mode, faults)); };
+#ifdef TAPRILL_HAVE_RTL
+        else if (logic_name == "rtl")
+            factory = [](const ModeCase&, const LaneFaults&) { return make_verilated_logic(); };
+#endif
+        else
+            throw std::runtime_error(logic_name.empty() ? "this build has no Verilated taprill_top, so the logic cannot be tested"
+                                                        : "unknown logic " + logic_name);
+        std::cerr << "logic: " << logic_name << std::endl;
+
+        const auto table = mode_table(900);
+        CaseOptions options;
+        options.bits = bits;
+
+        // every mode case at every corner
+        for (const auto& [corner, parameters] : corners) {
+            current = &parameters;
+            for (const auto& mode : table) {
+                const auto result = run_case(factory, parameters, mode, options);
+                report(mode.name + "_" + corner, clean(result, bits, 8), summary(result));
+            }
+        }
+        const auto& typical = corners[0].second;
+        current = &typical;
+        const auto& pair = mode_case(table, "2D1R1R");
+
+        // an offset beyond the trim range must be flagged, on either slicer
+        for (int side = 0; side < 2; ++side) {
+            CaseOptions beyond = options;
+            (side == 0 ? beyond.faults.trip_rise_shift_mv : beyond.faults.trip_fall_shift_mv) = side == 0 ? 90 : -90;
+            const auto result = run_case(factory, typical, pair, beyond);
+            const int flag = side == 0 ? reg::trim_rise : reg::trim_fall;
+            report(std::string("offset_beyond_trim_") + (side == 0 ? "rise" : "fall"),
+                   result.failed && !result.trained && (result.flags >> flag & 1), summary(result));
+        }
+
+        missing_strobe(factory, typical, pair);
+
+        // one isolated read followed by idle
+        {
+            CaseOptions single = options;
+            single.bits = 16;
+            const auto result = run_case(factory, typical, pair, single);
+            report("isolated_read", clean(result, 16, 8), summary(result));
+        }
+
+        // Reads at 9, 10 and 11 tCK: ranks with equal delays train to tccd + 2. At 9 tCK the gate
+        // window of these tables is under the least margin, so a flag is a pass there too.
+        const auto equal = mode_table(0);
+        for (int tccd : {7, 8, 9}) {
+            CaseOptions spacing = options;
+            spacing.tccd = tccd;
+            const auto result = run_case(factory, typical, mode_case(equal, "2D1R1R"), spacing);
+            const bool exact = result.check.min_gap_tck == tccd + 2 && result.check.max_gap_tck == tccd + 2;
+            const bool refused = tccd == 7 && result.failed && (result.flags >> reg::window & 1 || result.flags >> reg::verify & 1);
+            report("gap_" + std::to_string(tccd + 2) + "_tck", (clean(result, bits, tccd) && exact) || refused, summary(result));
+        }
+        {
+            const auto result = run_case(factory, typical, mode_case(equal, "2D2R2R"), options);
+            report("equal_rank_delays", clean(result, bits, 8) && result.gap_tck == 10, summary(result));
+        }
+
+        // strobe 1.25 UI late: only the bit+3 eye is in reach, and training must refuse it
+        {
+            CaseOptions late = options;
+            late.faults.strobe_shift_ps = 1.25 * typical.ui_ps;
+            const auto result = run_case(factory, typical, pair, late);
+            report("wrong_edge_pairing", result.failed && !result.trained, summary(result));
+        }
+
+        // VREF DAC 30 mV off either way
+        for (double error : {30.0, -30.0}) {
+            CaseOptions offset = options;
+            offset.faults.vref_error_mv = error;
+            const auto result = run_case(factory, typical, pair, offset);
+            report(std::string("threshold_error_") + (error > 0 ? "plus" : "minus") + "_30mv", clean(result, bits, 8), summary(result));
+        }
+
+        // both ranks' arrival over one tCK in 64 steps, slow and fast tables; cpt within 2 codes
+        for (std::size_t c = 1; c < corners.size(); ++c) {
+            const auto& [corner, parameters] = corners[c];
+            current = &parameters;
+            const double cpt = table_cpt(parameters.measured);
+            int failed = 0;
+            std::ostringstream misses;
+            CaseOptions sweep = options;
+            sweep.bits = 2000;
+            for (int step = 0; step < steps; ++step) {
+                sweep.faults.arrival_shift_ps = step * parameters.measured.tck_ps / steps;
+                const auto result = run_case(factory, parameters, pair, sweep);
+                if (!clean(result, sweep.bits, 8) || std::fabs(result.cpt - cpt) > 2) {
+                    ++failed;
+                    misses << " step " << step << " (" << summary(result) << ")";
+                }
+            }
+            report("arrival_sweep_" + corner, failed == 0,
+                   std::to_string(steps - failed) + " of " + std::to_string(steps) + " steps clean, table cpt " + std::to_string(cpt)
+                       + misses.str());
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "taprill_link_bench: " << error.what() << '\n';
+        return 1;
+    }
+
+    int failures = 0;
+    for (const auto& outcome : outcomes)
+        failures += !outcome.pass;
+    for (const auto& outcome : outcomes)
+        if (!outcome.pass)
+            std::cout << "# failed: " << outcome.name << '\n';
+    std::cout << "failures = " << failures << '\n' << "cases = " << outcomes.size() << '\n'
+              << "cpu_s = " << static_cast<double>(std::clock()) / CLOCKS_PER_SEC << '\n';
+    return 0;
+}
