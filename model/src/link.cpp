@@ -399,6 +399,12 @@ void Lane::gate_edge(const Burst& burst, int edge)
     const double t = burst.edges[edge];
     if (!latch_open_ || t < latch_enable_)
         return;
+    // clk800 takes the place of DQS while cal_en is on, and its falling edges close the latch
+    if (bus_at(t).cal_en) {
+        latch_open_ = false;
+        latch_closed_at_ = t;
+        return;
+    }
     const bool rising = edge % 2 == 0;
     if (edges_passed_ == 0 && !rising) {
         // opened while the strobe was high: the enable itself makes the first rising edge

@@ -177,7 +177,10 @@ CaseResult run_case(const LogicFactory& factory, const LinkParameters& parameter
     }
 
     // mission: alternating reads, every burst compared by the bench and by the logic
+    // two ranks alternate, three or four take turns
     const long reads = (options.bits + 15) / 16;
+    const int ranks = static_cast<int>(mode.ranks.size());
+    run.write(reg::mission, ranks > 2 ? 1u << 4 : static_cast<std::uint32_t>(ranks - 1) << 2);
     run.write(reg::mission_reads, static_cast<std::uint32_t>(reads));
     run.lane().record(options.bathtub_bits > 0, options.bathtub_bits);
     run.start_check();
