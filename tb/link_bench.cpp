@@ -133,8 +133,8 @@ int main(int argc, char** argv)
             factory = [](const ModeCase&, const LaneFaults&) { return make_verilated_logic(); };
 #endif
         else
-            throw std::runtime_error(logic_name.empty() ? "this build has no Verilated taprill_top, so the logic cannot be tested"
-                                                        : "unknown logic " + logic_name);
+            throw std::runtime_error(logic_name.empty() || logic_name == "rtl" ? "this build has no Verilated taprill_top, so the logic cannot be tested"
+                                                                           : "unknown logic " + logic_name);
         std::cerr << "logic: " << logic_name << std::endl;
 
         const auto table = mode_table(900);
