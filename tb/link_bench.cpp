@@ -194,7 +194,7 @@ int main(int argc, char** argv)
             CaseOptions late = options;
             late.faults.strobe_shift_ps = 1.25 * typical.ui_ps;
             const auto result = run_case(factory, typical, pair, late);
-            report("wrong_edge_pairing", result.failed && !result.trained, summary(result));
+            report("wrong_edge_pairing", result.failed && !result.trained && (result.flags >> reg::dqs_eye & 1), summary(result));
         }
 
         // VREF DAC 30 mV off either way
