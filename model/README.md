@@ -1,0 +1,116 @@
+# Link model
+
+The link model runs the logic (`taprill_top`, Verilated from `rtl/`) against a bit-by-bit model of
+the analog lane and the DRAM ranks. The logic runs the whole training sequence and the mission
+reads through its own ports; the C++ side only plays the lane and the DRAMs. Every read of rank r
+returns the next 16 bits of the shared PRBS7 sequence, and each strobe edge samples the slicer
+input where it lands:
+
+    v(k) = sum_j b(k-j) * p_r(j*UI + phi) + n_k
+    decision = sign(v(k) - vref_err - vos_s + trim_s * lsb_s)
+    phi = t_dqs,r + L(code) - t_dq,r - 2 UI + e_first
+
+We keep the whole-UI part of phi, so an edge trained onto the wrong bit reads wrong data. The
+slicer input is the superposition of each 0 bit's pulse response on the bus's 1 level, so the
+other rank's tail and the idle bus come in by themselves. VREF moves the input by the CTLE's DC
+gain times the change at the pad, and the slicer's trip point comes from the trim table of the
+code on the bus at that instant.
+
+The gate follows the lane's rules. A read's coarse position is taken at rd_start, its fine code
+one tCK before the open tap, and its DQS and first-edge codes at open_late. gate_sample is the
+strobe level at open_late. The latch passes edges from its enable (open_late plus the measured
+opening time) up to and including the 9th falling edge, and closes the measured closing time
+later. A latch still open at the next open_late is closed there and raises `missing` until
+frame_rst. Edges in the DQS line when the code changes finish their remaining share of the line at
+the new code. The demuxes count 9 edges a burst, load a word after the 4th and 8th decisions,
+and send it with its word clock and first-of-burst flag. While cal_en is on, clk800 drives the
+strobe path in place of DQS and the CTLE input is shorted to VREF.
+
+## Characterisation keys
+
+The model reads the characterisation file of the block runs (the keys that
+`Characterisation::from` reads) and these keys besides. `taprill_measure pulse` writes them
+from a front-end run, by a least-squares fit of the differential CTLE output against the bits
+sent.
+
+| key | meaning |
+|---|---|
+| `cl_tck` | read command to the preamble's rising edge at the DRAM |
+| `rank0_dram_edge0_ps`, `rank1_dram_edge0_ps` | read command to data edge 0 leaving the DRAM, near and far slot |
+| `pulse_step_ps` | tap spacing of every pulse response (1/16 UI) |
+| `pulse_vref_v` | VREF during the two-DIMM front-end run |
+| `ctle_gain` | DC gain from pad minus VREF to the differential CTLE output |
+| `pulse_two_dimm_one_mv` | CTLE output with the bus at its 1 level, at `pulse_vref_v` |
+| `pulse_two_dimm_near_start_ps`, `..._far_start_ps` | first tap after the bit leaves the DRAM |
+| `pulse_two_dimm_near_mv`, `..._far_mv` | 128 taps over 8 UI, drop below the 1 level for one 0 bit |
+| `pulse_one_dimm_one_mv`, `pulse_one_dimm_vref_v` | the same for one DIMM with slot 1 empty and odt_one on |
+| `pulse_one_dimm_near_start_ps`, `pulse_one_dimm_near_mv` | its response |
+| `ctle_noise_mv` | rms noise at the slicer input from `.noise` of the CTLE (optional) |
+| `jitter_ps` | rms jitter of every sampling edge (optional, 3 ps) |
+
+Noise and jitter are assumptions. Without `ctle_noise_mv` the model takes 1.5 mV rms and says so
+on standard error and as `noise_assumed = 1`. The one-DIMM strobe arrival is taken from the near
+rank of the two-DIMM run, which the model also reports.
+
+## Mode cases
+
+The ranks of one DIMM share their stub's response and keep their own fly-by offset. The DQS
+delays are spread 0.9 ns from the first rank to the last.
+
+| mode | channel | ranks (slot, DQS delay) |
+|---|---|---|
+| 1D1R | one DIMM | near 0 |
+| 1D2R | one DIMM | near 0, near 0.9 ns |
+| 2D1R1R | two DIMMs | near 0, far 0.9 ns |
+| 2D1R2R | two DIMMs | near 0, far 0.6 ns, far 0.9 ns |
+| 2D2R1R | two DIMMs | near 0, near 0.3 ns, far 0.9 ns |
+| 2D2R2R | two DIMMs | near 0, near 0.3 ns, far 0.6 ns, far 0.9 ns |
+
+Mission reads alternate rank 0 and rank 1 with two ranks, and take every rank in turn with three
+or four.
+
+## Program
+
+    taprill_link CHARACTERISATION [codes=FILE] [bits=N] [cases=1D1R,...] [logic=rtl|stand-in]
+
+Each case starts from reset, trains and then reads `bits` bits, each burst compared bit for bit
+by the program and by the logic's own checker. The codes of the 2D1R1R case are written in the
+keys of `taprill_codes`, so the lane bench can run with them.
+
+| figure | meaning |
+|---|---|
+| `train_us` | link time of training, worst case |
+| `gap_over_base_tck` | trained gap over tCCD, worst case |
+| `errors` | wrong or missing bits over every case; a case that fails to train counts all its bits |
+| `case_bits` | fewest bits compared in a case |
+| `cases` | cases that trained and ran |
+| `margin_ui` | width of the bathtub at an estimated 1e-12, narrowest rank of any case |
+| `eye_mv` | eye height of the far rank at the slicer input on the lane bench's own 8 reads, no noise |
+
+The bathtub is an estimate. For each of the first 40,000 sampled bits of a case the model takes
+the slicer input at offsets of -0.5 to 0.5 UI around the trained sampling instant, and adds the
+probability that Gaussian noise (the assumed voltage noise, and the jitter times the local
+slope) crosses the threshold. The error rate at an offset is the mean over those bits.
+
+Until the RTL builds, the program and the logic bench can run a C++ stand-in
+(`logic=stand-in`). It trims the slicers by the trim rule and sweeps the DQS and VREF codes through
+the lane, but takes the gate placement, first-edge trim and gap from the reference routine, so
+its figures say nothing about the logic.
+
+## Logic bench
+
+`benches/rtl.sh` runs `taprill_link_bench` on the three characterisation files in
+`tests/cases` and prints `failures` and `cases`. The files there are synthetic, from
+`tests/cases/make_characterisation.py`, until the lane's block runs replace them.
+
+| case | passes when |
+|---|---|
+| six modes at each corner | trained, 20,000 bits without error, gap at most tCCD + 2, no missing strobe |
+| offset beyond trim, rise and fall | training fails with that slicer's flag |
+| missing strobe | mission stops with `missing`; after frame_rst 100 reads arrive intact |
+| isolated read | one read after idle arrives intact |
+| gap 9, 10 and 11 tCK | equal rank delays at tCCD 7, 8 and 9 train to tCCD + 2 and read cleanly; at 9 tCK a window flag also passes |
+| equal rank delays | four ranks at one delay train to tCCD + 2 |
+| wrong edge pairing | with the strobe 1.25 UI late only the bit+3 eye is in reach, and DQS training flags it |
+| threshold error | VREF 30 mV high and low, trained and clean |
+| arrival sweep | both ranks' arrival over one tCK in 64 steps at slow and fast, cpt within 2 codes, clean |
