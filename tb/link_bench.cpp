@@ -46,8 +46,9 @@ bool clean(const CaseResult& result, long bits, int tccd)
            && result.missing_events == 0 && result.gap_tck <= tccd + 2;
 }
 
-// Training, then mission reads with one strobe missing, then frame_rst and mission reads again.
-void missing_strobe(const LogicFactory& factory, const LinkParameters& parameters, const ModeCase& mode)
+// Training, then mission reads with one strobe cut after `edges` edges (none at all for 0),
+// then frame_rst and mission reads again.
+void missing_strobe(const std::string& name, const LogicFactory& factory, const LinkParameters& parameters, const ModeCase& mode, int edges)
 {
     LaneFaults faults;
     std::ostringstream text;
@@ -59,14 +60,14 @@ void missing_strobe(const LogicFactory& factory, const LinkParameters& parameter
     run.write(reg::control, reg::train);
     run.wait([&] { return run.outputs().train_done || run.outputs().train_fail; }, 200000);
     if (!run.outputs().train_done) {
-        report("missing_strobe", false, "training did not finish, flags " + reg::flag_names(run.read(reg::flags)));
+        report(name, false, "training did not finish, flags " + reg::flag_names(run.read(reg::flags)));
         return;
     }
 
     // the 40th mission read returns no strobe
     run.write(reg::mission_reads, 200);
     run.start_check();
-    run.lane().drop_strobe(run.lane().reads() + 40);
+    run.lane().drop_strobe(run.lane().reads() + 40, edges);
     run.write(reg::control, reg::start_mission);
     run.cycles(4);
     run.wait([&] { return (run.read(reg::status) & 15) != reg::step_mission; }, 20000);
@@ -87,7 +88,7 @@ void missing_strobe(const LogicFactory& factory, const LinkParameters& parameter
     const auto& check = run.check();
     const long errors = check.errors + 16 * std::max(0L, check.reads - check.received);
     text << "; after frame_rst " << check.reads << " reads, " << check.received << " received, " << errors << " errors";
-    report("missing_strobe", flagged && check.reads == 100 && errors == 0, text.str());
+    report(name, flagged && check.reads == 100 && errors == 0, text.str());
 }
 
 }  // namespace
@@ -163,7 +164,8 @@ int main(int argc, char** argv)
                    result.failed && !result.trained && (result.flags >> flag & 1), summary(result));
         }
 
-        missing_strobe(factory, typical, pair);
+        missing_strobe("missing_strobe", factory, typical, pair, 0);
+        missing_strobe("burst_cut_to_5_edges", factory, typical, pair, 5);
 
         // one isolated read followed by idle
         {
@@ -205,9 +207,18 @@ int main(int argc, char** argv)
             report(std::string("threshold_error_") + (error > 0 ? "plus" : "minus") + "_30mv", clean(result, bits, 8), summary(result));
         }
 
-        // both ranks' arrival over one tCK in 64 steps, slow and fast tables; cpt within 2 codes
-        for (std::size_t c = 1; c < corners.size(); ++c) {
-            const auto& [corner, parameters] = corners[c];
+        // Both ranks' arrival over one tCK in 64 steps, cpt within 2 codes: the tables of the three
+        // corners, then the fast corner's gate line slowed to steps 1 to 4 times its own.
+        std::vector<std::pair<std::string, LinkParameters>> sweeps = corners;
+        for (int ratio = 1; ratio <= 4; ++ratio) {
+            LinkParameters scaled = corners[2].second;
+            auto& fine = scaled.measured.gate_fine;
+            const double first = fine.values.front(), range = fine.values.back() - first;
+            for (std::size_t i = 0; i < fine.values.size(); ++i)
+                fine.values[i] = first + ratio * range * (fine.codes[i] - fine.codes.front()) / (fine.codes.back() - fine.codes.front());
+            sweeps.push_back({"fast_fine_x" + std::to_string(ratio), scaled});
+        }
+        for (const auto& [table_name, parameters] : sweeps) {
             current = &parameters;
             const double cpt = table_cpt(parameters.measured);
             int failed = 0;
@@ -222,7 +233,7 @@ int main(int argc, char** argv)
                     misses << " step " << step << " (" << summary(result) << ")";
                 }
             }
-            report("arrival_sweep_" + corner, failed == 0,
+            report("arrival_sweep_" + table_name, failed == 0,
                    std::to_string(steps - failed) + " of " + std::to_string(steps) + " steps clean, table cpt " + std::to_string(cpt)
                        + misses.str());
         }

@@ -251,12 +251,12 @@ void Lane::drive(double time, const LogicOutputs& outputs)
     burst.edges[1] = read.command + rank.arrival.edge_ps[0] - ui_;
     for (int k = 0; k < 16; ++k)
         burst.edges[k + 2] = read.command + rank.arrival.edge_ps[k];
-    burst.strobe = read.index != faults_.drop_strobe_read;
+    const bool cut = read.index == faults_.drop_strobe_read;
+    burst.strobe = !cut || faults_.drop_strobe_edges > 0;
     bursts_.push_back(burst);
-    issued_.push_back({read.rank, read.command, burst.bits, burst.strobe});
-    if (burst.strobe)
-        for (int e = 0; e < 18; ++e)
-            push(burst.edges[e], Kind::gate_edge, read.index, e);
+    issued_.push_back({read.rank, read.command, burst.bits, !cut});
+    for (int e = 0; e < (cut ? faults_.drop_strobe_edges : 18); ++e)
+        push(burst.edges[e], Kind::gate_edge, read.index, e);
 }
 
 void Lane::forget_issued(std::size_t count)

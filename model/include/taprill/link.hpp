@@ -134,7 +134,8 @@ struct LaneFaults {
     double trip_rise_shift_mv = 0; // slicer offset added to every trim code
     double trip_fall_shift_mv = 0;
     double strobe_shift_ps = 0;    // added to every strobe latency
-    long drop_strobe_read = -1;    // this read (in issue order) returns DQ only, its DQS stays idle
+    long drop_strobe_read = -1;    // this read (in issue order) returns DQ but a cut strobe
+    int drop_strobe_edges = 0;     // strobe edges it keeps, from edge -2 on
     double arrival_shift_ps = 0;   // every rank's arrival moved by this much
 };
 
@@ -170,8 +171,8 @@ public:
     };
     const std::deque<Issued>& issued() const { return issued_; }
     long reads() const { return reads_; }
-    // the read with this issue index returns its data with no strobe
-    void drop_strobe(long read) { faults_.drop_strobe_read = read; }
+    // the read with this issue index returns its data with its strobe cut after `edges` edges
+    void drop_strobe(long read, int edges = 0) { faults_.drop_strobe_read = read; faults_.drop_strobe_edges = edges; }
     void forget_issued(std::size_t count);
 
     // slicer input in mV against the slicer's own zero, with the VREF code given
