@@ -124,7 +124,8 @@ int main(int argc, char** argv)
                       << prefix << "bits = " << result.check.bits << '\n'
                       << prefix << "errors = " << result.errors << '\n'
                       << prefix << "gap_tck = " << result.gap_tck << '\n'
-                      << prefix << "margin_ui = " << result.margin_ui << '\n';
+                      << prefix << "margin_ui = " << result.margin_ui << '\n'
+                      << prefix << "odt_faults = " << result.odt_faults << '\n';
             train_us = std::max(train_us, result.train_us);
             if (!result.trained) {
                 errors += options.bits;
@@ -133,7 +134,8 @@ int main(int argc, char** argv)
                 continue;
             }
             ++cases;
-            errors += result.errors + result.odt_faults;
+            // the model has no response for a bus with the wrong termination, so its bits count as lost
+            errors += result.odt_faults > 0 ? std::max(result.check.bits, options.bits) : result.errors;
             case_bits = case_bits < 0 ? result.check.bits : std::min(case_bits, result.check.bits);
             gap_over = std::max(gap_over, result.gap_tck - options.tccd);
             margin = std::min(margin, result.margin_ui);
