@@ -145,6 +145,8 @@ Record analyse_pulse(const WaveTable& waves, const Record& sent, const std::stri
 {
     if (channel != "one_dimm" && channel != "two_dimm")
         throw std::runtime_error("channel must be one_dimm or two_dimm, not " + channel);
+    const auto& vref_wave = waves["vref"];
+    const auto& pad_wave = waves["dq"];
     const double tck = sent.number("tck_ps");
     const int count = static_cast<int>(sent.number("bursts"));
     std::vector<SentBurst> bursts;
@@ -171,10 +173,10 @@ Record analyse_pulse(const WaveTable& waves, const Record& sent, const std::stri
     plan.step_ps = plan.ui_ps / 16;
     plan.sample_ps = plan.ui_ps / 32;
     plan.from_ps = bursts.front().edge0_ps - 2 * tck;
-    plan.to_ps = std::min(bursts.back().edge0_ps + 8 * tck + plan.fit_taps * plan.step_ps, waves["dq"].end() / ps - plan.step_ps);
+    plan.to_ps = std::min(bursts.back().edge0_ps + 8 * tck + plan.fit_taps * plan.step_ps, pad_wave.end() / ps - plan.step_ps);
     const auto slicer = difference(waves["ctle_p"], waves["ctle_n"]);
     const auto fit = fit_pulses(slicer, bursts, groups, plan);
-    const auto pad = fit_pulses(waves["dq"], bursts, groups, plan);
+    const auto pad = fit_pulses(pad_wave, bursts, groups, plan);
 
     // DC gain from the settled drop of a long run of zeros, at the slicer and at the pad
     auto settled = [&](const std::vector<double>& taps) {
@@ -191,7 +193,7 @@ Record analyse_pulse(const WaveTable& waves, const Record& sent, const std::stri
     // The two-DIMM run also gives the keys both channels share; the one-DIMM run keeps its
     // own VREF, to which the model refers its 1 level.
     Record out;
-    const double vref = waves["vref"].at(0.5 * (plan.from_ps + plan.to_ps) * ps);
+    const double vref = vref_wave.at(0.5 * (plan.from_ps + plan.to_ps) * ps);
     const bool shared = channel == "two_dimm";
     if (shared) {
         out.set("cl_tck", sent.number("cl_tck"));

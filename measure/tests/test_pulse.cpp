@@ -1,8 +1,12 @@
 #include <cmath>
+#include <iomanip>
+#include <sstream>
 #include <vector>
 
 #include "check.hpp"
 #include "taprill/pulse.hpp"
+#include "taprill/record.hpp"
+#include "taprill/waveform.hpp"
 
 using taprill::PulseFitPlan;
 using taprill::SentBurst;
@@ -114,6 +118,41 @@ TEST_CASE("waves that do not follow the bits sent are refused")
     CHECK_THROWS(taprill::fit_pulses(wave, sent, 1, plan()), "do not follow the bits sent");
     CHECK_THROWS(taprill::fit_pulses(wave, {}, 1, plan()), "needs bursts");
     CHECK_THROWS(taprill::WaveTable::parse("time dq\n1e-9 0.5\n2e-9 oops\n", "garbled"), "not a number");
+}
+
+TEST_CASE("front-end run to model keys: responses by stub, gain, DRAM edges")
+{
+    const auto sent = bursts(2);
+    const std::vector<Shape> shapes{{0.3, 300, 0.02}, {0.2, 700, 0.04}};
+    const auto slicer = waves(sent, shapes, 0.25);
+    // the pad swings twice as far, so the CTLE's DC gain is 0.5
+    const auto pad = waves(sent, {{0.6, 300, 0.04}, {0.4, 700, 0.08}}, 1.2);
+    std::ostringstream text;
+    text << std::setprecision(12) << "time dq ctle_p ctle_n vref\n";
+    for (std::size_t i = 0; i < slicer.time.size(); i += 2)
+        text << slicer.time[i] << ' ' << pad.value[i] << ' ' << 0.9 + slicer.value[i] / 2 << ' ' << 0.9 - slicer.value[i] / 2 << " 0.95\n";
+    const std::string table = text.str();
+    std::string record = "tck_ps = 1250\ncl_tck = 8\nbursts = " + std::to_string(sent.size()) + "\n";
+    for (std::size_t i = 0; i < sent.size(); ++i) {
+        const std::string prefix = "burst" + std::to_string(i) + "_";
+        record += prefix + "rank = " + std::to_string(sent[i].group) + "\n" + prefix + "edge0_ps = " + std::to_string(sent[i].edge0_ps) + "\n";
+        record += prefix + "command_ps = " + std::to_string(sent[i].edge0_ps - 11250) + "\n" + prefix + "bits =";
+        for (int bit : sent[i].bits)
+            record += " " + std::to_string(bit);
+        record += "\n";
+    }
+    const auto keys = taprill::analyse_pulse(taprill::WaveTable::parse(table, "front"), taprill::Record::parse(record, "sent"), "two_dimm");
+    CHECK_NEAR(keys.number("ctle_gain"), 0.5, 0.02);
+    CHECK_NEAR(keys.number("pulse_two_dimm_one_mv"), 250, 2);
+    CHECK_NEAR(keys.number("pulse_vref_v"), 0.95, 1e-9);
+    CHECK_NEAR(keys.number("rank1_dram_edge0_ps"), 11250, 1e-6);
+    CHECK(keys.numbers("pulse_two_dimm_far_mv").size() == 128);
+    CHECK(keys.number("pulse_two_dimm_far_start_ps") > keys.number("pulse_two_dimm_near_start_ps") + 300);
+    const auto one = taprill::analyse_pulse(taprill::WaveTable::parse(table, "front"), taprill::Record::parse(record, "sent"), "one_dimm");
+    CHECK(one.has("pulse_one_dimm_vref_v") && !one.has("ctle_gain"));
+    CHECK_THROWS(taprill::analyse_pulse(taprill::WaveTable::parse(table, "front"), taprill::Record::parse(record, "sent"), "three_dimm"), "channel must be");
+    std::string no_vref = "time dq ctle_p ctle_n\n0 1 1 1\n1e-6 1 1 1\n";
+    CHECK_THROWS(taprill::analyse_pulse(taprill::WaveTable::parse(no_vref, "front"), taprill::Record::parse(record, "sent"), "two_dimm"), "no vector");
 }
 
 TEST_MAIN()
