@@ -150,6 +150,21 @@ int main(int argc, char** argv)
                 report(mode.name + "_" + corner, clean(result, bits, 8), summary(result));
             }
         }
+        // DRAM driver at 34 ohm -10% and +10%: against the 24 ohm of the controller's termination
+        // and the idle rank's ODT, the swing moves by +6.3% and -5.6%; every mode from the reset code
+        for (std::size_t c = 1; c < corners.size(); ++c)
+            for (const auto& [ohm, scale] : {std::pair<const char*, double>{"30_6", 1.063}, {"37_4", 0.944}}) {
+                LinkParameters driver = corners[c].second;
+                for (auto* pulse : {&driver.two_dimm.near, &driver.two_dimm.far, &driver.one_dimm.near, &driver.one_dimm.far})
+                    for (auto& tap : pulse->mv)
+                        tap *= scale;
+                current = &driver;
+                for (const auto& mode : table) {
+                    const auto result = run_case(factory, driver, mode, options);
+                    report(mode.name + "_" + corners[c].first + "_driver_" + ohm + "_ohm", clean(result, bits, 8), summary(result));
+                }
+            }
+
         const auto& typical = corners[0].second;
         current = &typical;
         const auto& pair = mode_case(table, "2D1R1R");

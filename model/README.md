@@ -106,11 +106,12 @@ its figures say nothing about the logic.
 | case | passes when |
 |---|---|
 | six modes at each corner | trained, 20,000 bits without error, gap at most tCCD + 2, no missing strobe |
+| six modes at slow and fast, DRAM driver at 30.6 and 37.4 ohm | the same, with every pulse response scaled by the swing (+6.3% and -5.6%) |
 | offset beyond trim, rise and fall | training fails with that slicer's flag |
-| missing strobe | mission stops with `missing`; after frame_rst 100 reads arrive intact |
+| missing strobe, and a burst cut to 5 edges | mission stops with `missing`; after frame_rst 100 reads arrive intact |
 | isolated read | one read after idle arrives intact |
 | gap 9, 10 and 11 tCK | equal rank delays at tCCD 7, 8 and 9 train to tCCD + 2 and read cleanly; at 9 tCK a window flag also passes |
 | equal rank delays | four ranks at one delay train to tCCD + 2 |
 | wrong edge pairing | with the strobe 1.25 UI late only the bit+3 eye is in reach, and DQS training flags it |
 | threshold error | VREF 30 mV high and low, trained and clean |
-| arrival sweep | both ranks' arrival over one tCK in 64 steps at slow and fast, cpt within 2 codes, clean |
+| arrival sweep | both ranks' arrival over one tCK in 64 steps, cpt within 2 codes, 2,000 bits clean, with the tables of the three corners and with the fast gate line slowed to 1, 2, 3 and 4 times its step |
