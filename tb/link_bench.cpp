@@ -36,14 +36,15 @@ std::string summary(const CaseResult& result)
     std::ostringstream text;
     text << (result.trained ? "trained" : result.failed ? "training failed" : "training unfinished") << " in " << result.train_us
          << " us, flags " << reg::flag_names(result.flags) << ", " << result.check.bits << " bits, " << result.errors
-         << " errors (logic " << result.logic_errors << "), gap " << result.gap_tck << " tCK, cpt " << result.cpt;
+         << " errors (logic " << result.logic_errors << "), gap " << result.gap_tck << " tCK, cpt " << result.cpt
+         << ", sampling edges in the line at a code change " << result.switch_hits;
     return text.str();
 }
 
 bool clean(const CaseResult& result, long bits, int tccd)
 {
     return result.trained && result.errors == 0 && result.check.bits >= bits && result.logic_errors == 0 && result.odt_faults == 0
-           && result.missing_events == 0 && result.gap_tck <= tccd + 2;
+           && result.missing_events == 0 && result.switch_hits == 0 && result.gap_tck <= tccd + 2;
 }
 
 // Training, then mission reads with one strobe cut after `edges` edges (none at all for 0),

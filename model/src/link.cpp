@@ -102,6 +102,8 @@ LinkParameters LinkParameters::from(const Record& record)
     }
     if (record.has("jitter_ps"))
         out.jitter_ps = record.number("jitter_ps");
+    if (record.has("strobe_switch_ps"))
+        out.switch_ps = record.number("strobe_switch_ps");
     out.one_dimm_assumed = true;
     out.notes.push_back("one-DIMM strobe arrival taken from the near rank of the two-DIMM run");
     if (!(out.noise_mv >= 0) || !(out.jitter_ps >= 0) || !(out.ctle_gain > 0))
@@ -450,7 +452,9 @@ void Lane::switch_code(double time, int code)
 {
     if (code == line_code_)
         return;
-    // Edges in flight finish their remaining share of the line at the new code.
+    // Edges in flight finish their remaining share of the line at the new code, and move by
+    // switch_ps besides: the stages' loads do not change together (a carry from 127 to 128
+    // moved edges by -30 to -42 ps in a stand-in line).
     for (std::size_t i = 0; i < line_.size(); ++i) {
         auto& edge = line_[i];
         if (edge.version < 0 || time < edge.enter || time >= edge.enter + edge.delay)
@@ -458,7 +462,9 @@ void Lane::switch_code(double time, int code)
         const double done = (time - edge.enter) / edge.delay;
         StrobeEdge changed = edge;
         changed.code = code;
-        edge.delay = (time - edge.enter) + (1 - done) * line_delay(changed, code);
+        edge.delay = (time - edge.enter) + (1 - done) * line_delay(changed, code) + parameters_.switch_ps;
+        if (!edge.calibration && edge.gated_index >= 0 && edge.gated_index < 16)
+            ++switch_hits_;
         edge.code = code;
         ++edge.version;
         push(edge.enter + edge.delay, Kind::line_exit, line_base_ + static_cast<long>(i), static_cast<int>(edge.version));

@@ -133,6 +133,7 @@ void LinkRun::start_check()
 {
     checking_ = true;
     check_ = MissionCheck{};
+    lane_.clear_counts();
     lane_.forget_issued(lane_.issued().size());
     expected_ = 0;
     last_rank_ = -1;
@@ -197,6 +198,7 @@ CaseResult run_case(const LogicFactory& factory, const LinkParameters& parameter
     result.taken = run.lane().taken();
     result.margin_ui = bathtub_width_ui(run.lane().bathtub());
     result.missing_events = run.lane().missing_events();
+    result.switch_hits = run.lane().switch_hits();
     result.odt_faults = run.odt_faults();
     result.cpu_s = static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC;
     return result;

@@ -125,7 +125,8 @@ int main(int argc, char** argv)
                       << prefix << "errors = " << result.errors << '\n'
                       << prefix << "gap_tck = " << result.gap_tck << '\n'
                       << prefix << "margin_ui = " << result.margin_ui << '\n'
-                      << prefix << "odt_faults = " << result.odt_faults << '\n';
+                      << prefix << "odt_faults = " << result.odt_faults << '\n'
+                      << prefix << "switch_hits = " << result.switch_hits << '\n';
             train_us = std::max(train_us, result.train_us);
             if (!result.trained) {
                 errors += options.bits;

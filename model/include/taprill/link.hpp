@@ -102,6 +102,7 @@ struct LinkParameters {
     double noise_mv = 0;      // rms at the slicer input
     bool noise_assumed = false;
     double jitter_ps = 3;     // rms on every sampling edge
+    double switch_ps = -40;   // extra move of an edge inside the DQS line when its code changes
     bool one_dimm_assumed = false;
     std::vector<std::string> notes;
 
@@ -188,6 +189,9 @@ public:
     std::vector<std::vector<double>> bathtub() const;
 
     int missing_events() const { return missing_events_; }
+    // sampling edges (those of bits 0 to 15) inside the DQS line when its code changed
+    long switch_hits() const { return switch_hits_; }
+    void clear_counts() { switch_hits_ = 0; missing_events_ = 0; }
 
     // codes each rank's latest read was taken with, and its open_late from the command
     struct Taken {
@@ -330,6 +334,7 @@ private:
     std::vector<std::pair<double, LaneOutputs>> changes_;
 
     std::vector<Taken> taken_;
+    long switch_hits_ = 0;
     bool recording_ = false;
     std::size_t sample_limit_ = 0;
     std::size_t recorded_ = 0;

@@ -110,6 +110,7 @@ struct CaseResult {
     double cpt = 0;
     double margin_ui = 0;
     int missing_events = 0;
+    long switch_hits = 0;
     long odt_faults = 0;
     double cpu_s = 0;
 };

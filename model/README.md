@@ -22,7 +22,9 @@ strobe level at open_late. The latch passes edges from its enable (open_late plu
 opening time) up to and including the 9th falling edge, and closes the measured closing time
 later. A latch still open at the next open_late is closed there and raises `missing` until
 frame_rst. Edges in the DQS line when the code changes finish their remaining share of the line at
-the new code. The demuxes count 9 edges a burst, load a word after the 4th and 8th decisions,
+the new code and move by `strobe_switch_ps` besides (-40 ps unless the characterisation gives
+it), because the stages' loads do not switch together; the model counts the sampling edges caught
+this way in mission reads (`switch_hits`), and the logic bench requires none. The demuxes count 9 edges a burst, load a word after the 4th and 8th decisions,
 and send it with its word clock and first-of-burst flag. While cal_en is on, clk800 drives the
 strobe path in place of DQS and the CTLE input is shorted to VREF.
 
@@ -47,6 +49,7 @@ sent.
 | `pulse_one_dimm_near_start_ps`, `pulse_one_dimm_near_mv` | its response |
 | `ctle_noise_mv` | rms noise at the slicer input from `.noise` of the CTLE (optional) |
 | `jitter_ps` | rms jitter of every sampling edge (optional, 3 ps) |
+| `strobe_switch_ps` | extra move of an edge inside the DQS line at a code change (optional, -40 ps) |
 
 Noise and jitter are assumptions. Without `ctle_noise_mv` the model takes 1.5 mV rms and says so
 on standard error and as `noise_assumed = 1`. The one-DIMM strobe arrival is taken from the near
