@@ -1,4 +1,5 @@
 // Logic bench: taprill_top trained and run by the link model, with every loop closed.
+#include <algorithm>
 #include <cmath>
 #include <ctime>
 #include <exception>
@@ -7,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "taprill/figures.hpp"
 #include "taprill/run.hpp"
 #include "taprill/standin.hpp"
 #ifdef TAPRILL_HAVE_RTL
@@ -45,6 +47,18 @@ bool clean(const CaseResult& result, long bits, int tccd)
 {
     return result.trained && result.errors == 0 && result.check.bits >= bits && result.logic_errors == 0 && result.odt_faults == 0
            && result.missing_events == 0 && result.switch_hits == 0 && result.gap_tck <= tccd + 2;
+}
+
+// The narrowest gate margin of the codes the logic used, by the reference routine's window: after
+// any other read at the trained gap, and before edge -2 after an idle bus or after the other rank.
+double gate_margin(const LinkParameters& parameters, const ModeCase& mode, const LaneFaults& faults, const CaseResult& result)
+{
+    const auto codes = codes_found(mode_characterisation(parameters, mode, faults), result.taken, result.vref_code, result.trim_rise,
+                                   result.trim_fall, result.gap_tck, 8, result.cpt);
+    double narrowest = 1e300;
+    for (const auto& rank : codes.ranks)
+        narrowest = std::min(narrowest, rank.gate_margin_ps);
+    return narrowest;
 }
 
 // Training, then mission reads with one strobe cut after `edges` edges (none at all for 0),
@@ -148,7 +162,9 @@ int main(int argc, char** argv)
             current = &parameters;
             for (const auto& mode : table) {
                 const auto result = run_case(factory, parameters, mode, options);
-                report(mode.name + "_" + corner, clean(result, bits, 8), summary(result));
+                const double margin = result.trained ? gate_margin(parameters, mode, {}, result) : 0;
+                report(mode.name + "_" + corner, clean(result, bits, 8) && margin >= 0,
+                       summary(result) + ", gate margin " + std::to_string(margin) + " ps");
             }
         }
         // DRAM driver at 34 ohm -10% and +10%: against the 24 ohm of the controller's termination

@@ -108,7 +108,7 @@ its figures say nothing about the logic.
 
 | case | passes when |
 |---|---|
-| six modes at each corner | trained, 20,000 bits without error, gap at most tCCD + 2, no missing strobe |
+| six modes at each corner | trained, 20,000 bits without error, gap at most tCCD + 2, no missing strobe, every gate inside the reference routine's window (after the other rank's close, before edge -2 after idle and after the other rank) |
 | six modes at slow and fast, DRAM driver at 30.6 and 37.4 ohm | the same, with every pulse response scaled by the swing (+6.3% and -5.6%) |
 | offset beyond trim, rise and fall | training fails with that slicer's flag |
 | missing strobe, and a burst cut to 5 edges | mission stops with `missing`; after frame_rst 100 reads arrive intact |
