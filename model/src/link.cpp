@@ -233,7 +233,7 @@ void Lane::drive(double time, const LogicOutputs& outputs)
     read.command = time + outputs.rd_phase * tck_;
     read.coarse = outputs.coarse;
     reads_pending_.push_back(read);
-    push(read.command + (parameters_.measured.gate_n0 + read.coarse) * tck_, Kind::stage_a, read.index);
+    push(read.command + (parameters_.measured.gate_n0 + read.coarse) * tck_, Kind::gate_code_load, read.index);
 
     // DRAM: the next 16 bits of the shared PRBS7, preamble after idle or after a burst
     const auto& rank = ranks_[read.rank];
@@ -303,7 +303,7 @@ void Lane::prune(double time)
 void Lane::handle(const Event& event)
 {
     switch (event.kind) {
-    case Kind::stage_a: {
+    case Kind::gate_code_load: {
         auto* read = const_cast<Read*>(read_of(event.id));
         if (!read)
             throw std::logic_error("a read left the lane before its gate code was taken");

@@ -205,7 +205,7 @@ public:
     const std::vector<LaneRank>& ranks() const { return ranks_; }
 
 private:
-    enum class Kind { stage_a, open_late, gate_edge, line_exit, word, wclk_rise, wclk_fall, calibration, frame };
+    enum class Kind { gate_code_load, open_late, gate_edge, line_exit, word, wclk_rise, wclk_fall, calibration, frame };
 
     struct Event {
         double time = 0;
