@@ -155,6 +155,10 @@ int main(int argc, char** argv)
                 throw std::runtime_error("the 2D1R1R case did not train, so there are no codes for the lane");
             lane_codes.record().write(codes_path);
         }
+        std::cerr << "taprill_link: margin_ui is an estimate, extrapolated to 1e-12 from the first " << bathtub_bits
+                  << " sampled bits of each case with Gaussian noise of " << parameters.noise_mv << " mV and jitter of "
+                  << parameters.jitter_ps << " ps rms assumed; zero errors in " << std::max(0L, case_bits)
+                  << " bits is no measured error rate\n";
         std::cout << "logic_rtl = " << (logic_name == "rtl" ? 1 : 0) << '\n'
                   << "train_us = " << train_us << '\n'
                   << "gap_over_base_tck = " << gap_over << '\n'
