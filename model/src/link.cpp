@@ -57,19 +57,6 @@ double PulseResponse::at(double after_ps) const
     return mv[i] + share * (mv[i + 1] - mv[i]);
 }
 
-double PulseResponse::sum_ui(double ui_ps) const
-{
-    // a run of zeros is the pulse repeated every UI
-    double best = 0;
-    for (double phase = 0; phase < ui_ps; phase += step_ps) {
-        double sum = 0;
-        for (double t = start_ps + phase; t <= start_ps + span_ps(); t += ui_ps)
-            sum += at(t);
-        best = std::max(best, sum);
-    }
-    return best;
-}
-
 LinkParameters LinkParameters::from(const Record& record)
 {
     LinkParameters out;
@@ -289,7 +276,7 @@ void Lane::prune(double time)
         bursts_.pop_front();
     while (!reads_pending_.empty() && reads_pending_.front().command < time - keep)
         reads_pending_.pop_front();
-    while (!line_.empty() && line_.front().version < 0) {
+    while (!line_.empty() && line_.front().done) {
         line_.pop_front();
         ++line_base_;
     }
@@ -391,7 +378,6 @@ void Lane::open_late(Read& read)
         return;
     latch_open_ = true;
     latch_enable_ = t + parameters_.measured.gate_open_ps;
-    latch_read_ = read.index;
     falls_passed_ = 0;
     edges_passed_ = 0;
 }
@@ -440,12 +426,11 @@ void Lane::enter_line(double time, bool rising, bool calibration, long burst_rea
     edge.calibration = calibration;
     edge.first = !calibration && rising && edges_passed_ == 0;
     edge.first_code = line_first_code_;
-    edge.code = line_code_;
     edge.burst_read = burst_read;
     edge.gated_index = gated_index;
     edge.delay = line_delay(edge, line_code_);
     line_.push_back(edge);
-    push(time + edge.delay, Kind::line_exit, line_base_ + static_cast<long>(line_.size()) - 1, 0);
+    push(time + edge.delay, Kind::line_exit, line_base_ + static_cast<long>(line_.size()) - 1);
 }
 
 void Lane::switch_code(double time, int code)
@@ -457,17 +442,13 @@ void Lane::switch_code(double time, int code)
     // moved edges by -30 to -42 ps in a stand-in line).
     for (std::size_t i = 0; i < line_.size(); ++i) {
         auto& edge = line_[i];
-        if (edge.version < 0 || time < edge.enter || time >= edge.enter + edge.delay)
+        if (edge.done || time < edge.enter || time >= edge.enter + edge.delay)
             continue;
         const double done = (time - edge.enter) / edge.delay;
-        StrobeEdge changed = edge;
-        changed.code = code;
-        edge.delay = (time - edge.enter) + (1 - done) * line_delay(changed, code) + parameters_.switch_ps;
+        edge.delay = (time - edge.enter) + (1 - done) * line_delay(edge, code) + parameters_.switch_ps;
         if (!edge.calibration && edge.gated_index >= 0 && edge.gated_index < 16)
             ++switch_hits_;
-        edge.code = code;
-        ++edge.version;
-        push(edge.enter + edge.delay, Kind::line_exit, line_base_ + static_cast<long>(i), static_cast<int>(edge.version));
+        push(edge.enter + edge.delay, Kind::line_exit, line_base_ + static_cast<long>(i));
     }
     line_code_ = code;
 }
@@ -478,10 +459,11 @@ void Lane::line_exit(long id)
     if (index < 0 || index >= static_cast<long>(line_.size()))
         return;
     auto& edge = line_[index];
-    if (edge.version < 0 || std::fabs(edge.enter + edge.delay - now_) > 1e-6)
+    // an exit planned before a code change is stale
+    if (edge.done || std::fabs(edge.enter + edge.delay - now_) > 1e-6)
         return;
     const StrobeEdge copy = edge;
-    edge.version = -1;
+    edge.done = true;
     slicer_edge(copy.enter + copy.delay, copy.rising, copy.calibration, copy.burst_read, copy.gated_index);
 }
 
@@ -524,7 +506,6 @@ void Lane::slicer_edge(double time, bool rising, bool calibration, long burst_re
     if (demux.pending >= 0) {
         std::rotate(demux.shift.begin(), demux.shift.begin() + 1, demux.shift.end());
         demux.shift[3] = demux.pending;
-        ++demux.captured;
     }
     demux.pending = decision;
     demux.state = (demux.state + 1) % 9;

@@ -82,7 +82,6 @@ struct PulseResponse {
 
     double at(double after_ps) const;
     double span_ps() const { return step_ps * (mv.size() - 1); }
-    double sum_ui(double ui_ps) const;  // settled level of a long run of zeros below the 1 level
 };
 
 struct Channel {
@@ -242,8 +241,7 @@ private:
         double delay = 0;
         bool rising = true;
         bool first = false;
-        long version = 0;
-        int code = 0;
+        bool done = false;
         int first_code = 0;
         bool calibration = false;
         long burst_read = -1;  // read whose burst it belongs to
@@ -254,7 +252,6 @@ private:
         int state = 0;
         int pending = -1;       // decision of the previous edge, not captured yet
         std::array<int, 4> shift{};
-        int captured = 0;
     };
 
     struct Word {
@@ -299,14 +296,11 @@ private:
     long order_ = 0;
     double now_ = 0;
     std::deque<Snapshot> history_;
-    bool cal_en_ = false;
-    double cal_until_ = 0;
 
     std::deque<Read> reads_pending_;
     std::deque<Burst> bursts_;
     std::deque<Issued> issued_;
     long reads_ = 0;
-    long issued_base_ = 0;
     std::uint8_t prbs_ = 0x7f;
 
     // gate
@@ -315,10 +309,8 @@ private:
     double latch_closed_at_ = -1e300;
     int falls_passed_ = 0;
     int edges_passed_ = 0;
-    long latch_read_ = -1;
     bool missing_ = false;
     int missing_events_ = 0;
-    bool gate_sample_ = false;
 
     // strobe line
     std::deque<StrobeEdge> line_;
@@ -331,7 +323,6 @@ private:
     long word_base_[2] = {0, 0};
 
     LaneOutputs out_;
-    std::vector<std::pair<double, LaneOutputs>> changes_;
 
     std::vector<Taken> taken_;
     long switch_hits_ = 0;

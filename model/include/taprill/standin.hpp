@@ -62,11 +62,10 @@ private:
     Characterisation measured_;
     int ranks_max_;
     LogicOutputs out_;
-    LaneOutputs in_, last_in_;
+    LaneOutputs in_;
     long cycle_ = 0;
     std::uint32_t config_ = 0, flags_ = 0, mission_reads_ = 1000, step_ = 0;
     std::uint32_t errors_ = 0, bits_ = 0, reads_done_ = 0;
-    std::uint32_t read_data_ = 0;
     bool read_pending_ = false;
     int read_address_ = 0;
 
@@ -89,7 +88,6 @@ private:
 
     // words from the demuxes
     std::deque<std::pair<int, bool>> words_[2];
-    long word_count_[2] = {0, 0};
 
     // offset calibration
     int cal_sign_[2] = {0, 0}, cal_magnitude_[2] = {0, 0}, cal_d0_[2] = {0, 0}, cal_bit_ = 0;
