@@ -103,7 +103,8 @@ its figures say nothing about the logic.
 ## Logic bench
 
 `benches/rtl.sh` runs `taprill_link_bench` on the three characterisation files in
-`tests/cases` and prints `failures` and `cases`. The files there are synthetic, from
+`tests/cases` and prints `failures` and `cases`, with one comment line for each case. It needs the
+Verilated logic, so a build without `rtl/` fails it rather than falling back on the stand-in. The files there are synthetic, from
 `tests/cases/make_characterisation.py`, until the lane's block runs replace them.
 
 | case | passes when |
