@@ -242,6 +242,7 @@ void Lane::drive(double time, const LogicOutputs& outputs)
         burst.edges[k + 2] = read.command + rank.arrival.edge_ps[k];
     const bool cut = read.index == faults_.drop_strobe_read;
     burst.strobe = !cut || faults_.drop_strobe_edges > 0;
+    burst.strobe_edges = cut ? faults_.drop_strobe_edges : 18;
     bursts_.push_back(burst);
     issued_.push_back({read.rank, read.command, burst.bits, !cut});
     for (int e = 0; e < (cut ? faults_.drop_strobe_edges : 18); ++e)
@@ -346,7 +347,8 @@ bool Lane::strobe_high(double time) const
     for (const auto& burst : bursts_) {
         if (!burst.strobe || time < burst.edges[0] || time >= burst.edges[17])
             continue;
-        for (int e = 0; e < 18; e += 2)
+        // a strobe cut after a rising edge falls back to idle where its next edge would be
+        for (int e = 0; e < burst.strobe_edges; e += 2)
             if (time >= burst.edges[e] && time < burst.edges[e + 1])
                 return true;
     }

@@ -234,6 +234,7 @@ private:
         std::array<int, 16> bits{};
         std::array<double, 18> edges{};  // gate input, edges -2 .. 15
         bool strobe = true;
+        int strobe_edges = 18;           // fewer for a cut strobe
     };
 
     struct StrobeEdge {
