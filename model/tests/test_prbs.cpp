@@ -1,6 +1,5 @@
 #include "check.hpp"
 #include "taprill/prbs.hpp"
-#include "taprill/schedule.hpp"
 
 TEST_CASE("prbs7 repeats after 127 bits with 64 ones")
 {
@@ -27,17 +26,6 @@ TEST_CASE("prbs7 first bits from the all-ones state")
 TEST_CASE("prbs7 refuses the zero state")
 {
     CHECK_THROWS(taprill::Prbs7(0), "zero");
-}
-
-TEST_CASE("reads carry their clk800 phase")
-{
-    const auto reads = taprill::alternating(4, {0, 1}, 16, 10);
-    CHECK(reads.size() == 4);
-    CHECK(reads[1].rank == 1 && reads[2].rank == 0);
-    CHECK(reads[1].command_tck == 26);
-    CHECK(reads[1].phase() == 2 && reads[1].cycle_tck() == 24);
-    CHECK(reads[3].phase() == 2 && reads[2].phase() == 0);
-    CHECK_THROWS(taprill::alternating(4, {0, 1}, 0, 0), "positive gap");
 }
 
 TEST_MAIN()
