@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <array>
 #include <cmath>
+#include <limits>
 #include <map>
 #include <numeric>
 #include <sstream>
@@ -431,6 +432,18 @@ Record combine(const Record& parts)
     return out;
 }
 
+StrobeReach strobe_reach(const Eye& eye, double phase_ui, double code0_shift_ui, double full_shift_ui)
+{
+    if (!(eye.width_ui > 0))
+        throw std::runtime_error("the bit+2 eye is closed, so the DQS line's reach has no edges to compare with");
+    if (code0_shift_ui > 0 || full_shift_ui < 0)
+        throw std::runtime_error("the DQS line's delay must not fall from code 0 to the trained code or beyond");
+    StrobeReach reach;
+    reach.code0_margin_ui = (eye.left_ui - 0.5) - (phase_ui + code0_shift_ui);
+    reach.full_margin_ui = (phase_ui + full_shift_ui) - (eye.right_ui - 0.5);
+    return reach;
+}
+
 Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& codes, const Record& characterisation)
 {
     const Run run = reads_of(sent);
@@ -453,6 +466,7 @@ Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& co
     for (const auto& read : run.reads)
         far = std::max(far, read.rank);
     std::vector<EyeBit> far_bits;
+    std::map<int, std::vector<EyeBit>> data_bits;
     std::map<int, std::vector<double>> bit0, bit1, data, latency, path;
     std::vector<double> idle_bit0;
     for (std::size_t i = 0; i < count; ++i) {
@@ -483,8 +497,10 @@ Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& co
         bit1[read.rank].push_back(phase(1));
         if (i == 0)
             idle_bit0.push_back(phase(0));
-        for (int bit = 2; bit < 16; ++bit)
+        for (int bit = 2; bit < 16; ++bit) {
             data[read.rank].push_back(phase(bit));
+            data_bits[read.rank].push_back({start + bit * ui, read.bits[bit]});
+        }
 
         // strobe latency from the DQS pad, less the DQ path from pad to slicer input
         const auto pad_edges = crossings(pad_strobe, 0, Edge::both, edge[1] - 0.75 * ui, edge[17]);
@@ -534,6 +550,9 @@ Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& co
         return 0.5 * (interpolate(strobe_codes, characterisation.numbers("strobe_rise_ps"), code)
                       + interpolate(strobe_codes, characterisation.numbers("strobe_fall_ps"), code)) * ps;
     };
+    const double full_code = strobe_codes.back();
+    double code0_margin = std::numeric_limits<double>::infinity(), full_margin = code0_margin;
+    bool closed = false;
     for (const auto& [rank, phases] : data) {
         const std::string prefix = "rank" + std::to_string(rank) + "_";
         out.set(prefix + "bit0_phase_ui", mean(bit0[rank]));
@@ -545,7 +564,25 @@ Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& co
         const double code = codes.number(prefix + "dqs_code");
         out.set(prefix + "latency_ui", trained);
         out.set(prefix + "latency_code0_ui", trained - (table(code) - table(0)) / ui);
+        out.set(prefix + "latency_full_ui", trained + (table(full_code) - table(code)) / ui);
         out.set(prefix + "dq_path_ps", mean(path[rank]) / ps);
+
+        // Reach of the line against this rank's own bit+2 eye (bits 2 to 15). A closed eye
+        // leaves both margins out, so that their rows fail rather than the other figures.
+        const Eye own = eye_opening(diff, data_bits[rank], ui);
+        if (!(own.width_ui > 0)) {
+            closed = true;
+            continue;
+        }
+        const auto reach = strobe_reach(own, mean(phases), (table(0) - table(code)) / ui, (table(full_code) - table(code)) / ui);
+        out.set(prefix + "dqs_code0_margin_ui", reach.code0_margin_ui);
+        out.set(prefix + "dqs_full_margin_ui", reach.full_margin_ui);
+        code0_margin = std::min(code0_margin, reach.code0_margin_ui);
+        full_margin = std::min(full_margin, reach.full_margin_ui);
+    }
+    if (!closed) {
+        out.set("dqs_code0_margin_ui", code0_margin);
+        out.set("dqs_full_margin_ui", full_margin);
     }
     return out;
 }

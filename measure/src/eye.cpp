@@ -30,7 +30,7 @@ Eye eye_opening(const Waveform& wave, const std::vector<EyeBit>& bits, double ui
         middle[i] = 0.5 * (upper + lower);
     }
     const int best = static_cast<int>(std::max_element(height.begin(), height.end()) - height.begin());
-    Eye eye{height[best], 0, middle[best], (best + 0.5) / phases};
+    Eye eye{height[best], 0, middle[best], (best + 0.5) / phases, (best + 0.5) / phases, (best + 0.5) / phases};
     if (height[best] > 0) {
         int low = best, high = best;
         while (low > 0 && height[low - 1] > 0)
@@ -38,6 +38,8 @@ Eye eye_opening(const Waveform& wave, const std::vector<EyeBit>& bits, double ui
         while (high < phases - 1 && height[high + 1] > 0)
             ++high;
         eye.width_ui = static_cast<double>(high - low + 1) / phases;
+        eye.left_ui = static_cast<double>(low) / phases;
+        eye.right_ui = static_cast<double>(high + 1) / phases;
     }
     return eye;
 }

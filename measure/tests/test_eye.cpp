@@ -55,6 +55,21 @@ TEST_CASE("eye of a clean NRZ: full height, width less half the ramp")
     CHECK_NEAR(eye.centre, 0.0, 1e-9);
 }
 
+TEST_CASE("eye edges from the bit boundary, each on its own side")
+{
+    const double start = 1e-9;
+    const auto wave = nrz(pattern, 0.1, 0.0, 0.2 * ui, start);
+    const auto early = taprill::eye_opening(wave, grid(start), ui);
+    CHECK_NEAR(early.left_ui, 0.1, 1.0 / 64);
+    CHECK_NEAR(early.right_ui, 1.0, 1e-9);
+
+    // the grid placed 0.2 UI late: the transitions come at the end of each bit
+    const auto late = taprill::eye_opening(wave, grid(start + 0.2 * ui), ui);
+    CHECK_NEAR(late.left_ui, 0.0, 1e-9);
+    CHECK_NEAR(late.right_ui, 0.9, 1.0 / 64);
+    CHECK_NEAR(late.width_ui, late.right_ui - late.left_ui, 1e-9);
+}
+
 TEST_CASE("eye centre keeps its sign and height scales")
 {
     const double start = 1e-9;

@@ -5,6 +5,7 @@
 // the codes of each read). Times in records are in ps, levels in V.
 #pragma once
 
+#include "taprill/eye.hpp"
 #include "taprill/record.hpp"
 #include "taprill/waveform.hpp"
 
@@ -32,6 +33,16 @@ Record combine(const Record& parts);
 
 // Lines "vref_ratio CODE VALUE" from an ngspice log.
 Record analyse_vref(const std::string& log, const std::string& origin);
+
+// How far the DQS line reaches past the bit+2 eye, in UI: the eye's left edge less the
+// sampling phase at code 0, and the phase at full code less the right edge. The phase at
+// the trained code is taken from the bit centre, the shifts are the line's own change from
+// the trained code.
+struct StrobeReach {
+    double code0_margin_ui = 0;
+    double full_margin_ui = 0;
+};
+StrobeReach strobe_reach(const Eye& eye, double phase_ui, double code0_shift_ui, double full_shift_ui);
 
 // Columns: dq vref ctle_p ctle_n dqs_t dqs_c dqs_rx clk clkb rq0..rq3 rwclk rfirst
 // fq0..fq3 fwclk ffirst missing idd iref. Errors, eyes, energy, phases and latency.

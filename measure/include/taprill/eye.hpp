@@ -17,6 +17,8 @@ struct Eye {
     double width_ui = 0;  // phases around the best one with an open eye
     double centre = 0;    // middle of the opening at the best phase
     double phase_ui = 0;  // best phase from the bit boundary
+    double left_ui = 0;   // open stretch around the best phase, from the bit boundary
+    double right_ui = 0;
 };
 
 // Opening over `phases` points across one UI, from the bits' own intervals only.
