@@ -362,6 +362,38 @@ Record analyse_vref(const std::string& log, const std::string& origin)
     return out;
 }
 
+Record analyse_rusage(const std::string& log, const std::string& origin, const std::string& name)
+{
+    const std::vector<std::pair<std::string, std::string>> keys{
+        {"Transient timepoints", "points"}, {"Accepted timepoints", "accepted"}, {"Rejected timepoints", "rejected"}, {"Total iterations", "iterations"}};
+    std::map<std::string, double> found;
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line)) {
+        const auto equals = line.find(" = ");
+        if (equals == std::string::npos)
+            continue;
+        const std::string key = line.substr(0, equals);
+        for (const auto& [label, figure] : keys) {
+            if (key != label)
+                continue;
+            std::istringstream words(line.substr(equals + 3));
+            double value = NAN;
+            std::string rest;
+            if (!(words >> value) || (words >> rest) || !(value >= 0) || value != std::floor(value))
+                throw std::runtime_error(origin + ": cannot read '" + line + "'");
+            found[figure] = value;
+        }
+    }
+    Record out;
+    for (const auto& [label, figure] : keys) {
+        if (!found.count(figure))
+            throw std::runtime_error(origin + ": no '" + label + "' from rusage all");
+        out.set(figure + "_" + name, found[figure]);
+    }
+    return out;
+}
+
 namespace {
 
 // Signed trim value of a sign-magnitude code: bit 5 is the sign.

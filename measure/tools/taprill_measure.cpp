@@ -16,6 +16,7 @@ int usage()
                  "       taprill_measure table NAME WAVES PLAN\n"
                  "       taprill_measure slicer LOG\n"
                  "       taprill_measure vref LOG\n"
+                 "       taprill_measure rusage NAME LOG\n"
                  "       taprill_measure combine PARTS\n"
                  "       taprill_measure lane WAVES SENT CODES CHARACTERISATION\n";
     return 2;
@@ -45,6 +46,8 @@ int main(int argc, char** argv)
             out = analyse_vref(text_of(argv[2]), argv[2]);
         else if (what == "slicer" && argc == 3)
             out = analyse_slicer(text_of(argv[2]), argv[2]);
+        else if (what == "rusage" && argc == 4)
+            out = analyse_rusage(text_of(argv[3]), argv[3], argv[2]);
         else if (what == "combine" && argc == 3)
             out = combine(Record::read(argv[2]));
         else if (what == "table" && argc == 5)

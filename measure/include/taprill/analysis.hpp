@@ -28,6 +28,11 @@ Record analyse_gate(const WaveTable& waves, const Record& sent);
 // Lines "trip_rise CODE MV" and "trip_fall CODE MV" from an ngspice log.
 Record analyse_slicer(const std::string& log, const std::string& origin);
 
+// Counts of ngspice's "rusage all" as points_<name>, accepted_<name>, rejected_<name> and
+// iterations_<name> (all Newton iterations of the run, its operating points included).
+// The counts add up over the analyses of one circuit, so the last block of the log is the run's.
+Record analyse_rusage(const std::string& log, const std::string& origin, const std::string& name);
+
 // The characterisation that the reference routine reads, from the parts above.
 Record combine(const Record& parts);
 
