@@ -45,9 +45,9 @@ jitter_seed = 11
 END
 }
 
-# prepare NAME TEMPLATE STEP PLAN CODES: stimulus and deck in a run folder of its own
+# prepare NAME TEMPLATE STEP MAXSTEP PLAN CODES: stimulus and deck in a run folder of its own
 prepare() {
-    local name=$1 template=$2 step=$3 plan=$4 codes=$5
+    local name=$1 template=$2 step=$3 maxstep=$4 plan=$5 codes=$6
     local folder=$work/$name stop
     mkdir -p "$folder"
     cp "$plan" "$folder/plan.txt"
@@ -64,10 +64,10 @@ prepare() {
         echo ".include \"$folder/sources.spice\""
         echo ".param dram_legs=$legs"
         echo ".option klu"
-        awk -v step="$step" -v stop="$stop" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" '
+        awk -v step="$step" -v maxstep="$maxstep" -v stop="$stop" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" '
             $0 == "@RX_TOP@" { print "xrx dq_pad dqs_t_pad dqs_c_pad"; while ((getline line < ports) > 0) print line; next }
             $0 == "@SUPPLIES@" { while ((getline line < supplies) > 0) print line; next }
-            { gsub("@STEP@", step); gsub("@TSTOP@", stop); print }' "$lane/$template"
+            { gsub("@STEP@", step); gsub("@MAXSTEP@", maxstep); gsub("@TSTOP@", stop); print }' "$lane/$template"
         echo ".end"
     } > "$folder/run.sp"
 }
@@ -176,12 +176,12 @@ vddq = $vddq
 source_ohm = 100
 END
 
-prepare front front.cir 10p "$work/front.plan" "$work/front.codes"
-prepare gate gate.cir 10p "$work/gate.plan" "$work/gate.codes"
-prepare line line.cir 10p "$work/line.plan" "$work/front.codes"
-prepare fine fine.cir 20p "$work/fine.plan" "$work/front.codes"
-prepare slicer slicer.cir 10p "$work/slicer.plan" "$work/front.codes"
-prepare vref vref.cir 10p "$work/vref.plan" "$work/front.codes"
+prepare front front.cir 10p 10p "$work/front.plan" "$work/front.codes"
+prepare gate gate.cir 10p 10p "$work/gate.plan" "$work/gate.codes"
+prepare line line.cir 10p 10p "$work/line.plan" "$work/front.codes"
+prepare fine fine.cir 20p 20p "$work/fine.plan" "$work/front.codes"
+prepare slicer slicer.cir 10p 10p "$work/slicer.plan" "$work/front.codes"
+prepare vref vref.cir 10p 10p "$work/vref.plan" "$work/front.codes"
 simulate gate line fine front slicer vref
 
 {
@@ -209,7 +209,7 @@ gap=$(value gap_tck "$work/codes.txt")
 fronts="front"
 if [ "$gap" != 10 ]; then
     front_plan "$gap" > "$work/front_gap.plan"
-    prepare front_gap front.cir 10p "$work/front_gap.plan" "$work/front.codes"
+    prepare front_gap front.cir 10p 10p "$work/front_gap.plan" "$work/front.codes"
     simulate front_gap
     characterise front_gap
     fronts="front front_gap"
@@ -228,7 +228,7 @@ gap_tck = $gap
 rank_order = 0 1
 flyby_ps = $flyby_ps
 END
-prepare lane lane.cir 10p "$work/lane.plan" "$work/codes.txt"
+prepare lane lane.cir 10p 10p "$work/lane.plan" "$work/codes.txt"
 simulate lane
 measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/codes.txt" "$work/characterisation.txt" > "$work/figures.txt"
 
@@ -236,9 +236,14 @@ measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/codes.txt" "$wo
 cat "$work/figures.txt"
 grep -E '^(vref_code|trim_rise|trim_fall|gap_tck|guard_raised|delta_tck|cpt|rank[0-9]_(coarse|gate_code|dqs_code|first_code|gate_margin_ps|bit0_idle_ps|bit0_alt_ps)) ' "$work/codes.txt" \
     | sed 's/^/code_/'
+blocks=0
 for run in $fronts gate line fine slicer vref lane; do
-    echo "cpu_${run}_s = $(cat "$work/$run/cpu_seconds")"
+    cpu=$(cat "$work/$run/cpu_seconds")
+    echo "cpu_${run}_s = $cpu"
+    measure rusage "$run" "$work/$run/run.log"
+    [ "$run" = lane ] || blocks=$(awk -v a="$blocks" -v b="$cpu" 'BEGIN { print a + b }')
 done
+echo "cpu_blocks_s = $blocks"
 times > "$work/times.txt"
 awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"
 awk -F' = ' -v cpu="$(cat "$work/lane/cpu_seconds")" '$1 == "end_ps" { printf "lane_ui = %.0f\nlane_cpu_s_per_ui = %.2f\n", $2 / 625, cpu / ($2 / 625) }' "$work/lane/sent.txt"

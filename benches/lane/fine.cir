@@ -7,7 +7,8 @@ cw_open_late out 0 3f
 
 .control
 set num_threads=1
-tran @STEP@ @TSTOP@
+tran @STEP@ @TSTOP@ 0 @MAXSTEP@
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt in out

@@ -38,7 +38,8 @@ xdram1_dqsc dram1_dqsc dram1_dqsc_pu dram1_dqsc_pd dram1_odt vddq_dram 0 dram_po
 
 .control
 set num_threads=1
-tran @STEP@ @TSTOP@
+tran @STEP@ @TSTOP@ 0 @MAXSTEP@
+rusage all
 set wr_singlescale
 set wr_vecnames
 let dq = v(dq_pad)

@@ -26,7 +26,8 @@ c_dcode0 dcode0 0 {load_code_input}
 
 .control
 set num_threads=1
-tran @STEP@ @TSTOP@
+tran @STEP@ @TSTOP@ 0 @MAXSTEP@
+rusage all
 set wr_singlescale
 set wr_vecnames
 let open_late = v(open_late)

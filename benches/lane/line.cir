@@ -14,7 +14,8 @@ cw_clkb clkb 0 10f
 
 .control
 set num_threads=1
-tran @STEP@ @TSTOP@
+tran @STEP@ @TSTOP@ 0 @MAXSTEP@
+rusage all
 set wr_singlescale
 set wr_vecnames
 let out = v(clk)

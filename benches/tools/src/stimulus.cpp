@@ -400,7 +400,7 @@ std::string slicer_stimulus(const Record& plan)
         out << "let trip_r = (low_r + high_r) / 2 * 1000\nlet trip_f = (low_f + high_f) / 2 * 1000\n";
         out << "echo trip_rise " << code << " $&trip_r\necho trip_fall " << code << " $&trip_f\n";
     }
-    out << ".endc\n";
+    out << "rusage all\n.endc\n";
     return out.str();
 }
 
@@ -417,7 +417,7 @@ std::string vref_stimulus(const Record& plan)
             out << "alter v_vref_code" << b << " dc = " << bit_of(code, b) * vdd << '\n';
         out << "op\nlet ratio = v(vref) / " << vddq << "\necho vref_ratio " << code << " $&ratio\n";
     }
-    out << ".endc\n";
+    out << "rusage all\n.endc\n";
     return out.str();
 }
 

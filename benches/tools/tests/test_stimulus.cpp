@@ -91,6 +91,17 @@ TEST_CASE("missing codes and impossible plans are refused")
     CHECK_THROWS(taprill::make_stimulus(plan, codes()), "overlap");
 }
 
+TEST_CASE("slicer and VREF runs end with their counts")
+{
+    const auto slicer = taprill::slicer_stimulus(taprill::Record::parse(
+        "vdd = 1.2\ncommon_v = 0.72\nrange_mv = 100\nsteps = 9\nedge_ps = 50\ntck_ps = 1250\nsource_ohm = 100\ncodes = 0 31 32 63\n", "slicer"));
+    CHECK(count(slicer, "  tran ") == 4);
+    CHECK(slicer.find("rusage all\n.endc\n") != std::string::npos);
+    const auto vref = taprill::vref_stimulus(taprill::Record::parse("vdd = 1.2\nvddq = 1.2\nsource_ohm = 100\n", "vref"));
+    CHECK(count(vref, "\nop\n") == 64);
+    CHECK(vref.find("rusage all\n.endc\n") != std::string::npos);
+}
+
 TEST_CASE("jitter is seeded")
 {
     taprill::Gauss first(7), again(7), other(8);
