@@ -176,9 +176,9 @@ vddq = $vddq
 source_ohm = 100
 END
 
-prepare front front.cir 10p 10p "$work/front.plan" "$work/front.codes"
-prepare gate gate.cir 10p 10p "$work/gate.plan" "$work/gate.codes"
-prepare line line.cir 10p 10p "$work/line.plan" "$work/front.codes"
+prepare front front.cir 10p 20p "$work/front.plan" "$work/front.codes"
+prepare gate gate.cir 10p 20p "$work/gate.plan" "$work/gate.codes"
+prepare line line.cir 10p 20p "$work/line.plan" "$work/front.codes"
 prepare fine fine.cir 20p 20p "$work/fine.plan" "$work/front.codes"
 prepare slicer slicer.cir 10p 10p "$work/slicer.plan" "$work/front.codes"
 prepare vref vref.cir 10p 10p "$work/vref.plan" "$work/front.codes"
@@ -209,7 +209,7 @@ gap=$(value gap_tck "$work/codes.txt")
 fronts="front"
 if [ "$gap" != 10 ]; then
     front_plan "$gap" > "$work/front_gap.plan"
-    prepare front_gap front.cir 10p 10p "$work/front_gap.plan" "$work/front.codes"
+    prepare front_gap front.cir 10p 20p "$work/front_gap.plan" "$work/front.codes"
     simulate front_gap
     characterise front_gap
     fronts="front front_gap"
@@ -222,13 +222,14 @@ fi
 # the whole transistor lane with the codes found
 plan_head > "$work/lane.plan"
 cat >> "$work/lane.plan" <<END
-start_tck = 20
+start_tck = 16
+frame_reset_tck = 10
 reads = 8
 gap_tck = $gap
 rank_order = 0 1
 flyby_ps = $flyby_ps
 END
-prepare lane lane.cir 10p 10p "$work/lane.plan" "$work/codes.txt"
+prepare lane lane.cir 10p 20p "$work/lane.plan" "$work/codes.txt"
 simulate lane
 measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/codes.txt" "$work/characterisation.txt" > "$work/figures.txt"
 
