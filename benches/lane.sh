@@ -176,9 +176,12 @@ vddq = $vddq
 source_ohm = 100
 END
 
+# Maximum steps, each checked at tt against the same deck at its old step. The truncation-error
+# control seldom limits the step in these decks, so a delay line's timing follows the maximum step
+# (15 ps moved the DQS line by 4 ps at code 0, 20 ps the lane's sampling by 7 ps), and those runs stay as they were.
 prepare front front.cir 10p 20p "$work/front.plan" "$work/front.codes"
-prepare gate gate.cir 10p 20p "$work/gate.plan" "$work/gate.codes"
-prepare line line.cir 10p 20p "$work/line.plan" "$work/front.codes"
+prepare gate gate.cir 10p 15p "$work/gate.plan" "$work/gate.codes"
+prepare line line.cir 10p 10p "$work/line.plan" "$work/front.codes"
 prepare fine fine.cir 20p 20p "$work/fine.plan" "$work/front.codes"
 prepare slicer slicer.cir 10p 10p "$work/slicer.plan" "$work/front.codes"
 prepare vref vref.cir 10p 10p "$work/vref.plan" "$work/front.codes"
@@ -222,14 +225,13 @@ fi
 # the whole transistor lane with the codes found
 plan_head > "$work/lane.plan"
 cat >> "$work/lane.plan" <<END
-start_tck = 16
-frame_reset_tck = 10
+start_tck = 20
 reads = 8
 gap_tck = $gap
 rank_order = 0 1
 flyby_ps = $flyby_ps
 END
-prepare lane lane.cir 10p 20p "$work/lane.plan" "$work/codes.txt"
+prepare lane lane.cir 10p 10p "$work/lane.plan" "$work/codes.txt"
 simulate lane
 measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/codes.txt" "$work/characterisation.txt" > "$work/figures.txt"
 
