@@ -116,6 +116,8 @@ LanePlan LanePlan::from(const Record& record)
         plan.strobe_source = record.number("strobe_source") != 0;
     if (record.has("gate_train"))
         plan.gate_train = record.number("gate_train") != 0;
+    if (record.has("odt_one"))
+        plan.odt_one = record.number("odt_one") != 0;
     if (record.has("controller_buses"))
         plan.controller_buses = record.number("controller_buses") != 0;
     return plan;
@@ -256,6 +258,7 @@ Stimulus make_stimulus(const LanePlan& plan, const Record& codes)
 
     // static codes
     level(out, "odt_en", plan.vdd, plan.source_ohm);
+    level(out, "odt_one", plan.odt_one ? plan.vdd : 0, plan.source_ohm);
     level(out, "cal_en", 0, plan.source_ohm);
     level(out, "gate_train", plan.gate_train ? plan.vdd : 0, plan.source_ohm);
     const int vref = static_cast<int>(codes.number("vref_code"));

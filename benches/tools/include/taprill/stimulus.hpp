@@ -37,6 +37,7 @@ struct LanePlan {
     double frame_reset_tck = 16;         // frame_rst pulse, once the shift register has flushed
     bool strobe_source = false;          // a CMOS strobe on dqs_in, for a run of the gate alone
     bool gate_train = false;             // holds the gate latch closed: the strobe path stays idle
+    bool odt_one = false;                // one-rank termination leg, on in 1D1R only
     bool controller_buses = true;        // false: DRAM, clock and static codes only
     double code_load_tck = 0;            // fine-code queue step after each command, where open_late is not predicted
 
