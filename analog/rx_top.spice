@@ -13,8 +13,8 @@
 xdq_term dq odt_en vddq vdd vss dq_term
 xvref vref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vdd_ref vdd vss vref_gen
 xctle dq vref cal_en ctle_p ctle_n vdd vss ctle
-xslicer_r ctle_p ctle_n clk trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0 rise_q rise_qb vdd vss slicer
-xslicer_f ctle_p ctle_n clkb trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 fall_q fall_qb vdd vss slicer
+xslicer_pair ctle_p ctle_n clk clkb trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0
++ trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 rise_q rise_qb fall_q fall_qb vdd vss slicer_pair
 
 * strobe path
 xdqs_term_t dqs_t odt_en vddq vdd vss dqs_term

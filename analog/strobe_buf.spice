@@ -1,15 +1,22 @@
 * strobe clock buffer, true and complement phases for both slicers and demuxes
 .subckt strobe_buf in clk clkb vdd vss
 
-* true phase, two stages
-Xan clkx in vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u ; fan-out 2, in to clk 90 ps at slow (20 ps a fan-out, slow inverter table)
-Xap clkx in vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.513p ps=6.76u pd=3.46u ; 1.5x NMOS, equal rise and fall in the inverter table
-Xbn clk clkx vss vss sg13_lv_nmos w=3.7u l=0.13u ng=4 as=0.9805p ad=0.703p ps=7.67u pd=5.22u ; fan-out 1.5 into slicer 15 fF, demux 3.5 fF and 10 fF spine
-Xbp clk clkx vdd vdd sg13_lv_pmos w=5.55u l=0.13u ng=4 as=1.4708p ad=1.0545p ps=10.445u pd=7.07u ; 1.5x NMOS, equal rise and fall in the inverter table
+* Both phases pass two stages. The complement's first stage is an always-on transmission
+* gate, so it keeps the polarity of in and matches the inverter of the true phase in delay.
 
-* complement phase, one stage
-* The one-stage path is matched to the two-stage path at the present load only. The skew
-* moves by about 1.5 ps for each fF added to both outputs, so c is resized with the load.
-Xcn clkb in vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u ; single stage at fan-out 4.6, as slow as the two-stage path
-Xcp clkb in vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=2 as=0.646p ad=0.361p ps=5.16u pd=2.66u ; 1.6x NMOS, equal rise and fall at this load
+* true phase
+Xan clkx in vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u ; crossing of clk within 4 ps of clkb at every corner (sizing sweep, 46 fF loads)
+Xap clkx in vdd vdd sg13_lv_pmos w=5.06u l=0.13u ng=2 as=1.72p ad=0.9614p ps=11.48u pd=5.82u ; 2.3x NMOS, falls of clk and rises of clkb cross together
+Xbn clk clkx vss vss sg13_lv_nmos w=4.5u l=0.13u ng=4 as=1.193p ad=0.855p ps=8.87u pd=6.02u ; weaker than Xcn, so the fall of clk is no faster than the edges of clkb
+Xbp clk clkx vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u ; as Xcp, 46 fF of slicer, demux and spine in 47 ps at slow
+
+* complement phase
+Xtn clkbx vdd in vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; transmission gate, sets the clkb crossing against clk
+Xtp clkbx vss in vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; 1.5x NMOS, passes the high level
+Xcn clkb clkbx vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; fan-out about 3 into the same 46 fF as clk
+Xcp clkb clkbx vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u ; 1.5x NMOS, equal rise and fall after the slower gate edge
+
+* wire estimates
+cw_clkx clkx vss 1f ; first to second stage
+cw_clkbx clkbx vss 1f ; same
 .ends

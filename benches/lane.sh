@@ -162,7 +162,7 @@ cat > "$work/slicer.plan" <<END
 kind = slicer
 tck_ps = $tck_ps
 vdd = $vdd
-common_v = 0.72
+common_v = 0.9
 range_mv = 100
 steps = 9
 edge_ps = 50

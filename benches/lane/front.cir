@@ -8,8 +8,7 @@ v_dram vddq_dram 0 {vddq}
 xdq_term dq_pad odt_en vddq vdd 0 dq_term
 xvref vref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vdd_ref vdd 0 vref_gen
 xctle dq_pad vref cal_en ctle_p ctle_n vdd 0 ctle
-xslicer_r ctle_p ctle_n 0 0 0 0 0 0 0 rise_q rise_qb vdd 0 slicer
-xslicer_f ctle_p ctle_n 0 0 0 0 0 0 0 fall_q fall_qb vdd 0 slicer
+xslicer_pair ctle_p ctle_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rise_q rise_qb fall_q fall_qb vdd 0 slicer_pair
 xdqs_term_t dqs_t_pad odt_en vddq vdd 0 dqs_term
 xdqs_term_c dqs_c_pad odt_en vddq vdd 0 dqs_term
 xdqs_rx dqs_t_pad dqs_c_pad dqs_rx vdd 0 dqs_rx

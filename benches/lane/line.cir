@@ -4,8 +4,7 @@ v_vdd vdd 0 {vdd}
 xdqs_delay in strobe code7 code6 code5 code4 code3 code2 code1 code0 vdd 0 dqs_delay
 xstrobe_buf strobe clk clkb vdd 0 strobe_buf
 v_common common 0 0.72
-xslicer_r common common clk 0 0 0 0 0 0 rise_q rise_qb vdd 0 slicer
-xslicer_f common common clkb 0 0 0 0 0 0 fall_q fall_qb vdd 0 slicer
+xslicer_pair common common clk clkb 0 0 0 0 0 0 0 0 0 0 0 0 rise_q rise_qb fall_q fall_qb vdd 0 slicer_pair
 c_demux_r clk 0 {load_demux_clk}
 c_demux_f clkb 0 {load_demux_clk}
 cw_strobe strobe 0 4f

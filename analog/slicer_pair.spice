@@ -1,6 +1,6 @@
-* StrongARM slicer with sign-magnitude offset trim and NAND SR output latch
+* rise and fall StrongARM slicers on the shared CTLE outputs, with their trim DACs
 
-.subckt slicer inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
+.subckt slicer_pair_half inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
 
 * clocked tail and input pair
 xtail tail clk vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u ; 8 x 2u, tail below 0.1 V 20 ps after the clock edge at slow
@@ -112,4 +112,13 @@ cw_resetn resetn vss 1.5f ; same
 cw_signp signp vss 1f ; along the trim columns
 cw_signn signn vss 1f ; same
 
-.ends slicer
+.ends slicer_pair_half
+
+.subckt slicer_pair inp inn clk clkb trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0
++ trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 rise_q rise_qb fall_q fall_qb vdd vss
+
+* The two halves are mirrored about inp and inn, so each sees the same input wiring.
+xrise inp inn clk trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0 rise_q rise_qb vdd vss slicer_pair_half
+xfall inp inn clkb trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 fall_q fall_qb vdd vss slicer_pair_half
+
+.ends slicer_pair
