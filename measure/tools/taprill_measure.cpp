@@ -6,6 +6,7 @@
 #include <string>
 
 #include "taprill/analysis.hpp"
+#include "taprill/trim.hpp"
 
 namespace {
 
@@ -15,6 +16,7 @@ int usage()
                  "       taprill_measure gate WAVES SENT\n"
                  "       taprill_measure table NAME WAVES PLAN\n"
                  "       taprill_measure slicer LOG\n"
+                 "       taprill_measure trim LOG\n"
                  "       taprill_measure vref LOG\n"
                  "       taprill_measure combine PARTS\n"
                  "       taprill_measure lane WAVES SENT CODES CHARACTERISATION\n";
@@ -43,6 +45,8 @@ int main(int argc, char** argv)
         Record out;
         if (what == "vref" && argc == 3)
             out = analyse_vref(text_of(argv[2]), argv[2]);
+        else if (what == "trim" && argc == 3)
+            out = analyse_trim(text_of(argv[2]), argv[2]);
         else if (what == "slicer" && argc == 3)
             out = analyse_slicer(text_of(argv[2]), argv[2]);
         else if (what == "combine" && argc == 3)
