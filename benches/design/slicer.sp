@@ -1,479 +1,384 @@
-* Slicer design bench: trip point against trim code, resolution, clock load, kickback, power
+* Slicer bench: slicer_pair clocked from strobe_buf, trip points by bisection at a few trim codes
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 25
-.param vdd=1.2
 
-.include ../../analog/slicer.spice
+.include ../../analog/slicer_pair.spice
+.include ../../analog/strobe_buf.spice
 
-.param vcm=0.7 tclk=1.25n
-.param apat=0 vofs=0
-.param start=4.1n lo=0 hi=0 nup=1 ndn=1
-.param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
+.param common=0.9 every_code=0
 .csparam vsup={vdd}
-.csparam period={tclk}
-.csparam tstart={start}
+.csparam common_v={common}
+.csparam every={every_code}
 
-* supply and strobe
 vsup vdd 0 {vdd}
-vclk clksrc 0 PULSE(0 {vdd} {tclk} 50p 50p {tclk/2-50p} {tclk})
-rclk clksrc clk 150
 
-* CTLE stand-in, 500 ohm and 20 fF on each leg
-* The input sums a common mode with an offset, a triangle ramp and a data pattern. The
-* pattern changes in the middle of the precharge half and repeats every 4 cycles (++--).
-vcmp cmp 0 {vcm+vofs/2}
-vcmn cmn 0 {vcm-vofs/2}
-vrampp rampp cmp PWL(0 {lo/2} {start} {lo/2} {start+nup*tclk} {hi/2} {start+(nup+ndn)*tclk} {lo/2})
-vrampn rampn cmn PWL(0 {-lo/2} {start} {-lo/2} {start+nup*tclk} {-hi/2} {start+(nup+ndn)*tclk} {-lo/2})
-vpatp insp rampp PULSE({-apat/2} {apat/2} {1.75*tclk} 50p 50p {2*tclk-50p} {4*tclk})
-vpatn insn rampn PULSE({apat/2} {-apat/2} {1.75*tclk} 50p 50p {2*tclk-50p} {4*tclk})
-rinp insp inp 500
-rinn insn inn 500
-cinp inp 0 20f
-cinn inn 0 20f
+* strobe from a stand-in of the dqs_delay output stage
+vsrc src 0 pwl(0 {vdd} 0.3n {vdd} 0.36n 0)
+rsrc src drive 150
+xdrvn strobe drive 0 0 sg13_lv_nmos w=2.96u l=0.13u ng=4 as=0.7844p ad=0.5624p ps=6.56u pd=4.48u
+xdrvp strobe drive vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 as=1.1872p ad=0.8512p ps=8.84u pd=6u
+cw_strobe strobe 0 4f
+xbuf strobe clk clkb vdd 0 strobe_buf
+cw_clk clk 0 10f
+cw_clkb clkb 0 10f
 
-* trim code from the logic, through a flip-flop output resistance
-vtrim5 trimsrc5 0 {t5*vdd}
-vtrim4 trimsrc4 0 {t4*vdd}
-vtrim3 trimsrc3 0 {t3*vdd}
-vtrim2 trimsrc2 0 {t2*vdd}
-vtrim1 trimsrc1 0 {t1*vdd}
-vtrim0 trimsrc0 0 {t0*vdd}
-rtrim5 trimsrc5 trim5 2k
-rtrim4 trimsrc4 trim4 2k
-rtrim3 trimsrc3 trim3 2k
-rtrim2 trimsrc2 trim2 2k
-rtrim1 trimsrc1 trim1 2k
-rtrim0 trimsrc0 trim0 2k
+* CTLE outputs
+* 2.0 kohm is the CTLE's rppd load (1.66 kohm real part at 1 GHz, 1.89 kohm at DC at tt), and
+* 27 fF its own output capacitance at 1 GHz; cw_ctle is the wire of rx_top.
+vcommon cm 0 {common}
+vdp srcp cm pwl(0 0 1n 0)
+vdn srcn cm pwl(0 0 1n 0)
+rctle_p srcp inp 2k
+rctle_n srcn inn 2k
+cctle_p inp 0 27f
+cctle_n inn 0 27f
+cw_ctle_p inp 0 8f
+cw_ctle_n inn 0 8f
 
-xdut inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 slicer
+* trim codes from the logic, through a flip-flop output resistance
+vtrim_r5 trim_src_r5 0 0
+vtrim_r4 trim_src_r4 0 0
+vtrim_r3 trim_src_r3 0 0
+vtrim_r2 trim_src_r2 0 0
+vtrim_r1 trim_src_r1 0 0
+vtrim_r0 trim_src_r0 0 0
+vtrim_f5 trim_src_f5 0 0
+vtrim_f4 trim_src_f4 0 0
+vtrim_f3 trim_src_f3 0 0
+vtrim_f2 trim_src_f2 0 0
+vtrim_f1 trim_src_f1 0 0
+vtrim_f0 trim_src_f0 0 0
+rtrim_r5 trim_src_r5 trim_r5 2k
+rtrim_r4 trim_src_r4 trim_r4 2k
+rtrim_r3 trim_src_r3 trim_r3 2k
+rtrim_r2 trim_src_r2 trim_r2 2k
+rtrim_r1 trim_src_r1 trim_r1 2k
+rtrim_r0 trim_src_r0 trim_r0 2k
+rtrim_f5 trim_src_f5 trim_f5 2k
+rtrim_f4 trim_src_f4 trim_f4 2k
+rtrim_f3 trim_src_f3 trim_f3 2k
+rtrim_f2 trim_src_f2 trim_f2 2k
+rtrim_f1 trim_src_f1 trim_f1 2k
+rtrim_f0 trim_src_f0 trim_f0 2k
 
-* flip-flop D input and its wire on each output
-cq q 0 3f
-cqb qb 0 3f
-cw_q q 0 2f
-cw_qb qb 0 2f
+* The slicer in precharge holds the previous decision in its SR latch, which moves its
+* threshold by up to 2.5 mV. Every search step starts it from a 0.
+.ic v(rise_q)=0 v(rise_qb)=1.2 v(fall_q)=0 v(fall_qb)=1.2
+
+xpair inp inn clk clkb trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0
++ trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 rise_q rise_qb fall_q fall_qb vdd 0 slicer_pair
+
+* demux4 clock and data inputs
+* The two demuxes are their input capacitance here: with their 420 devices every step of the
+* search cost three times as much. The strobe_buf bench runs them whole on the same clocks.
+cdemux_clk_r clk 0 3.4f
+cdemux_clk_f clkb 0 3.4f
+cdemux_d_r rise_q 0 1.5f
+cdemux_d_f fall_q 0 1.5f
+cw_rise_q rise_q 0 3f
+cw_fall_q fall_q 0 3f
 
 .control
 set num_threads=1
 let half = vsup/2
-
-* 1: trip point of every code, reach at three common modes, resolution at full codes;
-* 0: offset, reach and the best code at 0.7 V, resolution at code 0 (mismatch samples)
-let codesweep = 1
-
-* Codes are numbered n = 0..63: n < 32 is trim5 = 0 with magnitude n, n >= 32 is
-* trim5 = 1 with magnitude n - 32. trim5 = 0 lowers the threshold. Results are stored at
-* m = n + 64*c, where c = 0, 1, 2 stands for an input common mode of 0.7, 0.65 and 0.8 V.
-let trips = vector(192)*0
-let memories = vector(192)*0
-let measured = vector(192)*0
-let predicted = vector(192)*0
-let guess = vector(192)*0
-let offset_mv = 0
-let memory_mv = 0
-let trim_pos_mv = 0
-let trim_neg_mv = 0
-let trim_range_mv = 0
-let lsb_mv = 0
-let residual_mv = 0
-let best_code = 0
-let tres_ps = 0
-let tres_trim_ps = 0
-let tcq_min_ps = 0
-let droop_mv = 0
-let clk_cap_ff = 0
-let kick_diff_mv = 0
-let kick_cm_mv = 0
-let kick_fc = 0
-let power_mw = 0
-let power_trim_mw = 0
-* working values, kept in the constant plot so that every analysis sees them
-foreach name m n c k sgn mag b4 b3 b2 b1 b0 bits fine centre attempt span step lo hi nramp
+foreach name n sgn mag b5 b4 b3 b2 b1 b0 k steps low_r high_r low_f high_f mid_r mid_f qr qf
   let $name = 0
 end
-foreach name tstop tpeak edgeup edgedown valid tripup tripdown lsb best signed trip memory
+foreach name trip_r trip_f level_r level_f start_low_r start_high_r start_low_f start_high_f
   let $name = 0
 end
-let common = 0.7
+let trips_r = vector(64)*0
+let trips_f = vector(64)*0
+let measured = vector(64)*0
 
-* trip points
-* A triangle ramp runs with the clock. The up ramp sets q at trip - memory and the down
-* ramp clears it at trip + memory, where memory is how far the threshold moves against
-* the previous decision. Each flip is referred to the ramp value at the clock edge before
-* it, less half a step. A coarse ramp over +-160 mV at 6 mV a cycle finds the region, and
-* a fine one at 1 mV a cycle over +-8 mV around it gives the value. In a sweep the fine
-* ramp spans +-4 mV around the step from the code below.
-alterparam apat = 0
-alterparam vofs = 0
-foreach pass 1 2 3
-  if $pass = 1
-    set codelist = ( 0 31 63 )
+* Codes are n = 32*trim5 + magnitude, as the logic writes them. Code 0 is searched again at
+* the end, so a sample whose mismatch changed during the run is caught.
+set codes = ( 0 31 63 16 48 0 )
+if every = 1
+  set codes = ( 0 31 63 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 )
+  set codes = ( $codes 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 0 )
+end
+echo "common_mode_v = $&common_v"
+
+* trip points, both slicers on the same code
+* Each step is one evaluation of each slicer from an operating point in which it precharges:
+* the rise slicer on a clk edge, then the fall slicer on a clkb edge with the strobe inverted.
+* Code 0 is searched over +-40 mV, the full codes over 160 mV on their own side and the codes
+* between over +-10 mV around the line through code 0 and the full code, each to 0.16 mV.
+foreach code $codes
+  let n = $code
+  let sgn = floor(n/32)
+  let mag = n - 32*sgn
+  let b5 = sgn*vsup
+  let b4 = (floor(mag/16) - 2*floor(mag/32))*vsup
+  let b3 = (floor(mag/8) - 2*floor(mag/16))*vsup
+  let b2 = (floor(mag/4) - 2*floor(mag/8))*vsup
+  let b1 = (floor(mag/2) - 2*floor(mag/4))*vsup
+  let b0 = (mag - 2*floor(mag/2))*vsup
+  foreach side r f
+    alter vtrim_{$side}5 dc = $&b5
+    alter vtrim_{$side}4 dc = $&b4
+    alter vtrim_{$side}3 dc = $&b3
+    alter vtrim_{$side}2 dc = $&b2
+    alter vtrim_{$side}1 dc = $&b1
+    alter vtrim_{$side}0 dc = $&b0
   end
-  if $pass = 2
-    if codesweep = 1
-      set codelist = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 )
-      set codelist = ( $codelist 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 )
+  if n = 0
+    let low_r = -0.04
+    let high_r = 0.04
+    let low_f = -0.04
+    let high_f = 0.04
+    let steps = 9
+    if measured[0] = 1
+      let low_r = trips_r[0]/1000 - 0.0025
+      let high_r = trips_r[0]/1000 + 0.0025
+      let low_f = trips_f[0]/1000 - 0.0025
+      let high_f = trips_f[0]/1000 + 0.0025
+      let steps = 5
+    end
+  else
+    if mag = 31
+      let low_r = -0.16*(1 - sgn)
+      let high_r = 0.16*sgn
+      let low_f = low_r
+      let high_f = high_r
+      let steps = 10
     else
-      * three codes around the one that cancels the code-0 offset
-      let lsb = (trips[63] - trips[31])/62
-      let best = floor(trips[0]/lsb + 0.5)
-      set codelist = ( )
-      foreach offset -1 0 1
-        let signed = best + $offset
-        if signed > 31
-          let signed = 31
-        end
-        if signed < -31
-          let signed = -31
-        end
-        let n = signed
-        if signed < 0
-          let n = 32 - signed
-        end
-        set codelist = ( $codelist $&n )
-      end
-    end
-    let guess[0] = trips[0]
-    foreach entry $codelist
-      let m = $entry
-      let mag = m - 32*floor(m/32)
-      if m < 32
-        let guess[m] = trips[0] + (trips[31] - trips[0])*mag/31
-      else
-        let guess[m] = trips[0] + (trips[63] - trips[0])*mag/31
-      end
-      let predicted[m] = 1
+      let mid_r = (trips_r[0] + (trips_r[31 + 32*sgn] - trips_r[0])*mag/31)/1000
+      let mid_f = (trips_f[0] + (trips_f[31 + 32*sgn] - trips_f[0])*mag/31)/1000
+      let low_r = mid_r - 0.01
+      let high_r = mid_r + 0.01
+      let low_f = mid_f - 0.01
+      let high_f = mid_f + 0.01
+      let steps = 7
     end
   end
-  if $pass = 3
-    * reach at both ends of the common-mode range
-    set codelist = ( 64 95 127 128 159 191 )
-    if codesweep = 0
-      set codelist = ( )
-    end
-    foreach entry $codelist
-      let m = $entry
-      let guess[m] = trips[m - 64*floor(m/64)]
-      let predicted[m] = 2
-    end
-  end
-  foreach entry $codelist
-    let m = $entry
-    if measured[m] = 0
-      let c = floor(m/64)
-      let n = m - 64*c
-      let common = 0.7
-      if c = 1
-        let common = 0.65
-      end
-      if c = 2
-        let common = 0.8
-      end
-      alterparam vcm = $&common
-      let sgn = floor(n/32)
-      let mag = n - 32*sgn
-      let b4 = floor(mag/16)
-      let b3 = floor(mag/8) - 2*floor(mag/16)
-      let b2 = floor(mag/4) - 2*floor(mag/8)
-      let b1 = floor(mag/2) - 2*floor(mag/4)
-      let b0 = mag - 2*floor(mag/2)
-      alterparam t5 = $&sgn
-      alterparam t4 = $&b4
-      alterparam t3 = $&b3
-      alterparam t2 = $&b2
-      alterparam t1 = $&b1
-      alterparam t0 = $&b0
-      let fine = predicted[m]
-      let centre = guess[m]/1000
-      * in a sweep the code below is the better guess, one step away
-      if c = 0
-        if n > 0
-          if n < 63
-            if measured[m - 1] = 1
-              if n = 32
-                let centre = trips[0]/1000
-              else
-                let centre = (trips[m - 1] + (guess[m] - guess[m - 1]))/1000
-              end
-            end
-          end
-        end
-      end
-      let attempt = 0
-      while attempt < 4
-        if fine = 1
-          let span = 0.004
-          let step = 0.001
-        end
-        if fine = 2
-          let span = 0.008
-          let step = 0.001
-        end
-        if fine = 0
-          let span = 0.16
-          let step = 0.006
-          let centre = 0
-        end
-        let lo = centre - span
-        let hi = centre + span
-        let nramp = floor(2*span/step + 0.5)
-        alterparam lo = $&lo
-        alterparam hi = $&hi
-        alterparam nup = $&nramp
-        alterparam ndn = $&nramp
-        reset
-        let tstop = tstart + (2*nramp + 2)*period
-        tran 20p $&tstop
-        let tpeak = tstart + nramp*period
-        let tup = 0
-        let tdown = 0
-        meas tran tup when v(q)=half rise=1 from=$&tstart to=$&tpeak
-        meas tran tdown when v(q)=half fall=1 from=$&tpeak
-        let edgeup = floor((tup - 50p)/period)*period + 30p
-        let edgedown = floor((tdown - 50p)/period)*period + 30p
-        let valid = 1
-        if tup = 0
-          let valid = 0
-        end
-        if tdown = 0
-          let valid = 0
-        end
-        if edgeup < tstart + 1.5*period
-          let valid = 0
-        end
-        if edgedown < tpeak + 1.5*period
-          let valid = 0
-        end
-        if valid = 1
-          let tripup = lo + (hi - lo)*(edgeup - tstart)/(nramp*period) - step/2
-          let tripdown = hi - (hi - lo)*(edgedown - tpeak)/(nramp*period) + step/2
-          let trips[m] = 1000*(tripup + tripdown)/2
-          let memories[m] = 1000*(tripdown - tripup)/2
-          if fine > 0
-            let measured[m] = 1
-            let attempt = 4
-          else
-            let fine = 2
-            let centre = trips[m]/1000
-          end
-        else
-          let fine = 0
-        end
-        let attempt = attempt + 1
-      end
-      if measured[m] = 1
-        let trip = trips[m]
-        let memory = memories[m]
-        echo common mode $&common code $&n trip $&trip memory $&memory
-      else
-        echo common mode $&common code $&n trip not found
-      end
-    end
-  end
-end
-
-* offset, reach and the best code
-* The reach is the smaller one over the three common modes.
-let offset_mv[0] = trips[0]
-let memory_mv[0] = memories[0]
-let trim_pos_mv[0] = 1000
-let trim_neg_mv[0] = 1000
-set bases = ( 0 64 128 )
-if codesweep = 0
-  set bases = ( 0 )
-end
-foreach base $bases
-  if trips[$base + 63] - trips[$base] < trim_pos_mv
-    let trim_pos_mv[0] = trips[$base + 63] - trips[$base]
-  end
-  if trips[$base] - trips[$base + 31] < trim_neg_mv
-    let trim_neg_mv[0] = trips[$base] - trips[$base + 31]
-  end
-end
-let trim_range_mv[0] = trim_pos_mv
-if trim_neg_mv < trim_pos_mv
-  let trim_range_mv[0] = trim_neg_mv
-end
-let lsb_mv[0] = (trips[63] - trips[31])/62
-let residual_mv[0] = 1000
-let k = 0
-while k < 64
-  if measured[k] = 1
-    if abs(trips[k]) < abs(residual_mv)
-      let residual_mv[0] = trips[k]
-      let best_code[0] = k
-      if k > 31
-        let best_code[0] = 32 - k
-      end
-    end
-  end
-  let k = k + 1
-end
-if codesweep = 1
+  let start_low_r = low_r
+  let start_high_r = high_r
+  let start_low_f = low_f
+  let start_high_f = high_f
   let k = 0
-  while k < 32
-    let trip = trips[k]
-    echo "trip_p{$&k}_mv = $&trip"
-    let trip = trips[k + 32]
-    echo "trip_m{$&k}_mv = $&trip"
+  while k < steps
+    let mid_r = (low_r + high_r)/2
+    let mid_f = (low_f + high_f)/2
+    let level_r = mid_r/2
+    alter @vdp[pwl] = [ 0 $&level_r 1n $&level_r ]
+    let level_r = -mid_r/2
+    alter @vdn[pwl] = [ 0 $&level_r 1n $&level_r ]
+    alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 ]
+    tran 10p 0.8n
+    let qr = -1
+    meas tran qr find v(rise_q) at=0.78n
+    destroy all
+    let level_f = mid_f/2
+    alter @vdp[pwl] = [ 0 $&level_f 1n $&level_f ]
+    let level_f = -mid_f/2
+    alter @vdn[pwl] = [ 0 $&level_f 1n $&level_f ]
+    alter @vsrc[pwl] = [ 0 0 0.3n 0 0.36n $&vsup ]
+    tran 10p 0.8n
+    let qf = -1
+    meas tran qf find v(fall_q) at=0.78n
+    if qr < 0
+      echo "error: no rise decision at code $&n"
+      quit 1
+    end
+    if qf < 0
+      echo "error: no fall decision at code $&n"
+      quit 1
+    end
+    if qr > half
+      let high_r = mid_r
+    else
+      let low_r = mid_r
+    end
+    if qf > half
+      let high_f = mid_f
+    else
+      let low_f = mid_f
+    end
+    destroy all
     let k = k + 1
   end
+  if low_r = start_low_r
+    echo "error: rise trip point below the search at code $&n"
+  end
+  if high_r = start_high_r
+    echo "error: rise trip point above the search at code $&n"
+  end
+  if low_f = start_low_f
+    echo "error: fall trip point below the search at code $&n"
+  end
+  if high_f = start_high_f
+    echo "error: fall trip point above the search at code $&n"
+  end
+  let trip_r = 500*(low_r + high_r)
+  let trip_f = 500*(low_f + high_f)
+  echo "trip_rise $&n $&trip_r"
+  echo "trip_fall $&n $&trip_f"
+  let trips_r[n] = trip_r
+  let trips_f[n] = trip_f
+  let measured[n] = 1
 end
 
-* resolution, clock load, kickback and power at both ends of the common-mode range,
-* at code 0 and at both full codes with the input centred on their trip points
-alterparam lo = 0
-alterparam hi = 0
-alterparam apat = 0.02
-set settings = ( 0 31 63 )
-if codesweep = 0
-  set settings = ( 0 )
+* resolution of 20 mV and the clock edges, at code 0 and both full codes
+* Two cycles a run: the first decides the opposite way, so the second moves q and qb. The
+* clock figures come from the second cycle, with strobe_buf driving its real loads.
+alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 1.5n 0 1.56n $&vsup 2.7n $&vsup 2.76n 0 3.9n 0 3.96n $&vsup ]
+let resolution_ps = 0
+let edge_mismatch_ps = 0
+let skew_ps = 0
+foreach name t1 t2 t3 tq tqb r1 r2 f1 f2 skew slowest fastest
+  let $name = 0
 end
-foreach setting $settings
-  let m = $setting
-  let sgn = floor(m/32)
-  let bits = 0
-  if m > 0
-    let bits = 1
+let edges = vector(4)*0
+let centres = vector(4)*0
+let low = 0.2*vsup
+let high = 0.8*vsup
+foreach code 0 31 63
+  let n = $code
+  let sgn = floor(n/32)
+  let mag = n - 32*sgn
+  let b5 = sgn*vsup
+  let b4 = (floor(mag/16) - 2*floor(mag/32))*vsup
+  let b3 = (floor(mag/8) - 2*floor(mag/16))*vsup
+  let b2 = (floor(mag/4) - 2*floor(mag/8))*vsup
+  let b1 = (floor(mag/2) - 2*floor(mag/4))*vsup
+  let b0 = (mag - 2*floor(mag/2))*vsup
+  foreach side r f
+    alter vtrim_{$side}5 dc = $&b5
+    alter vtrim_{$side}4 dc = $&b4
+    alter vtrim_{$side}3 dc = $&b3
+    alter vtrim_{$side}2 dc = $&b2
+    alter vtrim_{$side}1 dc = $&b1
+    alter vtrim_{$side}0 dc = $&b0
   end
-  alterparam t5 = $&sgn
-  alterparam t4 = $&bits
-  alterparam t3 = $&bits
-  alterparam t2 = $&bits
-  alterparam t1 = $&bits
-  alterparam t0 = $&bits
-  let centre = trips[m]/1000
-  alterparam vofs = $&centre
-  foreach cm 0.65 0.8
-    alterparam vcm = $cm
-    reset
-    tran 5p 14n
-    let kick_diff = abs((v(inp) - v(inn)) - (v(insp) - v(insn)))
-    let kick_cm = abs((v(inp) + v(inn))/2 - (v(insp) + v(insn))/2)
-    let kick_current = ((v(insp) - v(inp)) - (v(insn) - v(inn)))/500
-    let supply_current = -i(vsup)
-    let clk_current = -i(vclk)
-    foreach edge 4 6 8 10
-      let tedge = $edge*period - 0.2n
-      meas tran tclk when v(clk)=half rise=1 from=$&tedge
-      let tq = 1
-      let tqb = 1
-      meas tran tq when v(q)=half cross=1 from=$&tclk
-      meas tran tqb when v(qb)=half cross=1 from=$&tclk
-      let tfirst = tq
-      if tqb < tq
-        let tfirst = tqb
-      end
-      let tres = (tfirst - tclk)*1e12
-      if m = 0
-        if tres > tres_ps
-          let tres_ps[0] = tres
+  foreach polarity 1 -1
+    let r1 = (trips_r[n]/1000 - $polarity*0.02)/2
+    let f1 = (trips_f[n]/1000 - $polarity*0.02)/2
+    let r2 = (trips_r[n]/1000 + $polarity*0.02)/2
+    let f2 = (trips_f[n]/1000 + $polarity*0.02)/2
+    alter @vdp[pwl] = [ 0 $&r1 0.9n $&r1 0.95n $&f1 2.1n $&f1 2.15n $&r2 3.3n $&r2 3.35n $&f2 ]
+    let r1 = -r1
+    let f1 = -f1
+    let r2 = -r2
+    let f2 = -f2
+    alter @vdn[pwl] = [ 0 $&r1 0.9n $&r1 0.95n $&f1 2.1n $&f1 2.15n $&r2 3.3n $&r2 3.35n $&f2 ]
+    tran 2p 4.6n
+
+    * resolution, clock at 50% to the first output at 50%
+    let t1 = -1
+    let tq = -1
+    let tqb = -1
+    meas tran t1 when v(clk)=half rise=1 from=2.6n
+    if t1 > 0
+      meas tran tq when v(rise_q)=half cross=1 from=$&t1
+      meas tran tqb when v(rise_qb)=half cross=1 from=$&t1
+    end
+    let t2 = -1
+    let t3 = -1
+    if tq > 0
+      if tqb > 0
+        let t3 = tq
+        if tqb < tq
+          let t3 = tqb
         end
-      else
-        if tres > tres_trim_ps
-          let tres_trim_ps[0] = tres
-        end
-      end
-      let tend = tclk + 0.3n
-      meas tran kd max kick_diff from=$&tclk to=$&tend
-      meas tran kc max kick_cm from=$&tclk to=$&tend
-      meas tran kq integ kick_current from=$&tclk to=$&tend
-      if kd*1000 > kick_diff_mv
-        let kick_diff_mv[0] = kd*1000
-      end
-      if kc*1000 > kick_cm_mv
-        let kick_cm_mv[0] = kc*1000
-      end
-      if abs(kq)*1e15 > kick_fc
-        let kick_fc[0] = abs(kq)*1e15
-      end
-      let tpre = tclk - 0.15n
-      let tpost = tclk + 0.15n
-      meas tran qclk integ clk_current from=$&tpre to=$&tpost
-      if qclk/vsup*1e15 > clk_cap_ff
-        let clk_cap_ff[0] = qclk/vsup*1e15
+        let t3 = (t3 - t1)*1e12
       end
     end
-    * the output that holds high must not dip on the edges that repeat the decision
-    foreach edge 5 9
-      let tfrom = $edge*period
-      let tto = tfrom + 0.6n
-      meas tran qlow min v(q) from=$&tfrom to=$&tto
-      meas tran qblow min v(qb) from=$&tfrom to=$&tto
-      let held = qlow
-      if qblow > qlow
-        let held = qblow
-      end
-      if (vsup - held)*1000 > droop_mv
-        let droop_mv[0] = (vsup - held)*1000
-      end
+    let tq = -1
+    let tqb = -1
+    meas tran t2 when v(clkb)=half rise=1 from=3.8n
+    if t2 > 0
+      meas tran tq when v(fall_q)=half cross=1 from=$&t2
+      meas tran tqb when v(fall_qb)=half cross=1 from=$&t2
     end
-    let tfrom = 4*period
-    let tto = 12*period
-    meas tran iavg avg supply_current from=$&tfrom to=$&tto
-    if m = 0
-      if iavg*vsup*1000 > power_mw
-        let power_mw[0] = iavg*vsup*1000
-      end
-    else
-      if iavg*vsup*1000 > power_trim_mw
-        let power_trim_mw[0] = iavg*vsup*1000
-      end
+    if tq < 0
+      let t3 = -1
     end
+    if tqb < 0
+      let t3 = -1
+    end
+    if t3 < 0
+      echo "error: a slicer did not resolve 20 mV at code $&n"
+      quit 1
+    end
+    if tqb < tq
+      let tq = tqb
+    end
+    let tq = (tq - t2)*1e12
+    if t3 > tq
+      let tq = t3
+    end
+    if tq > resolution_ps
+      let resolution_ps = tq
+    end
+
+    * clock edges of the second cycle: clk rise, clkb fall, clk fall, clkb rise
+    foreach edge 0 1 2 3
+      let t1 = -1
+      let t2 = -1
+      let t3 = -1
+      if $edge = 0
+        meas tran t1 when v(clk)=low rise=1 from=2.6n
+        meas tran t2 when v(clk)=half rise=1 from=2.6n
+        meas tran t3 when v(clk)=high rise=1 from=2.6n
+      end
+      if $edge = 1
+        meas tran t1 when v(clkb)=high fall=1 from=2.6n
+        meas tran t2 when v(clkb)=half fall=1 from=2.6n
+        meas tran t3 when v(clkb)=low fall=1 from=2.6n
+      end
+      if $edge = 2
+        meas tran t1 when v(clk)=high fall=1 from=3.8n
+        meas tran t2 when v(clk)=half fall=1 from=3.8n
+        meas tran t3 when v(clk)=low fall=1 from=3.8n
+      end
+      if $edge = 3
+        meas tran t1 when v(clkb)=low rise=1 from=3.8n
+        meas tran t2 when v(clkb)=half rise=1 from=3.8n
+        meas tran t3 when v(clkb)=high rise=1 from=3.8n
+      end
+      if t1 < 0
+        echo "error: clock edge $edge missing at code $&n"
+        quit 1
+      end
+      if t2 < 0
+        echo "error: clock edge $edge missing at code $&n"
+        quit 1
+      end
+      if t3 < 0
+        echo "error: clock edge $edge missing at code $&n"
+        quit 1
+      end
+      let edges[$edge] = (t3 - t1)*1e12
+      let centres[$edge] = t2*1e12
+    end
+    let slowest = vecmax(edges)
+    let fastest = vecmin(edges)
+    if slowest - fastest > edge_mismatch_ps
+      let edge_mismatch_ps = slowest - fastest
+    end
+    let skew = abs(centres[0] - centres[1])
+    if skew > skew_ps
+      let skew_ps = skew
+    end
+    let skew = abs(centres[2] - centres[3])
+    if skew > skew_ps
+      let skew_ps = skew
+    end
+    let t1 = edges[0]
+    let t2 = edges[1]
+    let t3 = edges[2]
+    let skew = edges[3]
+    echo "edges_ps code $&n clk_rise $&t1 clkb_fall $&t2 clk_fall $&t3 clkb_rise $&skew"
+    destroy all
   end
 end
-
-* shortest clock-to-output for hold, largest input at the upper common mode
-alterparam t5 = 0
-alterparam t4 = 0
-alterparam t3 = 0
-alterparam t2 = 0
-alterparam t1 = 0
-alterparam t0 = 0
-alterparam vofs = 0
-alterparam vcm = 0.8
-alterparam apat = 0.4
-reset
-tran 5p 14n
-let tcq_min_ps[0] = 1000
-foreach edge 4 6 8 10
-  let tedge = $edge*period - 0.2n
-  meas tran tclk when v(clk)=half rise=1 from=$&tedge
-  let tq = 1
-  let tqb = 1
-  meas tran tq when v(q)=half cross=1 from=$&tclk
-  meas tran tqb when v(qb)=half cross=1 from=$&tclk
-  let tfirst = tq
-  if tqb < tq
-    let tfirst = tqb
-  end
-  if (tfirst - tclk)*1e12 < tcq_min_ps
-    let tcq_min_ps[0] = (tfirst - tclk)*1e12
-  end
-end
-
-echo "offset_mv = $&offset_mv"
-echo "memory_mv = $&memory_mv"
-echo "trim_pos_mv = $&trim_pos_mv"
-echo "trim_neg_mv = $&trim_neg_mv"
-echo "trim_range_mv = $&trim_range_mv"
-echo "lsb_mv = $&lsb_mv"
-echo "best_code = $&best_code"
-echo "residual_mv = $&residual_mv"
-echo "tres_ps = $&tres_ps"
-echo "tres_trim_ps = $&tres_trim_ps"
-echo "tcq_min_ps = $&tcq_min_ps"
-echo "droop_mv = $&droop_mv"
-echo "clk_cap_ff = $&clk_cap_ff"
-echo "kick_diff_mv = $&kick_diff_mv"
-echo "kick_cm_mv = $&kick_cm_mv"
-echo "kick_fc = $&kick_fc"
-echo "power_mw = $&power_mw"
-echo "power_trim_mw = $&power_trim_mw"
-rusage cputime
+echo "resolution_ps = $&resolution_ps"
+echo "clock_edge_mismatch_ps = $&edge_mismatch_ps"
+echo "clock_skew_ps = $&skew_ps"
+rusage all
 .endc
 .end
