@@ -7,14 +7,14 @@
 * true phase
 Xan clkx in vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u ; crossing of clk within 4 ps of clkb at every corner (sizing sweep, 46 fF loads)
 Xap clkx in vdd vdd sg13_lv_pmos w=5.06u l=0.13u ng=2 as=1.72p ad=0.9614p ps=11.48u pd=5.82u ; 2.3x NMOS, falls of clk and rises of clkb cross together
-Xbn clk clkx vss vss sg13_lv_nmos w=4.5u l=0.13u ng=4 as=1.193p ad=0.855p ps=8.87u pd=6.02u ; weaker than Xcn, so the fall of clk is no faster than the edges of clkb
-Xbp clk clkx vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u ; as Xcp, 46 fF of slicer, demux and spine in 47 ps at slow
+Xbn clk clkx vss vss sg13_lv_nmos w=4.1u l=0.13u ng=4 as=1.087p ad=0.779p ps=8.27u pd=5.62u ; weaker than Xcn, so the fall of clk is no faster than the edges of clkb (4.5u gave 15.4 ps at slow)
+Xbp clk clkx vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u ; 9u, 46 fF of slicer, demux and spine in 46 ps at slow
 
 * complement phase
 Xtn clkbx vdd in vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; transmission gate, sets the clkb crossing against clk
 Xtp clkbx vss in vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; 1.5x NMOS, passes the high level
 Xcn clkb clkbx vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; fan-out about 3 into the same 46 fF as clk
-Xcp clkb clkbx vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u ; 1.5x NMOS, equal rise and fall after the slower gate edge
+Xcp clkb clkbx vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; 1.67x NMOS, the rise of clkb follows the slower edge of the gate
 
 * wire estimates
 cw_clkx clkx vss 1f ; first to second stage

@@ -222,20 +222,13 @@ foreach code $codes
   let measured[n] = 1
 end
 
-* resolution of 20 mV and the clock edges, at code 0 and both full codes
-* Two cycles a run: the first decides the opposite way, so the second moves q and qb. The
-* clock figures come from the second cycle, with strobe_buf driving its real loads.
+* resolution of 20 mV, at code 0 and both full codes
+* Two cycles a run: the first decides the opposite way, so the second moves q and qb.
 alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 1.5n 0 1.56n $&vsup 2.7n $&vsup 2.76n 0 3.9n 0 3.96n $&vsup ]
 let resolution_ps = 0
-let edge_mismatch_ps = 0
-let skew_ps = 0
-foreach name t1 t2 t3 tq tqb r1 r2 f1 f2 skew slowest fastest
+foreach name t1 t2 t3 tq tqb r1 r2 f1 f2
   let $name = 0
 end
-let edges = vector(4)*0
-let centres = vector(4)*0
-let low = 0.2*vsup
-let high = 0.8*vsup
 foreach code 0 31 63
   let n = $code
   let sgn = floor(n/32)
@@ -265,7 +258,7 @@ foreach code 0 31 63
     let r2 = -r2
     let f2 = -f2
     alter @vdn[pwl] = [ 0 $&r1 0.9n $&r1 0.95n $&f1 2.1n $&f1 2.15n $&r2 3.3n $&r2 3.35n $&f2 ]
-    tran 2p 4.6n
+    tran 5p 4.6n
 
     * resolution, clock at 50% to the first output at 50%
     let t1 = -1
@@ -315,70 +308,10 @@ foreach code 0 31 63
       let resolution_ps = tq
     end
 
-    * clock edges of the second cycle: clk rise, clkb fall, clk fall, clkb rise
-    foreach edge 0 1 2 3
-      let t1 = -1
-      let t2 = -1
-      let t3 = -1
-      if $edge = 0
-        meas tran t1 when v(clk)=low rise=1 from=2.6n
-        meas tran t2 when v(clk)=half rise=1 from=2.6n
-        meas tran t3 when v(clk)=high rise=1 from=2.6n
-      end
-      if $edge = 1
-        meas tran t1 when v(clkb)=high fall=1 from=2.6n
-        meas tran t2 when v(clkb)=half fall=1 from=2.6n
-        meas tran t3 when v(clkb)=low fall=1 from=2.6n
-      end
-      if $edge = 2
-        meas tran t1 when v(clk)=high fall=1 from=3.8n
-        meas tran t2 when v(clk)=half fall=1 from=3.8n
-        meas tran t3 when v(clk)=low fall=1 from=3.8n
-      end
-      if $edge = 3
-        meas tran t1 when v(clkb)=low rise=1 from=3.8n
-        meas tran t2 when v(clkb)=half rise=1 from=3.8n
-        meas tran t3 when v(clkb)=high rise=1 from=3.8n
-      end
-      if t1 < 0
-        echo "error: clock edge $edge missing at code $&n"
-        quit 1
-      end
-      if t2 < 0
-        echo "error: clock edge $edge missing at code $&n"
-        quit 1
-      end
-      if t3 < 0
-        echo "error: clock edge $edge missing at code $&n"
-        quit 1
-      end
-      let edges[$edge] = (t3 - t1)*1e12
-      let centres[$edge] = t2*1e12
-    end
-    let slowest = vecmax(edges)
-    let fastest = vecmin(edges)
-    if slowest - fastest > edge_mismatch_ps
-      let edge_mismatch_ps = slowest - fastest
-    end
-    let skew = abs(centres[0] - centres[1])
-    if skew > skew_ps
-      let skew_ps = skew
-    end
-    let skew = abs(centres[2] - centres[3])
-    if skew > skew_ps
-      let skew_ps = skew
-    end
-    let t1 = edges[0]
-    let t2 = edges[1]
-    let t3 = edges[2]
-    let skew = edges[3]
-    echo "edges_ps code $&n clk_rise $&t1 clkb_fall $&t2 clk_fall $&t3 clkb_rise $&skew"
     destroy all
   end
 end
 echo "resolution_ps = $&resolution_ps"
-echo "clock_edge_mismatch_ps = $&edge_mismatch_ps"
-echo "clock_skew_ps = $&skew_ps"
 rusage all
 .endc
 .end

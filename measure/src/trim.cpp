@@ -81,9 +81,10 @@ Trim apply_trim_rule(const TripTable& table)
     return out;
 }
 
-Record analyse_trim(const std::string& log, const std::string& origin)
+namespace {
+
+void read_trips(const std::string& log, const std::string& origin, TripTable& rise, TripTable& fall)
 {
-    TripTable rise, fall;
     std::istringstream lines(log);
     std::string line;
     int number = 0;
@@ -120,7 +121,14 @@ Record analyse_trim(const std::string& log, const std::string& origin)
     }
     if (rise.size() != fall.size())
         throw std::runtime_error(origin + ": the fall slicer has codes that the rise slicer lacks");
+}
 
+}  // namespace
+
+Record analyse_trim(const std::string& log, const std::string& origin)
+{
+    TripTable rise, fall;
+    read_trips(log, origin, rise, fall);
     const Trim r = apply_trim_rule(rise), f = apply_trim_rule(fall);
     Record out;
     out.set("offset_mv", std::max(std::fabs(r.residual_mv), std::fabs(f.residual_mv)));
@@ -136,6 +144,35 @@ Record analyse_trim(const std::string& log, const std::string& origin)
     out.set("fall_lsb_mv", (f.reach_up_mv + f.reach_down_mv) / 62);
     out.set("simulated_codes", static_cast<double>(rise.size()));
     out.set("interpolated_codes", static_cast<double>(r.interpolated + f.interpolated));
+    return out;
+}
+
+Record check_interpolation(const std::string& log, const std::string& origin, const std::vector<int>& sparse)
+{
+    TripTable rise, fall;
+    read_trips(log, origin, rise, fall);
+    Record out;
+    double worst = 0;
+    for (const auto& [name, table] : {std::pair<std::string, const TripTable*>{"rise", &rise}, {"fall", &fall}}) {
+        TripTable few;
+        for (int code : sparse) {
+            if (!table->count(code))
+                throw std::runtime_error(origin + ": the " + name + " slicer has no trip point at code " + std::to_string(code));
+            few[code] = table->at(code);
+        }
+        if (table->size() < 63)
+            throw std::runtime_error(origin + ": " + std::to_string(table->size()) + " codes of the " + name +
+                                     " slicer simulated, every code is needed");
+        for (const auto& [code, value] : *table)
+            if (code != 32)
+                worst = std::max(worst, std::fabs(trip_at(few, code) - value));
+        const Trim whole = apply_trim_rule(*table), part = apply_trim_rule(few);
+        out.set(name + "_code_every", whole.code);
+        out.set(name + "_code_interpolated", part.code);
+        out.set(name + "_residual_every_mv", whole.residual_mv);
+        out.set(name + "_residual_interpolated_mv", part.residual_mv);
+    }
+    out.set("interpolation_error_mv", worst);
     return out;
 }
 

@@ -102,4 +102,16 @@ TEST_CASE("garbled or incomplete logs fail")
     CHECK_THROWS(taprill::analyse_trim(log_of(partial, partial), "log"), "code 31");
 }
 
+TEST_CASE("interpolation error against every code")
+{
+    auto every = linear(-9, 2);
+    every[5] += 0.75;  // a bend that the codes 0, 16, 31, 48 and 63 cannot see
+    const auto figures = taprill::check_interpolation(log_of(every, every), "log", {0, 16, 31, 48, 63});
+    CHECK_NEAR(figures.number("interpolation_error_mv"), 0.75, 1e-9);
+    CHECK(figures.number("rise_code_every") == 36);
+    CHECK(figures.number("fall_code_interpolated") == 36);
+    CHECK_THROWS(taprill::check_interpolation(log_of(linear(-9, 2, false), linear(-9, 2, false)), "log", {0, 16, 31, 48, 63}),
+                 "every code is needed");
+}
+
 TEST_MAIN()

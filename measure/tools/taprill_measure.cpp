@@ -17,6 +17,7 @@ int usage()
                  "       taprill_measure table NAME WAVES PLAN\n"
                  "       taprill_measure slicer LOG\n"
                  "       taprill_measure trim LOG\n"
+                 "       taprill_measure interpolation LOG\n"
                  "       taprill_measure vref LOG\n"
                  "       taprill_measure combine PARTS\n"
                  "       taprill_measure lane WAVES SENT CODES CHARACTERISATION\n";
@@ -45,6 +46,8 @@ int main(int argc, char** argv)
         Record out;
         if (what == "vref" && argc == 3)
             out = analyse_vref(text_of(argv[2]), argv[2]);
+        else if (what == "interpolation" && argc == 3)
+            out = check_interpolation(text_of(argv[2]), argv[2], {0, 16, 31, 48, 63});
         else if (what == "trim" && argc == 3)
             out = analyse_trim(text_of(argv[2]), argv[2]);
         else if (what == "slicer" && argc == 3)

@@ -3,6 +3,7 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 #include "taprill/record.hpp"
 
@@ -33,5 +34,9 @@ Trim apply_trim_rule(const TripTable& table);
 // with "error" fails it. Prints
 // offset_mv (the larger residual of the two slicers) and trim_range_mv (the smaller reach).
 Record analyse_trim(const std::string& log, const std::string& origin);
+
+// A log with every code: the largest error of trip_at() on the codes of `sparse` against the
+// simulated codes, and the rule's result on the sparse and the whole table, slicer by slicer.
+Record check_interpolation(const std::string& log, const std::string& origin, const std::vector<int>& sparse);
 
 }  // namespace taprill
