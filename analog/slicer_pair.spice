@@ -4,8 +4,8 @@
 
 * clocked tail and input pair
 xtail tail clk vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u ; 8 x 2u, tail below 0.1 V 20 ps after the clock edge at slow
-xinp midp inp tail vss sg13_lv_nmos w=12u l=0.2u ng=12 as=2.38p ad=2.04p ps=18.76u pd=16.08u ; 12 x 1u, 2.4 um2 for 3.56 mV pair sigma, gm/ID 4.5 to 6.9 at 0.8 to 0.65 V from the nmos table
-xinn midn inn tail vss sg13_lv_nmos w=12u l=0.2u ng=12 as=2.38p ad=2.04p ps=18.76u pd=16.08u ; matches xinp
+xinp midp inp tail vss sg13_lv_nmos w=10u l=0.2u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u ; 10 x 1u, 2.0 um2 for 3.9 mV pair sigma; 12u left a trim reach of 38 mV at slow at 0.9 V common mode
+xinn midn inn tail vss sg13_lv_nmos w=10u l=0.2u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u ; matches xinp
 
 * regenerative latch
 xlatnp setn resetn midp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u, 3u and 4u were slower at slow, their gate load outweighs the gm
@@ -30,45 +30,45 @@ xpremidn midn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.
 * trim5 low, threshold down
 xbitp4 midp trim4 selp4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x 0.15u unit, minimum width keeps the drain node light
 xsignp4 selp4 signp legp4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit switch
-xlegpp4 legp4 inp tail vss sg13_lv_nmos w=3.04u l=0.2u ng=16 as=0.6346p ad=0.5776p ps=10.1u pd=9.12u ; 16 x unit leg
-xlegnp4 legp4 inn tail vss sg13_lv_nmos w=3.04u l=0.2u ng=16 as=0.6346p ad=0.5776p ps=10.1u pd=9.12u ; 16 x unit leg
+xlegpp4 legp4 inp tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
+xlegnp4 legp4 inn tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
 xbitp3 midp trim3 selp3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit switch
 xsignp3 selp3 signp legp3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit switch
-xlegpp3 legp3 inp tail vss sg13_lv_nmos w=1.52u l=0.2u ng=8 as=0.3458p ad=0.2888p ps=5.54u pd=4.56u ; 8 x unit leg
-xlegnp3 legp3 inn tail vss sg13_lv_nmos w=1.52u l=0.2u ng=8 as=0.3458p ad=0.2888p ps=5.54u pd=4.56u ; 8 x unit leg
+xlegpp3 legp3 inp tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
+xlegnp3 legp3 inn tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
 xbitp2 midp trim2 selp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit switch
 xsignp2 selp2 signp legp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit switch
-xlegpp2 legp2 inp tail vss sg13_lv_nmos w=0.76u l=0.2u ng=4 as=0.2014p ad=0.1444p ps=3.26u pd=2.28u ; 4 x unit leg
-xlegnp2 legp2 inn tail vss sg13_lv_nmos w=0.76u l=0.2u ng=4 as=0.2014p ad=0.1444p ps=3.26u pd=2.28u ; 4 x unit leg
+xlegpp2 legp2 inp tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
+xlegnp2 legp2 inn tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
 xbitp1 midp trim1 selp1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit switch
 xsignp1 selp1 signp legp1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit switch
-xlegpp1 legp1 inp tail vss sg13_lv_nmos w=0.38u l=0.2u ng=2 as=0.1292p ad=0.0722p ps=2.12u pd=1.14u ; 2 x unit leg
-xlegnp1 legp1 inn tail vss sg13_lv_nmos w=0.38u l=0.2u ng=2 as=0.1292p ad=0.0722p ps=2.12u pd=1.14u ; 2 x unit leg
+xlegpp1 legp1 inp tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit leg
+xlegnp1 legp1 inn tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit leg
 xbitp0 midp trim0 selp0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
 xsignp0 selp0 signp legp0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
-xlegpp0 legp0 inp tail vss sg13_lv_nmos w=0.19u l=0.2u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u ; 1 x 0.19u unit leg, as the minimum 0.15u reached only 38 mV at slow at 0.9 V common mode
-xlegnp0 legp0 inn tail vss sg13_lv_nmos w=0.19u l=0.2u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u ; 1 x unit leg
+xlegpp0 legp0 inp tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x 0.15u unit leg, minimum width, two legs a step of 1.6 mV at slow with the 10u pair
+xlegnp0 legp0 inn tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit leg
 * trim5 high, threshold up
 xbitn4 midn trim4 seln4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x 0.15u unit, minimum width keeps the drain node light
 xsignn4 seln4 signn legn4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit switch
-xlegpn4 legn4 inp tail vss sg13_lv_nmos w=3.04u l=0.2u ng=16 as=0.6346p ad=0.5776p ps=10.1u pd=9.12u ; 16 x unit leg
-xlegnn4 legn4 inn tail vss sg13_lv_nmos w=3.04u l=0.2u ng=16 as=0.6346p ad=0.5776p ps=10.1u pd=9.12u ; 16 x unit leg
+xlegpn4 legn4 inp tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
+xlegnn4 legn4 inn tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
 xbitn3 midn trim3 seln3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit switch
 xsignn3 seln3 signn legn3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit switch
-xlegpn3 legn3 inp tail vss sg13_lv_nmos w=1.52u l=0.2u ng=8 as=0.3458p ad=0.2888p ps=5.54u pd=4.56u ; 8 x unit leg
-xlegnn3 legn3 inn tail vss sg13_lv_nmos w=1.52u l=0.2u ng=8 as=0.3458p ad=0.2888p ps=5.54u pd=4.56u ; 8 x unit leg
+xlegpn3 legn3 inp tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
+xlegnn3 legn3 inn tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
 xbitn2 midn trim2 seln2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit switch
 xsignn2 seln2 signn legn2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit switch
-xlegpn2 legn2 inp tail vss sg13_lv_nmos w=0.76u l=0.2u ng=4 as=0.2014p ad=0.1444p ps=3.26u pd=2.28u ; 4 x unit leg
-xlegnn2 legn2 inn tail vss sg13_lv_nmos w=0.76u l=0.2u ng=4 as=0.2014p ad=0.1444p ps=3.26u pd=2.28u ; 4 x unit leg
+xlegpn2 legn2 inp tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
+xlegnn2 legn2 inn tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
 xbitn1 midn trim1 seln1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit switch
 xsignn1 seln1 signn legn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit switch
-xlegpn1 legn1 inp tail vss sg13_lv_nmos w=0.38u l=0.2u ng=2 as=0.1292p ad=0.0722p ps=2.12u pd=1.14u ; 2 x unit leg
-xlegnn1 legn1 inn tail vss sg13_lv_nmos w=0.38u l=0.2u ng=2 as=0.1292p ad=0.0722p ps=2.12u pd=1.14u ; 2 x unit leg
+xlegpn1 legn1 inp tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit leg
+xlegnn1 legn1 inn tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit leg
 xbitn0 midn trim0 seln0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
 xsignn0 seln0 signn legn0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
-xlegpn0 legn0 inp tail vss sg13_lv_nmos w=0.19u l=0.2u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u ; 1 x unit leg
-xlegnn0 legn0 inn tail vss sg13_lv_nmos w=0.19u l=0.2u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u ; 1 x unit leg
+xlegpn0 legn0 inp tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit leg
+xlegnn0 legn0 inn tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit leg
 
 * trim line decoupling
 * The bit switch channels kick their gate line by up to 160 mV through a 2 kohm driver while
