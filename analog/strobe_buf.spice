@@ -5,8 +5,8 @@
 * gate, so it keeps the polarity of in and matches the inverter of the true phase in delay.
 
 * true phase
-Xan clkx in vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.748p ad=0.418p ps=5.76u pd=2.96u ; crossing of clk within 4 ps of clkb at every corner (sizing sweep, 46 fF loads)
-Xap clkx in vdd vdd sg13_lv_pmos w=5.06u l=0.13u ng=2 as=1.72p ad=0.9614p ps=11.48u pd=5.82u ; 2.3x NMOS, falls of clk and rises of clkb cross together
+Xan clkx in vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2 as=0.612p ad=0.342p ps=4.96u pd=2.56u ; sets the rise of clk against the fall of clkb (2.2u led it by 11 ps at slow with the real loads)
+Xap clkx in vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2 as=1.904p ad=1.064p ps=12.56u pd=6.36u ; sets the fall of clk against the rise of clkb, so 3.1x NMOS
 Xbn clk clkx vss vss sg13_lv_nmos w=4.1u l=0.13u ng=4 as=1.087p ad=0.779p ps=8.27u pd=5.62u ; weaker than Xcn, so the fall of clk is no faster than the edges of clkb (4.5u gave 15.4 ps at slow)
 Xbp clk clkx vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u ; 9u, 46 fF of slicer, demux and spine in 46 ps at slow
 
