@@ -7,6 +7,7 @@
 
 #include "taprill/analysis.hpp"
 #include "taprill/pulse.hpp"
+#include "taprill/trim.hpp"
 
 namespace {
 
@@ -16,6 +17,8 @@ int usage()
                  "       taprill_measure gate WAVES SENT\n"
                  "       taprill_measure table NAME WAVES PLAN\n"
                  "       taprill_measure slicer LOG\n"
+                 "       taprill_measure trim LOG\n"
+                 "       taprill_measure interpolation LOG\n"
                  "       taprill_measure vref LOG\n"
                  "       taprill_measure rusage NAME LOG\n"
                  "       taprill_measure combine PARTS\n"
@@ -46,6 +49,10 @@ int main(int argc, char** argv)
         Record out;
         if (what == "vref" && argc == 3)
             out = analyse_vref(text_of(argv[2]), argv[2]);
+        else if (what == "interpolation" && argc == 3)
+            out = check_interpolation(text_of(argv[2]), argv[2], {0, 16, 31, 48, 63});
+        else if (what == "trim" && argc == 3)
+            out = analyse_trim(text_of(argv[2]), argv[2]);
         else if (what == "slicer" && argc == 3)
             out = analyse_slicer(text_of(argv[2]), argv[2]);
         else if (what == "rusage" && argc == 4)
