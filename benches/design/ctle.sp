@@ -5,7 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../../analog/ctle.spice
 .include ../../analog/dq_term.spice
-.include ../../analog/slicer.spice
+.include ../../analog/slicer_pair.spice
 .include ../../analog/strobe_buf.spice
 .include ../../channel/board.spice
 .include ../../channel/dram.spice
@@ -64,8 +64,7 @@ cw_clk clk 0 10f
 cw_clkb clkb 0 10f
 cdemux_clk clk 0 3.4f
 cdemux_clkb clkb 0 3.4f
-xslicer_r outp outn clk 0 0 0 0 0 0 rise_q rise_qb vdd_load 0 slicer
-xslicer_f outp outn clkb 0 0 0 0 0 0 fall_q fall_qb vdd_load 0 slicer
+xslicers outp outn clk clkb 0 0 0 0 0 0 0 0 0 0 0 0 rise_q rise_qb fall_q fall_qb vdd_load 0 slicer_pair
 cw_rise_q rise_q 0 3f
 cw_fall_q fall_q 0 3f
 
@@ -98,8 +97,7 @@ cw_clk_one clk_one 0 10f
 cw_clkb_one clkb_one 0 10f
 cdemux_clk_one clk_one 0 3.4f
 cdemux_clkb_one clkb_one 0 3.4f
-xslicer_r_one outp_one outn_one clk_one 0 0 0 0 0 0 rise_q_one rise_qb_one vdd_load 0 slicer
-xslicer_f_one outp_one outn_one clkb_one 0 0 0 0 0 0 fall_q_one fall_qb_one vdd_load 0 slicer
+xslicers_one outp_one outn_one clk_one clkb_one 0 0 0 0 0 0 0 0 0 0 0 0 rise_q_one rise_qb_one fall_q_one fall_qb_one vdd_load 0 slicer_pair
 cw_rise_q_one rise_q_one 0 3f
 cw_fall_q_one fall_q_one 0 3f
 
