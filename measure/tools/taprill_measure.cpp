@@ -4,8 +4,10 @@
 #include <iostream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "taprill/analysis.hpp"
+#include "taprill/delay.hpp"
 
 namespace {
 
@@ -14,6 +16,10 @@ int usage()
     std::cerr << "usage: taprill_measure front WAVES SENT\n"
                  "       taprill_measure gate WAVES SENT\n"
                  "       taprill_measure table NAME WAVES PLAN\n"
+                 "       taprill_measure line NAME COUNT TABLE...\n"
+                 "       taprill_measure latency WAVES SENT\n"
+                 "       taprill_measure burst WAVES PLAN\n"
+                 "       taprill_measure rusage LOG\n"
                  "       taprill_measure slicer LOG\n"
                  "       taprill_measure vref LOG\n"
                  "       taprill_measure combine PARTS\n"
@@ -47,6 +53,21 @@ int main(int argc, char** argv)
             out = analyse_slicer(text_of(argv[2]), argv[2]);
         else if (what == "combine" && argc == 3)
             out = combine(Record::read(argv[2]));
+        else if (what == "rusage" && argc == 3)
+            out = analyse_rusage(text_of(argv[2]), argv[2]);
+        else if (what == "line" && argc >= 5) {
+            std::vector<Record> slices;
+            for (int i = 4; i < argc; ++i)
+                slices.push_back(Record::read(argv[i]));
+            std::size_t used = 0;
+            const int count = std::stoi(argv[3], &used);
+            if (used != std::string(argv[3]).size())
+                return usage();
+            out = analyse_line(slices, argv[2], count);
+        } else if (what == "latency" && argc == 4)
+            out = analyse_latency(WaveTable::read(argv[2]), Record::read(argv[3]));
+        else if (what == "burst" && argc == 4)
+            out = analyse_burst(WaveTable::read(argv[2]), Record::read(argv[3]));
         else if (what == "table" && argc == 5)
             out = analyse_table(WaveTable::read(argv[3]), Record::read(argv[4]), argv[2]);
         else if (what == "lane" && argc == 6)

@@ -1,0 +1,248 @@
+#!/usr/bin/env bash
+# Delay bench at one corner: every code of both fine lines, the strobe latency and the DQS line in bursts.
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?the delay bench runs under signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
+root=$(pwd)
+bin=$root/build/cmake/bin
+decks=$root/benches/delay
+lane=$root/benches/lane
+work=$SIGNOFF_DIR
+corner=$SIGNOFF_CORNER
+vdd=$SIGNOFF_VDD
+vddq=${SIGNOFF_VDDQ:-$vdd}
+jobs=${JOBS:-3}
+
+for tool in taprill_stimulus taprill_measure; do
+    [ -x "$bin/$tool" ] || { echo "delay: $bin/$tool is missing, run make build first" >&2; exit 1; }
+done
+
+# DRAM legs per corner, as in the lane (34 ohm +-10%)
+case $corner in
+    tt) legs=7 ;;
+    slow) legs=8 ;;
+    fast) legs=6 ;;
+    *) echo "delay: no DRAM leg count for corner $corner" >&2; exit 1 ;;
+esac
+
+# slices of codes: one ngspice run each
+dqs_slices=4
+gate_slices=6
+
+# Each code gets an idle time in which the code moves (code_at_ps after the previous pair),
+# then one UI-wide pulse. The idle covers the longest delay at slow with room to spare.
+spacing_ps=625
+dqs_idle_ps=6000
+dqs_code_at_ps=4500
+gate_idle_ps=9000
+gate_code_at_ps=7500
+
+# Time steps. While a line rests the step may grow to rest_step; around each measured pulse,
+# from its first input edge until window_ps later, breakpoints every edge_step hold it short.
+rest_step=500p
+edge_step_ps=10
+dqs_window_ps=5000
+gate_window_ps=7500
+
+# slice_codes FIRST LAST COUNT INDEX: the codes of one slice
+slice_codes() {
+    local first=$1 last=$2 count=$3 index=$4 size
+    size=$(( (last - first + count) / count ))
+    seq $(( first + index * size )) $(( first + (index + 1) * size - 1 < last ? first + (index + 1) * size - 1 : last )) | tr '\n' ' '
+}
+
+# comb FILE TIMES_PS WINDOW_PS: a source whose breakpoints hold the step short in each window
+comb() {
+    local file=$1 window=$3
+    awk -v window="$window" -v step="$edge_step_ps" -v times="$2" 'BEGIN {
+        n = split(times, t, " ")
+        printf "v_comb comb 0 pwl(0 0"
+        for (i = 1; i <= n; i++)
+            for (x = t[i] - 100; x <= t[i] + window; x += step)
+                printf " %.1fp 0", x
+        printf ")\nr_comb comb 0 1meg\n"
+    }' > "$file"
+}
+
+# deck FOLDER TITLE BODY STEP STOP: a run deck from a body under benches/delay
+deck() {
+    local folder=$1 title=$2 body=$3 step=$4 stop=$5
+    {
+        echo "* taprill delay $title at corner $corner"
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+        [ "$body" != latency.cir ] || echo ".include \"$root/analog/rx_top.spice\""
+        [ "$body" != latency.cir ] || echo ".include \"$root/channel/dram.spice\""
+        echo ".include \"$lane/loads.inc\""
+        echo ".include \"$folder/sources.spice\""
+        [ ! -f "$folder/comb.spice" ] || echo ".include \"$folder/comb.spice\""
+        echo ".param dram_legs=$legs"
+        echo ".option klu"
+        awk -v step="$step" -v stop="$stop" -v rest="$rest_step" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" '
+            $0 == "@RX_TOP@" { print "xrx dq_pad dqs_t_pad dqs_c_pad"; while ((getline line < ports) > 0) print line; next }
+            $0 == "@SUPPLIES@" { while ((getline line < supplies) > 0) print line; next }
+            { gsub("@STEP@", step); gsub("@TSTOP@", stop); gsub("@MAXSTEP@", rest); print }' "$decks/$body"
+        echo ".end"
+    } > "$folder/run.sp"
+}
+
+# table NAME BITS SLICE CODES IDLE CODE_AT WINDOW BODY: one slice of a line's codes
+table() {
+    local name=$1 bits=$2 slice=$3 codes=$4 idle=$5 code_at=$6 window=$7 body=$8
+    local folder=$work/${name}_$slice stop
+    mkdir -p "$folder"
+    cat > "$folder/plan.txt" <<END
+kind = table
+vdd = $vdd
+source_ohm = 100
+edge_ps = 50
+start_ps = 1000
+idle_ps = $idle
+code_at_ps = $code_at
+edges = 2
+spacing_ps = $spacing_ps
+bits = $bits
+codes = $codes
+END
+    "$bin/taprill_stimulus" "$folder/plan.txt" /dev/null "$folder/sources.spice" "$folder/sent.txt"
+    stop=$(awk -F' = ' '$1 == "end_ps" { print $2 "p" }' "$folder/sent.txt")
+    comb "$folder/comb.spice" "$(awk -v n="$(echo "$codes" | wc -w)" -v idle="$idle" -v pulse=$(( 2 * spacing_ps )) \
+        'BEGIN { for (i = 0; i < n; i++) printf "%d ", 1000 + idle + i * (idle + pulse) }')" "$window"
+    deck "$folder" "$name slice $slice" "$body" 10p "$stop"
+}
+
+for (( i = 0; i < dqs_slices; i++ )); do
+    table dqs 8 "$i" "$(slice_codes 0 255 $dqs_slices "$i")" $dqs_idle_ps $dqs_code_at_ps $dqs_window_ps line.cir
+done
+for (( i = 0; i < gate_slices; i++ )); do
+    table gate 9 "$i" "$(slice_codes 0 511 $gate_slices "$i")" $gate_idle_ps $gate_code_at_ps $gate_window_ps gate_line.cir
+done
+
+# Strobe latency: two reads of rank 0, the first at DQS code 0 and the second at full code,
+# with the gate placed as in the lane's gate run (coarse 2, gate code 0).
+mkdir -p "$work/latency"
+cat > "$work/latency/plan.txt" <<END
+tck_ps = 1250
+vdd = $vdd
+vddq = $vddq
+cl_tck = 8
+pullup_on = 0
+pullup_off = $vddq
+pulldown_on = $vddq
+pulldown_off = 0
+jitter_ps = 0
+jitter_seed = 11
+start_tck = 6
+frame_reset_tck = 2
+reads = 2
+gap_tck = 12
+rank_order = 0
+flyby_ps = 0
+code_load_tck = 10
+END
+cat > "$work/latency/codes.txt" <<END
+vref_code = 39
+trim_rise = 0
+trim_fall = 0
+rank0_coarse = 2
+rank0_gate_code = 0
+rank0_first_code = 0
+read0_dqs_code = 0
+read1_dqs_code = 255
+END
+"$bin/taprill_stimulus" "$work/latency/plan.txt" "$work/latency/codes.txt" "$work/latency/sources.spice" "$work/latency/sent.txt"
+stop=$(awk -F' = ' '$1 == "end_ps" { print $2 "p" }' "$work/latency/sent.txt")
+deck "$work/latency" "strobe latency" latency.cir 10p "$stop"
+sed -i "s|0 $rest_step\$|0 20p|" "$work/latency/run.sp"
+
+# Burst run: a burst from the operating point, 1 us of idle, a burst, then single pulses at
+# code 127, with the code switched to 128 while the pulse is halfway through the line, and
+# at code 128.
+mkdir -p "$work/burst"
+awk -v vdd="$vdd" -v ui=$spacing_ps '
+    function pulse(t) { printf " %.1fp 0 %.1fp %s %.1fp %s %.1fp 0", t, t + 50, vdd, t + ui, vdd, t + ui + 50 }
+    BEGIN {
+        printf "v_in in_src 0 pwl(0 0"
+        for (k = 0; k < 9; k++) pulse(2000 + 2 * k * ui)
+        for (k = 0; k < 9; k++) pulse(1002000 + 2 * k * ui)
+        for (k = 0; k < 3; k++) pulse(1020000 + 10000 * k)
+        printf ")\nr_in in_src in 100\n"
+    }' > "$work/burst/sources.spice"
+{
+    # the switch comes halfway through the code-127 delay, measured on the first single pulse
+    echo ".param switch_at=1030000p"
+    for b in 7 6 5 4 3 2 1 0; do
+        if [ "$b" = 7 ]; then from=0; to=$vdd; else from=$vdd; to=0; fi
+        echo "v_code$b code${b}_src 0 pwl(0 $from {switch_at} $from {switch_at+50p} $to)"
+        echo "r_code$b code${b}_src code$b 100"
+    done
+} >> "$work/burst/sources.spice"
+comb "$work/burst/comb.spice" "2000 1002000 1020000 1030000 1040000" 16000
+deck "$work/burst" "DQS line in bursts" burst.cir 10p 1052n
+
+simulate() {
+    printf '%s\n' "$@" | sed "s|^|$work/|" | xargs -P "$jobs" -n 1 "$decks/simulate.sh"
+}
+measure() {
+    "$bin/taprill_measure" "$@"
+}
+value() {
+    awk -F' = ' -v key="$1" '$1 == key { print $2; found = 1 } END { if (!found) exit 1 }' "$2"
+}
+
+# the slices and the latency run, longest first
+runs="latency"
+for (( i = gate_slices - 1; i >= 0; i-- )); do runs="$runs gate_$i"; done
+for (( i = dqs_slices - 1; i >= 0; i-- )); do runs="$runs dqs_$i"; done
+simulate $runs
+
+for name in dqs gate; do
+    count=$([ $name = dqs ] && echo 256 || echo 512)
+    slices=$([ $name = dqs ] && echo $dqs_slices || echo $gate_slices)
+    tables=""
+    for (( i = 0; i < slices; i++ )); do
+        measure table $name "$work/${name}_$i/waves.txt" "$work/${name}_$i/plan.txt" > "$work/${name}_$i/table.txt"
+        tables="$tables $work/${name}_$i/table.txt"
+    done
+    measure line $name $count $tables > "$work/$name.txt"
+done
+measure latency "$work/latency/waves.txt" "$work/latency/sent.txt" > "$work/latency.txt"
+
+# The code switches while the second single pulse is halfway through the line at code 127.
+half_ps=$(awk -F' = ' '$1 == "dqs_code" { n = split($2, c, " ") } $1 == "dqs_rise_ps" { split($2, r, " ") } $1 == "dqs_fall_ps" { split($2, f, " ") }
+    END { for (i = 1; i <= n; i++) if (c[i] == 127) { printf "%.0f", (r[i] + f[i]) / 4; found = 1 } if (!found) exit 1 }' "$work/dqs_1/table.txt")
+sed -i "s|^.param switch_at=.*|.param switch_at=$(( 1030000 + half_ps ))p|" "$work/burst/sources.spice"
+cat > "$work/burst/plan.txt" <<END
+vdd = $vdd
+spacing_ps = $spacing_ps
+burst_ps = 1002000
+single_ps = 1020000 1030000 1040000
+power_from_ps = $(( 1002000 + 8 * spacing_ps ))
+power_to_ps = $(( 1002000 + 20 * spacing_ps ))
+END
+simulate burst
+measure burst "$work/burst/waves.txt" "$work/burst/plan.txt" > "$work/burst.txt"
+
+# figures
+for name in dqs gate; do
+    for key in range_ns step_ps reversals code0_ps full_ps; do
+        echo "${name}_$key = $(value ${name}_$key "$work/$name.txt")"
+    done
+done
+echo "dqs_latency_code0_ui = $(value latency_code0_ui "$work/latency.txt")"
+echo "dqs_latency_full_ui = $(value latency_code255_ui "$work/latency.txt")"
+echo "dq_path_ps = $(value dq_path_code0_ps "$work/latency.txt")"
+echo "dqs_switch_shift_ps = $(value switch_shift_ps "$work/burst.txt")"
+echo "dqs_first_edge_ps = $(value first_edge_ps "$work/burst.txt")"
+echo "dqs_code127_ps = $(value old_code_ps "$work/burst.txt")"
+echo "dqs_code128_ps = $(value new_code_ps "$work/burst.txt")"
+echo "dqs_power_mw = $(value power_mw "$work/burst.txt")"
+
+# CPU seconds and ngspice's own counts of every run
+total=0
+for run in $runs burst; do
+    measure rusage "$work/$run/run.log" | sed "s/^/${run}_/"
+    echo "cpu_${run}_s = $(cat "$work/$run/cpu_seconds")"
+done
+times > "$work/times.txt"
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"
