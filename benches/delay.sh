@@ -28,21 +28,21 @@ esac
 # slices of codes: one ngspice run each
 dqs_slices=4
 gate_slices=6
-
-# Each code gets an idle time in which the code moves (code_at_ps after the previous pair),
-# then one UI-wide pulse. The idle covers the longest delay at slow with room to spare.
 spacing_ps=625
-dqs_idle_ps=6000
-dqs_code_at_ps=4500
-gate_idle_ps=9000
-gate_code_at_ps=7500
 
-# Time steps. While a line rests the step may grow to rest_step; around each measured pulse,
-# from its first input edge until window_ps later, breakpoints every edge_step hold it short.
-rest_step=500p
-edge_step_ps=10
-dqs_window_ps=5000
-gate_window_ps=7500
+# Longest delay of each line at the corner, with room to spare (the design decks' slots less
+# the pulse). Each slice rests for its own longest delay before the code moves, so low codes
+# cost less; a slice whose pulse is still in the line when the code moves fails below.
+case $corner in
+    tt) dqs_longest_ps=3400; gate_longest_ps=5400 ;;
+    slow) dqs_longest_ps=4500; gate_longest_ps=6800 ;;
+    fast) dqs_longest_ps=2800; gate_longest_ps=4000 ;;
+esac
+
+# One maximum step for the whole run. A breakpoint comb that held the step short only around
+# the pulses cost five times the points, because ngspice cuts the step after every breakpoint,
+# and the truncation error alone (500 ps maximum) moved delays by 30 to 40 ps and reversed a code.
+max_step=20p
 
 # slice_codes FIRST LAST COUNT INDEX: the codes of one slice
 slice_codes() {
@@ -51,22 +51,24 @@ slice_codes() {
     seq $(( first + index * size )) $(( first + (index + 1) * size - 1 < last ? first + (index + 1) * size - 1 : last )) | tr '\n' ' '
 }
 
-# comb FILE TIMES_PS WINDOW_PS: a source whose breakpoints hold the step short in each window
+# comb FILE WINDOW_PS TIMES_PS...: breakpoints every 40 ps from each time on for a window, so
+# that a run with a long maximum step takes short steps there
 comb() {
-    local file=$1 window=$3
-    awk -v window="$window" -v step="$edge_step_ps" -v times="$2" 'BEGIN {
+    local file=$1 window=$2
+    shift 2
+    awk -v window="$window" -v times="$*" 'BEGIN {
         n = split(times, t, " ")
         printf "v_comb comb 0 pwl(0 0"
         for (i = 1; i <= n; i++)
-            for (x = t[i] - 100; x <= t[i] + window; x += step)
+            for (x = t[i] - 100; x <= t[i] + window; x += 40)
                 printf " %.1fp 0", x
         printf ")\nr_comb comb 0 1meg\n"
     }' > "$file"
 }
 
-# deck FOLDER TITLE BODY STEP STOP: a run deck from a body under benches/delay
+# deck FOLDER TITLE BODY STEP STOP [MAXSTEP]: a run deck from a body under benches/delay
 deck() {
-    local folder=$1 title=$2 body=$3 step=$4 stop=$5
+    local folder=$1 title=$2 body=$3 step=$4 stop=$5 most=${6:-$max_step}
     {
         echo "* taprill delay $title at corner $corner"
         echo ".include \"$SIGNOFF_HEADER\""
@@ -78,7 +80,7 @@ deck() {
         [ ! -f "$folder/comb.spice" ] || echo ".include \"$folder/comb.spice\""
         echo ".param dram_legs=$legs"
         echo ".option klu"
-        awk -v step="$step" -v stop="$stop" -v rest="$rest_step" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" '
+        awk -v step="$step" -v stop="$stop" -v rest="$most" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" '
             $0 == "@RX_TOP@" { print "xrx dq_pad dqs_t_pad dqs_c_pad"; while ((getline line < ports) > 0) print line; next }
             $0 == "@SUPPLIES@" { while ((getline line < supplies) > 0) print line; next }
             { gsub("@STEP@", step); gsub("@TSTOP@", stop); gsub("@MAXSTEP@", rest); print }' "$decks/$body"
@@ -86,11 +88,15 @@ deck() {
     } > "$folder/run.sp"
 }
 
-# table NAME BITS SLICE CODES IDLE CODE_AT WINDOW BODY: one slice of a line's codes
+# table NAME BITS SLICE CODES LONGEST_PS BODY: one slice of a line's codes, resting long
+# enough for the slice's last code
 table() {
-    local name=$1 bits=$2 slice=$3 codes=$4 idle=$5 code_at=$6 window=$7 body=$8
-    local folder=$work/${name}_$slice stop
+    local name=$1 bits=$2 slice=$3 codes=$4 longest=$5 body=$6
+    local folder=$work/${name}_$slice stop last count idle
     mkdir -p "$folder"
+    last=$(echo "$codes" | awk '{ print $NF }')
+    count=$(( 1 << bits ))
+    idle=$(( (4 * longest + 6 * longest * (last + 1) / count) / 10 + 1000 ))
     cat > "$folder/plan.txt" <<END
 kind = table
 vdd = $vdd
@@ -98,7 +104,7 @@ source_ohm = 100
 edge_ps = 50
 start_ps = 1000
 idle_ps = $idle
-code_at_ps = $code_at
+code_at_ps = $(( idle - 600 ))
 edges = 2
 spacing_ps = $spacing_ps
 bits = $bits
@@ -106,16 +112,14 @@ codes = $codes
 END
     "$bin/taprill_stimulus" "$folder/plan.txt" /dev/null "$folder/sources.spice" "$folder/sent.txt"
     stop=$(awk -F' = ' '$1 == "end_ps" { print $2 "p" }' "$folder/sent.txt")
-    comb "$folder/comb.spice" "$(awk -v n="$(echo "$codes" | wc -w)" -v idle="$idle" -v pulse=$(( 2 * spacing_ps )) \
-        'BEGIN { for (i = 0; i < n; i++) printf "%d ", 1000 + idle + i * (idle + pulse) }')" "$window"
     deck "$folder" "$name slice $slice" "$body" 10p "$stop"
 }
 
 for (( i = 0; i < dqs_slices; i++ )); do
-    table dqs 8 "$i" "$(slice_codes 0 255 $dqs_slices "$i")" $dqs_idle_ps $dqs_code_at_ps $dqs_window_ps line.cir
+    table dqs 8 "$i" "$(slice_codes 0 255 $dqs_slices "$i")" $dqs_longest_ps line.cir
 done
 for (( i = 0; i < gate_slices; i++ )); do
-    table gate 9 "$i" "$(slice_codes 0 511 $gate_slices "$i")" $gate_idle_ps $gate_code_at_ps $gate_window_ps gate_line.cir
+    table gate 9 "$i" "$(slice_codes 0 511 $gate_slices "$i")" $gate_longest_ps gate_line.cir
 done
 
 # Strobe latency: two reads of rank 0, the first at DQS code 0 and the second at full code,
@@ -153,7 +157,6 @@ END
 "$bin/taprill_stimulus" "$work/latency/plan.txt" "$work/latency/codes.txt" "$work/latency/sources.spice" "$work/latency/sent.txt"
 stop=$(awk -F' = ' '$1 == "end_ps" { print $2 "p" }' "$work/latency/sent.txt")
 deck "$work/latency" "strobe latency" latency.cir 10p "$stop"
-sed -i "s|0 $rest_step\$|0 20p|" "$work/latency/run.sp"
 
 # Burst run: a burst from the operating point, 1 us of idle, a burst, then single pulses at
 # code 127, with the code switched to 128 while the pulse is halfway through the line, and
@@ -177,8 +180,9 @@ awk -v vdd="$vdd" -v ui=$spacing_ps '
         echo "r_code$b code${b}_src code$b 100"
     done
 } >> "$work/burst/sources.spice"
-comb "$work/burst/comb.spice" "2000 1002000 1020000 1030000 1040000" 16000
-deck "$work/burst" "DQS line in bursts" burst.cir 10p 1052n
+# The line rests for most of this run, so it steps up to 500 ps except around the pulses.
+comb "$work/burst/comb.spice" 16000 2000 1002000 1020000 1030000 1040000
+deck "$work/burst" "DQS line in bursts" burst.cir 10p 1052n 500p
 
 simulate() {
     printf '%s\n' "$@" | sed "s|^|$work/|" | xargs -P "$jobs" -n 1 "$decks/simulate.sh"
@@ -203,6 +207,10 @@ for name in dqs gate; do
     for (( i = 0; i < slices; i++ )); do
         measure table $name "$work/${name}_$i/waves.txt" "$work/${name}_$i/plan.txt" > "$work/${name}_$i/table.txt"
         tables="$tables $work/${name}_$i/table.txt"
+        awk -F' = ' -v limit="$(value code_at_ps "$work/${name}_$i/plan.txt")" -v pulse=$spacing_ps \
+            '$1 ~ /_(rise|fall)_ps$/ { n = split($2, v, " "); for (k = 1; k <= n; k++) if (v[k] > limit + pulse - 300) bad = 1 }
+             END { exit bad }' "$work/${name}_$i/table.txt" \
+            || { echo "delay: ${name} slice $i: a pulse was still in the line when the code moved" >&2; exit 1; }
     done
     measure line $name $count $tables > "$work/$name.txt"
 done
