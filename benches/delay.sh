@@ -51,17 +51,19 @@ slice_codes() {
     seq $(( first + index * size )) $(( first + (index + 1) * size - 1 < last ? first + (index + 1) * size - 1 : last )) | tr '\n' ' '
 }
 
-# comb FILE WINDOW_PS TIMES_PS...: breakpoints every 40 ps from each time on for a window, so
-# that a run with a long maximum step takes short steps there
+# comb FILE START:LENGTH...: breakpoints every 40 ps through each window (ps), so that a run
+# with a long maximum step takes short steps there; the windows must not overlap
 comb() {
-    local file=$1 window=$2
-    shift 2
-    awk -v window="$window" -v times="$*" 'BEGIN {
-        n = split(times, t, " ")
+    local file=$1
+    shift
+    awk -v windows="$*" 'BEGIN {
+        n = split(windows, w, " ")
         printf "v_comb comb 0 pwl(0 0"
-        for (i = 1; i <= n; i++)
-            for (x = t[i] - 100; x <= t[i] + window; x += 40)
+        for (i = 1; i <= n; i++) {
+            split(w[i], part, ":")
+            for (x = part[1] - 100; x <= part[1] + part[2]; x += 40)
                 printf " %.1fp 0", x
+        }
         printf ")\nr_comb comb 0 1meg\n"
     }' > "$file"
 }
@@ -136,8 +138,8 @@ pulldown_on = $vddq
 pulldown_off = 0
 jitter_ps = 0
 jitter_seed = 11
-start_tck = 6
-frame_reset_tck = 2
+start_tck = 16
+frame_reset_tck = 10
 reads = 2
 gap_tck = 12
 rank_order = 0
@@ -181,7 +183,7 @@ awk -v vdd="$vdd" -v ui=$spacing_ps '
     done
 } >> "$work/burst/sources.spice"
 # The line rests for most of this run, so it steps up to 500 ps except around the pulses.
-comb "$work/burst/comb.spice" 16000 2000 1002000 1020000 1030000 1040000
+comb "$work/burst/comb.spice" 2000:15000 1002000:15000 1020000:25000
 deck "$work/burst" "DQS line in bursts" burst.cir 10p 1052n 500p
 
 simulate() {

@@ -116,6 +116,7 @@ Record analyse_latency(const WaveTable& waves, const Record& sent)
         // preamble edge leaves the DRAM. Data edge j raises rise clock edge (j + 2) / 2 for even j
         // and fall clock edge (j + 1) / 2 for odd j.
         const double preamble = edge0 - 2 * ui;
+        const double next = i + 1 < bursts ? sent.number("burst" + std::to_string(i + 1) + "_edge0_ps") * ps - 2 * ui : 1e300;
         std::vector<std::vector<double>> phases;
         for (const auto* clock : {&rise_clock, &fall_clock}) {
             std::vector<double> mine;
@@ -124,6 +125,8 @@ Record analyse_latency(const WaveTable& waves, const Record& sent)
                     mine.push_back(t);
             if (mine.size() < 9)
                 throw std::runtime_error(what + ": fewer than 9 edges on a slicer clock");
+            if (mine.back() > next)
+                throw std::runtime_error(what + ": its slicer clock edges run into the next burst, was the gate open?");
             for (std::size_t k = 1; k < mine.size(); ++k)
                 if (mine[k] - mine[k - 1] < 1.5 * ui || mine[k] - mine[k - 1] > 2.5 * ui)
                     throw std::runtime_error(what + ": the slicer clock skipped or added an edge");

@@ -196,6 +196,11 @@ TEST_CASE("latency fails on a lost clock edge or a burst that is not there")
     const auto late = Record::parse("tck_ps = 1250\nvdd = 1.2\nbursts = 1\nburst0_edge0_ps = 40000\nburst0_dqs_code = 0\n", "late");
     CHECK_THROWS(taprill::analyse_latency(WaveTable::parse(latency_run(1.5e-9, false, 99), "known"), late), "fewer than 9");
     CHECK_THROWS(taprill::analyse_latency(WaveTable::parse(" time dq vref\n 0 1 1\n 1e-9 1 1\n", "columns"), sent), "");
+
+    // a burst the gate never passed: the next burst's clock edges must not stand in for it
+    const auto two = Record::parse("tck_ps = 1250\nvdd = 1.2\nbursts = 2\nburst0_edge0_ps = 2000\nburst0_dqs_code = 0\n"
+                                   "burst1_edge0_ps = 10000\nburst1_dqs_code = 255\n", "two");
+    CHECK_THROWS(taprill::analyse_latency(WaveTable::parse(latency_run(1.5e-9, false, 99), "one burst"), two), "next burst");
 }
 
 TEST_CASE("rusage counts, and a log without them")
