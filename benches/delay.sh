@@ -174,7 +174,7 @@ awk -v vdd="$vdd" -v ui=$spacing_ps '
         printf ")\nr_in in_src in 100\n"
     }' > "$work/burst/sources.spice"
 {
-    # the switch comes halfway through the code-127 delay, measured on the first single pulse
+    # placed below, halfway through the code-127 delay of the every-code table
     echo ".param switch_at=1030000p"
     for b in 7 6 5 4 3 2 1 0; do
         if [ "$b" = 7 ]; then from=0; to=$vdd; else from=$vdd; to=0; fi
@@ -219,8 +219,11 @@ done
 measure latency "$work/latency/waves.txt" "$work/latency/sent.txt" > "$work/latency.txt"
 
 # The code switches while the second single pulse is halfway through the line at code 127.
-half_ps=$(awk -F' = ' '$1 == "dqs_code" { n = split($2, c, " ") } $1 == "dqs_rise_ps" { split($2, r, " ") } $1 == "dqs_fall_ps" { split($2, f, " ") }
-    END { for (i = 1; i <= n; i++) if (c[i] == 127) { printf "%.0f", (r[i] + f[i]) / 4; found = 1 } if (!found) exit 1 }' "$work/dqs_1/table.txt")
+half_ps=$(cat "$work"/dqs_*/table.txt | awk -F' = ' '
+    $1 == "dqs_code" { n = split($2, c, " ") }
+    $1 == "dqs_rise_ps" { split($2, r, " ") }
+    $1 == "dqs_fall_ps" { split($2, f, " "); for (i = 1; i <= n; i++) if (c[i] == 127) { printf "%.0f", (r[i] + f[i]) / 4; found = 1 } }
+    END { if (!found) exit 1 }')
 sed -i "s|^.param switch_at=.*|.param switch_at=$(( 1030000 + half_ps ))p|" "$work/burst/sources.spice"
 cat > "$work/burst/plan.txt" <<END
 vdd = $vdd
@@ -233,23 +236,27 @@ END
 simulate burst
 measure burst "$work/burst/waves.txt" "$work/burst/plan.txt" > "$work/burst.txt"
 
-# figures
+# figures; the power is the line's own supply at code 127 with the line full of edges
+figure() {
+    local number
+    number=$(value "$2" "$3")
+    echo "$1 = $number"
+}
 for name in dqs gate; do
     for key in range_ns step_ps reversals code0_ps full_ps; do
-        echo "${name}_$key = $(value ${name}_$key "$work/$name.txt")"
+        figure "${name}_$key" "${name}_$key" "$work/$name.txt"
     done
 done
-echo "dqs_latency_code0_ui = $(value latency_code0_ui "$work/latency.txt")"
-echo "dqs_latency_full_ui = $(value latency_code255_ui "$work/latency.txt")"
-echo "dq_path_ps = $(value dq_path_code0_ps "$work/latency.txt")"
-echo "dqs_switch_shift_ps = $(value switch_shift_ps "$work/burst.txt")"
-echo "dqs_first_edge_ps = $(value first_edge_ps "$work/burst.txt")"
-echo "dqs_code127_ps = $(value old_code_ps "$work/burst.txt")"
-echo "dqs_code128_ps = $(value new_code_ps "$work/burst.txt")"
-echo "dqs_power_mw = $(value power_mw "$work/burst.txt")"
+figure dqs_latency_code0_ui latency_code0_ui "$work/latency.txt"
+figure dqs_latency_full_ui latency_code255_ui "$work/latency.txt"
+figure dq_path_ps dq_path_code0_ps "$work/latency.txt"
+figure dqs_switch_shift_ps switch_shift_ps "$work/burst.txt"
+figure dqs_first_edge_ps first_edge_ps "$work/burst.txt"
+figure dqs_code127_ps old_code_ps "$work/burst.txt"
+figure dqs_code128_ps new_code_ps "$work/burst.txt"
+figure dqs_power_mw power_mw "$work/burst.txt"
 
 # CPU seconds and ngspice's own counts of every run
-total=0
 for run in $runs burst; do
     measure rusage "$work/$run/run.log" | sed "s/^/${run}_/"
     echo "cpu_${run}_s = $(cat "$work/$run/cpu_seconds")"
