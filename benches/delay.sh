@@ -157,7 +157,9 @@ read0_dqs_code = 0
 read1_dqs_code = 255
 END
 "$bin/taprill_stimulus" "$work/latency/plan.txt" "$work/latency/codes.txt" "$work/latency/sources.spice" "$work/latency/sent.txt"
-stop=$(awk -F' = ' '$1 == "end_ps" { print $2 "p" }' "$work/latency/sent.txt")
+# The stimulus ends 12 tCK after the last burst's edge 0, which at slow and full code is too
+# early for its last slicer clock edges, so the run goes on for 4 tCK more.
+stop=$(awk -F' = ' '$1 == "end_ps" { print $2 + 5000 "p" }' "$work/latency/sent.txt")
 deck "$work/latency" "strobe latency" latency.cir 10p "$stop"
 
 # Burst run: a burst from the operating point, 1 us of idle, a burst, then single pulses at
