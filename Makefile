@@ -4,7 +4,7 @@ BUILD := build/cmake
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build unit lane signoff pending test sizing clean rtl-lint rtl-test
+.PHONY: all build unit lane delay signoff pending test sizing clean rtl-lint rtl-test
 
 all: build
 
@@ -18,6 +18,11 @@ unit: build
 # the transistor lane at the typical corner only
 lane: build
 	signoff sim signoff/taprill.toml lane --corner tt
+
+# every code of both fine delay lines at one corner, outside CI (about 2.5 CPU-hours a corner)
+CORNER ?= tt
+delay: build
+	signoff sim benches/delay.toml delay --corner $(CORNER)
 
 signoff: build
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
