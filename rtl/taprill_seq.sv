@@ -329,6 +329,7 @@ module taprill_seq
 
   logic training;
   logic             timed_out;
+  logic             calibration_q;
 
   assign training  = !(state_q == Idle || state_q == Done || state_q == Failed || state_q == Start
                        || state_q == Mission || state_q == MissionFrame);
@@ -338,7 +339,10 @@ module taprill_seq
     flags_now = flag_offset | flag_gate | flag_dqs | flag_vref | flag_r2r | flag_mission;
     if (timed_out) flags_now[FlagStepTimeout] = 1'b1;
     // Window probes and verify may meet a late burst from a failing read, which only fails them.
-    if (stray_i && training && state_q != Window && state_q != Verify) flags_now[FlagReadTimeout] = 1'b1;
+    // With cal_en on, clk800 makes words whether a read is outstanding or not, and they keep
+    // coming for the line's latency after it falls, so bursts are not stray until the next frame_rst.
+    if (stray_i && training && !calibration_q && state_q != Window && state_q != Verify)
+      flags_now[FlagReadTimeout] = 1'b1;
     if (state_q == Raise && raised_q == 4'(raises)) flags_now[FlagVerify] = 1'b1;
     // a window too narrow at the gap raises the guard like a failed verify, until the last raise
     if (state_q == Window && raised_q != 4'(raises)) flags_now[FlagWindow] = 1'b0;
@@ -395,8 +399,11 @@ module taprill_seq
       frame_request_o  <= 1'b0;
       update_start_q   <= 1'b0;
       update_vref_q    <= '0;
+      calibration_q    <= 1'b0;
     end else begin
       update_start_q <= 1'b0;
+      if (state_q == Offset) calibration_q <= 1'b1;
+      else if (frame_done_i) calibration_q <= 1'b0;
       step_count_q   <= step_count_q + 32'd1;
       if (start_offset || start_gate || start_dqs || start_vref || start_r2r || start_mission)
         engine_started_q <= 1'b1;
