@@ -3,8 +3,9 @@
 // that sees DQS high, a fine sweep then finds the preamble's rising edge, and the same edge
 // seen from the neighbouring slot gives cpt. The edge must follow 0.75 tCK of low, and the
 // gate is placed 0.4 tCK before it. In window mode the gate latch is open and the rank is
-// read after its partner at the trained gap, so the passing openings form the rank's window,
-// and the gate goes to its middle.
+// read after its partner at the trained gap and after itself at tCCD + 2. The passing
+// openings that come at least the latch's open latency before edge -2 after an idle bus
+// form the rank's window, and the gate goes to its middle.
 module taprill_gate_train
   import taprill_pkg::*;
 (
@@ -16,6 +17,7 @@ module taprill_gate_train
   input  logic [1:0]    rank_i,
   input  logic [1:0]    partner_i,
   input  logic [4:0]    gap_i,
+  input  logic [4:0]    same_rank_tck_i,
   input  logic [9:0]    cpt_i,
   output logic          done_o,
   output logic [Flags-1:0] flag_o,
@@ -49,10 +51,12 @@ module taprill_gate_train
 
   typedef enum logic [1:0] {FindEdge, FindCpt} find_e;
 
+  localparam int unsigned ProbeReadCount = 5;
+
   state_e      state_q, return_q;
   find_e       find_q;
   logic [1:0]  rank_q, partner_q;
-  logic [4:0]  gap_q;
+  logic [4:0]  gap_q, same_rank_q;
   logic        window_q;
   logic [Flags-1:0] fail_flag_q;
 
@@ -102,7 +106,7 @@ module taprill_gate_train
   assign coarse_phase    = state_q == CoarseSweep && sent_q < 8'(16 * GateStrideSteps);
   assign fine_phase      = state_q == FineSweep && sent_q < sweep_count_q;
   assign isolation_phase = state_q == Isolation && sent_q < 8'd3;
-  assign probe_phase     = state_q == ProbeReads && sent_q < 8'd4;
+  assign probe_phase     = state_q == ProbeReads && sent_q < 8'(ProbeReadCount);
 
   // positions a quarter, a half and three quarters of a tCK before the edge
   always_comb begin
@@ -140,10 +144,11 @@ module taprill_gate_train
       request_o.codes.coarse    = isolation_slot;
       request_o.codes.gate_code = isolation_code;
     end else if (probe_phase) begin
-      // partner and rank in turn, after an idle bus
-      request_o.rank  = sent_q[0] ? rank_q : partner_q;
-      request_o.codes = sent_q[0] ? probe_codes : partner_codes;
-      if (sent_q != '0) request_o.spacing_tck = gap_q;
+      // partner after an idle bus, then the rank after the partner and after itself
+      request_o.rank  = (sent_q == 8'd0 || sent_q == 8'd3) ? partner_q : rank_q;
+      request_o.codes = (sent_q == 8'd0 || sent_q == 8'd3) ? partner_codes : probe_codes;
+      if (sent_q == 8'd2) request_o.spacing_tck = same_rank_q;
+      else if (sent_q != '0) request_o.spacing_tck = gap_q;
     end
   end
 
@@ -162,7 +167,8 @@ module taprill_gate_train
     end
   end
 
-  logic [12:0] gate_early;
+  logic [12:0] gate_early, open_allowance;
+  assign open_allowance = 13'((23'(cpt_i) * 23'(GateOpenThirtySeconds)) >> 5);
   assign gate_early = 13'(cpt_q >> 2) + 13'(cpt_q >> 3) + 13'(cpt_q >> 5);
 
   logic accepted;
@@ -176,6 +182,7 @@ module taprill_gate_train
       rank_q          <= '0;
       partner_q       <= '0;
       gap_q           <= '0;
+      same_rank_q     <= '0;
       window_q        <= 1'b0;
       fail_flag_q     <= '0;
       send_coarse_q   <= '0;
@@ -228,17 +235,21 @@ module taprill_gate_train
               rank_q     <= rank_i;
               partner_q  <= partner_i;
               gap_q      <= gap_i;
+              same_rank_q <= same_rank_tck_i;
               window_q   <= window_i;
               sent_q     <= '0;
               received_q <= '0;
               if (window_i) begin
-                // scan from 1.5 tCK before the edge to 0.25 tCK after it
+                // Scan from 1.5 tCK before the edge up to the latch's open latency before it.
+                // The edge was found with reads after an idle bus, whose edge -2 comes about
+                // 90 ps before the one after the other rank, so the late end holds for both.
                 cpt_q         <= cpt_i;
                 edge_q        <= rank_edge_i[rank_i*13 +: 13];
                 scan_stride_q <= (cpt_i >> 5) == '0 ? 9'd1 : 9'(cpt_i >> 5);
                 scan_q        <= rank_edge_i[rank_i*13 +: 13] > 13'(cpt_i) + 13'(cpt_i >> 1)
                                  ? rank_edge_i[rank_i*13 +: 13] - 13'(cpt_i) - 13'(cpt_i >> 1) : 13'd0;
-                scan_end_q    <= rank_edge_i[rank_i*13 +: 13] + 13'(cpt_i >> 2);
+                scan_end_q    <= rank_edge_i[rank_i*13 +: 13] > open_allowance
+                                 ? rank_edge_i[rank_i*13 +: 13] - open_allowance : 13'd0;
                 run_open_q    <= 1'b0;
                 best_valid_q  <= 1'b0;
                 best_start_q  <= '0;
@@ -443,7 +454,7 @@ module taprill_gate_train
             endcase
           end
 
-          // window scan, four reads a position
+          // window scan, five reads a position
           ProbeSetup: begin
             remainder_q  <= scan_q;
             coarse_q     <= '0;
@@ -461,7 +472,7 @@ module taprill_gate_train
               received_q <= received_q + 8'd1;
               // bit 0 waits for the first-edge trim
               if (result_i.lost || result_i.error_bits[15:1] != '0) probe_pass_q <= 1'b0;
-              if (received_q == 8'd3) state_q <= ProbeFrame;
+              if (received_q == 8'(ProbeReadCount - 1)) state_q <= ProbeFrame;
             end
           end
 

@@ -151,6 +151,7 @@ module taprill_seq
     .rank_i          (rank_q),
     .partner_i       (partner),
     .gap_i           (gap_i),
+    .same_rank_tck_i (same_rank_tck),
     .cpt_i           (cpt_i),
     .done_o          (done_gate),
     .flag_o          (flag_gate),
