@@ -97,6 +97,28 @@ module taprill_seq
 
   assign last_rank = 2'(ranks - 3'd1);
   assign partner   = ranks == 3'd1 ? 2'd0 : (rank_q == 2'd0 ? last_rank : 2'd0);
+
+  // Window probes follow the other rank whose edge -2 comes last, because its latch closes
+  // last. With three or four ranks taking turns this need not be the first or last rank.
+  logic [1:0]  latest;
+  logic [12:0] latest_edge;
+
+  always_comb begin
+    latest      = partner;
+    latest_edge = '0;
+    for (int r = 0; r < Ranks; r++) begin
+      if (3'(r) < ranks && 2'(r) != rank_q && rank_edge_i[r*13 +: 13] >= latest_edge) begin
+        latest      = 2'(r);
+        latest_edge = rank_edge_i[r*13 +: 13];
+      end
+    end
+  end
+
+  // Before the window step each gate sits 0.4 tCK before its edge -2, which a read of the same
+  // rank under 10 tCK earlier may not have cleared, so those steps read no closer than that.
+  logic [4:0] early_spacing;
+
+  assign early_spacing = same_rank_tck > 5'(DqsSpacingTck) ? same_rank_tck : 5'(DqsSpacingTck);
   assign odt_one_o = mode == Mode1D1R;
 
   // engines
@@ -149,7 +171,7 @@ module taprill_seq
     .window_i        (start_window),
     .abort_i         (abort),
     .rank_i          (rank_q),
-    .partner_i       (partner),
+    .partner_i       (state_q == Window ? latest : partner),
     .gap_i           (gap_i),
     .same_rank_tck_i (same_rank_tck),
     .cpt_i           (cpt_i),
@@ -180,7 +202,7 @@ module taprill_seq
     .rank_i          (rank_q),
     .partner_i       (partner),
     .gap_i           (gap_i),
-    .same_rank_tck_i (same_rank_tck),
+    .same_rank_tck_i (state_q == First ? same_rank_tck : early_spacing),
     .done_o          (done_dqs),
     .flag_o          (flag_dqs),
     .rank_codes_i,
@@ -204,7 +226,7 @@ module taprill_seq
     .abort_i         (abort),
     .ranks_i         (ranks),
     .start_code_i    (vref_start),
-    .same_rank_tck_i (same_rank_tck),
+    .same_rank_tck_i (early_spacing),
     .done_o          (done_vref),
     .flag_o          (flag_vref),
     .rank_codes_i,
