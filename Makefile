@@ -43,7 +43,6 @@ rtl-lint:
 	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL_SOURCES); synth -top taprill_top; select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR* ; stat" > /dev/null
 	@echo "rtl-lint: Verilator clean, Yosys mapped taprill_top with no latch"
 
-# the logic's own benches: Verilator unit benches, then the behavioural lane under Icarus
+# the logic's unit benches under Verilator
 rtl-test:
 	tb/unit.sh
-	tb/lane.sh

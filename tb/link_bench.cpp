@@ -61,6 +61,71 @@ double gate_margin(const LinkParameters& parameters, const ModeCase& mode, const
     return narrowest;
 }
 
+// The trim rule on a noiseless slicer with calibration input zero: d0 at code 0, the sign that
+// moves the threshold towards turning d0 over, then the largest magnitude still deciding d0.
+int rule_code(const std::vector<double>& trip_mv, double shift_mv)
+{
+    const auto decide = [&](int code) { return 0 > trip_mv.at(static_cast<std::size_t>(code)) + shift_mv; };
+    const bool d0 = decide(0);
+    const bool up = trip_mv.at(32 + 31) > trip_mv.at(31);
+    const int sign = (d0 == up) ? 32 : 0;
+    int magnitude = 0;
+    for (int bit = 16; bit > 0; bit >>= 1)
+        if (decide(sign + (magnitude | bit)) == d0)
+            magnitude |= bit;
+    return sign + magnitude;
+}
+
+// Codes of the logic against the reference routine on the same characterisation (2D1R1R).
+// The logic finds by pass and fail what the reference reads from the tables, so they agree
+// within the logic's own steps: one trim step, 10 VREF codes (the logic sees the eye at the
+// slicer with its ISI, the reference the pad's levels), 2 gate codes of cpt, 6 DQS codes (4 a
+// sweep step) and 2 first-edge codes. The gate opening may differ by half of the latch's open
+// allowance less its open latency (the logic's late end is 7/32 tCK before edge -2, the
+// reference's exactly gate_open_ps), one window stride of tCK/32 and two fine codes.
+void logic_codes(const std::string& name, const LogicFactory& factory, const LinkParameters& parameters)
+{
+    const auto table = mode_table(900);
+    const auto& mode = mode_case(table, "2D1R1R");
+    CaseOptions options;
+    options.bits = 4000;
+    const auto result = run_case(factory, parameters, mode, options);
+    if (!result.trained) {
+        report(name, false, summary(result));
+        return;
+    }
+    const auto measured = mode_characterisation(parameters, mode);
+    const auto found = codes_found(measured, result.taken, result.vref_code, result.trim_rise, result.trim_fall, result.gap_tck,
+                                   options.tccd, result.cpt);
+    const auto reference = reference_codes(measured, {});
+    const double tck = measured.tck_ps;
+    const auto& fine = measured.gate_fine;
+    const double fine_step = (fine.last() - fine.first()) / (fine.codes.back() - fine.codes.front());
+    const double open_tolerance = 0.5 * (7.0 / 32 * tck - measured.gate_open_ps) + tck / 32 + 2 * fine_step;
+
+    std::ostringstream text;
+    bool pass = true;
+    const auto compare = [&](const std::string& what, double logic, double expected, double tolerance) {
+        const bool near = std::fabs(logic - expected) <= tolerance;
+        pass = pass && near;
+        text << (near ? "" : "OUT ") << what << " " << logic << " against " << expected << " (within " << tolerance << "), ";
+    };
+    const auto sign_ok = [](int a, int b) { return (a & 32) == (b & 32) || (a & 31) + (b & 31) <= 1; };
+    pass = pass && sign_ok(found.trim_rise, reference.trim_rise) && sign_ok(found.trim_fall, reference.trim_fall);
+    compare("trim_rise", found.trim_rise & 31, reference.trim_rise & 31, 1);
+    compare("trim_fall", found.trim_fall & 31, reference.trim_fall & 31, 1);
+    compare("vref", found.vref_code, reference.vref_code, 10);
+    compare("gap_tck", found.gap_tck, reference.gap_tck, 0);
+    compare("cpt", found.cpt, reference.cpt, 2);
+    for (std::size_t r = 0; r < reference.ranks.size(); ++r) {
+        const std::string rank = "rank" + std::to_string(r) + "_";
+        compare(rank + "dqs_code", found.ranks[r].dqs_code, reference.ranks[r].dqs_code, 6);
+        compare(rank + "first_code", found.ranks[r].first_code, reference.ranks[r].first_code, 2);
+        compare(rank + "open_late_ps", found.ranks[r].open_late_ps, reference.ranks[r].open_late_ps, open_tolerance);
+    }
+    report(name, pass, text.str());
+}
+
 // Training, then mission reads with one strobe cut after `edges` edges (none at all for 0),
 // then frame_rst and mission reads again.
 void missing_strobe(const std::string& name, const LogicFactory& factory, const LinkParameters& parameters, const ModeCase& mode, int edges)
@@ -196,6 +261,24 @@ int main(int argc, char** argv)
                    result.failed && !result.trained && (result.flags >> flag & 1), summary(result));
         }
 
+        // offsets inside the trim range end at the rule's code, within one step for the noise
+        for (double shift : {-11.0, -0.5, 0.5, 9.0, 40.0})
+            for (int side = 0; side < 2; ++side) {
+                CaseOptions inside = options;
+                (side == 0 ? inside.faults.trip_rise_shift_mv : inside.faults.trip_fall_shift_mv) = shift;
+                const auto result = run_case(factory, typical, pair, inside);
+                const auto& trip = side == 0 ? typical.measured.trip_rise_mv : typical.measured.trip_fall_mv;
+                const int expected = rule_code(trip, shift), got = side == 0 ? result.trim_rise : result.trim_fall;
+                const bool near = ((got & 32) == (expected & 32) && std::abs((got & 31) - (expected & 31)) <= 1)
+                                  || (got & 31) + (expected & 31) <= 1;
+                std::ostringstream name;
+                name << "offset_" << (side == 0 ? "rise_" : "fall_") << (shift < 0 ? "minus_" : "plus_") << std::fabs(shift) << "_mv";
+                std::string label = name.str();
+                std::replace(label.begin(), label.end(), '.', '_');
+                report(label, clean(result, bits, 8) && near,
+                       summary(result) + ", trim " + std::to_string(got) + ", rule " + std::to_string(expected));
+            }
+
         missing_strobe("missing_strobe", factory, typical, pair, 0);
         missing_strobe("burst_cut_to_5_edges", factory, typical, pair, 5);
 
@@ -223,6 +306,24 @@ int main(int argc, char** argv)
             report("equal_rank_delays", clean(result, bits, 8) && result.gap_tck == 10, summary(result));
         }
 
+        // A slow latch close leaves under 0.1 tCK at 10 tCK, so the guard is raised once.
+        {
+            LinkParameters slow_close = typical;
+            slow_close.measured.gate_close_ps = 500;
+            current = &slow_close;
+            const auto result = run_case(factory, slow_close, pair, options);
+            report("guard_raise_slow_close", clean(result, bits, 9) && result.gap_tck == 11, summary(result));
+            current = &typical;
+        }
+
+        // a long run of alternating reads
+        {
+            CaseOptions long_run = options;
+            long_run.bits = 1000000;
+            const auto result = run_case(factory, typical, pair, long_run);
+            report("bits_1e6", clean(result, long_run.bits, 8), summary(result));
+        }
+
         // strobe 1.25 UI late: only the bit+3 eye is in reach, and training must refuse it
         {
             CaseOptions late = options;
@@ -237,6 +338,11 @@ int main(int argc, char** argv)
             offset.faults.vref_error_mv = error;
             const auto result = run_case(factory, typical, pair, offset);
             report(std::string("threshold_error_") + (error > 0 ? "plus" : "minus") + "_30mv", clean(result, bits, 8), summary(result));
+        }
+
+        for (const auto& [corner, parameters] : corners) {
+            current = &parameters;
+            logic_codes("logic_codes_" + corner, factory, parameters);
         }
 
         // Both ranks' arrival over one tCK in 64 steps, cpt within 2 codes: the tables of the three
