@@ -258,6 +258,7 @@ errors and 16 bits in ``ERRORS`` and ``BITS``.
      - 12
      - 0
      - A burst did not come within ``READ_TIMEOUT``, or came with no read
+       outside offset calibration and the ``frame_rst`` that follows it
    * - ``FLAGS``
      - 13
      - 0
@@ -339,7 +340,9 @@ errors and 16 bits in ``ERRORS`` and ``BITS``.
    * - ``RANK_WINDOW``
      - 28:16
      - 0
-     - Width of the passing window at the gap, in fine codes
+     - Width of the passing window at the gap, in fine codes. The window
+       ends 7/32 tCK before the rank's edge -2 after an idle bus, to leave
+       the gate latch its open latency
    * - ``RANK_EYE``
      - 7:0, 15:8
      - 0
