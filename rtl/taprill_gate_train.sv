@@ -1,11 +1,9 @@
-// Gate training of one rank, with the gate latch held closed so that only gate_sample is
-// seen. A coarse sweep at fine codes 0 to 280 in strides of 28 finds the first coarse slot
-// that sees DQS high, a fine sweep then finds the preamble's rising edge, and the same edge
-// seen from the neighbouring slot gives cpt. The edge must follow 0.75 tCK of low, and the
-// gate is placed 0.4 tCK before it. In window mode the gate latch is open and the rank is
-// read after its partner at the trained gap and after itself at tCCD + 2. The passing
-// openings that come at least the latch's open latency before edge -2 after an idle bus
-// form the rank's window, and the gate goes to its middle.
+// Gate training of one rank. With the gate latch held closed, a coarse sweep (fine codes 0 to
+// 280 in strides of 28) and a fine sweep find the preamble's rising edge after 0.75 tCK of
+// low, the same edge from the neighbouring slot gives cpt, and the gate is placed 0.4 tCK
+// before the edge. In window mode the latch is open and the rank is read after the other rank
+// and after itself at tCCD + 2, and the gate goes to the middle of the passing openings that
+// come at least the latch's open latency before edge -2 after an idle bus.
 module taprill_gate_train
   import taprill_pkg::*;
 (

@@ -18,8 +18,9 @@ package taprill_pkg;
   localparam int unsigned GateStrideSteps = 11;  // 0 to 280 codes
   localparam int unsigned GateSweepSpan = GateStride * (GateStrideSteps - 1);
   localparam int unsigned CptSlotSplit = 256;    // cpt from the later slot at or above this fine code
-  // The gate latch passes edges only from open_late plus its open latency (230 ps at slow), so
-  // the window ends this many 1/32 tCK before edge -2 after an idle bus, the earliest it comes.
+  // The gate latch passes edges only from open_late plus its open latency (up to 230 ps at slow
+  // in the characterisation files), so the window ends this many 1/32 tCK before edge -2 after
+  // an idle bus, the earliest edge -2 comes.
   localparam int unsigned GateOpenThirtySeconds = 7;
   localparam int unsigned DqsBurstsPerCode = 4;
   localparam int unsigned CalReadsPerStep = 8;   // 8 decisions per slicer a read, 64 a step
