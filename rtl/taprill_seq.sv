@@ -97,6 +97,28 @@ module taprill_seq
 
   assign last_rank = 2'(ranks - 3'd1);
   assign partner   = ranks == 3'd1 ? 2'd0 : (rank_q == 2'd0 ? last_rank : 2'd0);
+
+  // Window probes follow the other rank whose edge -2 comes last, because its latch closes
+  // last. With three or four ranks taking turns this need not be the first or last rank.
+  logic [1:0]  latest;
+  logic [12:0] latest_edge;
+
+  always_comb begin
+    latest      = partner;
+    latest_edge = '0;
+    for (int r = 0; r < Ranks; r++) begin
+      if (3'(r) < ranks && 2'(r) != rank_q && rank_edge_i[r*13 +: 13] >= latest_edge) begin
+        latest      = 2'(r);
+        latest_edge = rank_edge_i[r*13 +: 13];
+      end
+    end
+  end
+
+  // Before the window step each gate sits 0.4 tCK before its edge -2, which a read of the same
+  // rank under 10 tCK earlier may not have cleared, so those steps read no closer than that.
+  logic [4:0] early_spacing;
+
+  assign early_spacing = same_rank_tck > 5'(DqsSpacingTck) ? same_rank_tck : 5'(DqsSpacingTck);
   assign odt_one_o = mode == Mode1D1R;
 
   // engines
@@ -149,8 +171,9 @@ module taprill_seq
     .window_i        (start_window),
     .abort_i         (abort),
     .rank_i          (rank_q),
-    .partner_i       (partner),
+    .partner_i       (state_q == Window ? latest : partner),
     .gap_i           (gap_i),
+    .same_rank_tck_i (same_rank_tck),
     .cpt_i           (cpt_i),
     .done_o          (done_gate),
     .flag_o          (flag_gate),
@@ -179,7 +202,7 @@ module taprill_seq
     .rank_i          (rank_q),
     .partner_i       (partner),
     .gap_i           (gap_i),
-    .same_rank_tck_i (same_rank_tck),
+    .same_rank_tck_i (state_q == First ? same_rank_tck : early_spacing),
     .done_o          (done_dqs),
     .flag_o          (flag_dqs),
     .rank_codes_i,
@@ -203,7 +226,7 @@ module taprill_seq
     .abort_i         (abort),
     .ranks_i         (ranks),
     .start_code_i    (vref_start),
-    .same_rank_tck_i (same_rank_tck),
+    .same_rank_tck_i (early_spacing),
     .done_o          (done_vref),
     .flag_o          (flag_vref),
     .rank_codes_i,
@@ -329,6 +352,7 @@ module taprill_seq
 
   logic training;
   logic             timed_out;
+  logic             calibration_q;
 
   assign training  = !(state_q == Idle || state_q == Done || state_q == Failed || state_q == Start
                        || state_q == Mission || state_q == MissionFrame);
@@ -338,7 +362,10 @@ module taprill_seq
     flags_now = flag_offset | flag_gate | flag_dqs | flag_vref | flag_r2r | flag_mission;
     if (timed_out) flags_now[FlagStepTimeout] = 1'b1;
     // Window probes and verify may meet a late burst from a failing read, which only fails them.
-    if (stray_i && training && state_q != Window && state_q != Verify) flags_now[FlagReadTimeout] = 1'b1;
+    // With cal_en on, clk800 makes words whether a read is outstanding or not, and they keep
+    // coming for the line's latency after it falls, so bursts are not stray until the next frame_rst.
+    if (stray_i && training && !calibration_q && state_q != Window && state_q != Verify)
+      flags_now[FlagReadTimeout] = 1'b1;
     if (state_q == Raise && raised_q == 4'(raises)) flags_now[FlagVerify] = 1'b1;
     // a window too narrow at the gap raises the guard like a failed verify, until the last raise
     if (state_q == Window && raised_q != 4'(raises)) flags_now[FlagWindow] = 1'b0;
@@ -395,8 +422,11 @@ module taprill_seq
       frame_request_o  <= 1'b0;
       update_start_q   <= 1'b0;
       update_vref_q    <= '0;
+      calibration_q    <= 1'b0;
     end else begin
       update_start_q <= 1'b0;
+      if (state_q == Offset) calibration_q <= 1'b1;
+      else if (frame_done_i) calibration_q <= 1'b0;
       step_count_q   <= step_count_q + 32'd1;
       if (start_offset || start_gate || start_dqs || start_vref || start_r2r || start_mission)
         engine_started_q <= 1'b1;
