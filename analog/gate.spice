@@ -68,6 +68,18 @@ xpd p1 d vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(
 xpe p1 e vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; two in series, 2x unit
 .ends
 
+* y = not((a + b) * (c + d)); the a-b pull-up carries the fast rise, the c-d pull-up only holds
+.subckt gate_oai22 a b c d y vdd vss wn=2u wpa=4u wpc=1u
+xnc y c mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
+xnd y d mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
+xna mid a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
+xpa y a pa vdd sg13_lv_pmos w={wpa} l=0.13u as={wpa*0.34u} ad={wpa*0.34u} ps={2*(wpa+0.34u)} pd={2*(wpa+0.34u)} ; late input next to the output
+xpb pa b vdd vdd sg13_lv_pmos w={wpa} l=0.13u as={wpa*0.34u} ad={wpa*0.34u} ps={2*(wpa+0.34u)} pd={2*(wpa+0.34u)} ; series pair with a
+xpc y c pc vdd sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34u} ad={wpc*0.34u} ps={2*(wpc+0.34u)} pd={2*(wpc+0.34u)} ; holding pair, small
+xpd pc d vdd vdd sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34u} ad={wpc*0.34u} ps={2*(wpc+0.34u)} pd={2*(wpc+0.34u)} ; holding pair, small
+.ends
+
 * rising-edge flip-flop, transmission-gate master and slave with clocked keepers; k scales the clock and data path
 .subckt gate_dff d clk q qb vdd vss wo=0.5u k=1
 * local clock phases
@@ -144,6 +156,43 @@ xqn q sn vss vss sg13_lv_nmos w={wo} l=0.13u as={wo*0.34u} ad={wo*0.34u} ps={2*(
 xqp q sn vdd vdd sg13_lv_pmos w={1.5*wo} l=0.13u as={1.5*wo*0.34u} ad={1.5*wo*0.34u} ps={2*(1.5*wo+0.34u)} pd={2*(1.5*wo+0.34u)} ; 1.5x nmos balances edges
 xqbn qb sq vss vss sg13_lv_nmos w={wo} l=0.13u as={wo*0.34u} ad={wo*0.34u} ps={2*(wo+0.34u)} pd={2*(wo+0.34u)} ; set per instance for the load
 xqbp qb sq vdd vdd sg13_lv_pmos w={1.5*wo} l=0.13u as={1.5*wo*0.34u} ad={1.5*wo*0.34u} ps={2*(1.5*wo+0.34u)} pd={2*(1.5*wo+0.34u)} ; 1.5x nmos balances edges
+.ends
+
+* rising-edge flip-flop with asynchronous clear on the caller's clock phases (c rises with the clock edge, cb is its
+* complement, one small inverter later); both slave nodes are outputs, sp true and sn inverted, for a path that cannot
+* wait for an output inverter, and mt is the master's value
+.subckt gate_dffr_phased d c cb rst sp sn mt vdd vss k=1
+xrbn rb rst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, small
+xrbp rb rst vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; static, small
+
+* master, open while c is low; nand forces b high on clear
+xt1n d cb a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit pass gate
+xt1p d c a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit pass gate
+xi1na b a i1m vss sg13_lv_nmos w={k*0.8u} l=0.13u as={k*0.272p} ad={k*0.272p} ps={2*(k*0.8u+0.34u)} pd={2*(k*0.8u+0.34u)} ; series pair, 1.6x unit times k
+xi1nb i1m rb vss vss sg13_lv_nmos w={k*0.8u} l=0.13u as={k*0.272p} ad={k*0.272p} ps={2*(k*0.8u+0.34u)} pd={2*(k*0.8u+0.34u)} ; series pair, 1.6x unit times k
+xi1pa b a vdd vdd sg13_lv_pmos w={k*0.75u} l=0.13u as={k*0.255p} ad={k*0.255p} ps={2*(k*0.75u+0.34u)} pd={2*(k*0.75u+0.34u)} ; unit pmos times k
+xi1pb b rb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clear pull-up, no timing
+xk1pa k1p b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+xk1pb a cb k1p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+xk1nb a c k1n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+xk1na k1n b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+xi3 b mt vdd vss gate_inv wn={k*0.5u} wp={k*0.75u} ; unit times k, drives the second slave
+
+* slave, open while c is high; nor forces sq low on clear
+xt2n b c sn vss sg13_lv_nmos w={k*0.5u} l=0.13u as={k*0.17p} ad={k*0.17p} ps={2*(k*0.5u+0.34u)} pd={2*(k*0.5u+0.34u)} ; unit pass gate times k
+xt2p b cb sn vdd sg13_lv_pmos w={k*0.5u} l=0.13u as={k*0.17p} ad={k*0.17p} ps={2*(k*0.5u+0.34u)} pd={2*(k*0.5u+0.34u)} ; unit pass gate times k
+xt3n mt c sp vss sg13_lv_nmos w={k*0.5u} l=0.13u as={k*0.17p} ad={k*0.17p} ps={2*(k*0.5u+0.34u)} pd={2*(k*0.5u+0.34u)} ; unit pass gate times k
+xt3p mt cb sp vdd sg13_lv_pmos w={k*0.5u} l=0.13u as={k*0.17p} ad={k*0.17p} ps={2*(k*0.5u+0.34u)} pd={2*(k*0.5u+0.34u)} ; unit pass gate times k
+xi2na sq sn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit nmos
+xi2nb sq rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clear pull-down, no timing
+xi2pb i2m rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; series pair, 2x unit pmos
+xi2pa sq sn i2m vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; series pair, 2x unit pmos
+xk2pa k2p sq vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, also sets sn on clear
+xk2pb sn c k2p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, also sets sn on clear
+xk2nb sn cb k2n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+xk2na k2n sq vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+xk3n sp sn vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, holds sp from sn and yields to the pass gate
+xk3p sp sn vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, holds sp from sn and yields to the pass gate
 .ends
 
 * latch, open while c is low (cb high), using the caller's clock phases
@@ -233,13 +282,32 @@ xl3 n1a sw3 swb3 vdd vss gate_trimload wt=4u wc=7.2u ; 8x unit
 * DQS gate
 .subckt gate dqs_in clk800 rd_start rd_phase1 rd_phase0 coarse3 coarse2 coarse1 coarse0 gcode_in8 gcode_in7 gcode_in6 gcode_in5 gcode_in4 gcode_in3 gcode_in2 gcode_in1 gcode_in0 dcode_in7 dcode_in6 dcode_in5 dcode_in4 dcode_in3 dcode_in2 dcode_in1 dcode_in0 fcode_in3 fcode_in2 fcode_in1 fcode_in0 gate_train frame_rst cal_en open_late open_early dqs_gated gate_sample missing gcode8 gcode7 gcode6 gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 vdd vss
 
-* clock buffers
-xck1 clk800 ckb vdd vss gate_inv wn=1u wp=1.5u ; fan-out 4 into the second stage
-xck2 ckb ck vdd vss gate_inv wn=4u wp=6u ; 22 flip-flop clocks and the code clock gate, about 80 fF
-cw_ck ck vss 20f ; clock net across 22 flip-flops
-xolf1 open_late olfb vdd vss gate_inv wn=2u wp=3u ; drives the second stage and the gc select, opening path
-xolf2 olfb olf vdd vss gate_inv wn=3u wp=4.5u ; latch, sample and first-edge code flip-flops, so the gate opens early
+* clock gate: clk800 reaches the placement flip-flops only while a read is in flight or cal_en is high
+* The enable latch is open while clk800 is low, so a rd_start launched just after an edge starts the clock at the next one.
+xen1 rd_start run cal_en enb vdd vss gate_nor3
+xen2 enb en vdd vss gate_inv
+xckl clk800 ckl vdd vss gate_inv wn=0.3u wp=0.45u ; latch phase only, small load on clk800
+xenl en clk800 ckl enl vdd vss gate_latch
+xck1 clk800 enl ckb vdd vss gate_nand2 wn=2u wp=2u ; series pair at 2x, fan-out 4 into the second stage
+xck2 ckb ck vdd vss gate_inv wn=4u wp=6u ; 28 flip-flop clocks and the code clock gate, about 90 fF
+cw_ck ck vss 20f ; clock net across 28 flip-flops
+
+* run counter: cleared by each captured read, stops the clock 25 edges later, after the longest placement (21 edges)
+xrun0 rb0 ck runclr r0 rb0 rs0 vdd vss gate_dffr
+xrun1 rb1 rb0 runclr r1 rb1 rs1 vdd vss gate_dffr
+xrun2 rb2 rb1 runclr r2 rb2 rs2 vdd vss gate_dffr
+xrun3 rb3 rb2 runclr r3 rb3 rs3 vdd vss gate_dffr
+xrun4 rb4 rb3 runclr r4 rb4 rs4 vdd vss gate_dffr
+xrunt r4 r3 run vdd vss gate_nand2
+* frame_rst also clears the counter, so that the clock runs long enough to flush whatever the register held at power-up
+xrunc st1 st2b frame_rst runclrb vdd vss gate_aoi21
+xrunci runclrb runclr vdd vss gate_inv wn=1u wp=1.5u ; five flip-flop clears, about 15 fF
+
+* open_late buffers
+xolf1 open_late olfb vdd vss gate_inv wn=2u wp=3u ; enable pull-up and the second stage, opening path
+xolf2 olfb olf vdd vss gate_inv wn=3u wp=4.5u ; latch, sample and first-edge code flip-flops
 cw_olf olf vss 3f ; short net, six flip-flops and the latch
+xolfc olf olfc vdd vss gate_inv wn=1u wp=1.5u ; second phase of the four first-edge code flip-flops, about 10 fF
 xol1 open_late olb vdd vss gate_inv wn=0.5u wp=0.75u ; unit, small load on gate_delay
 xol2 olb ol vdd vss gate_inv wn=2u wp=3u ; eight code flip-flop clocks, about 30 fF
 cw_ol ol vss 10f ; net across eight code flip-flops
@@ -361,11 +429,15 @@ xdc3 dcode_in3 ol dcode3 dcb3 vdd vss gate_dff wo=1u ; code line to dqs_delay
 xdc2 dcode_in2 ol dcode2 dcb2 vdd vss gate_dff wo=1u ; code line to dqs_delay
 xdc1 dcode_in1 ol dcode1 dcb1 vdd vss gate_dff wo=1u ; code line to dqs_delay
 xdc0 dcode_in0 ol dcode0 dcb0 vdd vss gate_dff wo=1u ; code line to dqs_delay
-xfc3 fcode_in3 olf fc3 fcb3 vdd vss gate_dff wo=1u k=2 ; trim switches, on the fast clock so the loads are in place before the preamble
-xfc2 fcode_in2 olf fc2 fcb2 vdd vss gate_dff wo=1u k=2 ; trim switches, on the fast clock so the loads are in place before the preamble
-xfc1 fcode_in1 olf fc1 fcb1 vdd vss gate_dff wo=1u k=2 ; trim switches, on the fast clock so the loads are in place before the preamble
-xfc0 fcode_in0 olf fc0 fcb0 vdd vss gate_dff wo=1u k=2 ; trim switches, on the fast clock so the loads are in place before the preamble
+xfc3 fcode_in3 olf olfc vss fc3 fcb3 fcm3 vdd vss gate_dffr_phased k=2 ; trim switches straight from the slave, so the loads are in place before the preamble
+xfc2 fcode_in2 olf olfc vss fc2 fcb2 fcm2 vdd vss gate_dffr_phased k=2 ; trim switches straight from the slave, so the loads are in place before the preamble
+xfc1 fcode_in1 olf olfc vss fc1 fcb1 fcm1 vdd vss gate_dffr_phased k=2 ; trim switches straight from the slave, so the loads are in place before the preamble
+xfc0 fcode_in0 olf olfc vss fc0 fcb0 fcm0 vdd vss gate_dffr_phased k=2 ; trim switches straight from the slave, so the loads are in place before the preamble
 xsmp dqs_in olf gate_sample smpb vdd vss gate_dff wo=1u ; output to the logic
+
+* counter strobe buffer, so that dqs_in carries only the strobe stage, the r clock and gate_sample
+xdin1 dqs_in dqsb vdd vss gate_inv wn=0.5u wp=0.75u ; unit, light on dqs_rx
+xdin2 dqsb dqs vdd vss gate_inv wn=1u wp=1.5u ; counter clock gate
 
 * gate latch: open while s differs from r; s toggles on open_late, r takes s on the 9th falling edge
 xrs1 frame_rst gate_train rsrb vdd vss gate_nor2
@@ -373,27 +445,36 @@ xrs2 rsrb rsr vdd vss gate_inv wn=1u wp=1.5u ; clears three flip-flops
 xls ds olf rsr sq sqb ssn vdd vss gate_dffr
 xds sq mqb sqb missing ds vdd vss gate_aoi22
 xlm dm olf frame_rst missing mqb msn vdd vss gate_dffr wo=1u ; output to the logic
-* missing check: dm = m + (s xor r), straight from the flip-flops so the 9th falling edge reaches it in two gates
-xdm mqb sq rq sqb rsn dm vdd vss gate_aoai wn=2u wp=1.5u ; the slave node of r stands in for r's complement
-xdckr dqs_in gc dckr vdd vss gate_nand2 wn=1u wp=1.5u ; r clock only, so the closing edge is not slowed by the counter
-xlr dr dckr rsr rq rqb rsn vdd vss gate_dffr wo=1u k=2 ; closing path, three gates
-xdr s8 sqb s8b rqb dr vdd vss gate_aoi22
-xgcb sq rqb sqb rq gcb vdd vss gate_aoi22 ; gcb = s xnor r, high while closed
-xgst gcb gst vdd vss gate_inv wn=1u wp=1.5u ; latch state: gc select, counter clear, first-edge flag
-* While open_late is high, gc shows the state the latch is about to take (opened unless it was already open, missing is set,
-* or frame_rst or gate_train is on, all read from dm as it stood at the edge), so the gate opens or closes two gates after
-* open_late rather than after the flip-flops.
-* When open_late falls, s and m have settled and gc follows the latch state again.
-xgold dm olf olfb dml vdd vss gate_latch
-xnext dml rsr gnext vdd vss gate_nor2
-xgcn olf gnext olfb gst gcn vdd vss gate_aoi22 wn=2u wp=2u ; opening path into the gc buffer
-xgc gcn gc vdd vss gate_inv wn=3u wp=4.5u ; about 25 fF of enables
-xcr gst crst vdd vss gate_inv wn=1u wp=1.5u ; five counter clears, on the latch state so that every close clears the count
-cw_gc gc vss 3f ; runs to the strobe path and counter clocks
+* r runs on its own clock inverter from dqs_in and sees every falling edge; it holds while the counter is clear
+xrck dqs_in rck vdd vss gate_inv wn=0.3u wp=1.2u ; trips high, so r and the close take the falling edge early
+xrcb rck rcb vdd vss gate_inv wn=0.5u wp=0.75u ; r phase only, light so the two phases stay close
+xlr dr rck rcb rsr rsp rsn rm vdd vss gate_dffr_phased k=2 ; closing path
+xrmb rm rmb vdd vss gate_inv ; unit, settles while dqs is high
+xdr s8 sqb s8b rsn dr vdd vss gate_aoi22 wn=0.5u wp=0.75u ; light on r's slave node
+
+* closed = (s xnor r) + (s xnor r's master) * (dqs low)
+* After the 9th rising edge r's master already holds s, so the 9th falling edge closes the latch two gates after the
+* r clock inverter, while r's slave follows. Before that the master holds r and the second term adds nothing.
+xgsts sq rsp sqb rsn gsts vdd vss gate_aoi22 wn=0.8u wp=1u ; s xor r from the slave nodes
+xnext rck rm sq rmb sqb nextb vdd vss gate_aoai wn=2u wp=1u ; stack of three at 4x unit, the edge next to the output
+xclosed gsts nextb closed vdd vss gate_nand2 wn=1u wp=3u ; pull-up at 3x unit, about 15 fF
+cw_closed closed vss 2f ; short net
+xgst closed gst vdd vss gate_inv wn=1u wp=1.5u ; strobe flag and the clear driver
+xcr gst crst vdd vss gate_inv wn=1.5u wp=2.25u ; five counter clears, about 20 fF
 cw_crst crst vss 3f ; runs to five flip-flops
+* missing check: dm = m + (s xor r)
+xdm closed mqb dm vdd vss gate_nand2 wn=1u wp=0.75u ; one flip-flop input
+
+* The enable opens one gate after olfb unless missing, frame_rst or gate_train is set; otherwise it shows the latch state.
+* A latch still open at open_late (missing) closes once the m flip-flop has taken the check, about 0.2 tCK later.
+* The raw open_late and its inverse select, so the enable never dips when open_late falls.
+xgok missing rsr gok vdd vss gate_nor2
+xnextg gok gnextb vdd vss gate_inv wn=1u wp=1.5u ; fan-out 3 into the enable gate, static during open_late
+xgc olfb gnextb open_late closed gc vdd vss gate_oai22 wn=2u wpa=6u wpc=0.5u ; about 25 fF of enables
+cw_gc gc vss 3f ; runs to the strobe path and counter clocks
 
 * falling-edge counter on the gated, undelayed strobe (Johnson, five stages, cleared while the latch is closed)
-xdck dqs_in gc dck vdd vss gate_nand2 wn=1u wp=1.5u ; five flip-flop clocks
+xdck dqs gc dck vdd vss gate_nand2 wn=1u wp=1.5u ; five flip-flop clocks
 cw_dck dck vss 3f ; runs to five flip-flops
 xj0 j4b dck crst j0 j0b j0sn vdd vss gate_dffr
 xj1 j0 dck crst j1 j1b j1sn vdd vss gate_dffr
@@ -405,6 +486,6 @@ xs8b s8 s8b vdd vss gate_inv
 
 * gated strobe
 xstrobe dqs_in ck cal_en gc gst fc3 fc2 fc1 fc0 dqs_gated vdd vss gate_strobe
-cw_dqs_in dqs_in vss 5f ; input route to five gates
+cw_dqs_in dqs_in vss 5f ; input route to the strobe stage, two inverters and the sample flip-flop
 cw_dqs_gated dqs_gated vss 3f ; output route inside the block
 .ends

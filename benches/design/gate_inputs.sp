@@ -146,5 +146,7 @@ meas tran qr_open_late integ i(vin_open_late) from=31.9n to=33.1n
 meas tran qf_open_late integ i(vin_open_late) from=33.1n to=34.3n
 let cin_open_late_ff = (abs(qr_open_late) + abs(qf_open_late))/(2*vs)*1e15
 echo "cin_open_late_ff = $&cin_open_late_ff"
+rusage totcputime
+rusage all
 .endc
 .end

@@ -214,5 +214,6 @@ meas tran iavg avg i(vdd) from=2n to=61n
 let i_vdd_ua = -iavg*1e6
 echo "i_vdd_ua = $&i_vdd_ua"
 rusage totcputime
+rusage all
 .endc
 .end

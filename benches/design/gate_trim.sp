@@ -140,5 +140,6 @@ echo "trim_offset_ps = $&trim_offset_ps"
 echo "first_fall_shift_ps = $&first_fall_shift_ps"
 echo "second_rise_shift_ps = $&second_rise_shift_ps"
 rusage totcputime
+rusage all
 .endc
 .end
