@@ -289,8 +289,8 @@ xen2 enb en vdd vss gate_inv
 xckl clk800 ckl vdd vss gate_inv wn=0.3u wp=0.45u ; latch phase only, small load on clk800
 xenl en clk800 ckl enl vdd vss gate_latch
 xck1 clk800 enl ckb vdd vss gate_nand2 wn=2u wp=2u ; series pair at 2x, fan-out 4 into the second stage
-xck2 ckb ck vdd vss gate_inv wn=4u wp=6u ; 28 flip-flop clocks and the code clock gate, about 90 fF
-cw_ck ck vss 20f ; clock net across 28 flip-flops
+xck2 ckb ck vdd vss gate_inv wn=4u wp=6u ; 23 flip-flop clocks and the code clock gate, about 85 fF
+cw_ck ck vss 20f ; clock net across 23 flip-flops
 
 * run counter: cleared by each captured read, stops the clock 25 edges later, after the longest placement (21 edges)
 xrun0 rb0 ck runclr r0 rb0 rs0 vdd vss gate_dffr
