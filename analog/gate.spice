@@ -80,6 +80,32 @@ xpc y c pc vdd sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34u} ad={wpc*0.34u} ps={2*
 xpd pc d vdd vdd sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34u} ad={wpc*0.34u} ps={2*(wpc+0.34u)} pd={2*(wpc+0.34u)} ; holding pair, small
 .ends
 
+* y = not((a + b + e) * (c + d)); the a-b-e pull-up carries the fast rise, the c-d pull-up only holds
+.subckt gate_oai32 a b e c d y vdd vss wn=2u wpa=6u wpc=1u
+xnc y c mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
+xnd y d mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
+xna mid a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
+xne mid e vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
+xpa y a pa vdd sg13_lv_pmos w={wpa} l=0.13u as={wpa*0.34u} ad={wpa*0.34u} ps={2*(wpa+0.34u)} pd={2*(wpa+0.34u)} ; late input next to the output
+xpb pa b pb vdd sg13_lv_pmos w={wpa} l=0.13u as={wpa*0.34u} ad={wpa*0.34u} ps={2*(wpa+0.34u)} pd={2*(wpa+0.34u)} ; stack of three with a
+xpe pb e vdd vdd sg13_lv_pmos w={wpa} l=0.13u as={wpa*0.34u} ad={wpa*0.34u} ps={2*(wpa+0.34u)} pd={2*(wpa+0.34u)} ; stack of three with a
+xpc y c pc vdd sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34u} ad={wpc*0.34u} ps={2*(wpc+0.34u)} pd={2*(wpc+0.34u)} ; holding pair, small
+xpd pc d vdd vdd sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34u} ad={wpc*0.34u} ps={2*(wpc+0.34u)} pd={2*(wpc+0.34u)} ; holding pair, small
+.ends
+
+* latch with an inverted output, open while c is low (cb high)
+.subckt gate_latch_inv d c cb qb vdd vss
+xtn d cb a vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit pass gate
+xtp d c a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit pass gate
+xin qb a vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives the enable gate, about 20 fF
+xip qb a vdd vdd sg13_lv_pmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u ; drives the enable gate, about 20 fF
+xkpa kp qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+xkpb a cb kp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+xknb a c kn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+xkna kn qb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak keeper, yields to the pass gate
+.ends
+
 * rising-edge flip-flop, transmission-gate master and slave with clocked keepers; k scales the clock and data path
 .subckt gate_dff d clk q qb vdd vss wo=0.5u k=1
 * local clock phases
@@ -465,12 +491,13 @@ cw_crst crst vss 3f ; runs to five flip-flops
 * missing check: dm = m + (s xor r)
 xdm closed mqb dm vdd vss gate_nand2 wn=1u wp=0.75u ; one flip-flop input
 
-* The enable opens one gate after olfb unless missing, frame_rst or gate_train is set; otherwise it shows the latch state.
-* A latch still open at open_late (missing) closes once the m flip-flop has taken the check, about 0.2 tCK later.
-* The raw open_late and its inverse select, so the enable never dips when open_late falls.
+* While open_late is high the enable shows the state the latch is about to take: opened if it was closed at the edge
+* (held by the latch below) and neither missing, frame_rst nor gate_train is set; otherwise it shows the latch state.
+* The raw open_late and its inverse select, so the enable rises one gate after olfb and never dips when open_late falls.
+xgold closed olf olfb closedb vdd vss gate_latch_inv
 xgok missing rsr gok vdd vss gate_nor2
 xnextg gok gnextb vdd vss gate_inv wn=1u wp=1.5u ; fan-out 3 into the enable gate, static during open_late
-xgc olfb gnextb open_late closed gc vdd vss gate_oai22 wn=2u wpa=6u wpc=0.5u ; about 25 fF of enables
+xgc olfb gnextb closedb open_late closed gc vdd vss gate_oai32 wn=2u wpa=7u wpc=0.5u ; about 25 fF of enables
 cw_gc gc vss 3f ; runs to the strobe path and counter clocks
 
 * falling-edge counter on the gated, undelayed strobe (Johnson, five stages, cleared while the latch is closed)
