@@ -68,18 +68,6 @@ xpd p1 d vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(
 xpe p1 e vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; two in series, 2x unit
 .ends
 
-* y = not((a + b) * (c + d)); the a-b pull-up carries the fast rise, the c-d pull-up only holds
-.subckt gate_oai22 a b c d y vdd vss wn=2u wpa=4u wpc=1u
-xnc y c mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
-xnd y d mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
-xna mid a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
-xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
-xpa y a pa vdd sg13_lv_pmos w={wpa} l=0.13u as={wpa*0.34u} ad={wpa*0.34u} ps={2*(wpa+0.34u)} pd={2*(wpa+0.34u)} ; late input next to the output
-xpb pa b vdd vdd sg13_lv_pmos w={wpa} l=0.13u as={wpa*0.34u} ad={wpa*0.34u} ps={2*(wpa+0.34u)} pd={2*(wpa+0.34u)} ; series pair with a
-xpc y c pc vdd sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34u} ad={wpc*0.34u} ps={2*(wpc+0.34u)} pd={2*(wpc+0.34u)} ; holding pair, small
-xpd pc d vdd vdd sg13_lv_pmos w={wpc} l=0.13u as={wpc*0.34u} ad={wpc*0.34u} ps={2*(wpc+0.34u)} pd={2*(wpc+0.34u)} ; holding pair, small
-.ends
-
 * y = not((a + b + e) * (c + d)); the a-b-e pull-up carries the fast rise, the c-d pull-up only holds
 .subckt gate_oai32 a b e c d y vdd vss wn=2u wpa=6u wpc=1u
 xnc y c mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; series pair, set per instance
