@@ -30,6 +30,12 @@ cl_tck=8
 flyby_ps="0 480"     # command fly-by to rank 0 and rank 1; with the board this puts the ranks 0.9 ns apart
 gate_n0=2            # open_early latency of the gate in tCK, checked by the gate run
 
+# The gate's placement clock runs only while a read is in flight or frame_rst holds its run
+# counter clear, so frame_rst is held from power-up until the register has flushed whatever
+# the operating point left in it (21 edges); the first read follows 1.5 tCK later.
+frame_reset_tck=0.5
+frame_reset_width_tck=22
+
 plan_head() {
     cat <<END
 tck_ps = $tck_ps
@@ -107,8 +113,9 @@ echo "vref_code = 39" > "$work/front.codes"
 gate_cl=$(( 1 + gate_n0 + 2 + 3 ))
 plan_head | sed "s/^cl_tck = .*/cl_tck = $gate_cl/" > "$work/gate.plan"
 cat >> "$work/gate.plan" <<END
-start_tck = 16
-frame_reset_tck = 10
+start_tck = 24
+frame_reset_tck = $frame_reset_tck
+frame_reset_width_tck = $frame_reset_width_tck
 reads = 3
 gap_tck = 12
 rank_order = 0
@@ -225,7 +232,9 @@ fi
 # the whole transistor lane with the codes found
 plan_head > "$work/lane.plan"
 cat >> "$work/lane.plan" <<END
-start_tck = 20
+start_tck = 24
+frame_reset_tck = $frame_reset_tck
+frame_reset_width_tck = $frame_reset_width_tck
 reads = 8
 gap_tck = $gap
 rank_order = 0 1

@@ -104,6 +104,7 @@ LanePlan LanePlan::from(const Record& record)
     take("source_ohm", plan.source_ohm);
     take("predriver_ohm", plan.predriver_ohm);
     take("frame_reset_tck", plan.frame_reset_tck);
+    take("frame_reset_width_tck", plan.frame_reset_width_tck);
     take("code_load_tck", plan.code_load_tck);
     if (record.has("rank_order")) {
         plan.ranks.clear();
@@ -272,7 +273,7 @@ Stimulus make_stimulus(const LanePlan& plan, const Record& codes)
         }
         Pwl frame(0);
         frame.step(plan.frame_reset_tck * tck, plan.vdd, plan.bus_edge_ps * 1e-12);
-        frame.step((plan.frame_reset_tck + 2) * tck, 0, plan.bus_edge_ps * 1e-12);
+        frame.step((plan.frame_reset_tck + plan.frame_reset_width_tck) * tck, 0, plan.bus_edge_ps * 1e-12);
         source(out, "frame_rst", frame, plan.source_ohm);
 
         // Read placement: rd_start for one 200 MHz cycle; rd_phase and coarse held to the next read.

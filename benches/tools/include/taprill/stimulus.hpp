@@ -35,6 +35,7 @@ struct LanePlan {
     double source_ohm = 100;
     double predriver_ohm = 50;
     double frame_reset_tck = 16;         // frame_rst pulse, once the shift register has flushed
+    double frame_reset_width_tck = 2;
     bool strobe_source = false;          // a CMOS strobe on dqs_in, for a run of the gate alone
     bool gate_train = false;             // holds the gate latch closed: the strobe path stays idle
     bool odt_one = false;                // one-rank termination leg, on in 1D1R only
