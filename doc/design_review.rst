@@ -6,15 +6,18 @@ requirements, the plan and the locked limits. They worked cases through it by
 reading and arithmetic, and one of them checked device questions with small
 stand-in circuits of its own in ngspice. Findings 1 to 19 came from those
 readings and were fixed in the plan before any block was designed. A second
-reading of the plan added cases A to E. The table keeps each failing case, its
+reading of the plan added cases A to E. Findings 20 to 28 came from a review of the
+first transistor lane and a reading of the revised plan. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it now. Where the covering
 test belongs to a part that is not built yet, the row says so and the part stands
 in ``signoff/pending``.
 
 "Lane" below is the ``lane`` bench of ``signoff/taprill.toml``: block
 characterisation at the corner, the reference codes, then the transistor lane
-with 8 alternating bursts, at tt, slow and fast. Its figure names are given as
-printed.
+with 8 alternating bursts, at tt, slow and fast. "Logic bench" is its ``rtl``
+bench: the Verilated logic trained and run on the C++ link model over the
+characterisation files in ``tests/cases`` (synthetic for now). Figure and case
+names are given as printed.
 
 .. list-table::
    :header-rows: 1
@@ -32,23 +35,27 @@ printed.
      - The 1 tCK preamble gives two edges before the data, and strobe edge j
        samples bit j+2 with the strobe latency trained to 2.5 UI.
      - Lane: ``rank0_latency_ui``, ``rank1_latency_ui`` and
-       ``rank*_latency_code0_ui``; all 16 bits of every burst are compared
-       (``bits``, ``errors``). The delay bench (latency at full code at every
-       corner) and the logic's wrong-pairing case are pending.
+       ``rank*_latency_code0_ui``; all 16 bits of every burst are compared (``bits``,
+       ``errors``). Rows ``dqs_code0_margin`` and ``dqs_full_margin`` hold L at code
+       0 and at full code 0.1 UI outside the bit+2 eye at every corner (finding 20).
+       Logic bench case ``wrong_edge_pairing`` (a strobe 1.25 UI late must be flagged
+       by DQS training).
    * - 2
      - Gate training: coarse steps equal the DQS period, so every coarse slot can
        sample DQS in its low half and the burst is never found.
      - blocking
      - The coarse sweep is repeated at fine codes spread over the range.
-     - Pending with the logic (gate training) and its bench.
+     - Logic bench: ``arrival_sweep_tt``, ``_slow``, ``_fast`` and ``_fast_fine_x1``
+       to ``x4``, each rank's arrival swept over one tCK in 64 steps.
    * - 3
      - At fast, a 1.25 ns gate fine range cannot find one edge from two adjacent
        coarse slots, so cpt and the gap are wrong.
      - blocking at fast
      - gate_delay has 9 bits and at least 2 tCK of range at fast.
-     - gate_delay is 9 bits; its table at every 16th code comes from the lane's
-       gate run at each corner (``characterisation.txt``). The delay bench and the
-       logic's cpt case are pending.
+     - Logic bench arrival sweeps with cpt within 2 codes. gate_delay is 9 bits; its
+       table at every 16th code comes from the lane's gate run at each corner. The
+       every-code ``gate_range`` figure comes from the delay bench, which runs by
+       hand and is pending (its cost).
    * - 4
      - The fall slicer decides bit 15 on the last gated edge, so no later edge
        captures it and the lane compares at most 120 of 128 bits.
@@ -56,8 +63,8 @@ printed.
      - The gate passes 18 edges, data edges 14 and 15 only flush, and the demux
        sequencer counts 9 edges and loads word 2 after the 8th sample.
      - Lane: ``bits`` counts all 128 bits of 8 bursts; ``lost_words`` and
-       ``flag_errors`` are held to 0 by the rows ``lost_words`` and
-       ``first_flag``. The logic's isolated-read case is pending.
+       ``flag_errors`` are held to 0 by the rows ``lost_words`` and ``first_flag``.
+       Logic bench case ``isolated_read``.
    * - 5
      - Calibration, gate sweeps or a reset mid-burst leave the word clock and the
        edge counter out of step, and every later word mixes two bursts.
@@ -66,28 +73,33 @@ printed.
        demux sequencer stops by itself after 9 edges; words carry a
        first-of-burst flag; the checker is aligned.
      - The gate and demux4 clear on frame_rst and the lane applies it before the
-       first read. The FIFO pairing, the flush and the logic bench cases are
-       pending.
+       first read. The read FIFO pairs words by their first-of-burst flags and is
+       flushed when cal_en falls and on frame_rst (tb/unit.sh, read FIFO bench, run
+       by hand); logic bench case ``burst_cut_to_5_edges``. A cal_en drop in each
+       framing state and a reset mid-burst are not covered yet.
    * - 6
      - A fixed VREF does not track the DRAM driver against the terminations, so
        the eye centre moves 13 to 33 mV off VREF at slow and fast.
      - serious
      - vref_gen is a 64-step rppd DAC and the common code maximises the worst
        rank's margin.
-     - Lane: ``far_eye_centre_offset_mv`` at every corner, with the VREF code of
-       the reference routine. The model case with a 30 mV threshold error is
-       pending.
+     - Lane: ``far_eye_centre_offset_mv`` at every corner. Logic bench cases
+       ``threshold_error_plus_30mv`` and ``threshold_error_minus_30mv``.
    * - 7
      - Four-rank training costs 477 us against 400 us with result-driven loops.
      - serious
      - Training bursts are issued back to back and consumed by tag.
-     - Pending with the logic and the model (``training_time``).
+     - The logic issues training bursts back to back and consumes results by tag.
+       ``taprill_link`` gives 168, 176 and 168 us of training in the worst mode
+       (2D2R2R) on the synthetic characterisations of tt, slow and fast; the
+       ``training_time`` row waits for the ``model`` bench, which is pending.
    * - 8
      - Every-code delay sweeps in several benches put CI near its limit.
      - serious
      - Every-code sweeps only in the delay bench; the lane uses every 16th code.
-     - The lane's gate and strobe runs use every 16th code; the lane prints the
-       CPU seconds of each of its runs (``cpu_*_s``). The delay bench is pending.
+     - The lane's gate and strobe runs use every 16th code; the lane prints the CPU
+       seconds and the rusage counts of each of its runs. The every-code delay bench
+       costs about 2.5 CPU-hours a corner and runs by hand, outside CI (pending).
    * - 9
      - At a 0.9 ns rank spread the clearance after rank A's last edge is 350 ps,
        not 975 ps.
@@ -98,10 +110,11 @@ printed.
        the middle of its window at the tightest switch, from the gate's measured
        opening and closing times, and raises the guard if a window is narrower
        than 0.1 tCK.
-     - Lane at the computed gap at every corner (``gap_over_base_tck``,
-       ``errors``, ``code_rank*_gate_margin_ps``); ctest ``model_reference``
-       (window placement and guard raise). The model's ``trained_gap`` row is
-       pending.
+     - Lane at the computed gap at every corner (``gap_over_base_tck``, ``errors``,
+       ``code_rank*_gate_margin_ps``); ctest ``model_reference`` (window placement
+       and guard raise); logic bench mode cases check each rank's gate margin against
+       the reference routine's window. The ``trained_gap`` row waits for the
+       ``model`` bench (pending).
    * - 10
      - dq_term misses +-10% over corners from the rppd spread alone.
      - minor
@@ -113,25 +126,30 @@ printed.
      - blocking
      - A per-rank first-edge trim in the gate delays only the first rising edge.
      - Lane: ``rank*_bit0_phase_ui``, ``rank*_bit1_phase_ui`` and
-       ``rank*_data_phase_ui`` at every corner; the rows ``bit0_phase_rank0``
-       and ``bit0_phase_rank1`` hold bit 0 within 0.1 UI of its eye centre. The
-       model cases are pending.
+       ``rank*_data_phase_ui`` at every corner; the rows ``bit0_phase_rank0`` and
+       ``bit0_phase_rank1`` hold bit 0 within 0.1 UI of its eye centre. The model
+       takes the edge -2 offsets after idle and after the other rank from its
+       characterisation.
    * - 12
      - Same-rank reads at tCCD + 1 make a continuous strobe; the next gate opens as
        the last closes.
      - blocking
      - Same-rank spacing at least tCCD + 2; gate-training bursts at least 18 tCK
        apart.
-     - The reference routine never returns a gap under tCCD + 2 (ctest
-       ``model_reference``). The gate's design deck runs two bursts 10 tCK apart;
-       the gate bench at slow and fast and the model case are pending.
+     - The reference routine and the logic never return a gap under tCCD + 2 (ctest
+       ``model_reference``; logic bench mode cases, the 1D1R case at the minimum
+       spacing). The gate's design deck runs two bursts 10 tCK apart at tt (36
+       edges). The deck at slow and fast and the model's 1D1R case on measured
+       characterisation are pending.
    * - 13
      - Fixed fine codes in the coarse sweep alias to one DQS phase; cpt from one
        neighbour slot fails half the time.
      - blocking
      - Fine stride of at most 28 codes over at least 280 codes; 0.75 tCK of low
        before an edge; cpt from the later or earlier slot by fine code.
-     - Pending with the logic (gate training) and its bench.
+     - Logic bench arrival sweeps in 64 steps with the tt, slow and fast tables and
+       with the gate line slowed 1 to 4 times (cases ``arrival_sweep_fast_fine_x1``
+       to ``x4``), cpt within 2 codes.
    * - 14
      - DQS training at the reset VREF code finds no passing code at slow or fast;
        in 1D1R the centre is below the DAC's floor.
@@ -139,15 +157,17 @@ printed.
      - VREF starts from a per-mode code, DQS training runs again after VREF, and
        the DAC spans 0.64 to 0.88 x VDDQ.
      - vref_gen spans 0.64 to 0.88 x VDDQ (lane's vref run at every corner). The
-       training order and model cases are pending with the logic.
+       logic starts VREF from a per-mode code and trains DQS again after VREF; logic
+       bench mode cases at slow and fast with the DRAM driver 10% strong and weak.
    * - 15
      - A 12 tCK missing-strobe time-out outlasts the next read's gate opening.
      - minor
      - The gate closes a latch still open at the next opening and raises
        ``missing``; traffic stops until frame_rst.
-     - The gate makes the check at open_late (case B). Lane:
-       ``missing_events`` is held to 0 in mission traffic by the row
-       ``missing_strobe``. The logic case with a dropped strobe is pending.
+     - The gate makes the check at open_late (case B). Lane: ``missing_events`` is
+       held to 0 in mission traffic by the row ``missing_strobe``. Logic bench case
+       ``missing_strobe``: a strobe dropped in mission traffic raises the flag and
+       stops traffic, and 100 reads after frame_rst are clean.
    * - 16
      - At idle the DQS common mode is VDDQ, where a mirror-loaded pair reads high.
      - serious
@@ -162,22 +182,28 @@ printed.
      - A 200 MHz logic clock cannot issue a gap of 10 tCK.
      - serious
      - rd_start carries a 2-bit rd_phase.
-     - Lane: reads at 10 tCK alternate between rd_phase 0 and 2. The logic bench
-       at 9, 10 and 11 tCK and the flow timing of rd_start are pending.
+     - Lane: reads at 10 tCK alternate between rd_phase 0 and 2. Logic bench cases
+       ``gap_9_tck``, ``gap_10_tck`` and ``gap_11_tck``. The flow timing of rd_start
+       is pending with the flow.
    * - 18
      - A one-LSB carry moves edges already in the delay line by 30 to 42 ps.
      - serious
      - The DQS code changes on open_late, after the last sampling edge of the
        previous burst has left the line.
-     - Lane: the DQS code changes at every rank switch (``errors``). The delay
-       bench's 127 to 128 switch is pending.
+     - The DQS code changes on open_late. Lane: the DQS code changes at every rank
+       switch (``errors``). The delay bench's burst run prints the shift of a pulse
+       in flight at the 127 to 128 switch (-325, -170 and -103 ps at slow, tt and
+       fast, hand runs of its deck on the present line); the model applies an assumed
+       -40 ps switch transient and the logic bench counts sampling edges inside the
+       line at a switch (``switch_hits``).
    * - 19
      - With NMOS-switched MOS loads, the first edge after a long idle was up to
        0.44 UI late at slow.
      - serious
      - Transmission-gate switched loads, which hold no stored level.
-     - Lane: ``idle_bit0_phase_ui`` (first burst after idle). The delay bench's
-       first-edge figure after 1 us is pending.
+     - Lane: ``idle_bit0_phase_ui`` (first burst after idle). The delay bench's burst
+       run gives the first edge after 1 us of idle against the 8th edge: +5.7, -0.8
+       and +0.2 ps at slow, tt and fast (hand runs of its deck).
    * - A
      - Codes issued with the next read reach the buses before the current read's
        gate has loaded its own; changing the coarse bus can move or repeat an open
@@ -187,10 +213,12 @@ printed.
        so a later bus change cannot touch a pulse in flight. The fine, DQS and
        first-edge codes of a read are held from its rd_start until after its
        open_late.
-     - The gate's design deck changes coarse between two reads in flight. The
-       lane drives the fine-code buses as a queue that steps one tCK after each
-       open_late. The logic's queue, and a lane driven by the logic's recorded
-       waveforms, are pending.
+     - The gate takes coarse and rd_phase as each read enters its shift register (the
+       gate's design deck at tt changes coarse between reads in flight). The logic
+       queues each read's codes and holds the fine, DQS and first-edge codes until
+       after that read's open_late; logic bench cases with ranks at their own DQS
+       codes in every-rank traffic. A lane driven by the logic's recorded waveforms
+       is pending.
    * - B
      - The missing-strobe check at the shift register's output closes a far
        rank's latch before its 18th edge whenever the gate delay exceeds 0.28 tCK.
@@ -204,8 +232,8 @@ printed.
      - Ranks with equal delays get G = tCCD + 1, under the same-rank minimum.
      - serious
      - The gap is never less than tCCD + 2.
-     - ctest ``model_reference`` (equal ranks give 10 tCK). The model case with
-       equal rank delays is pending.
+     - ctest ``model_reference`` (equal ranks give 10 tCK); logic bench case
+       ``equal_rank_delays``.
    * - D
      - One first-edge trim trained on alternating reads also serves reads after
        an idle bus, where edge -2 crosses about 0.2 UI earlier; it was trained
@@ -213,15 +241,101 @@ printed.
      - serious
      - The trim is computed after the gap is set, centred between the bit-0
        windows after an idle bus and after the other rank.
-     - ctest ``model_reference``; lane: ``idle_bit0_phase_ui`` against
-       ``rank0_bit0_phase_ui`` (rows ``bit0_phase_idle`` and
-       ``bit0_phase_rank0``, within 0.1 UI), and ``code_rank*_bit0_idle_ps``
-       and ``code_rank*_bit0_alt_ps``. Same-rank reads and bit 0 at both values in the
-       model are pending.
+     - ctest ``model_reference``; lane rows ``bit0_phase_idle`` and
+       ``bit0_phase_rank0``; the logic trains the trim after the gap from the bit-0
+       windows after an idle bus and after the other rank. Model checks of bit 0
+       after same-rank reads with bit 0 at both values are pending.
    * - E
      - frame_rst does not flush the read FIFO, so recovery from a missing strobe
        pairs a leftover word with the next burst.
      - serious
      - frame_rst must also flush the FIFO and its pairing state.
-     - Pending with the logic (taprill_rdfifo) and its missing-strobe case, which
-       must then read the first bursts after frame_rst correctly.
+     - The logic's frame_rst flushes the read FIFO and its pairing state; logic bench
+       case ``missing_strobe`` reads 100 bursts correctly after frame_rst.
+   * - 20
+     - Lane at slow: the strobe latency at DQS code 0 is 3.01 UI, above the 2.5 UI of
+       the bit+2 rule, so every bit is sampled 0.5 UI late.
+     - blocking
+     - dqs_delay with fewer, more heavily loaded stages so that L at code 0 lies 0.1
+       UI before the bit+2 eye at slow and L at full code 0.1 UI past it at fast.
+     - Rows ``dqs_code0_margin`` and ``dqs_full_margin`` of the lane at every corner.
+       Not met: the redesigns tried so far (failure notes, strobe path) did not meet
+       the range at fast and the code-0 latency at slow together, so the row stands
+       in ``signoff/pending``.
+   * - 21
+     - CTLE: the DQ-side pair goes into triode at every 1 and its tail at every 0; DC
+       gain 0.43 at the high level, boost 3.7 dB at slow at the low level.
+     - serious
+     - A PMOS bleed carries 70% of the pair current, so the output common mode rises
+       to about 1.05 V with the pair and tails 50 mV above Vdsat over the pad's
+       swing.
+     - ctle bench at tt, slow and fast: rows ``ctle_headroom`` (at least 50 mV) and
+       ``ctle_gain_spread`` (at most 0.2), and ``ctle_boost`` as the worst of the
+       three levels.
+   * - 22
+     - The boost the lane sees is 1.9 dB below the design deck's, because the deck's
+       load is lighter.
+     - serious
+     - The ctle bench loads the CTLE as the lane does: wires, one slicer deciding and
+       one in reset, clocked from strobe_buf.
+     - ctle bench. The front-end characterisation still rests both slicers in
+       precharge, so the model's pulse response is pending with the ``model`` bench
+       and ``model_agreement``.
+   * - 23
+     - strobe_buf: clkb passes one inverter and rises in about 120 ps against 46 ps
+       for clk, so the fall slicer is measured on a faster edge than it gets.
+     - serious
+     - clk and clkb pass two stages each, sized against the real slicer and demux
+       loads.
+     - strobe_buf bench at every corner: rows ``clock_edge_mismatch`` (at most 15 ps)
+       and ``clock_skew`` (at most 10 ps); the slicer bench is clocked from
+       strobe_buf.
+   * - 24
+     - The lane costs about 9 CPU-s a UI; the gate's run sits at the 10 ps step limit
+       at every time point.
+     - serious
+     - An explicit maximum step checked against the figures, a placement clock that
+       rests between reads, a shorter lead-in.
+     - Every run of the lane bench logs its CPU seconds and its time points and
+       iterations (``cpu_*_s``, ``points_*``, ``iterations_*``). The gate and front-
+       end runs take 15 and 20 ps; larger steps moved the delay lines (failure
+       notes). The lane is still near 9 CPU-s a UI: pending.
+   * - 25
+     - At slow the far-to-near switch leaves the gate a window under 0.1 tCK, and the
+       gap rises to tCCD + 3.
+     - blocking
+     - Shorter close and open latencies in the gate; the logic places each rank's
+       gate in its window found with alternating reads at the trained gap, the
+       window's late end taken from reads after an idle bus.
+     - gate_switch design deck (far then near rank at 10 tCK through the real
+       dqs_rx): a window of 0.28, 0.19 and 0.36 tCK at tt, slow and fast. Logic bench
+       mode cases check every rank's gate margin at each corner, and case
+       ``guard_raise_slow_close`` raises the guard for a slow close.
+   * - 26
+     - CI budget: an every-code delay bench and a slicer mismatch run that simulates
+       the logic's search are each thousands of CPU-s.
+     - serious
+     - Delay bench in parallel slices; each slicer sample's trip points found at a
+       few trim codes by bisection and the trim rule applied in C++.
+     - Slicer bench: five trim codes a sample by bisection, the rule in
+       ``taprill_measure trim`` (ctest ``measure_trim``), about 151 CPU-s a sample.
+       The delay bench exists but costs about 2.5 CPU-hours a corner and runs by hand
+       (pending).
+   * - 27
+     - A higher CTLE output common mode costs boost, and the slicer's trim reach was
+       measured at 0.72 V.
+     - serious
+     - The bleed lets the loads grow at the same drop (boost 8.5, 7.1 and 9.2 dB at
+       tt, slow and fast); the slicer is checked at the new common mode.
+     - ctle bench ``boost_db`` at all three levels; slicer bench ``trim_range`` at
+       the slicer's input common mode at every corner.
+   * - 28
+     - One-rank mode: no idle rank terminates the bus, so the pad's low level falls
+       to 0.40 x VDDQ at slow, below the CTLE's range.
+     - serious
+     - A second switched termination leg of about 60 ohm (odt_one) in dq_term and
+       dqs_term, on in 1D1R.
+     - dq_term design deck at slow: low level 0.559 x VDDQ with odt_one on (0.428
+       without); dqs_rx design deck: DQS common mode 0.779 x VDDQ at slow, receiver
+       working; ctle bench: the 1D1R low level at every corner. The 1D1R pulse
+       response in the block runs is pending with the ``model`` bench.
