@@ -189,7 +189,7 @@ comb "$work/burst/comb.spice" 2000:15000 1002000:15000 1020000:25000
 deck "$work/burst" "DQS line in bursts" burst.cir 10p 1052n 500p
 
 simulate() {
-    printf '%s\n' "$@" | sed "s|^|$work/|" | xargs -P "$jobs" -n 1 "$decks/simulate.sh"
+    printf '%s\n' "$@" | sed "s|^|$work/|" | xargs -P "$jobs" -n 1 "$root/benches/lane/simulate.sh"
 }
 measure() {
     "$bin/taprill_measure" "$@"
