@@ -165,11 +165,12 @@ codes = $(codes_of 511)
 END
 
 # slicer trip points by binary search, at every 8th magnitude of each sign
+# The inputs sit at the CTLE's output common mode, 0.15 V under the supply at every corner.
 cat > "$work/slicer.plan" <<END
 kind = slicer
 tck_ps = $tck_ps
 vdd = $vdd
-common_v = 0.9
+common_v = $(awk -v vdd="$vdd" 'BEGIN { print vdd - 0.15 }')
 range_mv = 100
 steps = 9
 edge_ps = 50

@@ -7,7 +7,7 @@
 .include ../../analog/slicer_pair.spice
 .include ../../analog/strobe_buf.spice
 
-.param common=0.9 every_code=0
+.param common={vdd-0.15} every_code=0
 .csparam vsup={vdd}
 .csparam common_v={common}
 .csparam every={every_code}
@@ -25,15 +25,17 @@ cw_clk clk 0 10f
 cw_clkb clkb 0 10f
 
 * CTLE outputs
-* 2.0 kohm is the CTLE's rppd load (1.66 kohm real part at 1 GHz, 1.89 kohm at DC at tt), and
-* 27 fF its own output capacitance at 1 GHz; cw_ctle is the wire of rx_top.
+* The CTLE's output common mode sits 0.15 V under the supply at every corner (1.054, 0.995 and
+* 1.107 V at tt, slow and fast with the pad at its middle level). Its output impedance from an
+* ac run at the middle level is 334 ohm at DC and 283 fF a side at 1 GHz at tt (354 ohm and
+* 287 fF at slow, 310 ohm and 281 fF at fast). cw_ctle is the wire of rx_top.
 vcommon cm 0 {common}
 vdp srcp cm pwl(0 0 1n 0)
 vdn srcn cm pwl(0 0 1n 0)
-rctle_p srcp inp 2k
-rctle_n srcn inn 2k
-cctle_p inp 0 27f
-cctle_n inn 0 27f
+rctle_p srcp inp 334
+rctle_n srcn inn 334
+cctle_p inp 0 283f
+cctle_n inn 0 283f
 cw_ctle_p inp 0 8f
 cw_ctle_n inn 0 8f
 

@@ -3,7 +3,7 @@ v_vdd vdd 0 {vdd}
 * DQS delay line and clock buffer, loaded by both slicers and the demux clocks
 xdqs_delay in strobe code7 code6 code5 code4 code3 code2 code1 code0 vdd 0 dqs_delay
 xstrobe_buf strobe clk clkb vdd 0 strobe_buf
-v_common common 0 0.72
+v_common common 0 {vdd-0.15}
 xslicer_pair common common clk clkb 0 0 0 0 0 0 0 0 0 0 0 0 rise_q rise_qb fall_q fall_qb vdd 0 slicer_pair
 c_demux_r clk 0 {load_demux_clk}
 c_demux_f clkb 0 {load_demux_clk}
