@@ -4,8 +4,8 @@
 
 * clocked tail and input pair
 xtail tail clk vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u ; 8 x 2u, tail below 0.1 V 20 ps after the clock edge at slow
-xinp midp inp tail vss sg13_lv_nmos w=10u l=0.2u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u ; 10 x 1u, 2.0 um2 for 3.9 mV pair sigma; 12u left a trim reach of 38 mV at slow at 0.9 V common mode
-xinn midn inn tail vss sg13_lv_nmos w=10u l=0.2u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u ; matches xinp
+xinp midp inp tail vss sg13_lv_nmos w=8u l=0.2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u ; 8 x 1u, 1.6 um2 for 4.4 mV pair sigma; 10u left a trim reach of 38 mV at slow at the CTLE's 0.99 V
+xinn midn inn tail vss sg13_lv_nmos w=8u l=0.2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u ; matches xinp
 
 * regenerative latch
 xlatnp setn resetn midp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u, 3u and 4u were slower at slow, their gate load outweighs the gm
@@ -46,7 +46,7 @@ xlegpp1 legp1 inp tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p p
 xlegnp1 legp1 inn tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit leg
 xbitp0 midp trim0 selp0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
 xsignp0 selp0 signp legp0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
-xlegpp0 legp0 inp tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x 0.15u unit leg, minimum width, two legs a step of 1.6 mV at slow with the 10u pair
+xlegpp0 legp0 inp tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x 0.15u unit leg, minimum width, two legs a step of 1.8 mV at slow with the 8u pair
 xlegnp0 legp0 inn tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit leg
 * trim5 high, threshold up
 xbitn4 midn trim4 seln4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x 0.15u unit, minimum width keeps the drain node light
