@@ -383,6 +383,23 @@ and wider trim switches (31.3 mV) made it worse. Fix: a 10 um input pair in plac
 12 um, which gives 50.5, 67.8 and 88.9 mV at slow, tt and fast at 0.9 V, and 296 ps
 for 20 mV at slow.
 
+**Slicer trim reach at the CTLE's common mode.** Once the slicer bench drove the
+pair at the redesigned CTLE's output common mode (VDD - 0.15 V, 0.99 V at slow) from
+its measured output impedance (334 ohm and 283 fF a side), the 10 um pair reached
+38.1 mV at slow (``signoff sim ... slicer --corner slow``, schematic). The pair
+carries more current at the higher common mode, so the trim legs move the threshold
+less. Doubling the trim switches (32.3 mV) and widening the legs (36.4 mV) made it
+worse, likely from the capacitance that each enabled leg adds to the pair's drain.
+Fix: an 8 um pair, 53.6, 61.1 and 65.8 mV at slow, tt and fast, with 243 ps for
+20 mV at slow.
+
+**Untrimmed slicer offset above the plan's sigma.** Over the 20 tt mismatch samples
+the fall slicer's untrimmed offset has a sigma of 13.3 mV (the rise slicer 9.6 mV),
+against the 8 mV of the plan's trim budget and 4.4 mV for the input pair alone; at
+slow the slicer also sits about +8 mV off at code 0 with no mismatch. The trim reach
+still covers every sample (residual 1.8 mV at most), so no row is missed, but the
+budget is thinner than planned. Open.
+
 **Slicer search memory.** With both slicers evaluated in one transient, two searches
 of code 0 in one run differed by 1.3 mV. Fix: each slicer is searched from an
 operating point in which it precharges, with its latch started at 0; repeats agree
