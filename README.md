@@ -29,16 +29,23 @@ The board and the DRAM drivers are the project's own bench models (`channel/`).
 
 | block | file | function |
 |---|---|---|
-| dq_term, dqs_term | `analog/dq_term.spice`, `analog/dqs_term.spice` | 40 ohm rppd termination to VDDQ with a PMOS switch |
+| dq_term, dqs_term | `analog/dq_term.spice`, `analog/dqs_term.spice` | 40 ohm rppd termination to VDDQ with a PMOS switch, and a 60 ohm leg (odt_one) for one-rank mode |
 | vref_gen | `analog/vref_gen.spice` | 64-step rppd-string DAC, 0.64 to 0.88 x VDDQ |
-| ctle | `analog/ctle.spice` | source-degenerated CTLE with a calibration input switch |
-| slicer | `analog/slicer.spice` | StrongARM with SR latch and a 6-bit sign-magnitude trim |
+| ctle | `analog/ctle.spice` | source-degenerated CTLE with a PMOS current bleed and a calibration input switch |
+| slicer_pair | `analog/slicer_pair.spice` | two StrongARM slicers (rise and fall) with SR latches and 6-bit sign-magnitude trim DACs |
 | dqs_rx | `analog/dqs_rx.spice` | differential strobe receiver that reads low on the idle bus |
-| gate | `analog/gate.spice` | read placement in whole tCK, gate latch over 18 edges, first-edge trim, code registers |
+| gate | `analog/gate.spice` | read placement in whole tCK on a clock that rests between reads, gate latch over 18 edges, first-edge trim, code registers |
 | gate_delay, dqs_delay | `analog/gate_delay.spice`, `analog/dqs_delay.spice` | 9-bit and 8-bit delay lines of switched loads |
-| strobe_buf | `analog/strobe_buf.spice` | clock and inverted clock to the slicers and demuxes |
+| strobe_buf | `analog/strobe_buf.spice` | clock and inverted clock to the slicers and demuxes, two stages each |
 | demux4 | `analog/demux4.spice` | 1:4 deserialiser with a 9-edge burst sequencer |
 | rx_top | `analog/rx_top.spice` | the lane, as the blocks are wired |
+
+The logic (`rtl/`, SystemVerilog) holds the register file (map in
+`doc/registers.rst`), the read FIFO, the PRBS7 generator and aligned checker, the
+offset calibration, gate, DQS, VREF and rank-to-rank training, mission traffic and
+the sequencer that runs them with a time-out on every step. The link model
+(`model/`, C++) runs the Verilated `taprill_top` against a bit-by-bit model of the
+lane and the DRAM ranks; `model/README.md` gives its equations and inputs.
 
 ## Results
 
@@ -89,14 +96,18 @@ The eye plot is made by `doc/plots/make_plots.py` from the tt lane of that CI ru
 
 ## Commands
 
-    make lane    # builds the tools, then runs the lane bench at the typical corner
-    make test    # unit tests, signoff run on every configuration in signoff/, the open items
+    make lane              # builds the tools, then runs the lane bench at the typical corner
+    make test              # unit tests, signoff run on every configuration in signoff/, the open items
+    make delay CORNER=slow # every code of both fine delay lines at one corner (about 2.5 CPU-hours, not in CI)
+    make rtl-lint          # Verilator lint and a Yosys synthesis of taprill_top that must map no latch
+    make rtl-test          # the logic's Verilator unit benches
 
 `make test` is what CI runs (`.ci/run`, which first installs the Debian
 packages that the build uses).
 
 The project needs `signoff`, the sign-off command of this workplace, together
-with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` prints
-a verdict on its last line, and only `SIGNOFF PASS` means signed off. While any
-row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`: the run passes
-CI, and what is not met is printed with its reason.
+with ngspice 45, Verilator 5, Icarus Verilog and the IHP SG13G2 kit under
+`$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only
+`SIGNOFF PASS` means signed off. While any row stands in `signoff/pending` the
+verdict is `SIGNOFF OPEN`: the run passes CI, and what is not met is printed
+with its reason.
