@@ -4,7 +4,7 @@ BUILD := build/cmake
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build unit lane delay signoff pending test sizing clean rtl-lint rtl-test
+.PHONY: all build unit lane delay crossed signoff pending test sizing clean rtl-lint rtl-test
 
 all: build
 
@@ -23,6 +23,11 @@ lane: build
 CORNER ?= tt
 delay: build
 	signoff sim benches/delay.toml delay --corner $(CORNER)
+
+# the blocks' shortest benches at the crossed corners, outside CI; table in doc/crossed_corners.rst
+CROSSED := slow_cold,fast_hot,slow_fast_passives,fast_slow_passives
+crossed: build
+	signoff sim benches/crossed.toml ctle slicer strobe_buf --corner $(CROSSED) --samples 0 -j 4 --out build/signoff/crossed
 
 signoff: build
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
