@@ -97,8 +97,7 @@ What failed
 At slow_cold the slicer did not resolve 20 mV at trim code 0 inside the bench's
 window, so its search could not run and no trim figure was taken; the CTLE's boost
 falls to 5.8 dB there. At fast_hot the CTLE's pair or a tail leaves saturation
-(-22 mV of headroom): fast devices at 125 C and the low supply sit at a lower output
-common mode. At fast_slow_passives the CTLE's gain spread reaches 0.211. None of
+(-22 mV of headroom); which device it is was not looked at yet. At fast_slow_passives the CTLE's gain spread reaches 0.211. None of
 these is mended yet.
 
 Not run at the crossed corners: the delay lines (their every-code bench costs about
