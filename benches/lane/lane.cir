@@ -18,6 +18,10 @@ xdram1_dqsc dram1_dqsc dram1_dqsc_pu dram1_dqsc_pd dram1_odt vddq_dram 0 dram_po
 * high), so the output is held low while the operating point is found and then released.
 .ic v(xrx.dqs_rx)=0.2
 
+* 1 Gohm from every node to ground. Without it the operating point of the whole lane at tt
+* failed in gmin and source stepping; it leaks at most 1.3 nA from a node.
+.option rshunt=1e9
+
 .control
 set num_threads=1
 tran @STEP@ @TSTOP@ 0 @MAXSTEP@
