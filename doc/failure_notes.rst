@@ -101,6 +101,19 @@ DC operating point with KLU, and set the DQS receiver's output low by a
 ``.nodeset`` (the receiver holds its state at zero differential, and every
 postamble leaves it low); dynamic gmin stepping then converges.
 
+**Operating point of the whole lane at tt, again.** In the CI run of 2026-12-20 on
+commit 46f8584 the tt lane stopped before its transient: dynamic and true gmin
+stepping, source stepping and the transient operating point all failed, with
+singular-matrix warnings at a DQS code flip-flop's slave node in the gate. The
+same deck converged at slow and fast, and every block run converged at tt. Options
+tried on that deck with a short transient: ``rshunt=1e12``, more gmin and source
+steps, and both together all failed; larger iteration limits had not converged
+after several minutes; ``rshunt=1e9`` converged by dynamic gmin stepping in
+140 s. Fix: the lane deck carries ``.option rshunt=1e9``, a 1 Gohm path from every
+node to ground that leaks at most 1.3 nA. Its effect on the figures is checked by
+rerunning that CI run's fast lane deck with the shunt against the same run
+without it (README, results).
+
 **DQS receiver read high at the start of a run.** In the first front-end run
 dqs_rx sat at 1.0 V on the idle bus, and the first burst showed 16 edges. Cause:
 its hysteresis has two stable states at zero differential, and the DC operating

@@ -49,50 +49,78 @@ lane and the DRAM ranks; `model/README.md` gives its equations and inputs.
 
 ## Results
 
-The figures below come from the `lane` bench of `signoff/taprill.toml` in the
-run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run`, all three corners),
-on the schematic of every block (no layout is extracted yet). The
-lane ran with the codes of the C++ reference routine (`model/src/reference.cpp`)
-computed from the blocks' own characterisation at the corner, not yet with codes
-found by the logic on the link model, which is not built. Each lane reads 8 bursts
-of BL16, alternating rank 0 (near) and rank 1 (far), with PRBS7 running on across
-the bursts, so 128 bits are compared. A run of 128 bits proves no error rate.
+Every figure below is from the schematic of every block (no layout is extracted
+yet) or from the link model, as its source column says. The lane and block
+figures at slow and fast, and the block and logic figures at tt, come from the
+run of `.ci/run` on a clean clone of commit 46f8584 on 2026-12-20 (`signoff run`,
+all three corners). In that run the whole lane's operating point failed at tt,
+so the lane figures at tt come from that run's own tt lane deck rerun by hand
+with the 1 Gohm node shunt that the lane deck now carries (`benches/lane/lane.cir`),
+measured by `taprill_measure lane` on that run's codes. The lane runs with the
+codes of the C++ reference routine (`model/src/reference.cpp`) computed from the
+blocks' own characterisation at the corner, not yet with codes found by the logic.
+Each lane reads 8 bursts of BL16, alternating rank 0 (near) and rank 1 (far), with
+PRBS7 running on across the bursts, so 128 bits are compared. A run of 128 bits
+proves no error rate.
 
 | figure | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors | prbs, prbs_typical | 0 | 0 | 66 | 0 | schematic, lane |
-| bits compared | prbs_bits, prbs_bits_typical | at least 127 | 128 | 128 | 128 | schematic, lane |
-| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | 403 | 401 | 339 | schematic, lane |
-| far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | 0.84 | 0.84 | 0.91 | schematic, lane |
-| energy per bit (pJ) | energy | at most 15 at tt | 3.85 | 3.36 | 5.12 | schematic, lane |
-| rank-to-rank gap over the tCCD baseline (tCK) | | | 2 | 3 | 2 | reference routine on the schematic's timing |
-| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | 2.51 / 2.46 | 3.01 / 3.01 | 2.49 / 2.47 | schematic, lane |
-| strobe latency at DQS code 0, rank 0 (UI) | | | 2.26 | 3.01 | 1.73 | schematic, lane |
-| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.045 / 0.037 / -0.057 | 0.399 / 0.357 / 0.395 | 0.058 / 0.047 / -0.030 | schematic, lane |
-| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, lane |
-| lane CPU time (CPU-s for 223 UI) | | | 1979 (8.9 a UI) | 1927 (8.1 a UI, 237 UI) | 1962 (8.8 a UI) | ngspice, one thread |
+| PRBS7 errors | prbs, prbs_typical | 0 | @TT_errors@ | 59 | 0 | schematic, lane |
+| bits compared | prbs_bits, prbs_bits_typical | at least 127 | @TT_bits@ | 128 | 128 | schematic, lane |
+| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | @TT_far_eye_mv@ | 343 | 425 | schematic, lane |
+| far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | @TT_far_eye_ui@ | 0.84 | 0.84 | schematic, lane |
+| energy per bit (pJ) | energy | at most 15 at tt | @TT_energy_pj@ | 4.31 | 6.81 | schematic, lane |
+| rank-to-rank gap over the tCCD baseline (tCK) | | | @TT_gap_over_base_tck@ | 2 | 2 | reference routine on the schematic's timing |
+| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | @TT_rank0_latency_ui@ / @TT_rank1_latency_ui@ | 3.05 / 3.08 | 2.52 / 2.48 | schematic, lane |
+| DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | @TT_dqs_code0_margin_ui@ | -1.00 | 0.27 | schematic, lane |
+| DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | @TT_dqs_full_margin_ui@ | 4.26 | 1.46 | schematic, lane |
+| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | @TT_rank0_bit0_phase_ui@ / @TT_rank1_bit0_phase_ui@ / @TT_idle_bit0_phase_ui@ | 0.55 / 0.43 / 0.45 | 0.05 / 0.07 / -0.04 | schematic, lane |
+| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | @TT_missing_events@, @TT_lost_words@, @TT_flag_errors@ | 0, 0, 0 | 0, 0, 0 | schematic, lane |
+| lane CPU time (CPU-s for 231 UI) | | | @TT_cpu_lane_s@ | 2986 (12.9 a UI) | 3133 (13.6 a UI) | ngspice, one thread, loaded machine |
+| CTLE boost at 0.8 GHz, worst of the pad's three levels (dB) | ctle_boost | at least 6 | 8.54 | 7.18 | 9.30 | schematic, ctle bench |
+| CTLE DC gain spread over the pad's levels | ctle_gain_spread | at most 0.2 | 0.128 | 0.066 | 0.181 | schematic, ctle bench |
+| CTLE headroom above Vdsat (mV) | ctle_headroom | at least 50 | 79.9 | 60.5 | 75.6 | schematic, ctle bench |
+| slicer offset after the trim rule, worst of 20 mismatch samples (mV) | slicer_offset | at most 12 | 1.80 | | | schematic, slicer bench |
+| slicer trim reach before trim (mV) | trim_range | at least 40 | 61.1 | 53.6 | 65.8 | schematic, slicer bench |
+| slicer resolution of 20 mV (ps) | slicer_resolution | at most 300 | 192 | 243 | 160 | schematic, slicer bench |
+| clk and clkb edge spread, skew (ps) | clock_edge_mismatch, clock_skew | at most 15, 10 | 9.7, 1.9 | 11.8, 4.1 | 7.5, 1.4 | schematic, strobe_buf bench |
+| logic bench failures, cases | logic_bench, logic_cases | 0, at least 8 | 0, 76 | | | model with the Verilated logic |
+| unknown output bits after reset, bits checked | reset_unknown, reset_outputs | 0, at least 1 | 0, 103 | | | Icarus |
 
-At slow the strobe latency at DQS code 0 is already 3.01 UI, above the 2.5 UI
-that puts strobe edge j on bit j+2, so the routine can only choose code 0 and every
-bit is sampled about 0.5 UI late. The slow corner therefore fails the PRBS row and
-the bit-0 rows, and its gap carries one extra tCK of guard because the gate window
-was narrower than 0.1 tCK at 10 tCK. The DQS delay line must be redesigned with a
-lower intrinsic delay before the slow corner trains.
+At slow the strobe latency at DQS code 0 is 3.05 UI, above the 2.5 UI that puts
+strobe edge j on bit j+2, so the routine can only choose code 0 and every bit is
+sampled about 0.5 UI late; the slow corner therefore fails the PRBS row and the
+bit-0 rows. The DQS delay line still has to be redesigned with a lower intrinsic
+delay (`doc/failure_notes.rst`, strobe path). The gate's shorter close and open
+latencies now leave each rank at least 0.19 tCK of window at the tightest switch
+(gate_switch design deck), and the gap is 10 tCK (tCCD + 2) at every corner, where
+slow needed 11 before. The gate margins at the switch are 177 ps and 615 ps at slow
+for rank 0 and rank 1.
 
-The CTLE's output is the slicer input, so the eye height includes its gain. The
-gap at tt is 10 tCK (tCCD 8, rank spread 0.69 tCK rounded up, guard 1); the gate
-sits 112 ps and 549 ps inside its window at the tightest switch for rank 0 and
-rank 1. The whole lane bench at tt used 3217 CPU-s, of which the transistor lane
-took 1979, and the `spec` check of that CI run took 2609 s with the three corners
-side by side, well above the 30 minutes that CI aims at. Rows not met yet, with
-the reason for each, are listed in `signoff/pending` and printed by CI;
-`doc/failure_notes.rst` keeps the design failures met so far.
+The logic trains every mode-table case on the link model, four ranks included, in
+the logic bench (`rtl`), on characterisation files that are synthetic for now
+(`tests/cases`, with their generator). There `taprill_link` gives 168, 176 and
+168 us of training in the worst mode, a gap of tCCD + 2 and 0 errors in 10^6
+alternating bits a case on the tt, slow and fast files; the model bench that runs
+it on characterisation measured at the corner is not built yet, so those rows
+stand in `signoff/pending`. Error rates and margins from the model are estimates
+that assume 3 ps rms random jitter and 1.5 mV rms of noise.
+
+CPU time: the lane bench costs about 5300 CPU-s a corner (about 2250 of them in its
+block runs), and the `spec` check of that CI run took 4535 s with other runs
+sharing the machine, above the 30 minutes that CI aims at. Each run's time points
+and iterations are in the bench log (`points_*`, `iterations_*`); the tt lane took
+@TT_points_lane@ time points and @TT_iterations_lane@ iterations for 231 UI. Rows
+not met yet, with the reason for each, are listed in `signoff/pending` and printed
+by CI; `doc/failure_notes.rst` keeps the design failures met so far, and
+`doc/crossed_corners.rst` the first run at the crossed corners.
 
 ![Board loss](doc/plots/channel_loss.png)
 ![Far-rank eye at tt](doc/plots/far_eye.png)
 
-The eye plot is made by `doc/plots/make_plots.py` from the tt lane of that CI run
-(schematic); the loss plot is the ac run of `benches/design/channel.sp`.
+The eye plot is made by `doc/plots/make_plots.py` from the tt lane of the earlier
+lane (before the blocks were repaired, schematic); the loss plot is the ac run of
+`benches/design/channel.sp`.
 
 ## Commands
 
