@@ -110,9 +110,10 @@ tried on that deck with a short transient: ``rshunt=1e12``, more gmin and source
 steps, and both together all failed; larger iteration limits had not converged
 after several minutes; ``rshunt=1e9`` converged by dynamic gmin stepping in
 140 s. Fix: the lane deck carries ``.option rshunt=1e9``, a 1 Gohm path from every
-node to ground that leaks at most 1.3 nA. Its effect on the figures is checked by
-rerunning that CI run's fast lane deck with the shunt against the same run
-without it (README, results).
+node to ground that leaks at most 1.3 nA. Its effect on the figures is to be checked
+by rerunning that CI run's fast lane deck with the shunt against the same run
+without it; that rerun had not finished when this note was written, so the check
+is open.
 
 **DQS receiver read high at the start of a run.** In the first front-end run
 dqs_rx sat at 1.0 V on the idle bus, and the first burst showed 16 edges. Cause:

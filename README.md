@@ -54,9 +54,11 @@ yet) or from the link model, as its source column says. The lane and block
 figures at slow and fast, and the block and logic figures at tt, come from the
 run of `.ci/run` on a clean clone of commit 46f8584 on 2026-12-20 (`signoff run`,
 all three corners). In that run the whole lane's operating point failed at tt,
-so the lane figures at tt come from that run's own tt lane deck rerun by hand
-with the 1 Gohm node shunt that the lane deck now carries (`benches/lane/lane.cir`),
-measured by `taprill_measure lane` on that run's codes. The lane runs with the
+so it gave no lane figure at tt ("no run" below). The lane deck now carries a
+1 Gohm node shunt (`benches/lane/lane.cir`), with which the operating point of that
+run's tt deck converged; a rerun of that deck with the shunt had not finished when
+this table was written, so the lane at tt has no figure here yet. The last figures
+at tt, from the first lane before the blocks were repaired, were 0 errors in 128 bits. The lane runs with the
 codes of the C++ reference routine (`model/src/reference.cpp`) computed from the
 blocks' own characterisation at the corner, not yet with codes found by the logic.
 Each lane reads 8 bursts of BL16, alternating rank 0 (near) and rank 1 (far), with
@@ -65,18 +67,18 @@ proves no error rate.
 
 | figure | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors | prbs, prbs_typical | 0 | @TT_errors@ | 59 | 0 | schematic, lane |
-| bits compared | prbs_bits, prbs_bits_typical | at least 127 | @TT_bits@ | 128 | 128 | schematic, lane |
-| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | @TT_far_eye_mv@ | 343 | 425 | schematic, lane |
-| far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | @TT_far_eye_ui@ | 0.84 | 0.84 | schematic, lane |
-| energy per bit (pJ) | energy | at most 15 at tt | @TT_energy_pj@ | 4.31 | 6.81 | schematic, lane |
-| rank-to-rank gap over the tCCD baseline (tCK) | | | @TT_gap_over_base_tck@ | 2 | 2 | reference routine on the schematic's timing |
-| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | @TT_rank0_latency_ui@ / @TT_rank1_latency_ui@ | 3.05 / 3.08 | 2.52 / 2.48 | schematic, lane |
-| DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | @TT_dqs_code0_margin_ui@ | -1.00 | 0.27 | schematic, lane |
-| DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | @TT_dqs_full_margin_ui@ | 4.26 | 1.46 | schematic, lane |
-| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | @TT_rank0_bit0_phase_ui@ / @TT_rank1_bit0_phase_ui@ / @TT_idle_bit0_phase_ui@ | 0.55 / 0.43 / 0.45 | 0.05 / 0.07 / -0.04 | schematic, lane |
-| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | @TT_missing_events@, @TT_lost_words@, @TT_flag_errors@ | 0, 0, 0 | 0, 0, 0 | schematic, lane |
-| lane CPU time (CPU-s for 231 UI) | | | @TT_cpu_lane_s@ | 2986 (12.9 a UI) | 3133 (13.6 a UI) | ngspice, one thread, loaded machine |
+| PRBS7 errors | prbs, prbs_typical | 0 | no run | 59 | 0 | schematic, lane |
+| bits compared | prbs_bits, prbs_bits_typical | at least 127 | no run | 128 | 128 | schematic, lane |
+| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | no run | 343 | 425 | schematic, lane |
+| far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | no run | 0.84 | 0.84 | schematic, lane |
+| energy per bit (pJ) | energy | at most 15 at tt | no run | 4.31 | 6.81 | schematic, lane |
+| rank-to-rank gap over the tCCD baseline (tCK) | | | 2 | 2 | 2 | reference routine on the schematic's timing |
+| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | no run / no run | 3.05 / 3.08 | 2.52 / 2.48 | schematic, lane |
+| DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | no run | -1.00 | 0.27 | schematic, lane |
+| DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | no run | 4.26 | 1.46 | schematic, lane |
+| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | no run / no run / no run | 0.55 / 0.43 / 0.45 | 0.05 / 0.07 / -0.04 | schematic, lane |
+| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | no run, no run, no run | 0, 0, 0 | 0, 0, 0 | schematic, lane |
+| lane CPU time (CPU-s for 231 UI) | | | no run | 2986 (12.9 a UI) | 3133 (13.6 a UI) | ngspice, one thread, loaded machine |
 | CTLE boost at 0.8 GHz, worst of the pad's three levels (dB) | ctle_boost | at least 6 | 8.54 | 7.18 | 9.30 | schematic, ctle bench |
 | CTLE DC gain spread over the pad's levels | ctle_gain_spread | at most 0.2 | 0.128 | 0.066 | 0.181 | schematic, ctle bench |
 | CTLE headroom above Vdsat (mV) | ctle_headroom | at least 50 | 79.9 | 60.5 | 75.6 | schematic, ctle bench |
@@ -109,8 +111,7 @@ that assume 3 ps rms random jitter and 1.5 mV rms of noise.
 CPU time: the lane bench costs about 5300 CPU-s a corner (about 2250 of them in its
 block runs), and the `spec` check of that CI run took 4535 s with other runs
 sharing the machine, above the 30 minutes that CI aims at. Each run's time points
-and iterations are in the bench log (`points_*`, `iterations_*`); the tt lane took
-@TT_points_lane@ time points and @TT_iterations_lane@ iterations for 231 UI. Rows
+and iterations are in the bench log (`points_*`, `iterations_*`). Rows
 not met yet, with the reason for each, are listed in `signoff/pending` and printed
 by CI; `doc/failure_notes.rst` keeps the design failures met so far, and
 `doc/crossed_corners.rst` the first run at the crossed corners.
