@@ -110,10 +110,11 @@ tried on that deck with a short transient: ``rshunt=1e12``, more gmin and source
 steps, and both together all failed; larger iteration limits had not converged
 after several minutes; ``rshunt=1e9`` converged by dynamic gmin stepping in
 140 s. Fix: the lane deck carries ``.option rshunt=1e9``, a 1 Gohm path from every
-node to ground that leaks at most 1.3 nA. Its effect on the figures is to be checked
-by rerunning that CI run's fast lane deck with the shunt against the same run
-without it; that rerun had not finished when this note was written, so the check
-is open.
+node to ground that leaks at most 1.3 nA. That CI run's fast lane deck rerun with the
+shunt, against the same run without it: far eye 424.68 against 424.71 mV, energy
+6.817 against 6.814 pJ, rank 0 latency 2.5151 UI both, 0 errors both, bit 0 of rank 0
+0.052 against 0.053 UI, and bit 0 after idle -0.050 against -0.044 UI (3.4 ps, the
+largest move). The tt deck with the shunt had not finished when this note was written.
 
 **DQS receiver read high at the start of a run.** In the first front-end run
 dqs_rx sat at 1.0 V on the idle bus, and the first burst showed 16 edges. Cause:
