@@ -243,8 +243,11 @@ names are given as printed.
        windows after an idle bus and after the other rank.
      - ctest ``model_reference``; lane rows ``bit0_phase_idle`` and
        ``bit0_phase_rank0``; the logic trains the trim after the gap from the bit-0
-       windows after an idle bus and after the other rank. Model checks of bit 0
-       after same-rank reads with bit 0 at both values are pending.
+       windows after an idle bus and after the other rank. Logic bench cases
+       ``bit0_CORNER_same_rank_R`` and ``bit0_CORNER_after_idle_R`` read each rank
+       of 2D1R1R 160 times at 10 tCK and 160 times after 1 us of idle bus, with bit
+       0 sent at both values (at least 75 times each), with no error at any
+       corner's characterisation file (run of ``benches/rtl.sh``, model).
    * - E
      - frame_rst does not flush the read FIFO, so recovery from a missing strobe
        pairs a leftover word with the next burst.

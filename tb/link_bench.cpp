@@ -171,6 +171,68 @@ void missing_strobe(const std::string& name, const LogicFactory& factory, const 
     report(name, flagged && check.reads == 100 && errors == 0, text.str());
 }
 
+// Bit 0 after a read of the same rank at the trained spacing, and after 1 us of idle bus, for
+// each rank of 2D1R1R. 160 reads a sequence let the 16-bit bursts walk the whole PRBS7 period,
+// so bit 0 is sent at both values; every bit must be right.
+void bit0_sequences(const std::string& name, const LogicFactory& factory, const LinkParameters& parameters)
+{
+    const auto table = mode_table(900);
+    const auto& mode = mode_case(table, "2D1R1R");
+    LaneFaults faults;
+    auto logic = factory(mode, faults);
+    LinkRun run(*logic, parameters, mode, faults, 5);
+    run.reset();
+    run.cycles(4);
+    run.write(reg::config, reg::config_word(mode.mode, 8, 1));
+    run.write(reg::control, reg::train);
+    run.wait([&] { return run.outputs().train_done || run.outputs().train_fail; }, 200000);
+    if (!run.outputs().train_done) {
+        report(name + "_same_rank", false, "training did not finish, flags " + reg::flag_names(run.read(reg::flags)));
+        report(name + "_after_idle", false, "training did not finish");
+        return;
+    }
+
+    constexpr int reads = 160;
+    const long idle_cycles = std::lround(1e6 / (4 * parameters.measured.tck_ps));
+    const auto verdict = [&](const std::string& label, long issued, int least_spacing_tck, int most_spacing_tck) {
+        run.cycles(64);
+        const auto& check = run.check();
+        const long errors = check.errors + 16 * std::max(0L, check.reads - check.received);
+        std::ostringstream text;
+        text << check.received << " of " << issued << " bursts, bit 0 sent " << check.bit0_zeros << " times as 0 and " << check.bit0_ones
+             << " as 1, " << check.bit0_errors << " bit-0 errors, " << errors << " errors, reads of the rank at least " << check.min_same_tck
+             << " tCK apart, flags " << reg::flag_names(run.read(reg::flags));
+        report(label, check.reads == issued && errors == 0 && check.bit0_zeros >= 32 && check.bit0_ones >= 32
+                          && check.min_same_tck >= least_spacing_tck && check.min_same_tck <= most_spacing_tck,
+               text.str());
+    };
+
+    // one rank alone at the trained spacing
+    for (std::uint32_t rank = 0; rank < 2; ++rank) {
+        run.write(reg::mission, rank | rank << 2);
+        run.write(reg::mission_reads, reads);
+        run.start_check();
+        run.write(reg::control, reg::start_mission);
+        run.cycles(4);
+        run.wait([&] { return (run.read(reg::status) & 15) != reg::step_mission; }, reads * 12 + 4000);
+        verdict(name + "_same_rank_" + std::to_string(rank), reads, 10, 10);
+    }
+
+    // single reads, each after 1 us of idle bus
+    for (std::uint32_t rank = 0; rank < 2; ++rank) {
+        run.write(reg::mission, rank | rank << 2);
+        run.write(reg::mission_reads, 1);
+        run.start_check();
+        for (int read = 0; read < reads; ++read) {
+            run.cycles(idle_cycles);
+            run.write(reg::control, reg::start_mission);
+            run.cycles(4);
+            run.wait([&] { return (run.read(reg::status) & 15) != reg::step_mission; }, 4000);
+        }
+        verdict(name + "_after_idle_" + std::to_string(rank), reads, static_cast<int>(idle_cycles * 4), 1 << 30);
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -343,6 +405,7 @@ int main(int argc, char** argv)
         for (const auto& [corner, parameters] : corners) {
             current = &parameters;
             logic_codes("logic_codes_" + corner, factory, parameters);
+            bit0_sequences("bit0_" + corner, factory, parameters);
         }
 
         // Both ranks' arrival over one tCK in 64 steps, cpt within 2 codes: the tables of the three

@@ -87,6 +87,8 @@ void LinkRun::cycle(const RegisterAccess& access)
             const auto& sent = issued[expected_++];
             for (int k = 0; k < 16; ++k)
                 check_.errors += ((out.rdata >> k) & 1) != sent.bits[k];
+            (sent.bits[0] ? check_.bit0_ones : check_.bit0_zeros) += 1;
+            check_.bit0_errors += (out.rdata & 1) != sent.bits[0];
             check_.bits += 16;
             ++check_.received;
         } else {

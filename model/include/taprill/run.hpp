@@ -39,6 +39,8 @@ struct MissionCheck {
     long errors = 0;         // wrong bits, and 16 for every burst that never came
     int min_gap_tck = 1 << 30, max_gap_tck = 0;  // spacing of consecutive reads of different ranks
     int min_same_tck = 1 << 30;                  // spacing of consecutive reads of one rank
+    long bit0_zeros = 0, bit0_ones = 0;          // bursts received with bit 0 at each value
+    long bit0_errors = 0;
 };
 
 class LinkRun {
