@@ -89,7 +89,7 @@ while index < count + 2
     alter vcode$&bit dc = $&level
     let bit = bit + 1
   end
-  tran 5p 10n 0 $step
+  tran 5p 12n 0 $step
   let runs = runs + 1
   echo "run $&runs code $&code maximum step $step"
   rusage traniter tranpoints
@@ -117,7 +117,7 @@ while index < count + 2
 
     * two DQS cycles once the whole line toggles
     let stop_time = start_time + 2.5e-9
-    if stop_time > 9.9e-9
+    if stop_time > 11.9e-9
       echo "error: power window runs past the transient at code $&code"
       quit 1
     end
