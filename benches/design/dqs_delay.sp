@@ -71,7 +71,7 @@ let moves = vector(4)*0
 let runs = 0
 
 * every code at a 5 ps maximum step, then codes 0 and 255 again at 2.5 ps
-* A 10 ps step moved the present line by 2.5 ps against 5 ps at tt.
+* A 10 ps step moved codes 0 and 255 by 2.5 ps against 5 ps at tt.
 let index = 0
 let check = 0
 while index < count + 2
