@@ -203,36 +203,61 @@ Record analyse_front(const WaveTable& waves, const Record& sent)
 
 Record analyse_table(const WaveTable& waves, const Record& plan, const std::string& name)
 {
-    const double vdd = plan.number("vdd"), spacing = plan.number("spacing_ps") * ps, idle = plan.number("idle_ps") * ps;
+    const double vdd = plan.number("vdd"), spacing = plan.number("spacing_ps") * ps;
     const int edges = static_cast<int>(plan.number("edges"));
     const auto codes = plan.numbers("codes");
     const auto& input = waves["in"];
     const auto& output = waves["out"];
     const bool inverted = waves.has("outb");
+
+    // idle time before each code's edges and the code's move into it, one value or one a code
+    auto each = [&](const std::string& key) {
+        auto values = plan.numbers(key);
+        if (values.size() == 1)
+            values.assign(codes.size(), values[0]);
+        if (values.size() != codes.size())
+            throw std::runtime_error(plan.origin() + ": " + key + " needs one value or one for each code");
+        for (auto& value : values)
+            value *= ps;
+        return values;
+    };
+    const auto idle = each("idle_ps");
+    const auto moves = plan.has("code_at_ps") ? each("code_at_ps") : std::vector<double>(codes.size(), 0.0);
+    const double guard = plan.has("guard_ps") ? plan.number("guard_ps") * ps : 0;
+
     std::vector<double> rise, fall, first;
     double t = plan.number("start_ps") * ps;
     for (std::size_t i = 0; i < codes.size(); ++i) {
-        t += idle;
-        const double to = t + edges * spacing + idle;
+        const std::string what = name + " code " + std::to_string(static_cast<int>(codes[i]));
+        t += idle[i];
+        const double end = t + edges * spacing;
+        const double to = end + (i + 1 < codes.size() ? idle[i + 1] : idle[i]);
         const auto in = crossings(input, vdd / 2, Edge::both, t - spacing / 2, t + (edges - 0.5) * spacing);
         if (static_cast<int>(in.size()) != edges)
-            throw std::runtime_error(name + " code " + std::to_string(static_cast<int>(codes[i])) + ": " + std::to_string(in.size())
-                                     + " input edges, expected " + std::to_string(edges));
+            throw std::runtime_error(what + ": " + std::to_string(in.size()) + " input edges, expected " + std::to_string(edges));
         const auto up = crossings(output, vdd / 2, Edge::rising, in[0], to);
         const auto down = inverted ? crossings(waves["outb"], vdd / 2, Edge::rising, in[1], to)
                                    : crossings(output, vdd / 2, Edge::falling, in[1], to);
         if (static_cast<int>(up.size()) < edges / 2 || static_cast<int>(down.size()) < edges / 2)
-            throw std::runtime_error(name + " code " + std::to_string(static_cast<int>(codes[i])) + ": the output lost edges");
+            throw std::runtime_error(what + ": the output lost edges");
         std::vector<double> rising, falling;
         for (int k = 0; k < edges / 2; ++k) {
             if (k > 0 || edges == 2)
                 rising.push_back(up[k] - in[2 * k]);
             falling.push_back(down[k] - in[2 * k + 1]);
         }
+
+        // The next code must move only once this code's last edge has left the line.
+        if (i + 1 < codes.size() && plan.has("code_at_ps")) {
+            const double last = std::max(up[edges / 2 - 1], down[edges / 2 - 1]);
+            if (last > end + moves[i + 1] - guard)
+                throw std::runtime_error(what + ": an edge left the line " + std::to_string((last - end - moves[i + 1]) / ps)
+                                         + " ps from the next code's move, closer than the guard");
+        }
         first.push_back((up[0] - in[0]) / ps);
         rise.push_back(mean(rising) / ps);
         fall.push_back(mean(falling) / ps);
-        t += edges * spacing;
+        t = end;
     }
     Record out;
     out.set(name + "_code", codes);

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "taprill/analysis.hpp"
 #include "taprill/delay.hpp"
 
 using taprill::Record;
@@ -204,3 +205,70 @@ TEST_CASE("latency fails on a lost clock edge or a burst that is not there")
 }
 
 TEST_MAIN()
+
+namespace {
+
+// Two codes of a table run with their own idle times: a pulse a code, the output delayed
+// by `rise` and `fall` (s).
+std::string table_run(const std::vector<double>& pulses, const std::vector<double>& rise, const std::vector<double>& fall)
+{
+    std::vector<double> in, out;
+    for (std::size_t i = 0; i < pulses.size(); ++i) {
+        in.push_back(pulses[i]);
+        in.push_back(pulses[i] + 625e-12);
+        out.push_back(pulses[i] + rise[i]);
+        out.push_back(pulses[i] + 625e-12 + fall[i]);
+    }
+    const auto level = [](const std::vector<double>& edges, double t) {
+        double v = 0;
+        for (std::size_t k = 0; k < edges.size(); ++k)
+            if (t >= edges[k])
+                v = k % 2 == 0 ? 1.2 : 0;
+        return v;
+    };
+    std::ostringstream text;
+    text << " time in out\n";
+    for (double t = 0; t <= 12e-9; t += 2e-12)
+        text << ' ' << t << ' ' << level(in, t) << ' ' << level(out, t) << '\n';
+    return text.str();
+}
+
+const char* table_plan = "vdd = 1.2\nspacing_ps = 625\nedges = 2\nstart_ps = 1000\nidle_ps = 1000 3000\n"
+                         "code_at_ps = 400 2400\nguard_ps = 300\ncodes = 0 255\n";
+
+}  // namespace
+
+TEST_CASE("table with an idle time for each code")
+{
+    // code 0 at 2 ns, code 255 at 2 + 1.25 + 3 = 6.25 ns; code 255 moves at 5.65 ns
+    const auto plan = Record::parse(table_plan, "plan");
+    auto out = taprill::analyse_table(WaveTable::parse(table_run({2e-9, 6.25e-9}, {1.1e-9, 3.1e-9}, {1.2e-9, 3.4e-9}), "known"), plan, "dqs");
+    const auto rise = out.numbers("dqs_rise_ps", 2), fall = out.numbers("dqs_fall_ps", 2);
+    CHECK_NEAR(rise[0], 1100, 2);
+    CHECK_NEAR(fall[0], 1200, 2);
+    CHECK_NEAR(rise[1], 3100, 2);
+    CHECK_NEAR(fall[1], 3400, 2);
+
+    // unequal delays in the other order
+    out = taprill::analyse_table(WaveTable::parse(table_run({2e-9, 6.25e-9}, {1.3e-9, 2.9e-9}, {1.0e-9, 3.0e-9}), "swapped"), plan, "dqs");
+    CHECK_NEAR(out.numbers("dqs_rise_ps", 2)[0], 1300, 2);
+    CHECK_NEAR(out.numbers("dqs_fall_ps", 2)[0], 1000, 2);
+    CHECK_NEAR(out.numbers("dqs_rise_ps", 2)[1], 2900, 2);
+}
+
+TEST_CASE("table fails when an edge is still in the line as the next code moves")
+{
+    // code 0's fall leaves at 2.625 + 2.9 = 5.525 ns, 125 ps before code 255 moves
+    const auto plan = Record::parse(table_plan, "plan");
+    CHECK_THROWS(taprill::analyse_table(WaveTable::parse(table_run({2e-9, 6.25e-9}, {1.1e-9, 3.1e-9}, {2.9e-9, 3.4e-9}), "late"), plan, "dqs"),
+                 "closer than the guard");
+
+    // an idle list of the wrong length, and a run with no output
+    auto text = std::string(table_plan);
+    text.replace(text.find("1000 3000"), 9, "1000 3000 500");
+    CHECK_THROWS(taprill::analyse_table(WaveTable::parse(table_run({2e-9, 6.25e-9}, {1.1e-9, 3.1e-9}, {1.2e-9, 3.4e-9}), "known"),
+                                        Record::parse(text, "plan"), "dqs"),
+                 "one for each code");
+    CHECK_THROWS(taprill::analyse_table(WaveTable::parse(table_run({2e-9, 6.25e-9}, {20e-9, 20e-9}, {20e-9, 20e-9}), "dead"), plan, "dqs"),
+                 "lost edges");
+}

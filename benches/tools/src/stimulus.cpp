@@ -324,32 +324,56 @@ Stimulus make_stimulus(const LanePlan& plan, const Record& codes)
     return stimulus;
 }
 
+namespace {
+
+// A table's per-code times in seconds: one value for every code, or one a code.
+std::vector<double> per_code(const Record& plan, const std::string& key)
+{
+    auto values = plan.numbers(key);
+    const std::size_t count = plan.numbers("codes").size();
+    if (values.size() == 1)
+        values.assign(count, values[0]);
+    if (values.size() != count)
+        throw std::runtime_error(key + " needs one value or one for each code");
+    for (auto& value : values)
+        value *= 1e-12;
+    return values;
+}
+
+}  // namespace
+
 double table_end_ps(const Record& plan)
 {
-    const double length = plan.number("idle_ps") + plan.number("edges") * plan.number("spacing_ps");
-    return plan.number("start_ps") + plan.numbers("codes").size() * length + plan.number("idle_ps");
+    const auto idle = per_code(plan, "idle_ps");
+    double end = plan.number("start_ps") * 1e-12 + idle.back();
+    for (double gap : idle)
+        end += gap + plan.number("edges") * plan.number("spacing_ps") * 1e-12;
+    return end * 1e12;
 }
 
 std::string table_stimulus(const Record& plan)
 {
-    const double start = plan.number("start_ps") * 1e-12, idle = plan.number("idle_ps") * 1e-12;
+    const double start = plan.number("start_ps") * 1e-12;
     const double spacing = plan.number("spacing_ps") * 1e-12, edge = plan.number("edge_ps") * 1e-12;
     const int edges = static_cast<int>(plan.number("edges")), bits = static_cast<int>(plan.number("bits"));
     const double vdd = plan.number("vdd"), ohm = plan.number("source_ohm");
     const auto codes = plan.numbers("codes");
     if (edges < 2 || edges % 2 || bits < 1 || bits > 12)
         throw std::runtime_error("a table needs an even number of edges and 1 to 12 code bits");
+    const auto idle = per_code(plan, "idle_ps"), moves = per_code(plan, "code_at_ps");
     Pwl input(0);
     std::vector<Pwl> code(bits, Pwl(0));
     double t = start;
-    for (double value : codes) {
-        const int word = static_cast<int>(value);
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        const int word = static_cast<int>(codes[i]);
         if (word < 0 || word >= (1 << bits))
             throw std::runtime_error("code " + std::to_string(word) + " does not fit in " + std::to_string(bits) + " bits");
+        if (moves[i] < 0 || moves[i] + edge >= idle[i])
+            throw std::runtime_error("code " + std::to_string(word) + " must move inside its idle time");
         // The code moves late in the idle time, once the last burst has left the line.
         for (int b = 0; b < bits; ++b)
-            code[b].step(t + plan.number("code_at_ps") * 1e-12, bit_of(word, b) * vdd, edge);
-        t += idle;
+            code[b].step(t + moves[i], bit_of(word, b) * vdd, edge);
+        t += idle[i];
         for (int e = 0; e < edges; ++e)
             input.step(t + e * spacing, e % 2 == 0 ? vdd : 0, edge);
         t += edges * spacing;

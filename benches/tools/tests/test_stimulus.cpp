@@ -118,3 +118,25 @@ TEST_CASE("jitter is seeded")
 }
 
 TEST_MAIN()
+
+TEST_CASE("table codes with their own idle times")
+{
+    // code 3 moves at 1.4 ns and pulses at 2 ns; code 5 moves at 3.25 + 2.4 ns and pulses at 3.25 + 3 ns
+    // (times are the middles of 50 ps edges)
+    const auto plan = taprill::Record::parse("vdd = 1.2\nsource_ohm = 100\nedge_ps = 50\nstart_ps = 1000\nidle_ps = 1000 3000\n"
+                                             "code_at_ps = 400 2400\nedges = 2\nspacing_ps = 625\nbits = 3\ncodes = 3 5\n", "plan");
+    const auto text = taprill::table_stimulus(plan);
+    CHECK(text.find("v_in in_src 0 pwl(") != std::string::npos);
+    CHECK(text.find("+ 1.975e-09 0\n+ 2.025e-09 1.2\n+ 2.6e-09 1.2\n+ 2.65e-09 0\n") != std::string::npos);
+    CHECK(text.find("+ 6.225e-09 0\n+ 6.275e-09 1.2\n+ 6.85e-09 1.2\n+ 6.9e-09 0)") != std::string::npos);
+    CHECK(text.find("+ 1.375e-09 0\n+ 1.425e-09 1.2\n+ 5.625e-09 1.2\n+ 5.675e-09 0)\nr_code1") != std::string::npos);
+    CHECK_NEAR(taprill::table_end_ps(plan), 1000 + 1000 + 1250 + 3000 + 1250 + 3000, 1e-6);
+
+    // the list must fit the codes, and a code must move inside its own idle time
+    auto wrong = taprill::Record::parse("vdd = 1.2\nsource_ohm = 100\nedge_ps = 50\nstart_ps = 1000\nidle_ps = 1000 3000 900\n"
+                                        "code_at_ps = 400\nedges = 2\nspacing_ps = 625\nbits = 3\ncodes = 3 5\n", "wrong");
+    CHECK_THROWS(taprill::table_stimulus(wrong), "one for each code");
+    wrong = taprill::Record::parse("vdd = 1.2\nsource_ohm = 100\nedge_ps = 50\nstart_ps = 1000\nidle_ps = 1000 3000\n"
+                                   "code_at_ps = 400 3000\nedges = 2\nspacing_ps = 625\nbits = 3\ncodes = 3 5\n", "late");
+    CHECK_THROWS(taprill::table_stimulus(wrong), "inside its idle time");
+}
