@@ -19,10 +19,10 @@ unit: build
 lane: build
 	signoff sim signoff/taprill.toml lane --corner tt
 
-# every code of both fine delay lines at one corner, outside CI (about 2.5 CPU-hours a corner)
+# every code of both fine delay lines at one corner
 CORNER ?= tt
 delay: build
-	signoff sim benches/delay.toml delay --corner $(CORNER)
+	signoff sim signoff/taprill.toml delay --corner $(CORNER)
 
 # the blocks' shortest benches at the crossed corners, outside CI; table in doc/crossed_corners.rst
 CROSSED := slow_cold,fast_hot,slow_fast_passives,fast_slow_passives

@@ -30,14 +30,13 @@ dqs_slices=4
 gate_slices=6
 spacing_ps=625
 
-# Longest delay of each line at the corner, with room to spare (the design decks' slots less
-# the pulse). Each slice rests for its own longest delay before the code moves, so low codes
-# cost less; a slice whose pulse is still in the line when the code moves fails below.
-case $corner in
-    tt) dqs_longest_ps=3400; gate_longest_ps=5400 ;;
-    slow) dqs_longest_ps=4500; gate_longest_ps=6800 ;;
-    fast) dqs_longest_ps=2800; gate_longest_ps=4000 ;;
-esac
+# Each code's pulse follows its move by settle_ps, and a code moves guard_ps after the last edge
+# of the code before has left the line. The first code of a run moves from the operating point.
+settle_ps=600
+guard_ps=300
+first_idle_ps=1000
+# idle before each code of the ends run, longer than either line at any corner
+ends_idle_ps=8000
 
 # One maximum step for the whole run. A breakpoint comb that held the step short only around
 # the pulses cost five times the points, because ngspice cuts the step after every breakpoint,
@@ -90,23 +89,20 @@ deck() {
     } > "$folder/run.sp"
 }
 
-# table NAME BITS SLICE CODES LONGEST_PS BODY: one slice of a line's codes, resting long
-# enough for the slice's last code
+# table FOLDER NAME BITS CODES IDLE CODE_AT BODY: a run of a line's codes, each with its own
+# idle time and code move (lists, ps)
 table() {
-    local name=$1 bits=$2 slice=$3 codes=$4 longest=$5 body=$6
-    local folder=$work/${name}_$slice stop last count idle
+    local folder=$1 name=$2 bits=$3 codes=$4 idle=$5 moves=$6 body=$7 stop
     mkdir -p "$folder"
-    last=$(echo "$codes" | awk '{ print $NF }')
-    count=$(( 1 << bits ))
-    idle=$(( (4 * longest + 6 * longest * (last + 1) / count) / 10 + 1000 ))
     cat > "$folder/plan.txt" <<END
 kind = table
 vdd = $vdd
 source_ohm = 100
 edge_ps = 50
-start_ps = 1000
+start_ps = 0
 idle_ps = $idle
-code_at_ps = $(( idle - 600 ))
+code_at_ps = $moves
+guard_ps = $guard_ps
 edges = 2
 spacing_ps = $spacing_ps
 bits = $bits
@@ -114,14 +110,56 @@ codes = $codes
 END
     "$bin/taprill_stimulus" "$folder/plan.txt" /dev/null "$folder/sources.spice" "$folder/sent.txt"
     stop=$(awk -F' = ' '$1 == "end_ps" { print $2 "p" }' "$folder/sent.txt")
-    deck "$folder" "$name slice $slice" "$body" 10p "$stop"
+    deck "$folder" "$name $(basename "$folder")" "$body" 10p "$stop"
 }
 
+simulate() {
+    printf '%s\n' "$@" | sed "s|^|$work/|" | xargs -P "$jobs" -n 1 "$root/benches/lane/simulate.sh"
+}
+measure() {
+    "$bin/taprill_measure" "$@"
+}
+value() {
+    awk -F' = ' -v key="$1" '$1 == key { print $2; found = 1 } END { if (!found) exit 1 }' "$2"
+}
+
+# Ends of both lines: codes 0 and full, resting long enough for any corner. Their delays size
+# each code's idle time in the slices.
+table "$work/dqs_ends" dqs 8 "0 255" "$first_idle_ps $ends_idle_ps" "$(( first_idle_ps - settle_ps )) $(( ends_idle_ps - settle_ps ))" line.cir
+table "$work/gate_ends" gate 9 "0 511" "$first_idle_ps $ends_idle_ps" "$(( first_idle_ps - settle_ps )) $(( ends_idle_ps - settle_ps ))" gate_line.cir
+simulate dqs_ends gate_ends
+for name in dqs gate; do
+    measure table $name "$work/${name}_ends/waves.txt" "$work/${name}_ends/plan.txt" > "$work/${name}_ends/table.txt"
+done
+
+# slice FOLDER NAME BITS CODES BODY: the codes of one slice, each code's idle time from the
+# longer edge of the ends, taken linear in the code, with 5% of the range and 100 ps to spare
+slice() {
+    local folder=$1 name=$2 bits=$3 codes=$4 body=$5 times
+    times=$(awk -F' = ' -v codes="$codes" -v count=$(( 1 << bits )) -v first=$first_idle_ps -v settle=$settle_ps \
+            -v guard=$guard_ps -v pulse=$spacing_ps -v name="$name" '
+        $1 == name "_rise_ps" { split($2, rise, " ") }
+        $1 == name "_fall_ps" { split($2, fall, " ") }
+        END {
+            low = rise[1] > fall[1] ? rise[1] : fall[1]
+            high = rise[2] > fall[2] ? rise[2] : fall[2]
+            n = split(codes, code, " ")
+            idle = first; move = first - settle
+            for (i = 2; i <= n; i++) {
+                longest = low + (high - low) * (code[i - 1] / (count - 1) + 0.05) + 100
+                at = longest - pulse + guard
+                if (at < 0) at = 0
+                idle = idle " " int(at + settle + 0.5); move = move " " int(at + 0.5)
+            }
+            print idle "|" move
+        }' "$work/${name}_ends/table.txt")
+    table "$folder" "$name" "$bits" "$codes" "${times%|*}" "${times#*|}" "$body"
+}
 for (( i = 0; i < dqs_slices; i++ )); do
-    table dqs 8 "$i" "$(slice_codes 0 255 $dqs_slices "$i")" $dqs_longest_ps line.cir
+    slice "$work/dqs_$i" dqs 8 "$(slice_codes 0 255 $dqs_slices "$i")" line.cir
 done
 for (( i = 0; i < gate_slices; i++ )); do
-    table gate 9 "$i" "$(slice_codes 0 511 $gate_slices "$i")" $gate_longest_ps gate_line.cir
+    slice "$work/gate_$i" gate 9 "$(slice_codes 0 511 $gate_slices "$i")" gate_line.cir
 done
 
 # Strobe latency: two reads of rank 0, the first at DQS code 0 and the second at full code,
@@ -188,16 +226,6 @@ awk -v vdd="$vdd" -v ui=$spacing_ps '
 comb "$work/burst/comb.spice" 2000:15000 1002000:15000 1020000:25000
 deck "$work/burst" "DQS line in bursts" burst.cir 10p 1052n 500p
 
-simulate() {
-    printf '%s\n' "$@" | sed "s|^|$work/|" | xargs -P "$jobs" -n 1 "$root/benches/lane/simulate.sh"
-}
-measure() {
-    "$bin/taprill_measure" "$@"
-}
-value() {
-    awk -F' = ' -v key="$1" '$1 == key { print $2; found = 1 } END { if (!found) exit 1 }' "$2"
-}
-
 # the slices and the latency run, longest first
 runs="latency"
 for (( i = gate_slices - 1; i >= 0; i-- )); do runs="$runs gate_$i"; done
@@ -211,10 +239,6 @@ for name in dqs gate; do
     for (( i = 0; i < slices; i++ )); do
         measure table $name "$work/${name}_$i/waves.txt" "$work/${name}_$i/plan.txt" > "$work/${name}_$i/table.txt"
         tables="$tables $work/${name}_$i/table.txt"
-        awk -F' = ' -v limit="$(value code_at_ps "$work/${name}_$i/plan.txt")" -v pulse=$spacing_ps \
-            '$1 ~ /_(rise|fall)_ps$/ { n = split($2, v, " "); for (k = 1; k <= n; k++) if (v[k] > limit + pulse - 300) bad = 1 }
-             END { exit bad }' "$work/${name}_$i/table.txt" \
-            || { echo "delay: ${name} slice $i: a pulse was still in the line when the code moved" >&2; exit 1; }
     done
     measure line $name $count $tables > "$work/$name.txt"
 done
@@ -259,7 +283,7 @@ figure dqs_code128_ps new_code_ps "$work/burst.txt"
 figure dqs_power_mw power_mw "$work/burst.txt"
 
 # CPU seconds and ngspice's own counts of every run
-for run in $runs burst; do
+for run in dqs_ends gate_ends $runs burst; do
     measure rusage "$run" "$work/$run/run.log"
     echo "cpu_${run}_s = $(cat "$work/$run/cpu_seconds")"
 done
