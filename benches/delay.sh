@@ -28,7 +28,10 @@ esac
 # slices of codes: one ngspice run each
 dqs_slices=4
 gate_slices=6
+# a pulse of one strobe UI through the DQS line, and the open pulse (one clk800 period)
+# through the gate line, which swallowed a 625 ps pulse near its full code at tt
 spacing_ps=625
+gate_spacing_ps=1250
 
 # Each code's pulse follows its move by settle_ps, and a code moves guard_ps after the last edge
 # of the code before has left the line. The first code of a run moves from the operating point.
@@ -92,7 +95,8 @@ deck() {
 # table FOLDER NAME BITS CODES IDLE CODE_AT BODY: a run of a line's codes, each with its own
 # idle time and code move (lists, ps)
 table() {
-    local folder=$1 name=$2 bits=$3 codes=$4 idle=$5 moves=$6 body=$7 stop
+    local folder=$1 name=$2 bits=$3 codes=$4 idle=$5 moves=$6 body=$7 stop pulse=$spacing_ps
+    [ "$name" != gate ] || pulse=$gate_spacing_ps
     mkdir -p "$folder"
     cat > "$folder/plan.txt" <<END
 kind = table
@@ -104,7 +108,7 @@ idle_ps = $idle
 code_at_ps = $moves
 guard_ps = $guard_ps
 edges = 2
-spacing_ps = $spacing_ps
+spacing_ps = $pulse
 bits = $bits
 codes = $codes
 END
@@ -135,9 +139,10 @@ done
 # slice FOLDER NAME BITS CODES BODY: the codes of one slice, each code's idle time from the
 # longer edge of the ends, taken linear in the code, with 5% of the range and 100 ps to spare
 slice() {
-    local folder=$1 name=$2 bits=$3 codes=$4 body=$5 times
+    local folder=$1 name=$2 bits=$3 codes=$4 body=$5 times pulse=$spacing_ps
+    [ "$name" != gate ] || pulse=$gate_spacing_ps
     times=$(awk -F' = ' -v codes="$codes" -v count=$(( 1 << bits )) -v first=$first_idle_ps -v settle=$settle_ps \
-            -v guard=$guard_ps -v pulse=$spacing_ps -v name="$name" '
+            -v guard=$guard_ps -v pulse=$pulse -v name="$name" '
         $1 == name "_rise_ps" { split($2, rise, " ") }
         $1 == name "_fall_ps" { split($2, fall, " ") }
         END {
