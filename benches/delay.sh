@@ -33,11 +33,13 @@ gate_slices=6
 spacing_ps=625
 gate_spacing_ps=1250
 
-# Each code's pulse follows its move by settle_ps, and a code moves guard_ps after the last edge
-# of the code before has left the line. The first code of a run moves from the operating point.
+# Each code's pulse follows its move by the settle time, and a code moves guard_ps after the last
+# edge of the code before has left the line. The first code of a run moves 400 ps after the
+# operating point. The gate code is loaded one clk800 period before the open pulse, as in the
+# gate, because at 600 ps the rise at the 255 to 256 carry came 30 ps early at tt.
 settle_ps=600
+gate_settle_ps=1250
 guard_ps=300
-first_idle_ps=1000
 # idle before each code of the ends run, longer than either line at any corner
 ends_idle_ps=8000
 
@@ -129,8 +131,8 @@ value() {
 
 # Ends of both lines: codes 0 and full, resting long enough for any corner. Their delays size
 # each code's idle time in the slices.
-table "$work/dqs_ends" dqs 8 "0 255" "$first_idle_ps $ends_idle_ps" "$(( first_idle_ps - settle_ps )) $(( ends_idle_ps - settle_ps ))" line.cir
-table "$work/gate_ends" gate 9 "0 511" "$first_idle_ps $ends_idle_ps" "$(( first_idle_ps - settle_ps )) $(( ends_idle_ps - settle_ps ))" gate_line.cir
+table "$work/dqs_ends" dqs 8 "0 255" "$(( settle_ps + 400 )) $ends_idle_ps" "400 $(( ends_idle_ps - settle_ps ))" line.cir
+table "$work/gate_ends" gate 9 "0 511" "$(( gate_settle_ps + 400 )) $ends_idle_ps" "400 $(( ends_idle_ps - gate_settle_ps ))" gate_line.cir
 simulate dqs_ends gate_ends
 for name in dqs gate; do
     measure table $name "$work/${name}_ends/waves.txt" "$work/${name}_ends/plan.txt" > "$work/${name}_ends/table.txt"
@@ -139,9 +141,9 @@ done
 # slice FOLDER NAME BITS CODES BODY: the codes of one slice, each code's idle time from the
 # longer edge of the ends, taken linear in the code, with 5% of the range and 100 ps to spare
 slice() {
-    local folder=$1 name=$2 bits=$3 codes=$4 body=$5 times pulse=$spacing_ps
-    [ "$name" != gate ] || pulse=$gate_spacing_ps
-    times=$(awk -F' = ' -v codes="$codes" -v count=$(( 1 << bits )) -v first=$first_idle_ps -v settle=$settle_ps \
+    local folder=$1 name=$2 bits=$3 codes=$4 body=$5 times pulse=$spacing_ps settle=$settle_ps
+    [ "$name" != gate ] || { pulse=$gate_spacing_ps; settle=$gate_settle_ps; }
+    times=$(awk -F' = ' -v codes="$codes" -v count=$(( 1 << bits )) -v first=$(( settle + 400 )) -v settle=$settle \
             -v guard=$guard_ps -v pulse=$pulse -v name="$name" '
         $1 == name "_rise_ps" { split($2, rise, " ") }
         $1 == name "_fall_ps" { split($2, fall, " ") }
