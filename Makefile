@@ -19,10 +19,10 @@ unit: build
 lane: build
 	signoff sim signoff/taprill.toml lane --corner tt
 
-# every code of both fine delay lines at one corner
+# every code of both fine delay lines at one corner, outside CI (5000 to 6000 CPU-s a corner)
 CORNER ?= tt
 delay: build
-	signoff sim signoff/taprill.toml delay --corner $(CORNER)
+	signoff sim benches/delay.toml delay --corner $(CORNER)
 
 # the blocks' shortest benches at the crossed corners, outside CI; table in doc/crossed_corners.rst
 CROSSED := slow_cold,fast_hot,slow_fast_passives,fast_slow_passives
