@@ -257,6 +257,6 @@ let v1 = -ii*v(vddr)[0]*1e9
 echo "idle_power_nw = $&v1"
 let v1 = -eb*v(vddr)[0]*1e12
 echo "burst_energy_pj = $&v1"
-rusage time
+rusage all
 .endc
 .end

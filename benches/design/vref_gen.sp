@@ -189,5 +189,6 @@ echo "settle_failed = $settle_failed"
 echo "carry_glitch_mv = $glitch"
 echo "select_overlap_max_v = $overlap"
 echo "zout_code0_kohm = $zout"
+rusage all
 .endc
 .end
