@@ -232,36 +232,58 @@ at typical, the row says so and the figure is not judged.
      - 1, 1
      - 1, 1
      - 1, 1
+   * - demux4, wrong bits of 40 a demux, rise and fall (word_errors_*)
+     - 0, every word captured
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - demux4, wclk pulses a demux (wclk_pulses_*)
+     - 7 (two words from each of three full bursts, one from the cut burst)
+     - 7, 7
+     - 7, 7
+     - 7, 7
+     - 7, 7
+   * - demux4, word clock's rise after the shift register has settled, ps (word_capture_margin_ps)
+     - above 0
+     - 206
+     - 146
+     - 218
+     - 114
 
 What the design decks showed
 ----------------------------
 
 At slow_cold the gate's window at the tightest switch is 0.137 tCK (171 ps), under
 the 0.15 tCK that the plan asks at every corner. The gate closes 381 ps after A's
-9th falling edge and opens 168 ps after open_late there, against 333 ps and 177 ps at
-slow_fast_passives, so with slow transistors and the low supply the close path is
-slower cold than hot. The receiver adds to it: its falling edge takes 271 ps against 247 ps
-for a rising edge, so A's last falling edge reaches the gate late and the 745 ps
-between A's last edge and B's edge -2 at the pads shrinks to 720 ps at the gate's
+9th falling edge and opens 168 ps after open_late there, against 333 ps and 177 ps
+at slow_fast_passives, so with slow transistors and the low supply the close path is
+slower cold than hot. The receiver adds to it: its falling edge takes 271 ps against
+247 ps for a rising edge, so A's last falling edge reaches the gate late and the 745
+ps between A's last edge and B's edge -2 at the pads shrinks to 720 ps at the gate's
 input. Counted from the pads the window would be 0.156 tCK. At the locked slow
 corner (125 C) the window is 0.19 tCK (Failure notes, strobe path), so that corner
-does not bound the gate. The gate was not mended here. We would propose the plan's other remedy, two
-gate latches used in turn, so that B's opening no longer waits for A's close. The
-close latency is 381 ps of the 549 ps that both latencies take at slow_cold, so this
-removes the larger term. Whatever the fix, gate_switch should then run at slow_cold
-as well as at the locked corners.
+does not bound the gate. The gate was not mended here. We would propose the plan's
+other remedy, two gate latches used in turn, so that B's opening no longer waits for
+A's close. The close latency is 381 ps of the 549 ps that both latencies take at
+slow_cold, so this removes the larger term. Whatever the fix, gate_switch should
+then run at slow_cold as well as at the locked corners.
 
-dq_term, vref_gen and dqs_rx met their limits at every crossing. dqs_rx keeps zero differential
-low over the whole input common-mode range, but at slow_cold its hysteresis all but
-disappears: the rising trip point is 9.5 mV and the falling one falls from 2.2 mV at
-0.75 VDDQ to 0.4 mV at VDDQ, so the receiver relies on its offset there rather than
-on hysteresis. Its supply current at fast_hot (1.34 mA) is above the 1.2 mA that
-the plan budgets at typical. The termination legs stay inside the spread of the
-locked corners, and the one-rank low level at slow_cold (0.556 x VDDQ) is close to
-the 0.559 of the locked slow corner. vref_gen's runs print the kit's warning that
-an rppd terminal is above its vmax, 3722, 756 and 240 times at slow_cold, fast_hot
-and slow_fast_passives and never at fast_slow_passives. The same deck was not run
-at tt here to see whether it warns there too.
+dq_term, vref_gen and dqs_rx met their limits at every crossing, and demux4 captured
+every word at every crossing. Its capture margin is smallest at fast_slow_passives
+(114 ps against 206 ps at slow_cold), because it is the difference of two delays
+that both shrink there (strobe edge to word clock 293 ps, to the settled register
+179 ps). dqs_rx keeps zero differential low over the whole input common-mode range,
+but at slow_cold its hysteresis all but disappears: the rising trip point is 9.5 mV
+and the falling one falls from 2.2 mV at 0.75 VDDQ to 0.4 mV at VDDQ, so the
+receiver relies on its offset there rather than on hysteresis. Its supply current at
+fast_hot (1.34 mA) is above the 1.2 mA that the plan budgets at typical. The
+termination legs stay inside the spread of the locked corners, and the one-rank low
+level at slow_cold (0.556 x VDDQ) is close to the 0.559 of the locked slow corner.
+vref_gen's runs print the kit's warning that an rppd terminal is above its vmax,
+3722, 756 and 240 times at slow_cold, fast_hot and slow_fast_passives and never at
+fast_slow_passives. The same deck was not run at tt here to see whether it warns
+there too.
 
 Run cost
 --------
@@ -299,11 +321,16 @@ seconds, time points and iterations.
      - 423, 4630, 16427
      - 358, 4211, 15167
      - 420, 5242, 19017
+   * - demux4
+     - 1109, 14376, 36330
+     - 281, 14140, 34841
+     - 330, 14051, 34781
+     - 251, 14599, 36708
 
 Not run
 -------
 
 The delay lines were not run at the crossed corners (their every-code bench costs
-about 2.5 CPU-hours a corner, and they are being redesigned), nor the lane. demux4
-and the gate's other design decks (gate.sp, gate_missing.sp) have no run at the
-crossings yet.
+about 2.5 CPU-hours a corner, and they are being redesigned), nor the lane. Of the
+gate's design decks only gate_switch.sp was run there, so gate.sp and
+gate_missing.sp (the missing-strobe case) have no figure at the crossings.
