@@ -78,13 +78,33 @@ flushes the register, and the lane bench holds frame_rst from power-up for 22 tC
 before its first read.
 
 **Delay bench far above its CPU plan (open).** Every code of both lines at a 20 ps
-maximum step costs 450 to 700 CPU-s for 43 to 64 codes, about 2.5 CPU-hours a corner
+maximum step cost 450 to 700 CPU-s for 43 to 64 codes, about 2.5 CPU-hours a corner
 against the 15 CPU-minutes of the plan. The line switches for most of each code's
 slot. Breakpoints every 10 to 40 ps cost five times the points, because ngspice cuts
 the step after each one, and leaving the step to ngspice moved delays by 30 to 45 ps
-and reversed a code. Each slice now rests only for its own longest delay. The bench
-runs by hand (``make delay CORNER=slow``) and is not part of CI until a cheaper
-scheme is found.
+and reversed a code. Each code now rests only for its own delay, sized from a first
+run of codes 0 and full, and the DQS table is loaded by the slicers' clocked devices
+alone (codes 0 and 255 within 0.01 ps of the whole pair). That brought both lines to
+5030 CPU-s at tt (``signoff sim signoff/taprill.toml delay --corner tt``, 2026-12-20,
+schematic, stopped at gate code 459, see below), 6.1 CPU-s a DQS code and 6.7 CPU-s a
+gate code. A window from a fresh operating point for each code costs more (416 to 532
+iterations an operating point against 590 for a whole 3 ns window), a 20 ps step reads
+delays 2 to 8 ps long against 10 ps (steps within 0.3 ps), and trtol=1 or gear
+integration moved delays by 5 and 28 ps. The bench runs by hand (``make delay
+CORNER=slow``) and is not part of CI, because its 5000 to 6000 CPU-s a corner do not
+fit beside the lane and model benches.
+
+**Gate line lost its pulse in the delay bench.** The tt delay bench drove the gate
+line with the DQS line's 625 ps pulse, which narrowed through gate codes 430 to 458
+and was lost at code 459. Cause: in the lane the gate line carries the 1.25 ns open
+pulse, and a 625 ps pulse is under what the line passes near full code. Fix: the
+gate tables use a 1.25 ns pulse (codes 510 and 511 pass at 4857 and 4869 ps).
+
+**Gate line carry reversed after a short settle.** With the code moved 600 ps before
+its pulse, the gate line's rising edge at 255 to 256 came 30.1 ps early at tt, and
+the first code of every slice read 20 to 40 ps low. Cause: after many bits change,
+the rising edge needs more than 600 ps to settle. Fix: the gate code moves 1250 ps
+before its pulse, as the gate loads it one tCK before the open tap (+7.0 ps step).
 
 **Latency run missed its first read.** With the first read at 6 tCK and frame_rst
 at 2 tCK, the gate passed nothing for the code-0 read, and the parser paired that
@@ -192,6 +212,42 @@ confirms the cause: the latency is 3.01 UI at code 0, the routine can only choos
 code 0, every bit is sampled about 0.5 UI late and 66 of 128 bits are wrong. The
 far-rank eye itself is open at slow (401 mV, 0.84 UI). Until the slow corner
 trains, its rows stand in ``signoff/pending``.
+
+**Three more DQS line designs missed both ends (open).** The design deck
+``benches/design/dqs_delay.sp`` (schematic, 5 ps step, loaded as in the lane, run by
+hand on 2026-12-20) gives the present line 1526 ps at slow code 0 and 1.62 ns of
+range at fast, 3.7 mW at tt full code and 105 ps between rise and fall at slow full
+code. Eight loaded nodes, each followed by a small restoring inverter, with
+cap_cmim units and a constant-gm bias, gave 776 ps at tt code 0 and lost the burst
+at slow full code. Cause: the restoring inverter costs as much as a loaded node,
+and the loaded node's fixed load (switch drains, the restoring gate, 32 off units,
+wire) stays near 30 fF. Sixteen cap_cmim-loaded nodes from a bias flat within 8%
+over the corners gave 1111 ps at slow code 0 and only 0.84 ns of range at fast.
+Cause: the slow-to-fast spread of the range (1.9 times) comes from the starved
+inverter's own switches, whose threshold is a larger share of the slow supply, so
+each waits for more of the previous node's ramp. Eight stages of the present cell
+with twice the units and 1.7 times the current gave 586 ps at fast code 0 and 2.0 ns
+of range at 5.0 mW, but lost the burst at slow full code (250 to 300 ps a node).
+In every variant that kept the burst at slow, slow code 0 over fast range stayed
+at about 0.94 or above, against the 0.45 the bit+2 rule needs, because each node
+must settle within half a DQS period at slow full code. The next design carries
+DQS as two half-rate signals toggled on the rising and the falling edges, each
+through its own line, recombined by an XOR, so that each node has a whole tCK.
+
+**Maximum step of the DQS design deck.** At a 10 ps step codes 0 and 255 moved by
+2.5 ps against 5 ps at tt. Fix: the deck runs at 5 ps, and its half-step check moves
+them by 0.67, 0.46 and 0.90 ps at tt, slow and fast.
+
+**Gate window under 0.15 tCK at slow transistors and -40 C (open).** The gate_switch
+design deck at the crossed corner slow_cold (``benches/crossed_decks.sh gate_switch
+slow_cold``, 2026-12-20, schematic) gives a window of 0.137 tCK at the far-to-near
+switch. The gate closes 381 ps after the 9th falling edge and opens 168 ps after
+open_late, against 333 and 177 ps with the same transistors at 125 C. Cause: the
+close path is slower cold than hot at the low supply, and the receiver's falling
+edge (271 ps against 247 ps rising) brings A's last edge late to the gate. The
+locked slow corner (0.19 tCK) therefore does not bound the gate. Not mended; the
+fix to try is two gate latches used in turn, so that B's opening does not wait for
+A's close.
 
 **DQS line not monotonic with scaled LSB capacitors.** A line with smaller
 capacitors for bits 2 to 0 reversed at every carry into bit 3 (127 to 128 moved
