@@ -1,7 +1,12 @@
 #!/usr/bin/env bash
-# Lane bench at one corner: block characterisation, reference codes, then the transistor lane.
+# Model and lane benches at one corner: block characterisation, the link model, then the transistor lane.
 set -euo pipefail
 
+mode=${1:-}
+case $mode in
+    model | lane) ;;
+    *) echo "usage: benches/lane.sh model|lane" >&2; exit 2 ;;
+esac
 : "${SIGNOFF_DIR:?the lane runs under signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 root=$(pwd)
 bin=$root/build/cmake/bin
@@ -12,7 +17,7 @@ vdd=$SIGNOFF_VDD
 vddq=$SIGNOFF_VDDQ
 jobs=${LANE_JOBS:-3}
 
-for tool in taprill_stimulus taprill_codes taprill_measure; do
+for tool in taprill_stimulus taprill_codes taprill_measure taprill_link taprill_agreement; do
     [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing, run make build first" >&2; exit 1; }
 done
 
@@ -70,9 +75,10 @@ prepare() {
         echo ".include \"$folder/sources.spice\""
         echo ".param dram_legs=$legs"
         echo ".option klu"
-        awk -v step="$step" -v maxstep="$maxstep" -v stop="$stop" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" '
+        awk -v step="$step" -v maxstep="$maxstep" -v stop="$stop" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" -v load="$lane/ctle_load.inc" '
             $0 == "@RX_TOP@" { print "xrx dq_pad dqs_t_pad dqs_c_pad"; while ((getline line < ports) > 0) print line; next }
             $0 == "@SUPPLIES@" { while ((getline line < supplies) > 0) print line; next }
+            $0 == "@CTLE_LOAD@" { while ((getline line < load) > 0) print line; next }
             { gsub("@STEP@", step); gsub("@MAXSTEP@", maxstep); gsub("@TSTOP@", stop); print }' "$lane/$template"
         echo ".end"
     } > "$folder/run.sp"
@@ -106,6 +112,18 @@ END
 }
 front_plan 10 > "$work/front.plan"
 echo "vref_code = 39" > "$work/front.codes"
+
+# one DIMM in slot 0 with slot 1 empty, its odt_one leg on as the logic sets it in 1D1R
+plan_head > "$work/front_one.plan"
+cat >> "$work/front_one.plan" <<END
+start_tck = 12
+reads = 7
+gap_tck = 10
+rank_order = 0
+flyby_ps = 0
+odt_one = 1
+controller_buses = 0
+END
 
 # the gate alone: open_early latency, its strobe path and the first-edge trim at codes 0, 8 and 15.
 # The preamble comes 3 tCK after open_early: the gate delay line at code 0 and the enable
@@ -188,12 +206,13 @@ END
 # control seldom limits the step in these decks, so a delay line's timing follows the maximum step
 # (15 ps moved the DQS line by 4 ps at code 0, 20 ps the lane's sampling by 7 ps), and those runs stay as they were.
 prepare front front.cir 10p 20p "$work/front.plan" "$work/front.codes"
+prepare front_one front_one.cir 10p 20p "$work/front_one.plan" "$work/front.codes"
 prepare gate gate.cir 10p 15p "$work/gate.plan" "$work/gate.codes"
 prepare line line.cir 10p 10p "$work/line.plan" "$work/front.codes"
 prepare fine fine.cir 20p 20p "$work/fine.plan" "$work/front.codes"
 prepare slicer slicer.cir 10p 10p "$work/slicer.plan" "$work/front.codes"
 prepare vref vref.cir 10p 10p "$work/vref.plan" "$work/front.codes"
-simulate gate line fine front slicer vref
+simulate gate line fine front front_one slicer vref
 
 {
     echo "tck_ps = $tck_ps"
@@ -230,7 +249,53 @@ if [ "$gap" != 10 ]; then
     fi
 fi
 
-# the whole transistor lane with the codes found
+# pulse responses of both channels, fitted at the CTLE output
+measure pulse two_dimm "$work/front/waves.txt" "$work/front/sent.txt" > "$work/pulse_two_dimm.txt"
+measure pulse one_dimm "$work/front_one/waves.txt" "$work/front_one/sent.txt" > "$work/pulse_one_dimm.txt"
+characterisation=$work/characterisation_$corner.txt
+{
+    echo "# Characterisation at $corner, written by benches/lane.sh $mode from its block runs (schematic)"
+    echo "# run of $(date -u '+%Y-%m-%d %H:%M') UTC at commit $(git -C "$root" rev-parse --short HEAD 2> /dev/null || echo unknown)"
+    cat "$work/characterisation.txt" "$work/pulse_two_dimm.txt" "$work/pulse_one_dimm.txt"
+} > "$characterisation"
+
+# the Verilated logic trained on the model in every mode case
+"$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl codes="$work/logic_codes.txt" > "$work/model.txt" 2> "$work/model.log" || {
+    cat "$work/model.log" >&2
+    exit 1
+}
+# The lane prints the model's figures under model_, apart from its own errors and gap.
+if [ "$mode" = model ]; then
+    sed 's/^cpu_s = /cpu_model_s = /' "$work/model.txt"
+else
+    sed 's/^/model_/' "$work/model.txt"
+fi
+
+runs="$fronts front_one gate line fine slicer vref"
+cpu_report() {
+    local blocks=0 cpu run
+    for run in $runs; do
+        cpu=$(cat "$work/$run/cpu_seconds")
+        echo "cpu_${run}_s = $cpu"
+        measure rusage "$run" "$work/$run/run.log"
+        [ "$run" = lane ] || blocks=$(awk -v a="$blocks" -v b="$cpu" 'BEGIN { print a + b }')
+    done
+    echo "cpu_blocks_s = $blocks"
+    times > "$work/times.txt"
+    awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"
+}
+reference_codes() {
+    grep -E '^(vref_code|trim_rise|trim_fall|gap_tck|guard_raised|delta_tck|cpt|rank[0-9]_(coarse|gate_code|dqs_code|first_code|gate_margin_ps|bit0_idle_ps|bit0_alt_ps)) ' "$1" \
+        | sed "s/^/$2/"
+}
+if [ "$mode" = model ]; then
+    reference_codes "$work/codes.txt" reference_code_
+    cpu_report
+    exit 0
+fi
+
+# the whole transistor lane with the codes the logic found on the model
+gap=$(value gap_tck "$work/logic_codes.txt")
 plan_head > "$work/lane.plan"
 cat >> "$work/lane.plan" <<END
 start_tck = 24
@@ -241,22 +306,15 @@ gap_tck = $gap
 rank_order = 0 1
 flyby_ps = $flyby_ps
 END
-prepare lane lane.cir 10p 10p "$work/lane.plan" "$work/codes.txt"
+prepare lane lane.cir 10p 10p "$work/lane.plan" "$work/logic_codes.txt"
 simulate lane
-measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/codes.txt" "$work/characterisation.txt" > "$work/figures.txt"
+measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/logic_codes.txt" "$work/characterisation.txt" > "$work/figures.txt"
+"$bin/taprill_agreement" "$characterisation" "$work/lane/sent.txt" "$work/figures.txt" > "$work/agreement.txt"
 
-# figures, the codes used and the CPU time of every run
-cat "$work/figures.txt"
-grep -E '^(vref_code|trim_rise|trim_fall|gap_tck|guard_raised|delta_tck|cpt|rank[0-9]_(coarse|gate_code|dqs_code|first_code|gate_margin_ps|bit0_idle_ps|bit0_alt_ps)) ' "$work/codes.txt" \
-    | sed 's/^/code_/'
-blocks=0
-for run in $fronts gate line fine slicer vref lane; do
-    cpu=$(cat "$work/$run/cpu_seconds")
-    echo "cpu_${run}_s = $cpu"
-    measure rusage "$run" "$work/$run/run.log"
-    [ "$run" = lane ] || blocks=$(awk -v a="$blocks" -v b="$cpu" 'BEGIN { print a + b }')
-done
-echo "cpu_blocks_s = $blocks"
-times > "$work/times.txt"
-awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"
+# figures, the codes used beside the reference routine's, and the CPU time of every run
+cat "$work/figures.txt" "$work/agreement.txt"
+reference_codes "$work/logic_codes.txt" code_
+reference_codes "$work/codes.txt" reference_code_
+runs="$runs lane"
+cpu_report
 awk -F' = ' -v cpu="$(cat "$work/lane/cpu_seconds")" '$1 == "end_ps" { printf "lane_ui = %.0f\nlane_cpu_s_per_ui = %.2f\n", $2 / 625, cpu / ($2 / 625) }' "$work/lane/sent.txt"

@@ -148,3 +148,21 @@ x_stub1a slot1t slot1c s1t s1c board_pair_cell len={board_length_stub1/3}
 x_stub1b s1t s1c s2t s2c board_pair_cell len={board_length_stub1/3}
 x_stub1c s2t s2c dram1_t dram1_c board_pair_cell len={board_length_stub1/3}
 .ends board_dqs
+
+* DQ route with one DIMM in slot 0; slot 1 is empty, so the trace between the slots ends open
+.subckt board_dq_one ctrl dram0
+c_pad_ctrl ctrl 0 200f                      ; controller pad
+c_pad_dram0 dram0 0 250f                    ; DRAM pad, rank 0
+
+* controller to slot 0
+x_main1 ctrl n1 board_cell len={board_length_main/4}
+x_main2 n1 n2 board_cell len={board_length_main/4}
+x_main3 n2 n3 board_cell len={board_length_main/4}
+x_main4 n3 slot0 board_cell len={board_length_main/4}
+
+* slot 0 to the empty slot 1
+x_slots slot0 slot1 board_cell len={board_length_slots}
+
+* stub, slot to DRAM pad
+x_stub0 slot0 dram0 board_cell len={board_length_stub0}
+.ends board_dq_one

@@ -4,19 +4,17 @@ v_ref vdd_ref 0 {vddq}
 v_term vddq 0 {vddq}
 v_dram vddq_dram 0 {vddq}
 
-* controller front end; the slicers rest in precharge as loads, the gate is its input load
+* controller front end; the gate is its input load
 xdq_term dq_pad odt_en odt_one vddq vdd 0 dq_term
 xvref vref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vdd_ref vdd 0 vref_gen
 xctle dq_pad vref cal_en ctle_p ctle_n vdd 0 ctle
-xslicer_pair ctle_p ctle_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rise_q rise_qb fall_q fall_qb vdd 0 slicer_pair
 xdqs_term_t dqs_t_pad odt_en odt_one vddq vdd 0 dqs_term
 xdqs_term_c dqs_c_pad odt_en odt_one vddq vdd 0 dqs_term
 xdqs_rx dqs_t_pad dqs_c_pad dqs_rx vdd 0 dqs_rx
 c_gate_input dqs_rx 0 {load_gate_dqs_in}
 cw_dq dq_pad 0 20f
-cw_ctle_p ctle_p 0 8f
-cw_ctle_n ctle_n 0 8f
 cw_dqs_rx dqs_rx 0 4f
+@CTLE_LOAD@
 
 * board and DRAMs
 xboard dq_pad dram0_dq dram1_dq board_dq
@@ -42,5 +40,5 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 let dq = v(dq_pad)
-wrdata waves.txt dq ctle_p ctle_n dqs_rx
+wrdata waves.txt dq vref ctle_p ctle_n dqs_rx
 .endc

@@ -498,7 +498,7 @@ Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& co
     for (const auto& read : run.reads)
         far = std::max(far, read.rank);
     std::vector<EyeBit> far_bits;
-    std::map<int, std::vector<EyeBit>> data_bits;
+    std::map<int, std::vector<EyeBit>> data_bits, rank_bits;
     std::map<int, std::vector<double>> bit0, bit1, data, latency, path;
     std::vector<double> idle_bit0;
     for (std::size_t i = 0; i < count; ++i) {
@@ -551,6 +551,8 @@ Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& co
                 path[read.rank].push_back(t - nearest);
         }
 
+        for (int k = 0; k < 16; ++k)
+            rank_bits[read.rank].push_back({start + k * ui, read.bits[k]});
         if (read.rank == far && far > 0)
             for (int k = 0; k < 16; ++k)
                 far_bits.push_back({start + k * ui, read.bits[k]});
@@ -587,6 +589,7 @@ Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& co
     bool closed = false;
     for (const auto& [rank, phases] : data) {
         const std::string prefix = "rank" + std::to_string(rank) + "_";
+        out.set(prefix + "eye_mv", eye_opening(diff, rank_bits[rank], ui).height * 1e3);
         out.set(prefix + "bit0_phase_ui", mean(bit0[rank]));
         out.set(prefix + "bit1_phase_ui", mean(bit1[rank]));
         out.set(prefix + "data_phase_ui", mean(phases));

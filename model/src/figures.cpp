@@ -95,52 +95,130 @@ double bathtub_width_ui(const std::vector<std::vector<double>>& bathtub, double 
     return narrowest;
 }
 
+namespace {
+
+struct Placed {
+    const PulseResponse* pulse;
+    SentRead read;
+};
+
+// slicer input of the two-DIMM channel over the reads, and each rank's bits on its own grid
+std::map<int, double> eyes_of(const LinkParameters& parameters, const std::vector<SentRead>& reads, const std::vector<int>& ranks)
+{
+    const double ui = parameters.measured.tck_ps / 2;
+    const auto& channel = parameters.two_dimm;
+    if (reads.empty())
+        throw std::runtime_error("no reads to build a model eye from");
+    std::vector<Placed> placed;
+    for (const auto& read : reads) {
+        if (read.rank < 0 || read.rank > 1)
+            throw std::runtime_error("the two-DIMM channel has rank 0 (near) and rank 1 (far) only, not rank " + std::to_string(read.rank));
+        if (read.bits.size() != 16)
+            throw std::runtime_error("a read needs 16 bits");
+        placed.push_back({read.rank == 0 ? &channel.near : &channel.far, read});
+    }
+    auto level = [&](double t) {
+        double v = channel.one_mv;
+        for (const auto& burst : placed)
+            for (int k = 0; k < 16; ++k)
+                if (!burst.read.bits[k])
+                    v -= burst.pulse->at(t - burst.read.edge0_ps - k * ui);
+        return v;
+    };
+
+    Waveform wave{"model", {}, {}};
+    double begin = placed.front().read.edge0_ps, end = begin;
+    for (const auto& burst : placed) {
+        begin = std::min(begin, burst.read.edge0_ps);
+        end = std::max(end, burst.read.edge0_ps + 16 * ui + burst.pulse->start_ps + burst.pulse->span_ps());
+    }
+    for (double t = begin; t <= end; t += ui / 64) {
+        wave.time.push_back(t * 1e-12);
+        wave.value.push_back(level(t) * 1e-3);
+    }
+    const double mid = 0.5 * (*std::max_element(wave.value.begin(), wave.value.end()) + *std::min_element(wave.value.begin(), wave.value.end()));
+
+    std::map<int, double> out;
+    for (int rank : ranks) {
+        std::vector<EyeBit> bits;
+        for (const auto& burst : placed) {
+            if (burst.read.rank != rank)
+                continue;
+            const double guess = (burst.read.edge0_ps + burst.pulse->start_ps) * 1e-12;
+            const auto found = crossings(wave, mid, Edge::both, guess + 0.5 * ui * 1e-12, guess + 15.5 * ui * 1e-12);
+            const double start = fit_grid(found, guess, ui * 1e-12);
+            for (int k = 0; k < 16; ++k)
+                bits.push_back({start + k * ui * 1e-12, burst.read.bits[k]});
+        }
+        if (bits.empty())
+            throw std::runtime_error("rank " + std::to_string(rank) + " has no read");
+        out[rank] = eye_opening(wave, bits, ui * 1e-12).height * 1e3;
+    }
+    return out;
+}
+
+}  // namespace
+
 double model_eye_mv(const LinkParameters& parameters, int gap_tck, int start_tck, int reads)
 {
-    const double tck = parameters.measured.tck_ps, ui = tck / 2;
-    const auto& channel = parameters.two_dimm;
-    struct Sent {
-        int rank;
-        double edge0;
-        std::vector<int> bits;
-    };
-    std::vector<Sent> sent;
+    const double tck = parameters.measured.tck_ps;
+    std::vector<SentRead> sent;
     Prbs7 prbs;
     for (int i = 0; i < reads; ++i) {
         const int rank = i % 2;
         const double command = (start_tck + i * gap_tck) * tck;
         sent.push_back({rank, command + parameters.dram_edge0_ps[rank], prbs.take(16)});
     }
-    auto level = [&](double t) {
-        double v = channel.one_mv;
-        for (const auto& burst : sent) {
-            const auto& pulse = burst.rank == 0 ? channel.near : channel.far;
-            for (int k = 0; k < 16; ++k)
-                if (!burst.bits[k])
-                    v -= pulse.at(t - burst.edge0 - k * ui);
-        }
-        return v;
-    };
+    return eyes_of(parameters, sent, {1}).at(1);
+}
 
-    // the far rank's bits on a grid fitted to its own transitions, as the lane measures them
-    Waveform wave{"model", {}, {}};
-    const double begin = sent.front().edge0, end = sent.back().edge0 + 16 * ui + channel.far.start_ps + channel.far.span_ps();
-    for (double t = begin; t <= end; t += ui / 64) {
-        wave.time.push_back(t * 1e-12);
-        wave.value.push_back(level(t) * 1e-3);
+std::vector<SentRead> sent_reads(const Record& sent)
+{
+    const int count = static_cast<int>(sent.number("bursts"));
+    if (count < 1)
+        throw std::runtime_error(sent.origin() + ": no bursts");
+    std::vector<SentRead> reads;
+    for (int i = 0; i < count; ++i) {
+        const std::string prefix = "burst" + std::to_string(i) + "_";
+        SentRead read;
+        read.rank = static_cast<int>(sent.number(prefix + "rank"));
+        read.edge0_ps = sent.number(prefix + "edge0_ps");
+        for (double bit : sent.numbers(prefix + "bits", 16))
+            read.bits.push_back(bit != 0);
+        reads.push_back(read);
     }
-    std::vector<EyeBit> bits;
-    for (const auto& burst : sent) {
-        if (burst.rank != 1)
-            continue;
-        const double guess = (burst.edge0 + channel.far.start_ps) * 1e-12;
-        const double mid = 0.5 * (*std::max_element(wave.value.begin(), wave.value.end()) + *std::min_element(wave.value.begin(), wave.value.end()));
-        const auto found = crossings(wave, mid, Edge::both, guess + 0.5 * ui * 1e-12, guess + 15.5 * ui * 1e-12);
-        const double start = fit_grid(found, guess, ui * 1e-12);
-        for (int k = 0; k < 16; ++k)
-            bits.push_back({start + k * ui * 1e-12, burst.bits[k]});
+    return reads;
+}
+
+std::map<int, double> model_eyes_mv(const LinkParameters& parameters, const std::vector<SentRead>& reads)
+{
+    std::vector<int> ranks;
+    for (const auto& read : reads)
+        if (std::find(ranks.begin(), ranks.end(), read.rank) == ranks.end())
+            ranks.push_back(read.rank);
+    std::sort(ranks.begin(), ranks.end());
+    return eyes_of(parameters, reads, ranks);
+}
+
+EyeAgreement eye_agreement(const std::map<int, double>& model_mv, const std::map<int, double>& lane_mv)
+{
+    if (model_mv.empty() || model_mv.size() != lane_mv.size())
+        throw std::runtime_error("the model and the lane must give an eye for the same ranks");
+    EyeAgreement out;
+    for (const auto& [rank, lane] : lane_mv) {
+        const auto model = model_mv.find(rank);
+        if (model == model_mv.end())
+            throw std::runtime_error("the model gives no eye for rank " + std::to_string(rank));
+        if (!(lane > 0) || !std::isfinite(lane) || !std::isfinite(model->second))
+            throw std::runtime_error("rank " + std::to_string(rank) + ": the lane's eye is closed or not a number, so no error can be taken against it");
+        const double error = 100 * std::fabs(model->second - lane) / lane;
+        out.error_pct[rank] = error;
+        if (out.worst_rank < 0 || error > out.worst_pct) {
+            out.worst_pct = error;
+            out.worst_rank = rank;
+        }
     }
-    return eye_opening(wave, bits, ui * 1e-12).height * 1e3;
+    return out;
 }
 
 }  // namespace taprill

@@ -1,9 +1,11 @@
 // Figures of a model run: the codes found, the bathtub margin and the model eye.
 #pragma once
 
+#include <map>
 #include <vector>
 
 #include "taprill/link.hpp"
+#include "taprill/record.hpp"
 #include "taprill/reference.hpp"
 
 namespace taprill {
@@ -21,5 +23,27 @@ double bathtub_width_ui(const std::vector<std::vector<double>>& bathtub, double 
 // reads from start_tck alternating rank 0 and rank 1 of the two-DIMM channel at gap_tck, PRBS7 from
 // its all-ones state, no noise.
 double model_eye_mv(const LinkParameters& parameters, int gap_tck, int start_tck = 20, int reads = 8);
+
+// A read as the lane bench sent it: rank, data edge 0 leaving the DRAM (ps) and its 16 bits.
+struct SentRead {
+    int rank = 0;
+    double edge0_ps = 0;
+    std::vector<int> bits;
+};
+
+// The reads of a lane run's sent record (burst<i>_rank, _edge0_ps, _bits).
+std::vector<SentRead> sent_reads(const Record& sent);
+
+// Eye height (mV) of each rank at the slicer input on the given reads of the two-DIMM channel,
+// every bit of each burst on a grid fitted to its own transitions, no noise.
+std::map<int, double> model_eyes_mv(const LinkParameters& parameters, const std::vector<SentRead>& reads);
+
+// Model eye against the lane's, rank by rank: 100 |model - lane| / lane, and the worst rank.
+struct EyeAgreement {
+    std::map<int, double> error_pct;
+    double worst_pct = 0;
+    int worst_rank = -1;
+};
+EyeAgreement eye_agreement(const std::map<int, double>& model_mv, const std::map<int, double>& lane_mv);
 
 }  // namespace taprill
