@@ -260,7 +260,7 @@ characterisation=$work/characterisation_$corner.txt
 } > "$characterisation"
 
 # the Verilated logic trained on the model in every mode case
-"$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl codes="$work/logic_codes.txt" > "$work/model.txt" 2> "$work/model.log" || {
+"$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl > "$work/model.txt" 2> "$work/model.log" || {
     cat "$work/model.log" >&2
     exit 1
 }
@@ -293,6 +293,17 @@ if [ "$mode" = model ]; then
     cpu_report
     exit 0
 fi
+
+# The mode table puts the ranks 0.9 ns apart, the board a little less or more, so the codes for
+# the lane come from a 2D1R1R case at the spread of the front-end run.
+spread=$(awk -F' = ' '$1 ~ /^rank[01]_edge_ps$/ { split($2, edges, " "); first[$1] = edges[1] }
+    END { print first["rank1_edge_ps"] - first["rank0_edge_ps"] }' "$characterisation")
+"$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl cases=2D1R1R spread_ps="$spread" codes="$work/logic_codes.txt" \
+    > "$work/lane_case.txt" 2> "$work/lane_case.log" || {
+    cat "$work/lane_case.log" >&2
+    exit 1
+}
+echo "model_lane_spread_ps = $spread"
 
 # the whole transistor lane with the codes the logic found on the model
 gap=$(value gap_tck "$work/logic_codes.txt")

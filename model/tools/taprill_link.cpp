@@ -107,7 +107,7 @@ int main(int argc, char** argv)
         options.bathtub_bits = bathtub_bits;
         double train_us = 0, margin = 1, eye = 0;
         long errors = 0, case_bits = -1;
-        int gap_over = 0, cases = 0;
+        int gap_over = 0, cases = 0, untrained = 0;
         bool have_lane_codes = false;
         Codes lane_codes;
         for (const auto& name : names) {
@@ -129,6 +129,7 @@ int main(int argc, char** argv)
                       << prefix << "switch_hits = " << result.switch_hits << '\n';
             train_us = std::max(train_us, result.train_us);
             if (!result.trained) {
+                ++untrained;
                 errors += options.bits;
                 case_bits = 0;
                 margin = 0;
@@ -159,10 +160,15 @@ int main(int argc, char** argv)
                   << " sampled bits of each case with Gaussian noise of " << parameters.noise_mv << " mV and jitter of "
                   << parameters.jitter_ps << " ps rms assumed; zero errors in " << std::max(0L, case_bits)
                   << " bits is no measured error rate\n";
+        // A case that never trained has no training time or gap, so neither figure is printed
+        // rather than the worst of the cases that did.
         std::cout << "logic_rtl = " << (logic_name == "rtl" ? 1 : 0) << '\n'
-                  << "train_us = " << train_us << '\n'
-                  << "gap_over_base_tck = " << gap_over << '\n'
-                  << "errors = " << errors << '\n'
+                  << "untrained_cases = " << untrained << '\n';
+        if (untrained == 0)
+            std::cout << "train_us = " << train_us << '\n' << "gap_over_base_tck = " << gap_over << '\n';
+        else
+            std::cerr << "taprill_link: " << untrained << " case(s) did not train, so train_us and gap_over_base_tck are not given\n";
+        std::cout << "errors = " << errors << '\n'
                   << "case_bits = " << std::max(0L, case_bits) << '\n'
                   << "cases = " << cases << '\n'
                   << "margin_ui = " << margin << '\n'
