@@ -193,7 +193,8 @@ Record analyse_pulse(const WaveTable& waves, const Record& sent, const std::stri
     // The two-DIMM run also gives the keys both channels share; the one-DIMM run keeps its
     // own VREF, to which the model refers its 1 level.
     Record out;
-    const double vref = vref_wave.at(0.5 * (plan.from_ps + plan.to_ps) * ps);
+    // VREF ripples with the CTLE's input kickback, so its mean over the fitted window is taken
+    const double vref = integral(vref_wave, plan.from_ps * ps, plan.to_ps * ps) / ((plan.to_ps - plan.from_ps) * ps);
     const bool shared = channel == "two_dimm";
     if (shared) {
         out.set("cl_tck", sent.number("cl_tck"));

@@ -129,8 +129,12 @@ TEST_CASE("front-end run to model keys: responses by stub, gain, DRAM edges")
     const auto pad = waves(sent, {{0.6, 300, 0.04}, {0.4, 700, 0.08}}, 1.2);
     std::ostringstream text;
     text << std::setprecision(12) << "time dq ctle_p ctle_n vref\n";
-    for (std::size_t i = 0; i < slicer.time.size(); i += 2)
-        text << slicer.time[i] << ' ' << pad.value[i] << ' ' << 0.9 + slicer.value[i] / 2 << ' ' << 0.9 - slicer.value[i] / 2 << " 0.95\n";
+    for (std::size_t i = 0; i < slicer.time.size(); i += 2) {
+        // VREF ripples by 40 mV either side of 0.95 V with a 2 ns period
+        const double ripple = std::fmod(slicer.time[i], 2e-9) < 1e-9 ? 0.04 : -0.04;
+        text << slicer.time[i] << ' ' << pad.value[i] << ' ' << 0.9 + slicer.value[i] / 2 << ' ' << 0.9 - slicer.value[i] / 2 << ' '
+             << 0.95 + ripple << '\n';
+    }
     const std::string table = text.str();
     std::string record = "tck_ps = 1250\ncl_tck = 8\nbursts = " + std::to_string(sent.size()) + "\n";
     for (std::size_t i = 0; i < sent.size(); ++i) {
@@ -144,7 +148,7 @@ TEST_CASE("front-end run to model keys: responses by stub, gain, DRAM edges")
     const auto keys = taprill::analyse_pulse(taprill::WaveTable::parse(table, "front"), taprill::Record::parse(record, "sent"), "two_dimm");
     CHECK_NEAR(keys.number("ctle_gain"), 0.5, 0.02);
     CHECK_NEAR(keys.number("pulse_two_dimm_one_mv"), 250, 2);
-    CHECK_NEAR(keys.number("pulse_vref_v"), 0.95, 1e-9);
+    CHECK_NEAR(keys.number("pulse_vref_v"), 0.95, 0.003);
     CHECK_NEAR(keys.number("rank1_dram_edge0_ps"), 11250, 1e-6);
     CHECK(keys.numbers("pulse_two_dimm_far_mv").size() == 128);
     CHECK(keys.number("pulse_two_dimm_far_start_ps") > keys.number("pulse_two_dimm_near_start_ps") + 300);

@@ -15,7 +15,7 @@ std::string root = ".";
 
 LinkParameters typical()
 {
-    return LinkParameters::from(Record::read(root + "/tests/cases/characterisation_tt.txt"));
+    return LinkParameters::from(Record::read(root + "/tests/cases/synthetic_tt.txt"));
 }
 
 CaseResult stand_in_case(const LinkParameters& parameters, const std::string& name, const CaseOptions& options)
@@ -115,10 +115,10 @@ TEST_CASE("parameters: noise assumed when absent, pulses required")
 {
     const auto parameters = typical();
     CHECK(parameters.noise_assumed && parameters.noise_mv > 0);
-    auto text = Record::read(root + "/tests/cases/characterisation_tt.txt").text();
+    auto text = Record::read(root + "/tests/cases/synthetic_tt.txt").text();
     text.replace(text.find("pulse_two_dimm_far_mv"), 21, "pulse_two_dimm_fra_mv");
     CHECK_THROWS(LinkParameters::from(Record::parse(text, "garbled")), "no entry pulse_two_dimm_far_mv");
-    auto bare = Record::read(root + "/tests/cases/characterisation_tt.txt").text();
+    auto bare = Record::read(root + "/tests/cases/synthetic_tt.txt").text();
     bare.replace(bare.find("pulse_step_ps"), 13, "pulse_stop_ps");
     CHECK_THROWS(LinkParameters::from(Record::parse(bare, "bare")), "no pulse responses");
 }

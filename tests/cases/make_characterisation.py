@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Synthetic characterisation files for the three corners, until the lane's block runs supply real ones."""
+"""Synthetic characterisation files: the model's unit tests read synthetic_tt.txt, and the logic bench
+reads characterisation_CORNER.txt for each corner that benches/lane.sh has not yet run."""
 import math
 import pathlib
 
@@ -113,8 +114,15 @@ def corner(name, c):
               f"pulse_one_dimm_one_mv = {gain * (0.99 * vddq - vref_fit) * 1000:.3f}",
               f"pulse_one_dimm_near_start_ps = {flight[0] + 50 - 100}",
               f"pulse_one_dimm_near_mv = {numbers(one)}"]
-    (HERE / f"characterisation_{name}.txt").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    if name == "tt":
+        (HERE / "synthetic_tt.txt").write_text(text)
+    if name not in MEASURED:
+        (HERE / f"characterisation_{name}.txt").write_text(text)
 
+
+# corners whose characterisation_CORNER.txt comes from the block runs of benches/lane.sh
+MEASURED = {"tt"}
 
 for corner_name, values in CORNERS.items():
     corner(corner_name, values)
