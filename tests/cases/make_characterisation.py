@@ -122,7 +122,7 @@ def corner(name, c):
 
 
 # corners whose characterisation_CORNER.txt comes from the block runs of benches/lane.sh
-MEASURED = {"tt"}
+MEASURED = {"tt", "fast"}
 
 for corner_name, values in CORNERS.items():
     corner(corner_name, values)
