@@ -205,6 +205,8 @@ END
 # Maximum steps, each checked at tt against the same deck at its old step. The truncation-error
 # control seldom limits the step in these decks, so a delay line's timing follows the maximum step
 # (15 ps moved the DQS line by 4 ps at code 0, 20 ps the lane's sampling by 7 ps), and those runs stay as they were.
+# Against 10 ps, the front-end runs' 20 ps moved no fitted pulse tap by more than 1.8 mV (0.3% of
+# its peak) and the CTLE gain by 0.0002 at tt.
 prepare front front.cir 10p 20p "$work/front.plan" "$work/front.codes"
 prepare front_one front_one.cir 10p 20p "$work/front_one.plan" "$work/front.codes"
 prepare gate gate.cir 10p 15p "$work/gate.plan" "$work/gate.codes"
