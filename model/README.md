@@ -82,8 +82,9 @@ keys of `taprill_codes`, so the lane bench can run with them.
 
 | figure | meaning |
 |---|---|
-| `train_us` | link time of training, worst case |
-| `gap_over_base_tck` | trained gap over tCCD, worst case |
+| `untrained_cases` | cases whose training failed |
+| `train_us` | link time of training, worst case, given only when every case trained |
+| `gap_over_base_tck` | trained gap over tCCD, worst case, given only when every case trained |
 | `errors` | wrong or missing bits over every case; a case that fails to train counts all its bits |
 | `case_bits` | fewest bits compared in a case |
 | `cases` | cases that trained and ran |
@@ -104,8 +105,20 @@ its figures say nothing about the logic.
 
 `benches/rtl.sh` runs `taprill_link_bench` on the three characterisation files in
 `tests/cases` and prints `failures` and `cases`, with one comment line for each case. It needs the
-Verilated logic, so a build without `rtl/` fails it rather than falling back on the stand-in. The files there are synthetic, from
-`tests/cases/make_characterisation.py`, until the lane's block runs replace them.
+Verilated logic, so a build without `rtl/` fails it rather than falling back on the stand-in. The
+tt and fast files were written by `benches/lane.sh` from its block runs (each file names its run),
+and the slow file is still synthetic, from `tests/cases/make_characterisation.py`, which also writes
+`synthetic_tt.txt` for the model's unit tests.
+
+## Agreement with the lane
+
+    taprill_agreement CHARACTERISATION SENT LANE_FIGURES
+
+The lane bench runs the transistor lane with the codes of the 2D1R1R case, trained at the rank
+spread of its own front-end run. `taprill_agreement` then builds the model's slicer input from the
+two-DIMM pulse responses on exactly the reads the lane sent (its PRBS7 bits, ranks and DRAM edges),
+takes each rank's eye height as the lane does, and prints `eye_model_error_pct`, the worst rank's
+100 |model - lane| / lane against the lane's `rank<r>_eye_mv`.
 
 | case | passes when |
 |---|---|
