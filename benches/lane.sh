@@ -296,8 +296,11 @@ if [ "$mode" = model ]; then
     exit 0
 fi
 
-# The mode table puts the ranks 0.9 ns apart, the board a little less or more, so the codes for
-# the lane come from a 2D1R1R case at the spread of the front-end run.
+# The mode table puts the ranks 0.9 ns apart, the board a little less or more, so the logic's
+# codes come from a 2D1R1R case at the spread of the front-end run. The transistor lane still
+# runs with the reference routine's codes: on the characterisation measured at tt the logic's DQS
+# sweep finds no left edge of the bit+2 eye (design review, finding 20), and at fast its
+# first-edge code puts bit 0 of rank 0 0.11 UI off its centre.
 spread=$(awk -F' = ' '$1 ~ /^rank[01]_edge_ps$/ { split($2, edges, " "); first[$1] = edges[1] }
     END { print first["rank1_edge_ps"] - first["rank0_edge_ps"] }' "$characterisation")
 "$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl cases=2D1R1R spread_ps="$spread" codes="$work/logic_codes.txt" \
@@ -306,9 +309,9 @@ spread=$(awk -F' = ' '$1 ~ /^rank[01]_edge_ps$/ { split($2, edges, " "); first[$
     exit 1
 }
 echo "model_lane_spread_ps = $spread"
+[ -s "$work/logic_codes.txt" ] || echo "# the logic did not train the 2D1R1R case at the board's rank spread" > "$work/logic_codes.txt"
 
-# the whole transistor lane with the codes the logic found on the model
-gap=$(value gap_tck "$work/logic_codes.txt")
+# the whole transistor lane with the reference routine's codes
 plan_head > "$work/lane.plan"
 cat >> "$work/lane.plan" <<END
 start_tck = 24
@@ -319,15 +322,15 @@ gap_tck = $gap
 rank_order = 0 1
 flyby_ps = $flyby_ps
 END
-prepare lane lane.cir 10p 10p "$work/lane.plan" "$work/logic_codes.txt"
+prepare lane lane.cir 10p 10p "$work/lane.plan" "$work/codes.txt"
 simulate lane
-measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/logic_codes.txt" "$work/characterisation.txt" > "$work/figures.txt"
+measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/codes.txt" "$work/characterisation.txt" > "$work/figures.txt"
 "$bin/taprill_agreement" "$characterisation" "$work/lane/sent.txt" "$work/figures.txt" > "$work/agreement.txt"
 
-# figures, the codes used beside the reference routine's, and the CPU time of every run
+# figures, the codes used beside the logic's, and the CPU time of every run
 cat "$work/figures.txt" "$work/agreement.txt"
-reference_codes "$work/logic_codes.txt" code_
-reference_codes "$work/codes.txt" reference_code_
+reference_codes "$work/codes.txt" code_
+reference_codes "$work/logic_codes.txt" logic_code_
 runs="$runs lane"
 cpu_report
 awk -F' = ' -v cpu="$(cat "$work/lane/cpu_seconds")" '$1 == "end_ps" { printf "lane_ui = %.0f\nlane_cpu_s_per_ui = %.2f\n", $2 / 625, cpu / ($2 / 625) }' "$work/lane/sent.txt"

@@ -3,6 +3,8 @@
 #include <cmath>
 #include <ctime>
 #include <exception>
+#include <fstream>
+#include <map>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -233,6 +235,27 @@ void bit0_sequences(const std::string& name, const LogicFactory& factory, const 
     }
 }
 
+// Cases known to fail, a line each: NAME followed by its reason.
+std::map<std::string, std::string> read_misses(const std::string& path)
+{
+    std::map<std::string, std::string> misses;
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path);
+    for (std::string line; std::getline(file, line);) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream words(line);
+        std::string name, reason;
+        words >> name;
+        std::getline(words >> std::ws, reason);
+        if (reason.empty())
+            throw std::runtime_error(path + ": no reason for " + name);
+        misses[name] = reason;
+    }
+    return misses;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -258,6 +281,7 @@ int main(int argc, char** argv)
         }
     }
 
+    std::map<std::string, std::string> misses;
     try {
         std::vector<std::pair<std::string, LinkParameters>> corners;
         for (const char* corner : {"tt", "slow", "fast"})
@@ -438,18 +462,53 @@ int main(int argc, char** argv)
                    std::to_string(steps - failed) + " of " + std::to_string(steps) + " steps clean, table cpt " + std::to_string(cpt)
                        + misses.str());
         }
+
+        // Every mode case, the codes against the reference and bit 0 on the characterisation that
+        // the block runs measured at a corner (measured_CORNER.txt, where one is kept).
+        for (const char* corner : {"tt", "slow", "fast"}) {
+            const std::string path = folder + "/measured_" + corner + ".txt";
+            if (!std::ifstream(path))
+                continue;
+            const auto measured = LinkParameters::from(Record::read(path));
+            current = &measured;
+            for (const auto& mode : table) {
+                const auto result = run_case(factory, measured, mode, options);
+                const double margin = result.trained ? gate_margin(measured, mode, {}, result) : 0;
+                report("measured_" + mode.name + "_" + corner, clean(result, bits, 8) && margin >= 0,
+                       summary(result) + ", gate margin " + std::to_string(margin) + " ps");
+            }
+            logic_codes(std::string("measured_logic_codes_") + corner, factory, measured);
+            bit0_sequences(std::string("measured_bit0_") + corner, factory, measured);
+        }
+        misses = read_misses(folder + "/known_misses.txt");
     } catch (const std::exception& error) {
         std::cerr << "taprill_link_bench: " << error.what() << '\n';
         return 1;
     }
 
-    int failures = 0;
-    for (const auto& outcome : outcomes)
-        failures += !outcome.pass;
-    for (const auto& outcome : outcomes)
-        if (!outcome.pass)
-            std::cout << "# failed: " << outcome.name << '\n';
-    std::cout << "failures = " << failures << '\n' << "cases = " << outcomes.size() << '\n'
+    // A listed miss that fails is printed and not counted; one that passes is counted, so that the
+    // list is kept exact.
+    int failures = 0, listed = 0;
+    for (const auto& outcome : outcomes) {
+        const auto miss = misses.find(outcome.name);
+        if (miss == misses.end()) {
+            failures += !outcome.pass;
+            if (!outcome.pass)
+                std::cout << "# failed: " << outcome.name << '\n';
+        } else if (outcome.pass) {
+            ++failures;
+            std::cout << "# failed: " << outcome.name << " passes but is listed in known_misses.txt\n";
+        } else {
+            ++listed;
+            std::cout << "# listed miss: " << outcome.name << ": " << miss->second << '\n';
+        }
+    }
+    for (const auto& [name, reason] : misses)
+        if (std::none_of(outcomes.begin(), outcomes.end(), [&](const Outcome& outcome) { return outcome.name == name; })) {
+            ++failures;
+            std::cout << "# failed: " << name << " is listed in known_misses.txt but was not run\n";
+        }
+    std::cout << "failures = " << failures << '\n' << "listed_misses = " << listed << '\n' << "cases = " << outcomes.size() << '\n'
               << "cpu_s = " << static_cast<double>(std::clock()) / CLOCKS_PER_SEC << '\n';
     return 0;
 }

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Synthetic characterisation files: the model's unit tests read synthetic_tt.txt, and the logic bench
-reads characterisation_CORNER.txt for each corner that benches/lane.sh has not yet run."""
+"""Synthetic characterisation files of the three corners, for the logic bench and the model's unit tests."""
 import math
 import pathlib
 
@@ -117,12 +116,8 @@ def corner(name, c):
     text = "\n".join(lines) + "\n"
     if name == "tt":
         (HERE / "synthetic_tt.txt").write_text(text)
-    if name not in MEASURED:
-        (HERE / f"characterisation_{name}.txt").write_text(text)
+    (HERE / f"characterisation_{name}.txt").write_text(text)
 
-
-# corners whose characterisation_CORNER.txt comes from the block runs of benches/lane.sh
-MEASURED = {"tt", "fast"}
 
 for corner_name, values in CORNERS.items():
     corner(corner_name, values)
