@@ -128,6 +128,17 @@ void logic_codes(const std::string& name, const LogicFactory& factory, const Lin
     report(name, pass, text.str());
 }
 
+// Reset, then the whole training at tCCD 8 with one guard step; true if it finished.
+bool train(LinkRun& run, const ModeCase& mode)
+{
+    run.reset();
+    run.cycles(4);
+    run.write(reg::config, reg::config_word(mode.mode, 8, 1));
+    run.write(reg::control, reg::train);
+    run.wait([&] { return run.outputs().train_done || run.outputs().train_fail; }, 200000);
+    return run.outputs().train_done;
+}
+
 // Training, then mission reads with one strobe cut after `edges` edges (none at all for 0),
 // then frame_rst and mission reads again.
 void missing_strobe(const std::string& name, const LogicFactory& factory, const LinkParameters& parameters, const ModeCase& mode, int edges)
@@ -136,12 +147,7 @@ void missing_strobe(const std::string& name, const LogicFactory& factory, const 
     std::ostringstream text;
     auto logic = factory(mode, faults);
     LinkRun run(*logic, parameters, mode, faults, 7);
-    run.reset();
-    run.cycles(4);
-    run.write(reg::config, reg::config_word(mode.mode, 8, 1));
-    run.write(reg::control, reg::train);
-    run.wait([&] { return run.outputs().train_done || run.outputs().train_fail; }, 200000);
-    if (!run.outputs().train_done) {
+    if (!train(run, mode)) {
         report(name, false, "training did not finish, flags " + reg::flag_names(run.read(reg::flags)));
         return;
     }
@@ -183,12 +189,7 @@ void bit0_sequences(const std::string& name, const LogicFactory& factory, const 
     LaneFaults faults;
     auto logic = factory(mode, faults);
     LinkRun run(*logic, parameters, mode, faults, 5);
-    run.reset();
-    run.cycles(4);
-    run.write(reg::config, reg::config_word(mode.mode, 8, 1));
-    run.write(reg::control, reg::train);
-    run.wait([&] { return run.outputs().train_done || run.outputs().train_fail; }, 200000);
-    if (!run.outputs().train_done) {
+    if (!train(run, mode)) {
         report(name + "_same_rank", false, "training did not finish, flags " + reg::flag_names(run.read(reg::flags)));
         report(name + "_after_idle", false, "training did not finish");
         return;
