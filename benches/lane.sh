@@ -303,13 +303,17 @@ fi
 # first-edge code puts bit 0 of rank 0 0.11 UI off its centre.
 spread=$(awk -F' = ' '$1 ~ /^rank[01]_edge_ps$/ { split($2, edges, " "); first[$1] = edges[1] }
     END { print first["rank1_edge_ps"] - first["rank0_edge_ps"] }' "$characterisation")
-"$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl cases=2D1R1R spread_ps="$spread" codes="$work/logic_codes.txt" \
-    > "$work/lane_case.txt" 2> "$work/lane_case.log" || {
-    cat "$work/lane_case.log" >&2
-    exit 1
-}
+rm -f "$work/logic_codes.txt"
+if ! "$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl cases=2D1R1R spread_ps="$spread" codes="$work/logic_codes.txt" \
+    > "$work/lane_case.txt" 2> "$work/lane_case.log"; then
+    if [ "$(value case_2D1R1R_trained "$work/lane_case.txt")" != 0 ]; then
+        cat "$work/lane_case.log" >&2
+        exit 1
+    fi
+    echo "# the logic did not train the 2D1R1R case at the board's rank spread" > "$work/logic_codes.txt"
+fi
 echo "model_lane_spread_ps = $spread"
-[ -s "$work/logic_codes.txt" ] || echo "# the logic did not train the 2D1R1R case at the board's rank spread" > "$work/logic_codes.txt"
+echo "logic_trained_lane_case = $(value case_2D1R1R_trained "$work/lane_case.txt")"
 
 # the whole transistor lane with the reference routine's codes
 plan_head > "$work/lane.plan"
