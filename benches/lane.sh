@@ -155,14 +155,21 @@ END
 
 # delay-line tables at every 16th code
 codes_of() { seq 0 16 "$1" | tr '\n' ' '; echo "$1"; }
+# At slow the full code takes about 5.4 ns, so the code waits longer there for the last edge
+# to leave the line before it moves.
+case $corner in
+    slow) line_idle_ps=6250 ;;
+    *) line_idle_ps=3750 ;;
+esac
 cat > "$work/line.plan" <<END
 kind = table
 vdd = $vdd
 source_ohm = 100
 edge_ps = 50
 start_ps = 2000
-idle_ps = 3750
-code_at_ps = 3000
+idle_ps = $line_idle_ps
+code_at_ps = $(( line_idle_ps - 750 ))
+guard_ps = 100
 edges = 6
 spacing_ps = 625
 bits = 8
