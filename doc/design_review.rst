@@ -55,7 +55,7 @@ names are given as printed.
      - Logic bench arrival sweeps with cpt within 2 codes. gate_delay is 9 bits; its
        table at every 16th code comes from the lane's gate run at each corner. The
        every-code ``gate_range`` figure comes from the delay bench, which runs by
-       hand and is pending (its cost).
+       hand (``make delay``, 5000 to 6000 CPU-s a corner) and is pending in CI.
    * - 4
      - The fall slicer decides bit 15 on the last gated edge, so no later edge
        captures it and the lane compares at most 120 of 128 bits.
@@ -91,15 +91,19 @@ names are given as printed.
      - Training bursts are issued back to back and consumed by tag.
      - The logic issues training bursts back to back and consumes results by tag.
        ``taprill_link`` gives 168, 176 and 168 us of training in the worst mode
-       (2D2R2R) on the synthetic characterisations of tt, slow and fast; the
-       ``training_time`` row waits for the ``model`` bench, which is pending.
+       (2D2R2R) on the synthetic characterisations of tt, slow and fast. The
+       ``model`` bench runs it on the characterisation measured at the corner:
+       174.7 us in 2D2R2R at fast (``signoff sim signoff/taprill.toml lane --corner
+       fast``, 2026-12-20). At tt no mode case trains (finding 20), so the
+       ``training_time`` row stands in ``signoff/pending``.
    * - 8
      - Every-code delay sweeps in several benches put CI near its limit.
      - serious
      - Every-code sweeps only in the delay bench; the lane uses every 16th code.
      - The lane's gate and strobe runs use every 16th code; the lane prints the CPU
        seconds and the rusage counts of each of its runs. The every-code delay bench
-       costs about 2.5 CPU-hours a corner and runs by hand, outside CI (pending).
+       rests each code only for its own delay and costs 5000 to 6000 CPU-s a corner
+       (``make delay``), so it runs by hand, outside CI (pending).
    * - 9
      - At a 0.9 ns rank spread the clearance after rank A's last edge is 350 ps,
        not 975 ps.
@@ -113,8 +117,9 @@ names are given as printed.
      - Lane at the computed gap at every corner (``gap_over_base_tck``, ``errors``,
        ``code_rank*_gate_margin_ps``); ctest ``model_reference`` (window placement
        and guard raise); logic bench mode cases check each rank's gate margin against
-       the reference routine's window. The ``trained_gap`` row waits for the
-       ``model`` bench (pending).
+       the reference routine's window. The ``model`` bench gives tCCD + 2 in every
+       mode case at fast; at tt no case trains (finding 20), so ``trained_gap``
+       stands in ``signoff/pending``.
    * - 10
      - dq_term misses +-10% over corners from the rppd spread alone.
      - minor
@@ -139,8 +144,10 @@ names are given as printed.
      - The reference routine and the logic never return a gap under tCCD + 2 (ctest
        ``model_reference``; logic bench mode cases, the 1D1R case at the minimum
        spacing). The gate's design deck runs two bursts 10 tCK apart at tt (36
-       edges). The deck at slow and fast and the model's 1D1R case on measured
-       characterisation are pending.
+       edges), and at the four crossed corners (``benches/crossed_decks.sh``). The
+       model's 1D1R case on the characterisation measured at fast runs 10^6 bits
+       at the minimum spacing with no error (``model`` bench); at tt it does not
+       train (finding 20).
    * - 13
      - Fixed fine codes in the coarse sweep alias to one DQS phase; cpt from one
        neighbour slot fails half the time.
@@ -261,10 +268,15 @@ names are given as printed.
      - blocking
      - dqs_delay with fewer, more heavily loaded stages so that L at code 0 lies 0.1
        UI before the bit+2 eye at slow and L at full code 0.1 UI past it at fast.
-     - Rows ``dqs_code0_margin`` and ``dqs_full_margin`` of the lane at every corner.
-       Not met: the redesigns tried so far (failure notes, strobe path) did not meet
-       the range at fast and the code-0 latency at slow together, so the row stands
-       in ``signoff/pending``.
+     - Rows ``dqs_code0_margin`` and ``dqs_full_margin`` of the lane at every corner,
+       and the design deck ``benches/design/dqs_delay.sp`` (code 0 takes 1092, 1526
+       and 799 ps at tt, slow and fast; range 2.05, 3.75 and 1.62 ns). Not met: the
+       redesigns tried so far (failure notes, strobe path) did not meet the range
+       at fast and the code-0 latency at slow together, so the row stands in
+       ``signoff/pending``. On the characterisation measured at tt the logic's DQS
+       training finds no left edge of the bit+2 eye either (logic bench, listed
+       misses ``measured_*_tt``), so the model rows and the lane's use of the
+       logic's codes wait for the same redesign.
    * - 21
      - CTLE: the DQ-side pair goes into triode at every 1 and its tail at every 0; DC
        gain 0.43 at the high level, boost 3.7 dB at slow at the low level.
@@ -281,9 +293,11 @@ names are given as printed.
      - serious
      - The ctle bench loads the CTLE as the lane does: wires, one slicer deciding and
        one in reset, clocked from strobe_buf.
-     - ctle bench. The front-end characterisation still rests both slicers in
-       precharge, so the model's pulse response is pending with the ``model`` bench
-       and ``model_agreement``.
+     - ctle bench. Both front-end runs of the lane and model benches load the CTLE
+       as the lane does (``benches/lane/ctle_load.inc``), and the pulse responses
+       are fitted to those runs. The lane bench prints ``eye_model_error_pct``, the
+       model's eye on the lane's own bits against the lane's (row
+       ``model_agreement``).
    * - 23
      - strobe_buf: clkb passes one inverter and rises in about 120 ps against 46 ps
        for clk, so the fall slicer is measured on a faster edge than it gets.
@@ -313,7 +327,10 @@ names are given as printed.
      - gate_switch design deck (far then near rank at 10 tCK through the real
        dqs_rx): a window of 0.28, 0.19 and 0.36 tCK at tt, slow and fast. Logic bench
        mode cases check every rank's gate margin at each corner, and case
-       ``guard_raise_slow_close`` raises the guard for a slow close.
+       ``guard_raise_slow_close`` raises the guard for a slow close. At the crossed
+       corners the window is 0.137 tCK at slow and -40 C, under the 0.15 of the
+       plan (0.360, 0.216 and 0.338 at the other three; ``doc/crossed_corners.rst``),
+       which stays open.
    * - 26
      - CI budget: an every-code delay bench and a slicer mismatch run that simulates
        the logic's search are each thousands of CPU-s.
@@ -322,8 +339,8 @@ names are given as printed.
        few trim codes by bisection and the trim rule applied in C++.
      - Slicer bench: five trim codes a sample by bisection, the rule in
        ``taprill_measure trim`` (ctest ``measure_trim``), about 151 CPU-s a sample.
-       The delay bench exists but costs about 2.5 CPU-hours a corner and runs by hand
-       (pending).
+       The delay bench rests each code only for its own delay, in parallel slices,
+       but still costs 5000 to 6000 CPU-s a corner and runs by hand (pending).
    * - 27
      - A higher CTLE output common mode costs boost, and the slicer's trim reach was
        measured at 0.72 V.
@@ -340,5 +357,6 @@ names are given as printed.
        dqs_term, on in 1D1R.
      - dq_term design deck at slow: low level 0.559 x VDDQ with odt_one on (0.428
        without); dqs_rx design deck: DQS common mode 0.779 x VDDQ at slow, receiver
-       working; ctle bench: the 1D1R low level at every corner. The 1D1R pulse
-       response in the block runs is pending with the ``model`` bench.
+       working; ctle bench: the 1D1R low level at every corner. The lane and model
+       benches run a one-DIMM front end (slot 1 empty, odt_one on) and fit its pulse
+       response, on which the model's 1D1R case trains and runs clean at fast.
