@@ -94,6 +94,17 @@ integration moved delays by 5 and 28 ps. The bench runs by hand (``make delay
 CORNER=slow``) and is not part of CI, because its 5000 to 6000 CPU-s a corner do not
 fit beside the lane and model benches.
 
+**Delay bench at slow: the full-code burst of the latency run (open).** The whole
+delay bench at slow (``signoff sim benches/delay.toml delay --corner slow``,
+2026-12-20, schematic, 8060 CPU-s without its burst run) measured every code of both
+lines (DQS: code 0 1526 ps, range 2.48 ns, largest step 17.2 ps, no reversal; gate:
+range 4.73 ns, largest step 14.6 ps, no reversal), then stopped in its latency run
+with fewer than 9 edges on a slicer clock in the second read, the one at full DQS
+code. The cause is not found yet; the lane's own line table at slow gives 4.26 ns
+at full code through strobe_buf, so the line does pass a pulse there. The DQS
+design deck's full code at slow (5.4 ns) also disagrees with both tables by more
+than 1 ns, with a different driver and load; that is not explained either.
+
 **Gate line lost its pulse in the delay bench.** The tt delay bench drove the gate
 line with the DQS line's 625 ps pulse, which narrowed through gate codes 430 to 458
 and was lost at code 459. Cause: in the lane the gate line carries the 1.25 ns open
