@@ -19,7 +19,7 @@ unit: build
 lane: build
 	signoff sim signoff/taprill.toml lane --corner tt
 
-# every code of both fine delay lines at one corner, outside CI (5000 to 6000 CPU-s a corner)
+# every code of both fine delay lines at one corner, outside CI (5000 to 8000 CPU-s a corner)
 CORNER ?= tt
 delay: build
 	signoff sim benches/delay.toml delay --corner $(CORNER)

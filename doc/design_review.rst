@@ -55,7 +55,7 @@ names are given as printed.
      - Logic bench arrival sweeps with cpt within 2 codes. gate_delay is 9 bits; its
        table at every 16th code comes from the lane's gate run at each corner. The
        every-code ``gate_range`` figure comes from the delay bench, which runs by
-       hand (``make delay``, 5000 to 6000 CPU-s a corner) and is pending in CI.
+       hand (``make delay``, 5000 to 8000 CPU-s a corner) and is pending in CI.
    * - 4
      - The fall slicer decides bit 15 on the last gated edge, so no later edge
        captures it and the lane compares at most 120 of 128 bits.
@@ -102,7 +102,7 @@ names are given as printed.
      - Every-code sweeps only in the delay bench; the lane uses every 16th code.
      - The lane's gate and strobe runs use every 16th code; the lane prints the CPU
        seconds and the rusage counts of each of its runs. The every-code delay bench
-       rests each code only for its own delay and costs 5000 to 6000 CPU-s a corner
+       rests each code only for its own delay and costs 5000 to 8000 CPU-s a corner
        (``make delay``), so it runs by hand, outside CI (pending).
    * - 9
      - At a 0.9 ns rank spread the clearance after rank A's last edge is 350 ps,
@@ -340,7 +340,7 @@ names are given as printed.
      - Slicer bench: five trim codes a sample by bisection, the rule in
        ``taprill_measure trim`` (ctest ``measure_trim``), about 151 CPU-s a sample.
        The delay bench rests each code only for its own delay, in parallel slices,
-       but still costs 5000 to 6000 CPU-s a corner and runs by hand (pending).
+       but still costs 5000 to 8000 CPU-s a corner and runs by hand (pending).
    * - 27
      - A higher CTLE output common mode costs boost, and the slicer's trim reach was
        measured at 0.72 V.

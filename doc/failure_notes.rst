@@ -91,7 +91,7 @@ gate code. A window from a fresh operating point for each code costs more (416 t
 iterations an operating point against 590 for a whole 3 ns window), a 20 ps step reads
 delays 2 to 8 ps long against 10 ps (steps within 0.3 ps), and trtol=1 or gear
 integration moved delays by 5 and 28 ps. The bench runs by hand (``make delay
-CORNER=slow``) and is not part of CI, because its 5000 to 6000 CPU-s a corner do not
+CORNER=slow``) and is not part of CI, because its 5000 to 8000 CPU-s a corner do not
 fit beside the lane and model benches.
 
 **Delay bench at slow: the full-code burst of the latency run (open).** The whole

@@ -127,7 +127,7 @@ lane (before the blocks were repaired, schematic); the loss plot is the ac run o
 
     make lane              # builds the tools, then runs the lane bench at the typical corner
     make test              # unit tests, signoff run on every configuration in signoff/, the open items
-    make delay CORNER=slow # every code of both fine delay lines at one corner (5000 to 6000 CPU-s, not in CI)
+    make delay CORNER=slow # every code of both fine delay lines at one corner (5000 to 8000 CPU-s, not in CI)
     make crossed           # ctle, slicer and strobe_buf benches at the crossed corners (not in CI)
     benches/crossed_decks.sh DECK CORNER  # one design deck at one crossed corner, by hand
     make rtl-lint          # Verilator lint and a Yosys synthesis of taprill_top that must map no latch
