@@ -245,6 +245,26 @@ must settle within half a DQS period at slow full code. The next design carries
 DQS as two half-rate signals toggled on the rising and the falling edges, each
 through its own line, recombined by an XOR, so that each node has a whole tCK.
 
+**Half-rate DQS line missed the fast range (open).** A line that carries the
+strobe as two half-rate phases (a toggle on every rising and one on every falling
+edge, cleared by frame_rst), each through eight current-starved nodes with cap_cmim
+units from a constant-gm bias, rebuilt by an XOR, was characterised in its own
+design deck (schematic, run by hand on 2026-12-20). Code 0 took 798/841 ps at slow
+(rising/falling), 593/620 at tt and 450/477 at fast, against 1526 ps at slow for the
+present line, but the range was 1.61, 1.35 and 1.06 ns at slow, tt and fast, under
+the 1.25 ns of the specification at fast. Larger units lost edges at slow full code,
+because a node does not reach the rail within the tCK between its transitions when
+the next node's switches limit the current, and each unit behind a minimum switch
+leaves a tail of 100 to 200 ps. The toggles, phase splitters and XOR took about 300
+ps at slow against the 130 ps estimated, so L at code 0 would still be about 1.9 UI.
+It also drew 4.15 mW at tt full code, successive falling strobe edges differed by up
+to 70 ps at slow full code (the toggles' slave nodes rise and fall through different
+clock phases), and the first edge after a rest came 149 ps late at slow full code.
+Not adopted; the present line stays in the lane. A constant-gm starving reference
+held the foot current within 4% over the corners (1.76 to 1.82 mA) where the
+(VDD - Vgs)/R reference spread from 1.27 to 1.89 mA, but the line still spread 1.6
+to 1.8 times from fast to slow, because at slow the switches limit the current.
+
 **Maximum step of the DQS design deck.** At a 10 ps step codes 0 and 255 moved by
 2.5 ps against 5 ps at tt. Fix: the deck runs at 5 ps, and its half-step check moves
 them by 0.67, 0.46 and 0.90 ps at tt, slow and fast.
