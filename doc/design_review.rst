@@ -271,9 +271,10 @@ names are given as printed.
      - Rows ``dqs_code0_margin`` and ``dqs_full_margin`` of the lane at every corner,
        and the design deck ``benches/design/dqs_delay.sp`` (code 0 takes 1092, 1526
        and 799 ps at tt, slow and fast; range 2.05, 3.75 and 1.62 ns). Not met: the
-       redesigns tried so far (failure notes, strobe path) did not meet the range
-       at fast and the code-0 latency at slow together, so the row stands in
-       ``signoff/pending``. On the characterisation measured at tt the logic's DQS
+       redesigns tried so far (failure notes, strobe path), a half-rate line among
+       them (0.80 ns at slow code 0, 1.06 ns of range at fast in its own design
+       deck), did not meet the range at fast and the code-0 latency at slow
+       together, so the row stands in ``signoff/pending``. On the characterisation measured at tt the logic's DQS
        training finds no left edge of the bit+2 eye either (logic bench, listed
        misses ``measured_*_tt``), so the model rows and the lane's use of the
        logic's codes wait for the same redesign.
