@@ -293,9 +293,9 @@ cpu_report() {
     times > "$work/times.txt"
     awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"
 }
+# codes of a codes file under a prefix; a file without codes (the logic did not train) prints none
 reference_codes() {
-    grep -E '^(vref_code|trim_rise|trim_fall|gap_tck|guard_raised|delta_tck|cpt|rank[0-9]_(coarse|gate_code|dqs_code|first_code|gate_margin_ps|bit0_idle_ps|bit0_alt_ps)) ' "$1" \
-        | sed "s/^/$2/"
+    awk -v prefix="$2" '$1 ~ /^(vref_code|trim_rise|trim_fall|gap_tck|guard_raised|delta_tck|cpt|rank[0-9]_(coarse|gate_code|dqs_code|first_code|gate_margin_ps|bit0_idle_ps|bit0_alt_ps))$/ && $2 == "=" { print prefix $0 }' "$1"
 }
 if [ "$mode" = model ]; then
     reference_codes "$work/codes.txt" reference_code_
