@@ -117,6 +117,13 @@ the first code of every slice read 20 to 40 ps low. Cause: after many bits chang
 the rising edge needs more than 600 ps to settle. Fix: the gate code moves 1250 ps
 before its pulse, as the gate loads it one tCK before the open tap (+7.0 ps step).
 
+**Lane bench stopped after its figures at tt.** With the logic's codes printed
+beside the reference routine's, the tt lane (schematic, 2026-12-20) printed every
+figure and then exited with an error, because the logic had not trained the
+2D1R1R case and the grep that printed its codes found none, which ``pipefail``
+turns into a failure. Fix: the codes are printed by an awk filter that prints
+nothing for a file without codes (checked on that run's folder).
+
 **Latency run missed its first read.** With the first read at 6 tCK and frame_rst
 at 2 tCK, the gate passed nothing for the code-0 read, and the parser paired that
 read with the next read's clocks (29.6 UI). Fix: the lane gate run's placement, and
