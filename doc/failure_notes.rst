@@ -117,6 +117,15 @@ the first code of every slice read 20 to 40 ps low. Cause: after many bits chang
 the rising edge needs more than 600 ps to settle. Fix: the gate code moves 1250 ps
 before its pulse, as the gate loads it one tCK before the open tap (+7.0 ps step).
 
+**Model eye one bit off at slow.** The slow lane (schematic, 2026-12-20) measured
+the far rank's eye at 343 mV, while the model on the same bits gave -133 mV, an
+error of 139% (tt 3.1%). Cause: the model's bit grid was fitted within half a UI of
+the pulse response's first tap, and at slow the far rank's pulse rises more slowly,
+so its bit boundary lies more than half a UI after that tap and the grid landed
+one bit off. Fix: the grid is guessed half a UI before the pulse's peak (ctest
+``model_figures``, a pulse that peaks late). On the same runs' files the error is
+now 3.1% at tt and 5.1% at slow, and 3.6% at fast unchanged.
+
 **Lane bench stopped after its figures at tt.** With the logic's codes printed
 beside the reference routine's, the tt lane (schematic, 2026-12-20) printed every
 figure and then exited with an error, because the logic had not trained the

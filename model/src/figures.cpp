@@ -144,7 +144,12 @@ std::map<int, double> eyes_of(const LinkParameters& parameters, const std::vecto
         for (const auto& burst : placed) {
             if (burst.read.rank != rank)
                 continue;
-            const double guess = (burst.read.edge0_ps + burst.pulse->start_ps) * 1e-12;
+            // The grid is fitted within half a UI of its guess, so the guess is a bit boundary:
+            // half a UI before the pulse response's peak, which comes later at slow.
+            const auto& taps = burst.pulse->mv;
+            const auto peak = std::max_element(taps.begin(), taps.end()) - taps.begin();
+            const double boundary_ps = burst.pulse->start_ps + peak * burst.pulse->step_ps - ui / 2;
+            const double guess = (burst.read.edge0_ps + boundary_ps) * 1e-12;
             const auto found = crossings(wave, mid, Edge::both, guess + 0.5 * ui * 1e-12, guess + 15.5 * ui * 1e-12);
             const double start = fit_grid(found, guess, ui * 1e-12);
             for (int k = 0; k < 16; ++k)

@@ -63,6 +63,18 @@ TEST_CASE("model eyes: each rank's own pulse, the far rank's tail closing it")
     CHECK_NEAR(eyes.at(1), 100, 0.5);
 }
 
+// At slow the far rank's pulse peaks more than half a UI after its first tap, so the bit grid
+// must be guessed from the peak, or it lands one bit off.
+TEST_CASE("model eyes: a pulse that peaks late keeps its bits on their own grid")
+{
+    auto parameters = channel();
+    for (auto* pulse : {&parameters.two_dimm.near, &parameters.two_dimm.far})
+        pulse->mv.insert(pulse->mv.begin(), 10, 0.0);
+    const auto eyes = model_eyes_mv(parameters, reads());
+    CHECK_NEAR(eyes.at(0), 200, 0.5);
+    CHECK_NEAR(eyes.at(1), 100, 0.5);
+}
+
 TEST_CASE("model eyes: a rank the two-DIMM channel lacks, or a short burst, fails")
 {
     auto sent = reads();
