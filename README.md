@@ -50,35 +50,52 @@ lane and the DRAM ranks; `model/README.md` gives its equations and inputs.
 ## Results
 
 Every figure below is from the schematic of every block (no layout is extracted
-yet) or from the link model, as its source column says. The lane and block
-figures at slow and fast, and the block and logic figures at tt, come from the
-run of `.ci/run` on a clean clone of commit 46f8584 on 2026-12-20 (`signoff run`,
-all three corners). In that run the whole lane's operating point failed at tt,
-so it gave no lane figure at tt ("no run" below). The lane deck now carries a
-1 Gohm node shunt (`benches/lane/lane.cir`), with which the operating point of that
-run's tt deck converged; a rerun of that deck with the shunt had not finished when
-this table was written, so the lane at tt has no figure here yet. The last figures
-at tt, from the first lane before the blocks were repaired, were 0 errors in 128 bits. The lane runs with the
-codes of the C++ reference routine (`model/src/reference.cpp`) computed from the
-blocks' own characterisation at the corner, not yet with codes found by the logic.
-Each lane reads 8 bursts of BL16, alternating rank 0 (near) and rank 1 (far), with
-PRBS7 running on across the bursts, so 128 bits are compared. A run of 128 bits
-proves no error rate.
+yet) or from the link model, as its source column says. The runs that made them,
+all on 2026-12-20:
+
+- **tt lane (A):** the block runs of `signoff sim signoff/taprill.toml lane
+  --corner tt` at commit 9d451f0, then the model and the whole transistor lane by
+  `benches/lane.sh lane` of commit 9d0ad8d in the same folder, after the first
+  script had stopped because the logic did not train the lane's case.
+- **slow lane (B):** the block runs of the same command at slow, then the DQS line
+  table again (its longer slow idle time) and the rest by `benches/lane.sh lane` of
+  commit 8ef4c36.
+- **fast lane (C):** `.ci/run` on a clean clone of commit 46f8584 (same circuits
+  and lane deck, apart from the lane's 1 Gohm node shunt, which moved bit 0 after
+  idle by 3.4 ps and the eye by 0.03 mV at fast in a rerun).
+- **model at fast (D):** `signoff sim signoff/taprill.toml lane --corner fast` at
+  commit c7c393b, whose lane used the logic's codes; the model's eye against that
+  lane is 3.6%.
+- **blocks and logic (E):** the ctle, slicer, strobe_buf and reset benches from
+  run C (their circuits and logic are unchanged since); the logic bench
+  (`taprill_link_bench` as `benches/rtl.sh` runs it) at commit c18940a.
+
+The lane runs with the codes of the C++ reference routine
+(`model/src/reference.cpp`), computed from the blocks' own characterisation at
+the corner, and prints the logic's codes beside them. Each lane reads 8 bursts of
+BL16, alternating rank 0 (near) and rank 1 (far), with PRBS7 running on across the
+bursts, so 128 bits are compared. A run of 128 bits proves no error rate.
 
 | figure | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors | prbs, prbs_typical | 0 | no run | 59 | 0 | schematic, lane |
-| bits compared | prbs_bits, prbs_bits_typical | at least 127 | no run | 128 | 128 | schematic, lane |
-| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | no run | 343 | 425 | schematic, lane |
-| far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | no run | 0.84 | 0.84 | schematic, lane |
-| energy per bit (pJ) | energy | at most 15 at tt | no run | 4.31 | 6.81 | schematic, lane |
+| PRBS7 errors | prbs, prbs_typical | 0 | 0 | 59 | 0 | schematic, lane (A, B, C) |
+| bits compared | prbs_bits, prbs_bits_typical | at least 127 | 128 | 128 | 128 | schematic, lane |
+| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | 423 | 343 | 425 | schematic, lane |
+| far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | 0.84 | 0.84 | 0.84 | schematic, lane |
+| energy per bit (pJ) | energy | at most 15 at tt | 5.26 | 4.31 | 6.81 | schematic, lane |
+| model eye against the lane's on the same bits (%) | model_agreement | at most 20 | 3.1 | 5.1 | 3.6 | model and schematic (A, B with `taprill_agreement` of c18940a; D) |
 | rank-to-rank gap over the tCCD baseline (tCK) | | | 2 | 2 | 2 | reference routine on the schematic's timing |
-| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | no run / no run | 3.05 / 3.08 | 2.52 / 2.48 | schematic, lane |
-| DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | no run | -1.00 | 0.27 | schematic, lane |
-| DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | no run | 4.26 | 1.46 | schematic, lane |
-| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | no run / no run / no run | 0.55 / 0.43 / 0.45 | 0.05 / 0.07 / -0.04 | schematic, lane |
-| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | no run, no run, no run | 0, 0, 0 | 0, 0, 0 | schematic, lane |
-| lane CPU time (CPU-s for 231 UI) | | | no run | 2986 (12.9 a UI) | 3133 (13.6 a UI) | ngspice, one thread, loaded machine |
+| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | 2.56 / 2.51 | 3.05 / 3.08 | 2.52 / 2.48 | schematic, lane |
+| DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | -0.23 | -1.00 | 0.27 | schematic, lane |
+| DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | 2.66 | 4.25 | 1.46 | schematic, lane |
+| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.07 / 0.08 / -0.06 | 0.55 / 0.43 / 0.45 | 0.05 / 0.07 / -0.04 | schematic, lane |
+| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, lane |
+| lane CPU time (CPU-s for 231 UI) | | | 3309 (14.3 a UI) | 3111 (13.5 a UI) | 3133 (13.6 a UI) | ngspice, one thread, loaded machine |
+| lane time points, iterations | | | 17062, 65548 | 16965, 61536 | | ngspice `rusage all` |
+| training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 174.7 | model with the Verilated logic (A, B, D) |
+| trained gap over the baseline (tCK) | trained_gap | at most 2 | | | 2 | model |
+| errors, fewest bits a case, cases run | model_errors, model_bits, model_cases | 0, 10^6, 6 | 6 untrained | 6 untrained | 0, 10^6, 6 | model |
+| sampling margin at 1e-12, estimate (UI) | sampling_margin (stretch) | at least 0.3 | | | 0.45 | model, 3 ps rms jitter and 1.5 mV rms noise assumed |
 | CTLE boost at 0.8 GHz, worst of the pad's three levels (dB) | ctle_boost | at least 6 | 8.54 | 7.18 | 9.30 | schematic, ctle bench |
 | CTLE DC gain spread over the pad's levels | ctle_gain_spread | at most 0.2 | 0.128 | 0.066 | 0.181 | schematic, ctle bench |
 | CTLE headroom above Vdsat (mV) | ctle_headroom | at least 50 | 79.9 | 60.5 | 75.6 | schematic, ctle bench |
@@ -86,35 +103,40 @@ proves no error rate.
 | slicer trim reach before trim (mV) | trim_range | at least 40 | 61.1 | 53.6 | 65.8 | schematic, slicer bench |
 | slicer resolution of 20 mV (ps) | slicer_resolution | at most 300 | 192 | 243 | 160 | schematic, slicer bench |
 | clk and clkb edge spread, skew (ps) | clock_edge_mismatch, clock_skew | at most 15, 10 | 9.7, 1.9 | 11.8, 4.1 | 7.5, 1.4 | schematic, strobe_buf bench |
-| logic bench failures, cases | logic_bench, logic_cases | 0, at least 8 | 0, 76 | | | model with the Verilated logic |
+| logic bench failures, listed misses, cases | logic_bench, logic_cases | 0, -, at least 8 | 0, 19, 117 | | | model with the Verilated logic |
 | unknown output bits after reset, bits checked | reset_unknown, reset_outputs | 0, at least 1 | 0, 103 | | | Icarus |
 
-At slow the strobe latency at DQS code 0 is 3.05 UI, above the 2.5 UI that puts
-strobe edge j on bit j+2, so the routine can only choose code 0 and every bit is
-sampled about 0.5 UI late; the slow corner therefore fails the PRBS row and the
-bit-0 rows. The DQS delay line still has to be redesigned with a lower intrinsic
-delay (`doc/failure_notes.rst`, strobe path). The gate's shorter close and open
-latencies now leave each rank at least 0.19 tCK of window at the tightest switch
-(gate_switch design deck), and the gap is 10 tCK (tCCD + 2) at every corner, where
-slow needed 11 before. The gate margins at the switch are 177 ps and 615 ps at slow
-for rank 0 and rank 1.
+The every-code delay bench runs by hand (`make delay`), outside CI. At slow
+(`signoff sim benches/delay.toml delay --corner slow`, 8060 CPU-s) the DQS line
+gave 1526 ps at code 0, 2.48 ns of range, a largest step of 17.2 ps and no
+reversal, and the gate line 4.73 ns, 14.6 ps and no reversal; its latency run then
+stopped (`doc/failure_notes.rst`). At tt an earlier version of the bench gave the
+DQS line 2.05 ns of range, a largest step of 11.2 ps and no reversal.
 
-The logic trains every mode-table case on the link model, four ranks included, in
-the logic bench (`rtl`), on characterisation files that are synthetic for now
-(`tests/cases`, with their generator). There `taprill_link` gives 168, 176 and
-168 us of training in the worst mode, a gap of tCCD + 2 and 0 errors in 10^6
-alternating bits a case on the tt, slow and fast files; the model bench that runs
-it on characterisation measured at the corner is not built yet, so those rows
-stand in `signoff/pending`. Error rates and margins from the model are estimates
-that assume 3 ps rms random jitter and 1.5 mV rms of noise.
+At tt and slow the strobe latency at DQS code 0 (2.27 and 3.05 UI) lies past the
+left edge of the bit+2 eye, so the logic's DQS training finds no left edge and no
+mode case trains on the characterisation measured there; at slow the reference
+routine can only choose code 0, every bit is sampled about 0.5 UI late and the
+slow corner fails the PRBS row and the bit-0 rows. The DQS delay line still has
+to be redesigned with a lower intrinsic delay (`doc/failure_notes.rst`, strobe
+path, where the designs tried so far are kept). At fast the logic trains every
+mode case on the model, four ranks included. The gate leaves each rank at least
+0.19 tCK of window at the tightest switch (gate_switch design deck), and the gap is
+10 tCK (tCCD + 2) at every corner.
 
-CPU time: the lane bench costs about 5300 CPU-s a corner (about 2250 of them in its
-block runs), and the `spec` check of that CI run took 4535 s with other runs
-sharing the machine, above the 30 minutes that CI aims at. Each run's time points
+The logic bench closes every loop on synthetic characterisation files of the three
+corners (`tests/cases`, with their generator) and runs every mode case again on the
+files that the lane bench measured at tt, slow and fast (`tests/cases/measured_*.txt`);
+the cases that fail there, all from the DQS line's latency but one, are listed in
+`tests/cases/known_misses.txt` with their reasons. Error rates and margins from the
+model are estimates that assume 3 ps rms random jitter and 1.5 mV rms of noise.
+
+CPU time: the lane bench costs about 5300 CPU-s a corner (about 2000 of them in its
+block runs), and the model bench repeats the block runs. Each run's time points
 and iterations are in the bench log (`points_*`, `iterations_*`). Rows
 not met yet, with the reason for each, are listed in `signoff/pending` and printed
 by CI; `doc/failure_notes.rst` keeps the design failures met so far, and
-`doc/crossed_corners.rst` the first run at the crossed corners.
+`doc/crossed_corners.rst` the runs at the crossed corners.
 
 ![Board loss](doc/plots/channel_loss.png)
 ![Far-rank eye at tt](doc/plots/far_eye.png)
