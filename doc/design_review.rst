@@ -298,7 +298,8 @@ names are given as printed.
        as the lane does (``benches/lane/ctle_load.inc``), and the pulse responses
        are fitted to those runs. The lane bench prints ``eye_model_error_pct``, the
        model's eye on the lane's own bits against the lane's (row
-       ``model_agreement``).
+       ``model_agreement``): 3.1%, 5.1% and 3.6% at tt, slow and fast (lane runs
+       of 2026-12-20, README).
    * - 23
      - strobe_buf: clkb passes one inverter and rises in about 120 ps against 46 ps
        for clk, so the fall slicer is measured on a faster edge than it gets.
