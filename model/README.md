@@ -103,19 +103,23 @@ its figures say nothing about the logic.
 
 ## Logic bench
 
-`benches/rtl.sh` runs `taprill_link_bench` on the three characterisation files in
-`tests/cases` and prints `failures` and `cases`, with one comment line for each case. It needs the
-Verilated logic, so a build without `rtl/` fails it rather than falling back on the stand-in. The
-tt and fast files were written by `benches/lane.sh` from its block runs (each file names its run),
-and the slow file is still synthetic, from `tests/cases/make_characterisation.py`, which also writes
-`synthetic_tt.txt` for the model's unit tests.
+`benches/rtl.sh` runs `taprill_link_bench` on the three synthetic characterisation files in
+`tests/cases` (from `tests/cases/make_characterisation.py`, which also writes `synthetic_tt.txt`
+for the model's unit tests) and prints `failures`, `listed_misses` and `cases`, with one comment
+line for each case. It needs the Verilated logic, so a build without `rtl/` fails it rather than
+falling back on the stand-in. It then runs the mode cases, the codes against the reference and
+the bit-0 cases again on the files that `benches/lane.sh` wrote from its block runs at each corner
+(`measured_CORNER.txt`, each naming its run). A case listed in `tests/cases/known_misses.txt` with
+its reason is printed and not counted when it fails; a listed case that passes, or is not run,
+counts as a failure, so the list stays exact.
 
 ## Agreement with the lane
 
     taprill_agreement CHARACTERISATION SENT LANE_FIGURES
 
-The lane bench runs the transistor lane with the codes of the 2D1R1R case, trained at the rank
-spread of its own front-end run. `taprill_agreement` then builds the model's slicer input from the
+The lane bench trains the 2D1R1R case at the rank spread of its own front-end run and prints the
+logic's codes, but runs the transistor lane with the reference routine's codes while the logic
+cannot train at every corner. `taprill_agreement` then builds the model's slicer input from the
 two-DIMM pulse responses on exactly the reads the lane sent (its PRBS7 bits, ranks and DRAM edges),
 takes each rank's eye height as the lane does, and prints `eye_model_error_pct`, the worst rank's
 100 |model - lane| / lane against the lane's `rank<r>_eye_mv`.
