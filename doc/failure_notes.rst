@@ -126,6 +126,34 @@ one bit off. Fix: the grid is guessed half a UI before the pulse's peak (ctest
 ``model_figures``, a pulse that peaks late). On the same runs' files the error is
 now 3.1% at tt and 5.1% at slow, and 3.6% at fast unchanged.
 
+**Lane's DQS line table moved the code with an edge in the line at slow.** With the
+table's own guard checked, the slow lane (schematic, 2026-12-20) stopped at line
+code 208: the last edge left the line 142 ps after the next code had moved. Cause:
+the table waited 3 ns after the burst before moving the code, and at slow the high
+codes take up to 4.3 ns through strobe_buf, so those codes were measured with the
+load changing under the edge. Fix: at slow the table waits 5.5 ns (6.25 ns idle),
+with a 100 ps guard at every corner.
+
+**Logic finds no left edge of the bit+2 eye at tt and slow (open).** On the
+characterisation that the lane bench measured at tt and slow, every mode case
+stopped in DQS training with the dqs_eye flag. Cause: the strobe latency at DQS code
+0 (1250 ps at tt) lies inside the bit+2 eye, so the sweep cannot reach its left
+edge; with the strobe tables 100 ps shorter in a copy of the tt file, all six cases
+trained (model only). The reference routine still returns codes, because it centres
+from the tables. Fix: the DQS line redesign (finding 20); until then the lane runs
+with the reference routine's codes.
+
+**Logic's VREF code at fast (open).** On the file measured at fast the logic picks
+VREF code 36 where the reference routine gives 52; in a lane run with the logic's
+codes the threshold sat 65 mV from the far eye's centre (no error), and bit 0 of
+rank 0 was sampled 0.114 UI from its centre with the logic's first-edge code 7.
+Cause not found; the case is a listed miss of the logic bench.
+
+**VREF read at one instant in the pulse fit.** The one-DIMM front end's VREF came
+out 27 mV under the two-DIMM run's at the same code at tt, because the fit read
+VREF at the middle of its window and the node ripples by 53 mV peak to peak in the
+front-end runs. Fix: the mean over the fitted window (0.94609 and 0.94602 V).
+
 **Lane bench stopped after its figures at tt.** With the logic's codes printed
 beside the reference routine's, the tt lane (schematic, 2026-12-20) printed every
 figure and then exited with an error, because the logic had not trained the
