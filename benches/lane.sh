@@ -305,7 +305,7 @@ fi
 
 # The mode table puts the ranks 0.9 ns apart, the board a little less or more, so the logic's
 # codes come from a 2D1R1R case at the spread of the front-end run. The transistor lane still
-# runs with the reference routine's codes: on the characterisation measured at tt the logic's DQS
+# runs with the reference routine's codes: on the characterisation measured at tt and slow the logic's DQS
 # sweep finds no left edge of the bit+2 eye (design review, finding 20), and at fast its
 # first-edge code puts bit 0 of rank 0 0.11 UI off its centre.
 spread=$(awk -F' = ' '$1 ~ /^rank[01]_edge_ps$/ { split($2, edges, " "); first[$1] = edges[1] }
