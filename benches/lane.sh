@@ -310,15 +310,11 @@ fi
 # first-edge code puts bit 0 of rank 0 0.11 UI off its centre.
 spread=$(awk -F' = ' '$1 ~ /^rank[01]_edge_ps$/ { split($2, edges, " "); first[$1] = edges[1] }
     END { print first["rank1_edge_ps"] - first["rank0_edge_ps"] }' "$characterisation")
-rm -f "$work/logic_codes.txt"
-if ! "$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl cases=2D1R1R spread_ps="$spread" codes="$work/logic_codes.txt" \
-    > "$work/lane_case.txt" 2> "$work/lane_case.log"; then
-    if [ "$(value case_2D1R1R_trained "$work/lane_case.txt")" != 0 ]; then
-        cat "$work/lane_case.log" >&2
-        exit 1
-    fi
-    echo "# the logic did not train the 2D1R1R case at the board's rank spread" > "$work/logic_codes.txt"
-fi
+"$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl cases=2D1R1R spread_ps="$spread" codes="$work/logic_codes.txt" \
+    > "$work/lane_case.txt" 2> "$work/lane_case.log" || {
+    cat "$work/lane_case.log" >&2
+    exit 1
+}
 echo "model_lane_spread_ps = $spread"
 echo "logic_trained_lane_case = $(value case_2D1R1R_trained "$work/lane_case.txt")"
 

@@ -189,7 +189,7 @@ CaseResult run_case(const LogicFactory& factory, const LinkParameters& parameter
     run.start_check();
     run.write(reg::control, reg::start_mission);
     run.cycles(4);
-    run.wait([&] { return (run.read(reg::status) & 15) != reg::step_mission; }, reads * 12 + 4000);
+    result.mission_ended = run.wait([&] { return (run.read(reg::status) & 15) != reg::step_mission; }, reads * 12 + 4000);
     run.cycles(64);
     result.check = run.check();
     result.errors = result.check.errors + 16 * std::max(0L, result.check.reads - result.check.received);

@@ -1,8 +1,10 @@
 // Link model: training through the logic and mission reads in every mode case.
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <ctime>
 #include <exception>
+#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -21,6 +23,24 @@ int usage()
     std::cerr << "usage: taprill_link CHARACTERISATION [codes=FILE] [bits=N] [cases=1D1R,2D1R1R,...] [logic=rtl|stand-in]\n"
                  "                    [seed=N] [spread_ps=PS] [bathtub_bits=N]\n";
     return 2;
+}
+
+// The whole word must be the number, so that bits=1e6x is refused rather than read as 1e6.
+double number(const std::string& key, const std::string& text)
+{
+    std::istringstream in(text);
+    double value = 0;
+    if (!(in >> value) || !(in >> std::ws).eof() || !std::isfinite(value))
+        throw std::invalid_argument(key + "=" + text + " is not a number");
+    return value;
+}
+
+long count(const std::string& key, const std::string& text)
+{
+    const double value = number(key, text);
+    if (value < 0 || value != std::floor(value) || value > 1e15)
+        throw std::invalid_argument(key + "=" + text + " is not a count");
+    return static_cast<long>(value);
 }
 
 std::vector<std::string> split(const std::string& text)
@@ -56,20 +76,22 @@ int main(int argc, char** argv)
             if (key == "codes")
                 codes_path = value;
             else if (key == "bits")
-                bits = std::stol(value);
+                bits = count(key, value);
             else if (key == "cases")
                 names = split(value);
             else if (key == "logic")
                 logic_name = value;
             else if (key == "seed")
-                seed = static_cast<unsigned>(std::stoul(value));
+                seed = static_cast<unsigned>(count(key, value));
             else if (key == "spread_ps")
-                spread = std::stod(value);
+                spread = number(key, value);
             else if (key == "bathtub_bits")
-                bathtub_bits = std::stoul(value);
+                bathtub_bits = static_cast<std::size_t>(count(key, value));
             else
                 return usage();
         }
+        if (bits == 0)
+            throw std::invalid_argument("bits=0 reads nothing");
 
         const auto parameters = LinkParameters::from(Record::read(argv[1]));
         for (const auto& note : parameters.notes)
@@ -100,6 +122,10 @@ int main(int argc, char** argv)
         if (names.empty())
             for (const auto& mode : table)
                 names.push_back(mode.name);
+        for (const auto& name : names)
+            mode_case(table, name);
+        if (!codes_path.empty() && std::find(names.begin(), names.end(), "2D1R1R") == names.end())
+            throw std::invalid_argument("codes= writes the codes of the 2D1R1R case, which cases= leaves out");
 
         CaseOptions options;
         options.bits = bits;
@@ -110,24 +136,30 @@ int main(int argc, char** argv)
         int gap_over = 0, cases = 0, untrained = 0;
         bool have_lane_codes = false;
         Codes lane_codes;
+        std::uint32_t lane_case_flags = 0;
         for (const auto& name : names) {
             const auto& mode = mode_case(table, name);
             const auto result = run_case(factory, parameters, mode, options);
-            std::cerr << "taprill_link: " << name << ": " << (result.trained ? "trained" : "training failed") << " in "
+            std::cerr << "taprill_link: " << name << ": " << (result.trained ? "trained" : result.failed ? "training failed" : "training unfinished") << " in "
                       << result.train_us << " us, flags " << reg::flag_names(result.flags) << ", " << result.check.bits
                       << " bits, " << result.errors << " errors (logic " << result.logic_errors << " in " << result.logic_bits
                       << "), gap " << result.gap_tck << " tCK, margin " << result.margin_ui << " UI, " << result.cpu_s
                       << " CPU-s\n";
+
+            // A failed training with its flags is a result. A logic that hangs has given none.
+            if (!result.trained && !result.failed)
+                throw std::runtime_error(name + ": the logic neither finished nor failed its training in "
+                                         + std::to_string(options.train_limit_cycles) + " cycles");
+            if (result.trained && !result.mission_ended)
+                throw std::runtime_error(name + ": the logic did not end its mission reads in time");
+
             const std::string prefix = "case_" + name + "_";
             std::cout << prefix << "trained = " << (result.trained ? 1 : 0) << '\n'
-                      << prefix << "train_us = " << result.train_us << '\n'
-                      << prefix << "bits = " << result.check.bits << '\n'
-                      << prefix << "errors = " << result.errors << '\n'
-                      << prefix << "gap_tck = " << result.gap_tck << '\n'
-                      << prefix << "margin_ui = " << result.margin_ui << '\n'
-                      << prefix << "odt_faults = " << result.odt_faults << '\n'
-                      << prefix << "switch_hits = " << result.switch_hits << '\n';
-            train_us = std::max(train_us, result.train_us);
+                      << prefix << "flags = " << result.flags << '\n';
+            if (name == "2D1R1R")
+                lane_case_flags = result.flags;
+
+            // A case that did not train has no training time and read nothing, so its other figures are left out.
             if (!result.trained) {
                 ++untrained;
                 errors += options.bits;
@@ -135,7 +167,15 @@ int main(int argc, char** argv)
                 margin = 0;
                 continue;
             }
+            std::cout << prefix << "train_us = " << result.train_us << '\n'
+                      << prefix << "bits = " << result.check.bits << '\n'
+                      << prefix << "errors = " << result.errors << '\n'
+                      << prefix << "gap_tck = " << result.gap_tck << '\n'
+                      << prefix << "margin_ui = " << result.margin_ui << '\n'
+                      << prefix << "odt_faults = " << result.odt_faults << '\n'
+                      << prefix << "switch_hits = " << result.switch_hits << '\n';
             ++cases;
+            train_us = std::max(train_us, result.train_us);
             // the model has no response for a bus with the wrong termination, so its bits count as lost
             errors += result.odt_faults > 0 ? std::max(result.check.bits, options.bits) : result.errors;
             case_bits = case_bits < 0 ? result.check.bits : std::min(case_bits, result.check.bits);
@@ -151,10 +191,16 @@ int main(int argc, char** argv)
             }
         }
 
-        if (!codes_path.empty()) {
-            if (!have_lane_codes)
-                throw std::runtime_error("the 2D1R1R case did not train, so there are no codes for the lane");
+        // An untrained 2D1R1R case still writes the codes file, with a comment and no codes, so that
+        // an older file cannot stand in for it.
+        if (!codes_path.empty() && have_lane_codes) {
             lane_codes.record().write(codes_path);
+        } else if (!codes_path.empty()) {
+            std::ofstream file(codes_path);
+            file << "# no codes: the logic did not train the 2D1R1R case at a rank spread of " << spread << " ps (flags "
+                 << reg::flag_names(lane_case_flags) << ")\n";
+            if (!file.flush())
+                throw std::runtime_error(codes_path + ": cannot write");
         }
         std::cerr << "taprill_link: margin_ui is an estimate, extrapolated to 1e-12 from the first " << bathtub_bits
                   << " sampled bits of each case with Gaussian noise of " << parameters.noise_mv << " mV and jitter of "

@@ -100,6 +100,7 @@ struct CaseResult {
     std::string name;
     bool trained = false;
     bool failed = false;
+    bool mission_ended = false;   // the logic left its mission step within the bench's limit
     std::uint32_t flags = 0;
     std::uint32_t status = 0;
     double train_us = 0;

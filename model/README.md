@@ -75,13 +75,23 @@ or four.
 ## Program
 
     taprill_link CHARACTERISATION [codes=FILE] [bits=N] [cases=1D1R,...] [logic=rtl|stand-in]
+                  [seed=N] [spread_ps=PS] [bathtub_bits=N]
 
 Each case starts from reset, trains and then reads `bits` bits, each burst compared bit for bit
 by the program and by the logic's own checker. The codes of the 2D1R1R case are written in the
-keys of `taprill_codes`, so the lane bench can run with them.
+keys of `taprill_codes`, so the lane bench can run with them. When that case does not train, the
+file holds one comment line with its flags and no codes.
+
+A case that does not train is a result, not an error. It prints `case_NAME_trained = 0` and
+`case_NAME_flags` (the flags register, 32 for dqs_eye), and none of its other case figures, and
+the program exits 0. The program exits non-zero for an unreadable or incomplete
+characterisation, a bad argument, or a logic that neither finishes nor flags its training
+(or its mission reads) within the bench's limit.
 
 | figure | meaning |
 |---|---|
+| `case_NAME_trained`, `case_NAME_flags` | every case |
+| `case_NAME_train_us`, `_bits`, `_errors`, `_gap_tck`, `_margin_ui`, `_odt_faults`, `_switch_hits` | a case that trained |
 | `untrained_cases` | cases whose training failed |
 | `train_us` | link time of training, worst case, given only when every case trained |
 | `gap_over_base_tck` | trained gap over tCCD, worst case, given only when every case trained |
