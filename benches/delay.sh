@@ -3,6 +3,7 @@
 set -euo pipefail
 
 : "${SIGNOFF_DIR:?the delay bench runs under signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
+bench=delay
 root=$(pwd)
 bin=$root/build/cmake/bin
 decks=$root/benches/delay
@@ -12,18 +13,10 @@ corner=$SIGNOFF_CORNER
 vdd=$SIGNOFF_VDD
 vddq=${SIGNOFF_VDDQ:-$vdd}
 jobs=${JOBS:-3}
+source "$root/benches/tools/bench.sh"
 
-for tool in taprill_stimulus taprill_measure; do
-    [ -x "$bin/$tool" ] || { echo "delay: $bin/$tool is missing, run make build first" >&2; exit 1; }
-done
-
-# DRAM legs per corner, as in the lane (34 ohm +-10%)
-case $corner in
-    tt) legs=7 ;;
-    slow) legs=8 ;;
-    fast) legs=6 ;;
-    *) echo "delay: no DRAM leg count for corner $corner" >&2; exit 1 ;;
-esac
+require_tools taprill_stimulus taprill_measure
+legs=$(dram_legs)
 
 # slices of codes: one ngspice run each
 dqs_slices=4
@@ -86,10 +79,7 @@ deck() {
         [ ! -f "$folder/comb.spice" ] || echo ".include \"$folder/comb.spice\""
         echo ".param dram_legs=$legs"
         echo ".option klu"
-        awk -v step="$step" -v stop="$stop" -v rest="$most" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" '
-            $0 == "@RX_TOP@" { print "xrx dq_pad dqs_t_pad dqs_c_pad"; while ((getline line < ports) > 0) print line; next }
-            $0 == "@SUPPLIES@" { while ((getline line < supplies) > 0) print line; next }
-            { gsub("@STEP@", step); gsub("@TSTOP@", stop); gsub("@MAXSTEP@", rest); print }' "$decks/$body"
+        expand_template "$decks/$body" "$step" "$most" "$stop"
         echo ".end"
     } > "$folder/run.sp"
 }
@@ -117,16 +107,6 @@ END
     "$bin/taprill_stimulus" "$folder/plan.txt" /dev/null "$folder/sources.spice" "$folder/sent.txt"
     stop=$(awk -F' = ' '$1 == "end_ps" { print $2 "p" }' "$folder/sent.txt")
     deck "$folder" "$name $(basename "$folder")" "$body" 10p "$stop"
-}
-
-simulate() {
-    printf '%s\n' "$@" | sed "s|^|$work/|" | xargs -P "$jobs" -n 1 "$root/benches/lane/simulate.sh"
-}
-measure() {
-    "$bin/taprill_measure" "$@"
-}
-value() {
-    awk -F' = ' -v key="$1" '$1 == key { print $2; found = 1 } END { if (!found) exit 1 }' "$2"
 }
 
 # Ends of both lines: codes 0 and full, resting long enough for any corner. Their delays size
@@ -272,7 +252,7 @@ measure burst "$work/burst/waves.txt" "$work/burst/plan.txt" > "$work/burst.txt"
 # figures; the power is the line's own supply at code 127 with the line full of edges
 figure() {
     local number
-    number=$(value "$2" "$3")
+    number=$(required_value "$2" "$3")
     echo "$1 = $number"
 }
 for name in dqs gate; do
@@ -294,5 +274,4 @@ for run in dqs_ends gate_ends $runs burst; do
     measure rusage "$run" "$work/$run/run.log"
     echo "cpu_${run}_s = $(cat "$work/$run/cpu_seconds")"
 done
-times > "$work/times.txt"
-awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"
+total_cpu

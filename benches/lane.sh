@@ -8,6 +8,7 @@ case $mode in
     *) echo "usage: benches/lane.sh model|lane" >&2; exit 2 ;;
 esac
 : "${SIGNOFF_DIR:?the lane runs under signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
+bench=lane
 root=$(pwd)
 bin=$root/build/cmake/bin
 lane=$root/benches/lane
@@ -16,18 +17,10 @@ corner=$SIGNOFF_CORNER
 vdd=$SIGNOFF_VDD
 vddq=$SIGNOFF_VDDQ
 jobs=${LANE_JOBS:-3}
+source "$root/benches/tools/bench.sh"
 
-for tool in taprill_stimulus taprill_codes taprill_measure taprill_link taprill_agreement; do
-    [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing, run make build first" >&2; exit 1; }
-done
-
-# DRAM legs per corner, as its own impedance calibration would set them (34 ohm +-10%)
-case $corner in
-    tt) legs=7 ;;
-    slow) legs=8 ;;
-    fast) legs=6 ;;
-    *) echo "lane: no DRAM leg count for corner $corner" >&2; exit 1 ;;
-esac
+require_tools taprill_stimulus taprill_codes taprill_measure taprill_link taprill_agreement
+legs=$(dram_legs)
 
 # bench timing
 tck_ps=1250
@@ -75,25 +68,9 @@ prepare() {
         echo ".include \"$folder/sources.spice\""
         echo ".param dram_legs=$legs"
         echo ".option klu"
-        awk -v step="$step" -v maxstep="$maxstep" -v stop="$stop" -v ports="$lane/rx_ports.inc" -v supplies="$lane/supplies.inc" -v load="$lane/ctle_load.inc" '
-            $0 == "@RX_TOP@" { print "xrx dq_pad dqs_t_pad dqs_c_pad"; while ((getline line < ports) > 0) print line; next }
-            $0 == "@SUPPLIES@" { while ((getline line < supplies) > 0) print line; next }
-            $0 == "@CTLE_LOAD@" { while ((getline line < load) > 0) print line; next }
-            { gsub("@STEP@", step); gsub("@MAXSTEP@", maxstep); gsub("@TSTOP@", stop); print }' "$lane/$template"
+        expand_template "$lane/$template" "$step" "$maxstep" "$stop"
         echo ".end"
     } > "$folder/run.sp"
-}
-
-simulate() {
-    printf '%s\n' "$@" | sed "s|^|$work/|" | xargs -P "$jobs" -n 1 "$lane/simulate.sh"
-}
-
-measure() {
-    "$bin/taprill_measure" "$@"
-}
-
-value() {
-    awk -F' = ' -v key="$1" '$1 == key { print $2 }' "$2"
 }
 
 # Front end: rank 1 alone after an idle bus, then alternating reads from rank 0 at the
@@ -232,8 +209,8 @@ simulate gate line fine front front_one slicer vref
     measure slicer "$work/slicer/run.log"
     measure vref "$work/vref/run.log"
 } > "$work/parts.txt"
-if [ "$(value gate_n0 "$work/parts.txt")" != "$gate_n0" ]; then
-    echo "lane: the gate opens $(value gate_n0 "$work/parts.txt") tCK after capture, the runs assumed $gate_n0" >&2
+if [ "$(optional_value gate_n0 "$work/parts.txt")" != "$gate_n0" ]; then
+    echo "lane: the gate opens $(optional_value gate_n0 "$work/parts.txt") tCK after capture, the runs assumed $gate_n0" >&2
     exit 1
 fi
 measure combine "$work/parts.txt" > "$work/blocks.txt"
@@ -244,7 +221,7 @@ characterise() {
     "$bin/taprill_codes" "$work/characterisation.txt" > "$work/codes.txt"
 }
 characterise front
-gap=$(value gap_tck "$work/codes.txt")
+gap=$(optional_value gap_tck "$work/codes.txt")
 fronts="front"
 if [ "$gap" != 10 ]; then
     front_plan "$gap" > "$work/front_gap.plan"
@@ -252,7 +229,7 @@ if [ "$gap" != 10 ]; then
     simulate front_gap
     characterise front_gap
     fronts="front front_gap"
-    if [ "$(value gap_tck "$work/codes.txt")" != "$gap" ]; then
+    if [ "$(optional_value gap_tck "$work/codes.txt")" != "$gap" ]; then
         echo "lane: the gap moved between the two front-end runs" >&2
         exit 1
     fi
@@ -290,8 +267,7 @@ cpu_report() {
         [ "$run" = lane ] || blocks=$(awk -v a="$blocks" -v b="$cpu" 'BEGIN { print a + b }')
     done
     echo "cpu_blocks_s = $blocks"
-    times > "$work/times.txt"
-    awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"
+    total_cpu
 }
 # codes of a codes file under a prefix; a file without codes (the logic did not train) prints none
 reference_codes() {
@@ -316,7 +292,7 @@ spread=$(awk -F' = ' '$1 ~ /^rank[01]_edge_ps$/ { split($2, edges, " "); first[$
     exit 1
 }
 echo "model_lane_spread_ps = $spread"
-echo "logic_trained_lane_case = $(value case_2D1R1R_trained "$work/lane_case.txt")"
+echo "logic_trained_lane_case = $(optional_value case_2D1R1R_trained "$work/lane_case.txt")"
 
 # the whole transistor lane with the reference routine's codes
 plan_head > "$work/lane.plan"
