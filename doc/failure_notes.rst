@@ -161,6 +161,16 @@ figure and then exited with an error, because the logic had not trained the
 turns into a failure. Fix: the codes are printed by an awk filter that prints
 nothing for a file without codes (checked on that run's folder).
 
+**Link model stopped on an untrained case.** With ``codes=`` and a 2D1R1R case
+that did not train (tt and slow, dqs_eye), ``taprill_link`` exited 1 without writing
+the codes file, and its output gave that case figures of 0; the lane bench had to
+read ``case_2D1R1R_trained`` back out of a failed run. Cause: the program treated an
+untrained case as an error rather than a result. Fix: an untrained case prints its
+``trained = 0`` and flags, leaves its other figures unprinted (so a row that needs
+them fails as a missing figure), writes a codes file holding only a comment, and
+the program exits 0; a hang, a bad input or a bad argument still exits non-zero
+(ctest ``model_link_tool``).
+
 **Latency run missed its first read.** With the first read at 6 tCK and frame_rst
 at 2 tCK, the gate passed nothing for the code-0 read, and the parser paired that
 read with the next read's clocks (29.6 UI). Fix: the lane gate run's placement, and
@@ -308,6 +318,29 @@ Not adopted; the present line stays in the lane. A constant-gm starving referenc
 held the foot current within 4% over the corners (1.76 to 1.82 mA) where the
 (VDD - Vgs)/R reference spread from 1.27 to 1.89 mA, but the line still spread 1.6
 to 1.8 times from fast to slow, because at slow the switches limit the current.
+
+**Current-mode DQS line, first trials (open).** Because the inverter nodes spread
+1.9 to 2.3 times from fast to slow, a line of 24 current-mode (CML) stages was
+tried in scratch decks (schematic, run by hand on 2026-12-20 and 21, not in the
+project): an NMOS pair (2u) with rppd loads of about 3.7 kohm, a tail of 80 uA, and
+switched loads of a minimum PMOS switch and an NMOS capacitor on both outputs. With
+an ideal tail current one stage took 30.5, 27.5 and 25.6 ps at code 0 (slow, tt,
+fast) and gave 59, 58 and 57 ps of range with eight 0.4u x 0.4u units, so a stage's
+fast range over its slow code-0 delay is about 1.9 against about 1.05 for the
+present node. Ten or more units lost amplitude from stage to stage (185 to 144 mV
+over three stages at slow with twelve), because the stage gain at 800 MHz falls
+under one. Twenty-four stages would then give about 730 ps at slow code 0 before
+the output converter and 1.36 ns of range at fast, close to both limits. A first
+whole line with a (VDD - Vgs)/R tail bias and 3.9 kohm loads lost the burst at tt
+and slow full code and took 40.7 ps a stage at slow, and its mirror-loaded
+converter to CMOS took 166 to 239 ps at slow with rise and fall up to 67 ps apart.
+Plain 1u/2u inverters, for comparison, took 57 ps a node at slow code 0 (1381 ps for
+24 nodes), so dropping the starving devices alone does not help. Not adopted; the
+next steps are a constant-gm tail bias (gain set by a ratio of resistors), a faster
+converter, and the plan change reviewed before it is built. Note for such decks: in
+ngspice the multiplier m of a subcircuit instance does not scale a cap_cmim inside
+it (m = 1, 2 and 8 gave 5.8, 6.6 and 11.0 fF for one 1.8u square), so MIM units are
+scaled by their width, as the half-rate line's were.
 
 **Maximum step of the DQS design deck.** At a 10 ps step codes 0 and 255 moved by
 2.5 ps against 5 ps at tt. Fix: the deck runs at 5 ps, and its half-step check moves
