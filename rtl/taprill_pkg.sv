@@ -9,6 +9,8 @@ package taprill_pkg;
   localparam int unsigned DqsCodeMax = 255;
   localparam int unsigned FirstCodeMax = 15;
   localparam int unsigned VrefCodeMax = 63;
+  // vref_gen's tap would reach VDDQ, the bus's 1 level, at this code (0.64 + 0.24 x code / 63)
+  localparam int unsigned VrefRailCode = 94;
 
   // training constants
   localparam int unsigned GateSpacingTck = 18;   // gate training bursts follow an idle bus

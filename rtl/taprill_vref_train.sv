@@ -55,17 +55,24 @@ module taprill_vref_train
   logic [5:0] common_q;
 
   // overlap of the ranks' ranges
-  logic [5:0] floor_code, ceiling_code;
+  // A rank that still passes at code 63 has its upper limit beyond the DAC, below the 1 level
+  // that the termination holds at VDDQ. That limit is taken at the rail code, because the
+  // middle of a range cut at code 63 sits well below the eye's centre.
+  logic [5:0] floor_code;
+  logic [6:0] ceiling_code, rank_ceiling, middle_code;
 
   always_comb begin
     floor_code   = '0;
-    ceiling_code = 6'(VrefCodeMax);
+    ceiling_code = 7'(VrefRailCode);
+    rank_ceiling = '0;
     for (int r = 0; r < Ranks; r++) begin
       if (3'(r) < ranks_q) begin
-        if (limit_low_q[r] > floor_code)    floor_code = limit_low_q[r];
-        if (limit_high_q[r] < ceiling_code) ceiling_code = limit_high_q[r];
+        rank_ceiling = limit_high_q[r] == 6'(VrefCodeMax) ? 7'(VrefRailCode) : 7'(limit_high_q[r]);
+        if (limit_low_q[r] > floor_code)  floor_code = limit_low_q[r];
+        if (rank_ceiling < ceiling_code)  ceiling_code = rank_ceiling;
       end
     end
+    middle_code = 7'((8'(floor_code) + 8'(ceiling_code)) >> 1);
   end
 
   assign request_valid_o       = state_q == Probe && sent_q < 3'(ProbeReads);
@@ -210,11 +217,11 @@ module taprill_vref_train
 
           Common: begin
             write_step_q <= '0;
-            if (ceiling_code < floor_code) begin
+            if (ceiling_code < 7'(floor_code)) begin
               flag_o  <= Flags'(1) << FlagVref;
               state_q <= Idle;
             end else begin
-              common_q <= 6'((7'(floor_code) + 7'(ceiling_code)) >> 1);
+              common_q <= middle_code > 7'(VrefCodeMax) ? 6'(VrefCodeMax) : middle_code[5:0];
               state_q  <= Write;
             end
           end
