@@ -139,6 +139,78 @@ bool train(LinkRun& run, const ModeCase& mode)
     return run.outputs().train_done;
 }
 
+// The 1 level moved to VDDQ with each rank's 0 level kept, as the lane measures it (0.988 to
+// 1.0 x VDDQ against the synthetic tables' 0.975). The pulses grow with the swing.
+LinkParameters one_level_at_vddq(const LinkParameters& parameters)
+{
+    LinkParameters out = parameters;
+    for (auto* channel : {&out.two_dimm, &out.one_dimm}) {
+        const double rise = out.ctle_gain * (out.measured.vddq - out.pulse_vref_v) * 1e3 - channel->one_mv;
+        for (auto* pulse : {&channel->near, &channel->far}) {
+            double swing = 0;
+            for (double t = pulse->start_ps; t <= pulse->start_ps + pulse->span_ps(); t += out.ui_ps)
+                swing += pulse->at(t);
+            for (auto& tap : pulse->mv)
+                tap *= 1 + rise / swing;
+        }
+        channel->one_mv += rise;
+    }
+    return out;
+}
+
+// VREF against the eye that the logic itself finds when the DAC reaches past both of its limits.
+// A stretched table (0.60 to 1.05 x VDDQ) gives each rank's limits in 2D1R1R. At the code trained
+// with the real table the worst rank must keep three quarters of the margin it has at the
+// middle of the ranks' overlap.
+void vref_centre(const std::string& name, const LogicFactory& factory, const LinkParameters& parameters)
+{
+    const auto table = mode_table(900);
+    const auto& mode = mode_case(table, "2D1R1R");
+    const double vddq = parameters.measured.vddq;
+
+    // limits with the stretched table
+    LinkParameters stretched = parameters;
+    auto& ratio = stretched.measured.vref_ratio;
+    for (int code = 0; code < 64; ++code)
+        ratio[code] = 0.60 + 0.45 * code / 63;
+    const LaneFaults faults;
+    auto logic = factory(mode, faults);
+    LinkRun run(*logic, stretched, mode, faults, 3);
+    if (!train(run, mode)) {
+        report(name, false, "training with the stretched table did not finish, flags " + reg::flag_names(run.read(reg::flags)));
+        return;
+    }
+    double floor = 0, ceiling = vddq;
+    std::ostringstream text;
+    text << "stretched table:";
+    for (int rank = 0; rank < 2; ++rank) {
+        const std::uint32_t eye = run.read(reg::rank_eye + rank);
+        const int low = eye >> 16 & 63, high = eye >> 24 & 63;
+        if (low == 0 || high == 63) {
+            report(name, false, "rank " + std::to_string(rank) + " passes at an end of the stretched table (codes " + std::to_string(low)
+                                    + " to " + std::to_string(high) + ")");
+            return;
+        }
+        floor = std::max(floor, ratio[low] * vddq);
+        ceiling = std::min(ceiling, ratio[high] * vddq);
+        text << " rank " << rank << " " << ratio[low] * vddq << " to " << ratio[high] * vddq << " V,";
+    }
+
+    // the code trained with the real table
+    CaseOptions options;
+    options.bits = 4000;
+    const auto result = run_case(factory, parameters, mode, options);
+    if (!result.trained) {
+        report(name, false, summary(result));
+        return;
+    }
+    const double level = parameters.measured.vref_ratio.at(static_cast<std::size_t>(result.vref_code & 63)) * vddq;
+    const double best = 0.5 * (ceiling - floor), margin = std::min(ceiling - level, level - floor);
+    text << " best margin " << best * 1e3 << " mV; real table: code " << result.vref_code << " (" << level << " V), margin "
+         << margin * 1e3 << " mV";
+    report(name, best > 0 && margin >= 0.75 * best && clean(result, options.bits, 8), text.str());
+}
+
 // Training, then mission reads with one strobe cut after `edges` edges (none at all for 0),
 // then frame_rst and mission reads again.
 void missing_strobe(const std::string& name, const LogicFactory& factory, const LinkParameters& parameters, const ModeCase& mode, int edges)
@@ -431,6 +503,9 @@ int main(int argc, char** argv)
             current = &parameters;
             logic_codes("logic_codes_" + corner, factory, parameters);
             bit0_sequences("bit0_" + corner, factory, parameters);
+            const auto raised = one_level_at_vddq(parameters);
+            current = &raised;
+            vref_centre("vref_centre_" + corner, factory, raised);
         }
 
         // Both ranks' arrival over one tCK in 64 steps, cpt within 2 codes: the tables of the three

@@ -15,7 +15,7 @@ namespace taprill {
 namespace reg {
 constexpr int id = 0x00, control = 0x01, config = 0x02, status = 0x03, flags = 0x04;
 constexpr int step_timeout = 0x05, read_timeout = 0x06, vref = 0x09, trim = 0x0a, gap = 0x0b, cpt = 0x0c;
-constexpr int rank_gate = 0x10, rank_strobe = 0x14, mission = 0x20, mission_reads = 0x21;
+constexpr int rank_gate = 0x10, rank_strobe = 0x14, rank_eye = 0x1c, mission = 0x20, mission_reads = 0x21;
 constexpr int errors = 0x22, bits = 0x23, reads_done = 0x24;
 constexpr std::uint32_t train = 1u << 0, start_mission = 1u << 1, stop = 1u << 2, frame_reset = 1u << 3, flags_clear = 1u << 4;
 constexpr std::uint32_t id_value = 0x54415052;

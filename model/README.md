@@ -135,4 +135,5 @@ takes each rank's eye height as the lane does, and prints `eye_model_error_pct`,
 | equal rank delays | four ranks at one delay train to tCCD + 2 |
 | wrong edge pairing | with the strobe 1.25 UI late only the bit+3 eye is in reach, and DQS training flags it |
 | threshold error | VREF 30 mV high and low, trained and clean |
+| VREF centre, each corner | with the 1 level raised to VDDQ (the synthetic tables put it at 0.975 x VDDQ), the code trained on the real VREF table leaves the worst rank at least three quarters of the margin it has at the middle of the limits found with a table stretched to 0.60 to 1.05 x VDDQ; 2D1R1R, trained and clean |
 | arrival sweep | both ranks' arrival over one tCK in 64 steps, cpt within 2 codes, 2,000 bits clean, with the tables of the three corners and with the fast gate line slowed to 1, 2, 3 and 4 times its step |
