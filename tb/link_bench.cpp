@@ -506,6 +506,7 @@ int main(int argc, char** argv)
             const auto raised = one_level_at_vddq(parameters);
             current = &raised;
             vref_centre("vref_centre_" + corner, factory, raised);
+            current = &parameters;
         }
 
         // Both ranks' arrival over one tCK in 64 steps, cpt within 2 codes: the tables of the three
