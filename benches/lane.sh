@@ -282,8 +282,7 @@ fi
 # The mode table puts the ranks 0.9 ns apart, the board a little less or more, so the logic's
 # codes come from a 2D1R1R case at the spread of the front-end run. The transistor lane still
 # runs with the reference routine's codes: on the characterisation measured at tt and slow the logic's DQS
-# sweep finds no left edge of the bit+2 eye (design review, finding 20), and at fast its
-# first-edge code puts bit 0 of rank 0 0.11 UI off its centre.
+# sweep finds no left edge of the bit+2 eye (design review, finding 20).
 spread=$(awk -F' = ' '$1 ~ /^rank[01]_edge_ps$/ { split($2, edges, " "); first[$1] = edges[1] }
     END { print first["rank1_edge_ps"] - first["rank0_edge_ps"] }' "$characterisation")
 "$bin/taprill_link" "$characterisation" bits=1000000 logic=rtl cases=2D1R1R spread_ps="$spread" codes="$work/logic_codes.txt" \

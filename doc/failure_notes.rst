@@ -143,11 +143,20 @@ trained (model only). The reference routine still returns codes, because it cent
 from the tables. Fix: the DQS line redesign (finding 20); until then the lane runs
 with the reference routine's codes.
 
-**Logic's VREF code at fast (open).** On the file measured at fast the logic picks
-VREF code 36 where the reference routine gives 52; in a lane run with the logic's
-codes the threshold sat 65 mV from the far eye's centre (no error), and bit 0 of
-rank 0 was sampled 0.114 UI from its centre with the logic's first-edge code 7.
-Cause not found; the case is a listed miss of the logic bench.
+**Logic's VREF code at fast.** On the file measured at fast the logic picked VREF
+code 36 where the reference routine gives 52, and in a lane run with the logic's
+codes the threshold sat 65 mV from the far eye's centre. Cause: both ranks still
+passed at code 63 (0.88 x VDDQ), so the upper search stopped at the end of the DAC
+and the logic set the middle of codes 9 to 63. The eye's top lies above the DAC at
+every corner (codes 79 to 96 in the model's eyes of every characterisation file,
+and a 1 level of 0.988 to 1.0 x VDDQ in the measured files). Fix: an upper limit at
+code 63 is taken at the rail code 94, where vref_gen's ratio would reach VDDQ. The
+logic now picks 51 on that file (the model's own overlap centre is 53), and the
+logic bench's ``vref_centre_<corner>`` cases check the centre against limits found
+with a stretched VREF table. Where the eye's top is well below VDDQ the rule leans
+high (on the measured slow file about 7 codes above the model's centre), so a
+vref_gen range that reaches the eye's top is the better cure. The transistor lane
+has not been run with the new code.
 
 **VREF read at one instant in the pulse fit.** The one-DIMM front end's VREF came
 out 27 mV under the two-DIMM run's at the same code at tt, because the fit read
