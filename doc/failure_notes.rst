@@ -343,10 +343,17 @@ the output converter and 1.36 ns of range at fast, close to both limits. A first
 whole line with a (VDD - Vgs)/R tail bias and 3.9 kohm loads lost the burst at tt
 and slow full code and took 40.7 ps a stage at slow, and its mirror-loaded
 converter to CMOS took 166 to 239 ps at slow with rise and fall up to 67 ps apart.
-Plain 1u/2u inverters, for comparison, took 57 ps a node at slow code 0 (1381 ps for
-24 nodes), so dropping the starving devices alone does not help. Not adopted; the
-next steps are a constant-gm tail bias (gain set by a ratio of resistors), a faster
-converter, and the plan change reviewed before it is built. Note for such decks: in
+A second whole line (branch h/cml) with a constant-gm tail bias of 80 uA, 3.7
+kohm loads and a 320 uA converter took 930, 1011 and 869 ps at code 0 from in to
+strobe (tt, slow, fast): 33 to 36 ps a stage, 14 ps into the first pair and 143 to
+160 ps through the converter, with the gate copy and strobe_buf as the lane loads
+them. That is 0.18 UI short of the code-0 margin at slow before any range, and with
+0.4u x 0.35u units it lost the burst at full code at every corner. Plain 1u/2u
+inverters, for comparison, took 57 ps a node at slow code 0 (1381 ps for 24 nodes),
+so dropping the starving devices alone does not help either. Not adopted. With
+these figures a current-mode line meets the code-0 margin only if the rest of the
+strobe path (dqs_rx into the gate's input, the gate, strobe_buf) gives up about
+150 ps at slow. Note for such decks: in
 ngspice the multiplier m of a subcircuit instance does not scale a cap_cmim inside
 it (m = 1, 2 and 8 gave 5.8, 6.6 and 11.0 fF for one 1.8u square), so MIM units are
 scaled by their width, as the half-rate line's were.
