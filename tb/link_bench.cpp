@@ -5,6 +5,7 @@
 #include <exception>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -43,6 +44,22 @@ std::string summary(const CaseResult& result)
          << " errors (logic " << result.logic_errors << "), gap " << result.gap_tck << " tCK, cpt " << result.cpt
          << ", sampling edges in the line at a code change " << result.switch_hits;
     return text.str();
+}
+
+constexpr long short_bits = 4000;
+
+// A short run whose codes a case checks; an untrained run is reported as the case's failure.
+std::optional<CaseResult> short_run(const std::string& name, const LogicFactory& factory, const LinkParameters& parameters,
+                                    const ModeCase& mode)
+{
+    CaseOptions options;
+    options.bits = short_bits;
+    auto result = run_case(factory, parameters, mode, options);
+    if (!result.trained) {
+        report(name, false, summary(result));
+        return std::nullopt;
+    }
+    return result;
 }
 
 bool clean(const CaseResult& result, long bits, int tccd)
@@ -89,16 +106,13 @@ void logic_codes(const std::string& name, const LogicFactory& factory, const Lin
 {
     const auto table = mode_table(900);
     const auto& mode = mode_case(table, "2D1R1R");
-    CaseOptions options;
-    options.bits = 4000;
-    const auto result = run_case(factory, parameters, mode, options);
-    if (!result.trained) {
-        report(name, false, summary(result));
+    const auto trained = short_run(name, factory, parameters, mode);
+    if (!trained)
         return;
-    }
+    const auto& result = *trained;
     const auto measured = mode_characterisation(parameters, mode);
     const auto found = codes_found(measured, result.taken, result.vref_code, result.trim_rise, result.trim_fall, result.gap_tck,
-                                   options.tccd, result.cpt);
+                                   CaseOptions{}.tccd, result.cpt);
     const auto reference = reference_codes(measured, {});
     const double tck = measured.tck_ps;
     const auto& fine = measured.gate_fine;
@@ -197,18 +211,15 @@ void vref_centre(const std::string& name, const LogicFactory& factory, const Lin
     }
 
     // the code trained with the real table
-    CaseOptions options;
-    options.bits = 4000;
-    const auto result = run_case(factory, parameters, mode, options);
-    if (!result.trained) {
-        report(name, false, summary(result));
+    const auto trained = short_run(name, factory, parameters, mode);
+    if (!trained)
         return;
-    }
+    const auto& result = *trained;
     const double level = parameters.measured.vref_ratio.at(static_cast<std::size_t>(result.vref_code & 63)) * vddq;
     const double best = 0.5 * (ceiling - floor), margin = std::min(ceiling - level, level - floor);
     text << " best margin " << best * 1e3 << " mV; real table: code " << result.vref_code << " (" << level << " V), margin "
          << margin * 1e3 << " mV";
-    report(name, best > 0 && margin >= 0.75 * best && clean(result, options.bits, 8), text.str());
+    report(name, best > 0 && margin >= 0.75 * best && clean(result, short_bits, 8), text.str());
 }
 
 // Training, then mission reads with one strobe cut after `edges` edges (none at all for 0),
