@@ -66,9 +66,12 @@ all on 2026-12-20:
 - **model at fast (D):** `signoff sim signoff/taprill.toml lane --corner fast` at
   commit c7c393b, whose lane used the logic's codes; the model's eye against that
   lane is 3.6%.
-- **blocks and logic (E):** the ctle, slicer, strobe_buf and reset benches from
-  run C (their circuits and logic are unchanged since); the logic bench
-  (`taprill_link_bench` as `benches/rtl.sh` runs it) at commit c18940a.
+- **blocks and logic (E):** the ctle, slicer and strobe_buf benches from run C
+  (their circuits are unchanged since); the logic and reset benches
+  (`signoff sim signoff/taprill.toml rtl` and `reset`) at commit 530c391.
+- **model at fast (F):** `signoff sim signoff/taprill.toml model --corner fast` at
+  commit 65ac81c, after the logic's VREF search took the rail code for an upper
+  limit past the DAC (2482 CPU-s, 2464 of them in the block runs).
 
 The lane runs with the codes of the C++ reference routine
 (`model/src/reference.cpp`), computed from the blocks' own characterisation at
@@ -92,10 +95,10 @@ bursts, so 128 bits are compared. A run of 128 bits proves no error rate.
 | missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, lane |
 | lane CPU time (CPU-s for 231 UI) | | | 3309 (14.3 a UI) | 3111 (13.5 a UI) | 3133 (13.6 a UI) | ngspice, one thread, loaded machine |
 | lane time points, iterations | | | 17062, 65548 | 16965, 61536 | | ngspice `rusage all` |
-| training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 174.7 | model with the Verilated logic (A, B, D) |
+| training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 174.7 | model with the Verilated logic (A, B, F) |
 | trained gap over the baseline (tCK) | trained_gap | at most 2 | | | 2 | model |
 | errors, fewest bits a case, cases run | model_errors, model_bits, model_cases | 0, 10^6, 6 | 6 untrained | 6 untrained | 0, 10^6, 6 | model |
-| sampling margin at 1e-12, estimate (UI) | sampling_margin (stretch) | at least 0.3 | | | 0.45 | model, 3 ps rms jitter and 1.5 mV rms noise assumed |
+| sampling margin at 1e-12, estimate (UI) | sampling_margin (stretch) | at least 0.3 | | | 0.625 | model (F), 3 ps rms jitter and 1.5 mV rms noise assumed |
 | CTLE boost at 0.8 GHz, worst of the pad's three levels (dB) | ctle_boost | at least 6 | 8.54 | 7.18 | 9.30 | schematic, ctle bench |
 | CTLE DC gain spread over the pad's levels | ctle_gain_spread | at most 0.2 | 0.128 | 0.066 | 0.181 | schematic, ctle bench |
 | CTLE headroom above Vdsat (mV) | ctle_headroom | at least 50 | 79.9 | 60.5 | 75.6 | schematic, ctle bench |
@@ -103,7 +106,7 @@ bursts, so 128 bits are compared. A run of 128 bits proves no error rate.
 | slicer trim reach before trim (mV) | trim_range | at least 40 | 61.1 | 53.6 | 65.8 | schematic, slicer bench |
 | slicer resolution of 20 mV (ps) | slicer_resolution | at most 300 | 192 | 243 | 160 | schematic, slicer bench |
 | clk and clkb edge spread, skew (ps) | clock_edge_mismatch, clock_skew | at most 15, 10 | 9.7, 1.9 | 11.8, 4.1 | 7.5, 1.4 | schematic, strobe_buf bench |
-| logic bench failures, listed misses, cases | logic_bench, logic_cases | 0, -, at least 8 | 0, 19, 117 | | | model with the Verilated logic |
+| logic bench failures, listed misses, cases | logic_bench, logic_cases | 0, -, at least 8 | 0, 19, 120 | | | model with the Verilated logic (E) |
 | unknown output bits after reset, bits checked | reset_unknown, reset_outputs | 0, at least 1 | 0, 103 | | | Icarus |
 
 The every-code delay bench runs by hand (`make delay`), outside CI. At slow
@@ -119,7 +122,9 @@ mode case trains on the characterisation measured there; at slow the reference
 routine can only choose code 0, every bit is sampled about 0.5 UI late and the
 slow corner fails the PRBS row and the bit-0 rows. The DQS delay line still has
 to be redesigned with a lower intrinsic delay (`doc/failure_notes.rst`, strobe
-path, where the designs tried so far are kept). At fast the logic trains every
+path, where the designs tried so far are kept: three current-starved variants, a
+half-rate line and a current-mode line, none of which met the code-0 latency at
+slow and the range at fast together). At fast the logic trains every
 mode case on the model, four ranks included. The gate leaves each rank at least
 0.19 tCK of window at the tightest switch (gate_switch design deck), and the gap is
 10 tCK (tCCD + 2) at every corner.
