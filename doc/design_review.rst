@@ -362,3 +362,110 @@ names are given as printed.
        working; ctle bench: the 1D1R low level at every corner. The lane and model
        benches run a one-DIMM front end (slot 1 empty, odt_one on) and fit its pulse
        response, on which the model's 1D1R case trains and runs clean at fast.
+
+Current-mode DQS line (not built)
+---------------------------------
+
+A line of 24 current-mode stages (NMOS pair, rppd loads, 80 uA tails, PMOS-switched
+MOS-capacitor loads on both outputs, a mirror converter into strobe_buf) was
+proposed against finding 20 and read, before it was built, by a reviewer who had no
+part in it. The reviewer worked the cases with a stand-in line of its own in
+ngspice (schematic, run by hand on 2026-12-20 and 21, not a project run), loaded
+as the DQS design deck loads the present line. The stand-in reached the slicer
+clock at code 0 in 1241, 1145 and 1038 ps (slow, tt, fast) against 1663, 1191 and
+872 ps for the present line. Because its delay hardly moves over the corners, the
+code-0 margin needs the slicer clock within about 975 ps of the line's input at
+every corner, fast included. The proposal was not built, and finding 20 stays open.
+Its cases are kept so that a later line can be read against them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Code-0 margin about -0.33, -0.16 and +0.01 UI at slow, tt and fast (present
+       margins shifted by the change in delay): 854 ps of stages at slow (7 ps a
+       stage of it wire), 190 to 220 ps of converter and a slower strobe_buf behind it.
+     - blocking
+     - None within this stage at 80 uA; a line must reach the slicer clock in about
+       975 ps at code 0 at every corner.
+     - Pending: a product-form design deck; lane row dqs_code0_margin.
+   * - C2
+     - Range 1.22 ns at fast with the proposed 0.4u x 0.35u unit, under the
+       specification's 1.25 ns.
+     - blocking
+     - Larger units, which cost amplitude and first-edge delay (C4, C6).
+     - Pending: delay bench dqs_range.
+   * - C3
+     - First pair against a mid-supply reference: one output swings 100 to 155 mV,
+       and the burst is lost at full code at tt and slow.
+     - blocking
+     - Both pair inputs from a phase splitter (an inverter and an always-on
+       transmission gate, as in strobe_buf).
+     - Pending: the design deck at full code.
+   * - C4
+     - Amplitude at full code: nodes reach 76 to 85% of their code-0 swing within
+       half a tCK, and with constant-gm tails the burst is lost at slow transistors
+       and -40 C (the bias drops the line's current by 43%).
+     - blocking
+     - A bias that holds tail current times load resistance, and at most about 7
+       units a stage or more current; the whole line run at the crossed corners.
+     - Pending: crossed-corner decks of the line.
+   * - C5
+     - Rise against fall at the slicer clock 59 to 107 ps over the corners (138 ps
+       with fast transistors and slow passives), from the converter and its drive.
+     - serious
+     - A symmetric converter (two mirror amplifiers of opposite sense) with an
+       output stage as strong as the present line's last node; at most about 31 ps.
+     - Pending: the design deck's rise and fall.
+   * - C6
+     - First edge after idle 114, 70 and 45 ps late at full code (slow, tt, fast),
+       10.5 ps at code 96 at slow, against 5.7 ps at most for the present line; the
+       first-edge trim only adds delay.
+     - serious
+     - Settled nodes at full code (C4); ranks trained at high codes checked.
+     - Pending: delay bench first-edge figure; bit-0 rows.
+   * - C7
+     - Static power 2.65 mW at tt (3.91 mW fast and hot) against the plan's 1.6 mW;
+       the energy row still holds by estimate (about 8.2 pJ/bit).
+     - serious
+     - Accepted only in a reviewed plan.
+     - Pending: lane energy row.
+   * - C8
+     - The plan's dqs_delay row (stages of two inverters, 1.5 ns at fast, 1.6 mW,
+       L at most 1.7 UI), its power budget, gate_delay's construction and the
+       model's -40 ps switch transient would change.
+     - serious
+     - A revised plan reviewed before it is built.
+     - Pending.
+   * - C9
+     - Pair mismatch (about 10.9 mV sigma for 2u x 0.13u) could give up to about
+       50 ps sigma between rise and fall over 24 stages (estimate).
+     - serious
+     - A fixed-seed mismatch run of the line.
+     - Pending.
+   * - C10
+     - Bits 1 and 0 as fractional units: monotonic (every lower group has fewer
+       switches than the next bit), steps at slow at most about 7.4 ps, but bit 1
+       25% light.
+     - minor
+     - Bit 1 as two 0.75 units.
+     - Stand-in checked at slow only.
+   * - C11
+     - 127 to 128 with a pulse in flight: off units' store nodes float near 0.3 V
+       and pull charge from both outputs when switched on.
+     - minor
+     - The plan's rule (no sampling edge in the line at a code change) still holds;
+       the transient must be measured again.
+     - Pending: delay bench.
+
+The reviewer also found gains that a later line can keep: range nearly flat over
+the corners (1.25 ns at slow, 1.22 ns at fast), about four times less supply
+sensitivity (0.42 to 0.55 ps/mV against 1.85 at tt), 468 MOS devices and 51
+resistors against 714 MOS devices, and full code at slow in 2.3 ns against about
+5.4 ns, which shortens the delay bench's windows.
