@@ -350,10 +350,15 @@ strobe (tt, slow, fast): 33 to 36 ps a stage, 14 ps into the first pair and 143 
 them. That is 0.18 UI short of the code-0 margin at slow before any range, and with
 0.4u x 0.35u units it lost the burst at full code at every corner. Plain 1u/2u
 inverters, for comparison, took 57 ps a node at slow code 0 (1381 ps for 24 nodes),
-so dropping the starving devices alone does not help either. Not adopted. With
-these figures a current-mode line meets the code-0 margin only if the rest of the
-strobe path (dqs_rx into the gate's input, the gate, strobe_buf) gives up about
-150 ps at slow. Note for such decks: in
+so dropping the starving devices alone does not help either. Not adopted. A stand-in built by the
+reviewer of the proposal (doc/design_review.rst, current-mode DQS line) found two
+more faults: a first pair against a mid-supply reference swung one output by only
+100 to 155 mV and lost the burst at full code at tt and slow (fix to try: a phase
+splitter driving both inputs), and constant-gm tails lost the burst at slow
+transistors and -40 C, where they gave 43% less current (fix to try: a bias that
+holds the tail current times the load resistance). Because a current-mode line's
+delay hardly moves over the corners, it must reach the slicer clock within about
+975 ps at code 0 at every corner, fast included. Note for such decks: in
 ngspice the multiplier m of a subcircuit instance does not scale a cap_cmim inside
 it (m = 1, 2 and 8 gave 5.8, 6.6 and 11.0 fF for one 1.8u square), so MIM units are
 scaled by their width, as the half-rate line's were.
