@@ -118,13 +118,14 @@ Record analyse_latency(const WaveTable& waves, const Record& sent)
         const double preamble = edge0 - 2 * ui;
         const double next = i + 1 < bursts ? sent.number("burst" + std::to_string(i + 1) + "_edge0_ps") * ps - 2 * ui : 1e300;
         std::vector<std::vector<double>> phases;
-        for (const auto* clock : {&rise_clock, &fall_clock}) {
+        for (const auto& [clock, name] : {std::pair{&rise_clock, "clk"}, std::pair{&fall_clock, "clkb"}}) {
             std::vector<double> mine;
             for (double t : *clock)
                 if (t > preamble && mine.size() < 9)
                     mine.push_back(t);
             if (mine.size() < 9)
-                throw std::runtime_error(what + ": fewer than 9 edges on a slicer clock");
+                throw std::runtime_error(what + ": fewer than 9 edges on a slicer clock (" + std::to_string(mine.size()) + " rising on " + name +
+                                         " after the preamble)");
             if (mine.back() > next)
                 throw std::runtime_error(what + ": its slicer clock edges run into the next burst, was the gate open?");
             for (std::size_t k = 1; k < mine.size(); ++k)

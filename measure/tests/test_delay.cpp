@@ -194,6 +194,10 @@ TEST_CASE("latency fails on a lost clock edge or a burst that is not there")
 {
     const auto sent = Record::parse("tck_ps = 1250\nvdd = 1.2\nbursts = 1\nburst0_edge0_ps = 10000\nburst0_dqs_code = 0\n", "sent");
     CHECK_THROWS(taprill::analyse_latency(WaveTable::parse(latency_run(1.5e-9, false, 6), "lost"), sent), "fewer than 9");
+
+    // the preamble pulse lost in the line: the clock that misses it is named with its count
+    CHECK_THROWS(taprill::analyse_latency(WaveTable::parse(latency_run(1.5e-9, false, -2), "no preamble"), sent), "(8 rising on clk after");
+    CHECK_THROWS(taprill::analyse_latency(WaveTable::parse(latency_run(1.5e-9, false, -1), "no preamble fall"), sent), "(8 rising on clkb after");
     const auto late = Record::parse("tck_ps = 1250\nvdd = 1.2\nbursts = 1\nburst0_edge0_ps = 40000\nburst0_dqs_code = 0\n", "late");
     CHECK_THROWS(taprill::analyse_latency(WaveTable::parse(latency_run(1.5e-9, false, 99), "known"), late), "fewer than 9");
     CHECK_THROWS(taprill::analyse_latency(WaveTable::parse(" time dq vref\n 0 1 1\n 1e-9 1 1\n", "columns"), sent), "");
