@@ -13,6 +13,13 @@ corner=$SIGNOFF_CORNER
 vdd=$SIGNOFF_VDD
 vddq=${SIGNOFF_VDDQ:-$vdd}
 jobs=${JOBS:-3}
+# DELAY_RUNS=latency runs the strobe-latency run alone and prints only its figures, at about a
+# tenth of the whole bench's cost; the default runs everything.
+runs_wanted=${DELAY_RUNS:-all}
+case $runs_wanted in
+    all|latency) ;;
+    *) echo "$bench: DELAY_RUNS must be all or latency, not $runs_wanted" >&2; exit 1 ;;
+esac
 source "$root/benches/tools/bench.sh"
 
 require_tools taprill_stimulus taprill_measure
@@ -111,6 +118,7 @@ END
 
 # Ends of both lines: codes 0 and full, resting long enough for any corner. Their delays size
 # each code's idle time in the slices.
+if [ "$runs_wanted" = all ]; then
 table "$work/dqs_ends" dqs 8 "0 255" "$(( settle_ps + 400 )) $ends_idle_ps" "400 $(( ends_idle_ps - settle_ps ))" line.cir
 table "$work/gate_ends" gate 9 "0 511" "$(( gate_settle_ps + 400 )) $ends_idle_ps" "400 $(( ends_idle_ps - gate_settle_ps ))" gate_line.cir
 simulate dqs_ends gate_ends
@@ -148,6 +156,7 @@ done
 for (( i = 0; i < gate_slices; i++ )); do
     slice "$work/gate_$i" gate 9 "$(slice_codes 0 511 $gate_slices "$i")" gate_line.cir
 done
+fi
 
 # Strobe latency: two reads of rank 0, the first at DQS code 0 and the second at full code,
 # with the gate placed as in the lane's gate run (coarse 2, gate code 0).
@@ -187,6 +196,7 @@ END
 stop=$(awk -F' = ' '$1 == "end_ps" { print $2 + 5000 "p" }' "$work/latency/sent.txt")
 deck "$work/latency" "strobe latency" latency.cir 10p "$stop"
 
+if [ "$runs_wanted" = all ]; then
 # Burst run: a burst from the operating point, 1 us of idle, a burst, then single pulses at
 # code 127, with the code switched to 128 while the pulse is halfway through the line, and
 # at code 128.
@@ -212,33 +222,46 @@ awk -v vdd="$vdd" -v ui=$spacing_ps '
 # The line rests for most of this run, so it steps up to 500 ps except around the pulses.
 comb "$work/burst/comb.spice" 2000:15000 1002000:15000 1020000:25000
 deck "$work/burst" "DQS line in bursts" burst.cir 10p 1052n 500p
+fi
 
 # the slices and the latency run, longest first
 runs="latency"
-for (( i = gate_slices - 1; i >= 0; i-- )); do runs="$runs gate_$i"; done
-for (( i = dqs_slices - 1; i >= 0; i-- )); do runs="$runs dqs_$i"; done
+if [ "$runs_wanted" = all ]; then
+    for (( i = gate_slices - 1; i >= 0; i-- )); do runs="$runs gate_$i"; done
+    for (( i = dqs_slices - 1; i >= 0; i-- )); do runs="$runs dqs_$i"; done
+fi
 simulate $runs
 
-for name in dqs gate; do
-    count=$([ $name = dqs ] && echo 256 || echo 512)
-    slices=$([ $name = dqs ] && echo $dqs_slices || echo $gate_slices)
-    tables=""
-    for (( i = 0; i < slices; i++ )); do
-        measure table $name "$work/${name}_$i/waves.txt" "$work/${name}_$i/plan.txt" > "$work/${name}_$i/table.txt"
-        tables="$tables $work/${name}_$i/table.txt"
-    done
-    measure line $name $count $tables > "$work/$name.txt"
-done
-measure latency "$work/latency/waves.txt" "$work/latency/sent.txt" > "$work/latency.txt"
+figure() {
+    local number
+    number=$(required_value "$2" "$3")
+    echo "$1 = $number"
+}
 
-# The code switches while the second single pulse is halfway through the line at code 127.
-half_ps=$(cat "$work"/dqs_*/table.txt | awk -F' = ' '
-    $1 == "dqs_code" { n = split($2, c, " ") }
-    $1 == "dqs_rise_ps" { split($2, r, " ") }
-    $1 == "dqs_fall_ps" { split($2, f, " "); for (i = 1; i <= n; i++) if (c[i] == 127) { printf "%.0f", (r[i] + f[i]) / 4; found = 1 } }
-    END { if (!found) exit 1 }')
-sed -i "s|^.param switch_at=.*|.param switch_at=$(( 1030000 + half_ps ))p|" "$work/burst/sources.spice"
-cat > "$work/burst/plan.txt" <<END
+# Tables and bursts come before the latency, so that a latency run that fails leaves them measured.
+if [ "$runs_wanted" = all ]; then
+    for name in dqs gate; do
+        count=$([ $name = dqs ] && echo 256 || echo 512)
+        slices=$([ $name = dqs ] && echo $dqs_slices || echo $gate_slices)
+        tables=""
+        for (( i = 0; i < slices; i++ )); do
+            measure table $name "$work/${name}_$i/waves.txt" "$work/${name}_$i/plan.txt" > "$work/${name}_$i/table.txt"
+            tables="$tables $work/${name}_$i/table.txt"
+        done
+        measure line $name $count $tables > "$work/$name.txt"
+        for key in range_ns step_ps reversals code0_ps full_ps; do
+            figure "${name}_$key" "${name}_$key" "$work/$name.txt"
+        done
+    done
+
+    # The code switches while the second single pulse is halfway through the line at code 127.
+    half_ps=$(cat "$work"/dqs_*/table.txt | awk -F' = ' '
+        $1 == "dqs_code" { n = split($2, c, " ") }
+        $1 == "dqs_rise_ps" { split($2, r, " ") }
+        $1 == "dqs_fall_ps" { split($2, f, " "); for (i = 1; i <= n; i++) if (c[i] == 127) { printf "%.0f", (r[i] + f[i]) / 4; found = 1 } }
+        END { if (!found) exit 1 }')
+    sed -i "s|^.param switch_at=.*|.param switch_at=$(( 1030000 + half_ps ))p|" "$work/burst/sources.spice"
+    cat > "$work/burst/plan.txt" <<END
 vdd = $vdd
 spacing_ps = $spacing_ps
 burst_ps = 1002000
@@ -246,32 +269,27 @@ single_ps = 1020000 1030000 1040000
 power_from_ps = $(( 1002000 + 8 * spacing_ps ))
 power_to_ps = $(( 1002000 + 20 * spacing_ps ))
 END
-simulate burst
-measure burst "$work/burst/waves.txt" "$work/burst/plan.txt" > "$work/burst.txt"
+    simulate burst
+    measure burst "$work/burst/waves.txt" "$work/burst/plan.txt" > "$work/burst.txt"
 
-# figures; the power is the line's own supply at code 127 with the line full of edges
-figure() {
-    local number
-    number=$(required_value "$2" "$3")
-    echo "$1 = $number"
-}
-for name in dqs gate; do
-    for key in range_ns step_ps reversals code0_ps full_ps; do
-        figure "${name}_$key" "${name}_$key" "$work/$name.txt"
-    done
-done
-figure dqs_latency_code0_ui latency_code0_ui "$work/latency.txt"
-figure dqs_latency_full_ui latency_code255_ui "$work/latency.txt"
-figure dq_path_ps dq_path_code0_ps "$work/latency.txt"
-figure dqs_switch_shift_ps switch_shift_ps "$work/burst.txt"
-figure dqs_first_edge_ps first_edge_ps "$work/burst.txt"
-figure dqs_code127_ps old_code_ps "$work/burst.txt"
-figure dqs_code128_ps new_code_ps "$work/burst.txt"
-figure dqs_power_mw power_mw "$work/burst.txt"
+    # the power is the line's own supply at code 127 with the line full of edges
+    figure dqs_switch_shift_ps switch_shift_ps "$work/burst.txt"
+    figure dqs_first_edge_ps first_edge_ps "$work/burst.txt"
+    figure dqs_code127_ps old_code_ps "$work/burst.txt"
+    figure dqs_code128_ps new_code_ps "$work/burst.txt"
+    figure dqs_power_mw power_mw "$work/burst.txt"
+
+    runs="dqs_ends gate_ends $runs burst"
+fi
 
 # CPU seconds and ngspice's own counts of every run
-for run in dqs_ends gate_ends $runs burst; do
+for run in $runs; do
     measure rusage "$run" "$work/$run/run.log"
     echo "cpu_${run}_s = $(cat "$work/$run/cpu_seconds")"
 done
 total_cpu
+
+measure latency "$work/latency/waves.txt" "$work/latency/sent.txt" > "$work/latency.txt"
+figure dqs_latency_code0_ui latency_code0_ui "$work/latency.txt"
+figure dqs_latency_full_ui latency_code255_ui "$work/latency.txt"
+figure dq_path_ps dq_path_code0_ps "$work/latency.txt"

@@ -26,5 +26,8 @@ let dqs_t = v(dqs_t_pad)
 let dqs_c = v(dqs_c_pad)
 let clk = v(xrx.clk)
 let clkb = v(xrx.clkb)
-wrdata waves.txt dq vref ctle_p ctle_n dqs_t dqs_c clk clkb
+let dqs_rx = v(xrx.dqs_rx)
+let dqs_gated = v(xrx.dqs_gated)
+let strobe = v(xrx.strobe)
+wrdata waves.txt dq vref ctle_p ctle_n dqs_t dqs_c clk clkb dqs_rx dqs_gated strobe
 .endc
