@@ -4,6 +4,9 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.temp 25
+.param vsup=1.2
+.param vdd={vsup}
 
 .include ../../analog/dqs_delay.spice
 .include ../../analog/strobe_buf.spice
@@ -89,12 +92,14 @@ while index < count + 2
     alter vcode$&bit dc = $&level
     let bit = bit + 1
   end
-  tran 5p 12n 0 $step
+  tran 5p 15n 0 $step
   let runs = runs + 1
   echo "run $&runs code $&code maximum step $step"
   rusage traniter tranpoints
 
-  foreach name rise1 fall1 rise3 fall3 start_time
+  * Edges are paired by their count, so every one of the six pulses must leave the line. A
+  * line that swallows the first pulse would otherwise read a whole tCK long.
+  foreach name rise1 fall1 rise3 fall3 start_time last_rise last_fall
     let $name = -1
   end
   meas tran rise1 trig v(in) val=$&vh rise=1 targ v(strobe) val=$&vh rise=1
@@ -102,7 +107,9 @@ while index < count + 2
   meas tran rise3 trig v(in) val=$&vh rise=3 targ v(strobe) val=$&vh rise=3
   meas tran fall3 trig v(in) val=$&vh fall=3 targ v(strobe) val=$&vh fall=3
   meas tran start_time when v(strobe)=$&vh rise=1
-  foreach name rise1 fall1 rise3 fall3 start_time
+  meas tran last_rise when v(strobe)=$&vh rise=6
+  meas tran last_fall when v(strobe)=$&vh fall=6
+  foreach name rise1 fall1 rise3 fall3 start_time last_rise last_fall
     if $name <= 0
       echo "error: no $name edge at code $&code"
       quit 1
@@ -117,7 +124,7 @@ while index < count + 2
 
     * two DQS cycles once the whole line toggles
     let stop_time = start_time + 2.5e-9
-    if stop_time > 11.9e-9
+    if stop_time > 14.9e-9
       echo "error: power window runs past the transient at code $&code"
       quit 1
     end
