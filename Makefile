@@ -4,7 +4,7 @@ BUILD := build/cmake
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build unit lane delay crossed signoff pending test sizing clean rtl-lint rtl-test
+.PHONY: all build unit lane delay crossed signoff pending test sizing clean rtl-lint rtl-test layout
 
 all: build
 
@@ -29,7 +29,14 @@ CROSSED := slow_cold,fast_hot,slow_fast_passives,fast_slow_passives
 crossed: build
 	signoff sim benches/crossed.toml ctle slicer strobe_buf --corner $(CROSSED) --samples 0 -j 4 --out build/signoff/crossed
 
-signoff: build
+# the slicer pair's GDS, and the schematic that LVS reads (analog/slicer_pair.spice less its cw_ wire estimates)
+PYTHON_EXE ?= python3
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/slicer_pair.py build/layout/slicer_pair.gds
+	grep -v '^cw_' analog/slicer_pair.spice > build/layout/slicer_pair.spice
+
+signoff: build layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
