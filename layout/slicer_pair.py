@@ -136,9 +136,9 @@ def rows():
     return [
         ("tap", "ptap", [], []),
         ("tail", [(device("nmos", 16, 0.13, 8), ["clk"] * 8, ["vss", "tail"] * 4 + ["vss"])], [["vss"], ["tail"]], [["clk"]]),
-        ("pair", [(device("nmos", 18, 0.2, 18), *pair_row())], [["tail"], ["midp"], ["midn"]], [["inp"], ["inn"], ["tail"]]),
-        ("legs_p", [(legs, *leg_row("legp"))], [["tail"], [f"legp{bit}" for bit in range(5)]], [["inp"], ["inn"], ["tail"]]),
-        ("legs_n", [(legs, *leg_row("legn"))], [["tail"], [f"legn{bit}" for bit in range(5)]], [["inp"], ["inn"], ["tail"]]),
+        ("pair", [(device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["tail"], ["inn"]]),
+        ("legs_p", [(legs, *leg_row("legp"))], [["tail"], [f"legp{bit}" for bit in range(5)]], [["inp"], ["tail"], ["inn"]]),
+        ("legs_n", [(legs, *leg_row("legn"))], [["tail"], [f"legn{bit}" for bit in range(5)]], [["inp"], ["tail"], ["inn"]]),
         ("tap", "ptap", [], []),
         ("switches_n", [switches(bit, "midn", "seln", "legn", "signn") for bit in range(4, -1, -1)],
          [["midn"], [f"legn{bit}" for bit in range(5)], [f"seln{bit}" for bit in range(5)]],
@@ -149,11 +149,11 @@ def rows():
         ("decaps", [decaps(bit) for bit in range(4, -1, -1)], [["vss"]], [[f"trim{bit}" for bit in range(5)]]),
         ("tap", "ptap", [], []),
         ("latch", [
+            (device("nmos", 1, 0.13, 2), ["qb", "setn"], ["q", None, "vss"]),
             (device("nmos", 2, 0.13, 2), ["resetn", "resetn"], ["midp", "setn", "midp"]),
             (device("nmos", 2, 0.13, 2), ["setn", "setn"], ["midn", "resetn", "midn"]),
-            (device("nmos", 1, 0.13, 2), ["qb", "setn"], ["q", None, "vss"]),
-            (device("nmos", 1, 0.13, 2), ["q", "resetn"], ["qb", None, "vss"]),
-        ], [["vss"], ["midp"], ["midn"], ["setn"], ["resetn"], ["q"], ["qb"]], [["resetn"], ["setn"], ["qb"], ["q"]]),
+            (device("nmos", 1, 0.13, 2), ["resetn", "q"], ["vss", None, "qb"]),
+        ], [["setn"], ["midp"], ["vss"], ["midn"], ["resetn"], ["q"], ["qb"]], [["resetn"], ["qb"], ["q"], ["setn"]]),
         ("sign", [
             (device("nmos", 1, 0.13, 1), ["trim5"], ["vss", "signp"]),
             (device("nmos", 0.15, 0.13, 1), ["trim5"], ["vss", "signx"]),
@@ -167,15 +167,15 @@ def rows():
             (device("pmos", 2, 0.13, 2), ["clk", "clk"], ["vdd", "midn", "vdd"]),
             (device("pmos", 0.5, 0.13, 1), ["clk"], ["vdd", "resetn"]),
             (device("pmos", 0.6, 0.13, 1), ["setn"], ["vdd", "resetn"]),
-        ], [["vdd"], ["setn"], ["resetn"], ["midp"], ["midn"]], [["resetn"], ["setn"], ["clk"]]),
+        ], [["midp"], ["setn"], ["vdd"], ["resetn"], ["midn"]], [["resetn"], ["clk"], ["setn"]]),
         ("output", [
             (device("pmos", 3, 0.13, 2), ["setn", "qb"], ["vdd", "q", "vdd"]),
             (device("pmos", 3, 0.13, 2), ["resetn", "q"], ["vdd", "qb", "vdd"]),
             (device("pmos", 2, 0.13, 1), ["trim5"], ["vdd", "signp"]),
             (device("pmos", 0.3, 0.13, 1), ["trim5"], ["vdd", "signx"]),
             (device("pmos", 2, 0.13, 1), ["signx"], ["vdd", "signn"]),
-        ], [["vdd"], ["q"], ["qb"], ["signp"], ["signx"], ["signn"]],
-            [["setn"], ["resetn"], ["qb"], ["q"], ["trim5"], ["signx"]]),
+        ], [["q"], ["vdd"], ["qb"], ["signp"], ["signx"], ["signn"]],
+            [["setn"], ["qb"], ["trim5"], ["q"], ["resetn"], ["signx"]]),
         ("tap", "ntap", [], []),
     ]
 
@@ -292,7 +292,7 @@ def draw_half():
                 via1(half, sx, track.y)
                 track.points[net].append(sx)
             x += dev.right - dev.left + GAP
-        y = first_above + TRACK * (len(above) - 1) + 0.3
+        y = first_above + TRACK * (len(above) - 1) + 0.6
 
     return half, tracks, all_tracks, devices_at, taps, left, right, y
 
@@ -320,6 +320,12 @@ CENTRE = {"inp", "inn", "vdd", "vss"}
 PORTS = ["inp", "inn", "clk", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "q", "qb", "vdd", "vss"]
 
 
+# Columns placed by hand: the inputs at the mirror line, and a vss column between the pair's
+# drain columns, which keeps them apart and gives both the same neighbours.
+# setn and resetn sit where the latch row is mirror-symmetric, and the clock keeps out of the way.
+WANTED = {"inp": 0.6, "inn": 1.2, "clk": 1.8, "setn": 5.2, "resetn": 7.9, "midp": 15.0, "vss": 16.2, "midn": 17.4, "tail": 21.0}
+
+
 def place_columns(tracks, left, right):
     """One Metal3 column a net that has tracks in more rows than one, at a free place near its points."""
     columns = {}
@@ -334,8 +340,7 @@ def place_columns(tracks, left, right):
             high = max(high, TOP_Y)
         points = sorted(x for track in rows_of for x in track.points[net])
         wanted = points[len(points) // 2] if points else left
-        if net in ("inp", "inn"):
-            wanted = 0.6 if net == "inp" else 1.2
+        wanted = WANTED.get(net, wanted)
         slots = sorted((snap(wanted + COLUMN * step) for step in range(-80, 81)), key=lambda x: abs(x - wanted))
         for x in slots:
             if x < 0.5 or x > right + 6:
@@ -349,6 +354,8 @@ def place_columns(tracks, left, right):
                 continue
             columns[net] = [(x, low, high)]
             placed.append((x, low, high, net))
+            if os.environ.get("SLICER_LAYOUT_COLUMNS"):
+                print(f"column {net}: x {x:.2f}, y {low:.2f} to {high:.2f}")
             break
         else:
             raise SystemExit(f"no column for {net}")
