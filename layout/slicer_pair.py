@@ -135,8 +135,12 @@ def rows():
     legs = device("nmos", 64 * 0.15, 0.2, 64)
     return [
         ("tap", "ptap", [], []),
-        ("tail", [(device("nmos", 16, 0.13, 8), ["clk"] * 8, ["vss", "tail"] * 4 + ["vss"])], [["vss"], ["tail"]], [["clk"]]),
-        ("pair", [(device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["tail"], ["inn"]]),
+        ("decaps", [decaps(bit) for bit in range(4, -1, -1)], [["vss"]], [[f"trim{bit}" for bit in range(5)]]),
+        ("sign", [
+            (device("nmos", 1, 0.13, 1), ["trim5"], ["vss", "signp"]),
+            (device("nmos", 0.15, 0.13, 1), ["trim5"], ["vss", "signx"]),
+            (device("nmos", 1, 0.13, 1), ["signx"], ["vss", "signn"]),
+        ], [["vss"], ["signp"], ["signx"], ["signn"]], [["trim5"], ["signx"]]),
         ("legs_p", [(legs, *leg_row("legp"))], [["tail"], [f"legp{bit}" for bit in range(5)]], [["inp"], ["tail"], ["inn"]]),
         ("legs_n", [(legs, *leg_row("legn"))], [["tail"], [f"legn{bit}" for bit in range(5)]], [["inp"], ["tail"], ["inn"]]),
         ("tap", "ptap", [], []),
@@ -146,20 +150,15 @@ def rows():
         ("switches_p", [switches(bit, "midp", "selp", "legp", "signp") for bit in range(4, -1, -1)],
          [["midp"], [f"legp{bit}" for bit in range(5)], [f"selp{bit}" for bit in range(5)]],
          [[f"trim{bit}" for bit in range(5)], ["signp"]]),
-        ("decaps", [decaps(bit) for bit in range(4, -1, -1)], [["vss"]], [[f"trim{bit}" for bit in range(5)]]),
         ("tap", "ptap", [], []),
+        ("tail", [(device("nmos", 16, 0.13, 8), ["clk"] * 8, ["vss", "tail"] * 4 + ["vss"])], [["vss"], ["tail"]], [["clk"]]),
+        ("pair", [(device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["tail"], ["inn"]]),
         ("latch", [
             (device("nmos", 1, 0.13, 2), ["qb", "setn"], ["q", None, "vss"]),
             (device("nmos", 2, 0.13, 2), ["resetn", "resetn"], ["midp", "setn", "midp"]),
             (device("nmos", 2, 0.13, 2), ["setn", "setn"], ["midn", "resetn", "midn"]),
             (device("nmos", 1, 0.13, 2), ["resetn", "q"], ["vss", None, "qb"]),
         ], [["setn"], ["midp"], ["vss"], ["midn"], ["resetn"], ["q"], ["qb"]], [["resetn"], ["qb"], ["q"], ["setn"]]),
-        ("sign", [
-            (device("nmos", 1, 0.13, 1), ["trim5"], ["vss", "signp"]),
-            (device("nmos", 0.15, 0.13, 1), ["trim5"], ["vss", "signx"]),
-            (device("nmos", 1, 0.13, 1), ["signx"], ["vss", "signn"]),
-        ], [["vss"], ["signp"], ["signx"], ["signn"]], [["trim5"], ["signx"]]),
-        ("tap", "ptap", [], []),
         ("precharge", [
             (device("pmos", 0.6, 0.13, 1), ["resetn"], ["vdd", "setn"]),
             (device("pmos", 0.5, 0.13, 1), ["clk"], ["vdd", "setn"]),
