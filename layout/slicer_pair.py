@@ -94,28 +94,19 @@ def leg_row(leg):
     return gates, strips
 
 
-def first_leg_gate(bit):
-    """Index of the first gate of a bit in the leg rows."""
-    return 1 + 2 * sum(UNITS[:4 - bit])
-
-
 def switches(bit, mid, sel, leg, sign):
-    """Bit switch and sign switch in series for every unit: mid, trim gate, sel, sign gate, leg."""
-    gates, strips = [], [mid]
-    for unit in range(UNITS[4 - bit]):
-        if unit % 2 == 0:
-            gates += [f"trim{bit}", sign]
-            strips += [f"{sel}{bit}", f"{leg}{bit}"]
-        else:
-            gates += [sign, f"trim{bit}"]
-            strips += [f"{sel}{bit}", mid]
-    units = UNITS[4 - bit]
-    return (device("nmos", 2 * units * 0.15, 0.13, 2 * units), gates, strips, ("leg", bit))
+    """Bit switch and sign switch in series: mid, trim gate, sel, sign gate, leg; bit 4 as two such pairs."""
+    if bit == 4:
+        gates, strips = [f"trim{bit}", sign, sign, f"trim{bit}"], [mid, f"{sel}{bit}", f"{leg}{bit}", f"{sel}{bit}", mid]
+        return (device("nmos", 4 * 1.2, 0.13, 4), gates, strips)
+    return (device("nmos", 2 * 0.15 * UNITS[4 - bit], 0.13, 2), [f"trim{bit}", sign], [mid, f"{sel}{bit}", f"{leg}{bit}"])
 
 
 def decaps(bit):
-    units = UNITS[4 - bit]
-    return (device("nmos", units * 0.6, 0.5, units), [f"trim{bit}"] * units, ["vss"] * (units + 1), ("leg", bit))
+    """Gate capacitance only, so the fingers are as wide as the row allows."""
+    width = 0.6 * UNITS[4 - bit]
+    fingers = max(1, int(width / 2.4))
+    return (device("nmos", width, 0.5, fingers), [f"trim{bit}"] * fingers, ["vss"] * (fingers + 1))
 
 
 def pair_row():
@@ -135,24 +126,24 @@ def rows():
     legs = device("nmos", 64 * 0.15, 0.2, 64)
     return [
         ("tap", "ptap", [], []),
-        ("decaps", [decaps(bit) for bit in range(4, -1, -1)], [["vss"]], [[f"trim{bit}" for bit in range(5)]]),
+        ("decaps", [decaps(bit) for bit in range(4, -1, -1)], [["vss"]], [[f"trim{bit}"] for bit in range(5)]),
         ("sign", [
             (device("nmos", 1, 0.13, 1), ["trim5"], ["vss", "signp"]),
             (device("nmos", 0.15, 0.13, 1), ["trim5"], ["vss", "signx"]),
             (device("nmos", 1, 0.13, 1), ["signx"], ["vss", "signn"]),
         ], [["vss"], ["signp"], ["signx"], ["signn"]], [["trim5"], ["signx"]]),
-        ("legs_p", [(legs, *leg_row("legp"))], [["tail"], [f"legp{bit}" for bit in range(5)]], [["inp"], ["tail"], ["inn"]]),
-        ("legs_n", [(legs, *leg_row("legn"))], [["tail"], [f"legn{bit}" for bit in range(5)]], [["inp"], ["tail"], ["inn"]]),
+        ("legs_p", [(legs, *leg_row("legp"))], [["tail"], [f"legp{bit}" for bit in range(5)]], [["inp"], ["inn"]]),
+        ("legs_n", [(legs, *leg_row("legn"))], [["tail"], [f"legn{bit}" for bit in range(5)]], [["inp"], ["inn"]]),
         ("tap", "ptap", [], []),
         ("switches_n", [switches(bit, "midn", "seln", "legn", "signn") for bit in range(4, -1, -1)],
-         [["midn"], [f"legn{bit}" for bit in range(5)], [f"seln{bit}" for bit in range(5)]],
+         [["midn"], [f"seln{bit}" for bit in range(5)]] + [[f"legn{bit}"] for bit in range(5)],
          [[f"trim{bit}" for bit in range(5)], ["signn"]]),
         ("switches_p", [switches(bit, "midp", "selp", "legp", "signp") for bit in range(4, -1, -1)],
-         [["midp"], [f"legp{bit}" for bit in range(5)], [f"selp{bit}" for bit in range(5)]],
+         [["midp"], [f"selp{bit}" for bit in range(5)]] + [[f"legp{bit}"] for bit in range(5)],
          [[f"trim{bit}" for bit in range(5)], ["signp"]]),
         ("tap", "ptap", [], []),
         ("tail", [(device("nmos", 16, 0.13, 8), ["clk"] * 8, ["vss", "tail"] * 4 + ["vss"])], [["vss"], ["tail"]], [["clk"]]),
-        ("pair", [(device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["tail"], ["inn"]]),
+        ("pair", [(device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["inn"]]),
         ("latch", [
             (device("nmos", 1, 0.13, 2), ["qb", "setn"], ["q", None, "vss"]),
             (device("nmos", 2, 0.13, 2), ["resetn", "resetn"], ["midp", "setn", "midp"]),
@@ -264,18 +255,21 @@ def draw_half():
             return found[0]
 
         x = left
-        for key, gate_nets, strip_nets, *anchor in devices:
+        for key, gate_nets, strip_nets in devices:
             dev = DEVICES[key]
-            if anchor:
-                legs = DEVICES[device("nmos", 64 * 0.15, 0.2, 64)]
-                start = left + legs.gates[first_leg_gate(anchor[0][1])][0] - legs.left - 0.37
-                x = max(x, start)
             origin_x = x - dev.left
             half.add(gdstk.Reference(dev.cell, (snap(origin_x), snap(origin_y))))
             devices_at.append((name, x, x + dev.right - dev.left, origin_y + dev.activ[0], origin_y + dev.activ[1], dev.kind))
-            for (gate_x, poly_top), net in zip(dev.gates, gate_nets):
+            for index, ((gate_x, poly_top), net) in enumerate(zip(dev.gates, gate_nets)):
                 gx = origin_x + gate_x
                 gate_contact(half, gx, origin_y + poly_top, pad_y, dev.gate_length)
+                outer = {0: 0, len(dev.gates) - 1: len(dev.strips) - 1}.get(index)
+                if outer is not None and strip_nets[outer] == net and not any(net in t.nets for t in row_tracks if t.y > pad_y):
+                    # a dummy at the end of a row: its gate is tied to its outer strip in Metal1
+                    sx = origin_x + dev.strips[outer]
+                    rect(half, METAL1, min(gx, sx) - 0.08, pad_y - 0.13, max(gx, sx) + 0.08, pad_y + 0.13)
+                    rect(half, METAL1, sx - 0.08, origin_y + dev.activ[1] - 0.2, sx + 0.08, pad_y + 0.08)
+                    continue
                 track = find(net, True)
                 rect(half, METAL1, gx - 0.08, pad_y, gx + 0.08, track.y)
                 via1(half, gx, track.y)
@@ -329,7 +323,12 @@ def place_columns(tracks, left, right):
     """One Metal3 column a net that has tracks in more rows than one, at a free place near its points."""
     columns = {}
     placed = []   # (x, low, high, net)
-    nets = sorted(tracks, key=lambda net: -(max(t.y for t in tracks[net]) - min(t.y for t in tracks[net])))
+    # Hand-placed columns first, then those held to a shared track, then the longest.
+    def order(net):
+        shared = any(len(track.nets) > 1 for track in tracks[net])
+        return (net not in WANTED, not shared, -(max(t.y for t in tracks[net]) - min(t.y for t in tracks[net])))
+
+    nets = sorted(tracks, key=order)
     for net in nets:
         rows_of = tracks[net]
         if len({track.y for track in rows_of}) < 2 and net not in PORTS:
@@ -337,7 +336,8 @@ def place_columns(tracks, left, right):
         low, high = min(t.y for t in rows_of), max(t.y for t in rows_of)
         if net in PORTS and net not in CENTRE:
             high = max(high, TOP_Y)
-        points = sorted(x for track in rows_of for x in track.points[net])
+        held = [track for track in rows_of if len(track.nets) > 1]
+        points = sorted(x for track in (held or rows_of) for x in track.points[net])
         wanted = points[len(points) // 2] if points else left
         wanted = WANTED.get(net, wanted)
         slots = sorted((snap(wanted + COLUMN * step) for step in range(-80, 81)), key=lambda x: abs(x - wanted))

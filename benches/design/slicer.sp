@@ -171,7 +171,7 @@ foreach code $codes
     alter @vdn[pwl] = [ 0 $&level_r 1n $&level_r ]
     alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 ]
     tran 10p 0.8n
-    let qr = -1
+    let qr = -10
     meas tran qr find v(rise_q) at=0.78n
     destroy all
     let level_f = mid_f/2
@@ -180,13 +180,15 @@ foreach code $codes
     alter @vdn[pwl] = [ 0 $&level_f 1n $&level_f ]
     alter @vsrc[pwl] = [ 0 0 0.3n 0 0.36n $&vsup ]
     tran 10p 0.8n
-    let qf = -1
+    let qf = -10
     meas tran qf find v(fall_q) at=0.78n
-    if qr < 0
+
+    * A low output can read a fraction of a millivolt under ground, so only the unset -10 is a failed measure.
+    if qr < -5
       echo "error: no rise decision at code $&n"
       quit 1
     end
-    if qf < 0
+    if qf < -5
       echo "error: no fall decision at code $&n"
       quit 1
     end
