@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout of slicer_pair: writes the GDS named on the command line (under build/)."""
 
+import math
 import os
 import sys
 
@@ -119,53 +120,66 @@ def pair_row():
     return gates, strips
 
 
-# rows of the half, from the bottom up: (name, devices with their gate and strip nets, tracks below, tracks above)
-# A track holds one net or several whose pieces do not overlap. None leaves a strip unwired.
+# Each pair below names a net of the rise side of the StrongARM (p) and its twin on the other side (n).
+SWAP = {"midp": "midn", "setn": "resetn", "q": "qb", "inp": "inn", "signp": "signn"}
+SWAP.update({f"legp{bit}": f"legn{bit}" for bit in range(5)})
+SWAP.update({f"selp{bit}": f"seln{bit}" for bit in range(5)})
+SWAP.update({value: key for key, value in list(SWAP.items())})
+
+
+def swap(net):
+    return SWAP.get(net, net) if net else net
+
+
+def split(left, right):
+    """A track cut at the axis: the nets of each side in their own pieces."""
+    return ("split", list(left), list(right))
+
+
+# rows of the half, from the bottom up: (name, devices, tracks below, tracks above). A device is
+# ("centre", ...) on the axis, ("reflect", ...) on the axis mirrored with its twin nets, or
+# ("mirror", ...) with its copy left of the axis and the mirrored twin right of it. A track holds
+# one net or several whose pieces do not overlap. None leaves a strip unwired.
 
 def rows():
     legs = device("nmos", 64 * 0.15, 0.2, 64)
+    trims = [f"trim{bit}" for bit in range(5)]
     return [
         ("tap", "ptap", [], []),
-        ("decaps", [decaps(bit) for bit in range(4, -1, -1)], [["vss"]], [[f"trim{bit}"] for bit in range(5)]),
+        ("decaps", [("centre", *decaps(bit)) for bit in range(4, -1, -1)], [["vss"]], [[net] for net in trims]),
         ("sign", [
-            (device("nmos", 1, 0.13, 1), ["trim5"], ["vss", "signp"]),
-            (device("nmos", 0.15, 0.13, 1), ["trim5"], ["vss", "signx"]),
-            (device("nmos", 1, 0.13, 1), ["signx"], ["vss", "signn"]),
+            ("centre", device("nmos", 1, 0.13, 1), ["trim5"], ["vss", "signp"]),
+            ("centre", device("nmos", 0.15, 0.13, 1), ["trim5"], ["vss", "signx"]),
+            ("centre", device("nmos", 1, 0.13, 1), ["signx"], ["vss", "signn"]),
         ], [["vss"], ["signp"], ["signx"], ["signn"]], [["trim5"], ["signx"]]),
-        ("legs_p", [(legs, *leg_row("legp"))], [["tail"], [f"legp{bit}" for bit in range(5)]], [["inp"], ["inn"]]),
-        ("legs_n", [(legs, *leg_row("legn"))], [["tail"], [f"legn{bit}" for bit in range(5)]], [["inp"], ["inn"]]),
+        ("legs_p", [("centre", legs, *leg_row("legp"))], [["tail"], [f"legp{bit}" for bit in range(5)]], [["inp"], ["inn"]]),
+        ("legs_n", [("reflect", legs, *leg_row("legp"))], [["tail"], [f"legn{bit}" for bit in range(5)]], [["inp"], ["inn"]]),
         ("tap", "ptap", [], []),
-        ("switches_n", [switches(bit, "midn", "seln", "legn", "signn") for bit in range(4, -1, -1)],
-         [["midn"], [f"seln{bit}" for bit in range(5)]] + [[f"legn{bit}"] for bit in range(5)],
-         [[f"trim{bit}" for bit in range(5)], ["signn"]]),
-        ("switches_p", [switches(bit, "midp", "selp", "legp", "signp") for bit in range(4, -1, -1)],
-         [["midp"], [f"selp{bit}" for bit in range(5)]] + [[f"legp{bit}"] for bit in range(5)],
-         [[f"trim{bit}" for bit in range(5)], ["signp"]]),
+        ("switches", [("mirror", *switches(bit, "midp", "selp", "legp", "signp")) for bit in range(4, -1, -1)],
+         [split(["midp"], ["midn"]), split([f"selp{bit}" for bit in range(5)], [f"seln{bit}" for bit in range(5)])]
+         + [[f"leg{side}{bit}"] for bit in range(5) for side in "pn"],
+         [split(trims, trims), split(["signp"], ["signn"])]),
         ("tap", "ptap", [], []),
-        ("tail", [(device("nmos", 16, 0.13, 8), ["clk"] * 8, ["vss", "tail"] * 4 + ["vss"])], [["vss"], ["tail"]], [["clk"]]),
-        ("pair", [(device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["inn"]]),
+        ("tail", [("centre", device("nmos", 16, 0.13, 8), ["clk"] * 8, ["vss", "tail"] * 4 + ["vss"])],
+         [["vss"], ["tail"]], [["clk"]]),
+        ("pair", [("centre", device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["inn"]]),
         ("latch", [
-            (device("nmos", 1, 0.13, 2), ["qb", "setn"], ["q", None, "vss"]),
-            (device("nmos", 2, 0.13, 2), ["resetn", "resetn"], ["midp", "setn", "midp"]),
-            (device("nmos", 2, 0.13, 2), ["setn", "setn"], ["midn", "resetn", "midn"]),
-            (device("nmos", 1, 0.13, 2), ["resetn", "q"], ["vss", None, "qb"]),
-        ], [["setn"], ["midp"], ["vss"], ["midn"], ["resetn"], ["q"], ["qb"]], [["resetn"], ["qb"], ["q"], ["setn"]]),
+            ("mirror", device("nmos", 2, 0.13, 2), ["resetn", "resetn"], ["midp", "setn", "midp"]),
+            ("mirror", device("nmos", 1, 0.13, 2), ["qb", "setn"], ["q", None, "vss"]),
+        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["q"], ["qb"]), ["vss"]],
+            [split(["resetn"], ["setn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vss"], ["setn"], ["resetn"], ["vss"]]),
         ("precharge", [
-            (device("pmos", 0.6, 0.13, 1), ["resetn"], ["vdd", "setn"]),
-            (device("pmos", 0.5, 0.13, 1), ["clk"], ["vdd", "setn"]),
-            (device("pmos", 2, 0.13, 2), ["clk", "clk"], ["vdd", "midp", "vdd"]),
-            (device("pmos", 2, 0.13, 2), ["clk", "clk"], ["vdd", "midn", "vdd"]),
-            (device("pmos", 0.5, 0.13, 1), ["clk"], ["vdd", "resetn"]),
-            (device("pmos", 0.6, 0.13, 1), ["setn"], ["vdd", "resetn"]),
-        ], [["midp"], ["setn"], ["vdd"], ["resetn"], ["midn"]], [["resetn"], ["clk"], ["setn"]]),
+            ("mirror", device("pmos", 2, 0.13, 2), ["clk", "clk"], ["vdd", "midp", "vdd"]),
+            ("mirror", device("pmos", 0.5, 0.13, 1), ["clk"], ["vdd", "setn"]),
+            ("mirror", device("pmos", 0.6, 0.13, 1), ["resetn"], ["vdd", "setn"]),
+        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), ["vdd"]], [["clk"], split(["resetn"], ["setn"])]),
         ("output", [
-            (device("pmos", 3, 0.13, 2), ["setn", "qb"], ["vdd", "q", "vdd"]),
-            (device("pmos", 3, 0.13, 2), ["resetn", "q"], ["vdd", "qb", "vdd"]),
-            (device("pmos", 2, 0.13, 1), ["trim5"], ["vdd", "signp"]),
-            (device("pmos", 0.3, 0.13, 1), ["trim5"], ["vdd", "signx"]),
-            (device("pmos", 2, 0.13, 1), ["signx"], ["vdd", "signn"]),
-        ], [["q"], ["vdd"], ["qb"], ["signp"], ["signx"], ["signn"]],
-            [["setn"], ["qb"], ["trim5"], ["q"], ["resetn"], ["signx"]]),
+            ("centre", device("pmos", 2, 0.13, 1), ["trim5"], ["vdd", "signp"]),
+            ("centre", device("pmos", 0.3, 0.13, 1), ["trim5"], ["vdd", "signx"]),
+            ("centre", device("pmos", 2, 0.13, 1), ["signx"], ["vdd", "signn"]),
+            ("mirror", device("pmos", 3, 0.13, 2), ["setn", "qb"], ["vdd", "q", "vdd"]),
+        ], [split(["q"], ["qb"]), ["vdd"], ["signp"], ["signx"], ["signn"]],
+            [split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["trim5"], ["signx"], ["vdd"], ["q"], ["qb"], ["vdd"]]),
         ("tap", "ntap", [], []),
     ]
 
@@ -197,183 +211,295 @@ def gate_contact(cell, x, poly_top, y, length):
 
 
 class Track:
-    def __init__(self, nets, y):
-        self.nets, self.y = nets, y
-        self.points = {net: [] for net in nets}
+    def __init__(self, spec, y):
+        self.split = isinstance(spec, tuple)
+        self.sides = {"left": spec[1], "right": spec[2]} if self.split else {}
+        self.nets = list(dict.fromkeys(spec[1] + spec[2])) if self.split else spec
+        self.y = y
+        self.points = {net: [] for net in self.nets}
+
+
+AXIS = 0.0
+
+
+def side(x):
+    return "left" if x < AXIS else "right"
+
+
+def placements(items, axis):
+    """(key, gate nets, strip nets, origin x, reflected) of every device of a row."""
+    centre = [item for item in items if item[0] in ("centre", "reflect")]
+    widths = [DEVICES[item[1]].right - DEVICES[item[1]].left for item in centre]
+    span = sum(widths) + GAP * (len(widths) - 1) if widths else 0.0
+    found = []
+    x = axis - span / 2
+    for item, width in zip(centre, widths):
+        kind, key, gates, strips = item
+        dev = DEVICES[key]
+        if kind == "centre":
+            found.append((key, gates, strips, x - dev.left, False))
+        else:
+            found.append((key, [swap(net) for net in gates], [swap(net) for net in strips], x + dev.right, True))
+        x += width + GAP
+    edge = span / 2 + GAP if widths else GAP / 2
+    for kind, key, gates, strips in (item for item in items if item[0] == "mirror"):
+        dev = DEVICES[key]
+        width = dev.right - dev.left
+        found.append((key, gates, strips, axis - edge - width - dev.left, False))
+        found.append((key, [swap(net) for net in gates], [swap(net) for net in strips], axis + edge + width + dev.left, True))
+        edge += width + GAP
+    return found
 
 
 def draw_half():
+    global AXIS
     half = gdstk.Cell("slicer_pair_half")
     tracks = {}          # net: [Track]
     all_tracks = []
     devices_at = []      # (row name, x0, x1, y0, y1, kind)
     taps = []
     left = 2.4           # room at the mirror line for the input columns
-    y = 0.0
-    width = 0.0
     plan = rows()
-    for name, devices, _, _ in plan:
-        if devices not in ("ptap", "ntap"):
-            width = max(width, sum(DEVICES[entry[0]].right - DEVICES[entry[0]].left for entry in devices) + GAP * (len(devices) - 1))
-    width = max(width, DEVICES[device("nmos", 64 * 0.15, 0.2, 64)].right + 3)
-    right = left + width
+    legs = DEVICES[device("nmos", 64 * 0.15, 0.2, 64)]
+    AXIS = snap(left + (legs.right - legs.left) / 2)
+    placed_rows = [(name, placements(items, AXIS) if items not in ("ptap", "ntap") else items, below, above)
+                   for name, items, below, above in plan]
+    extent = [AXIS - 1, AXIS + 1]
+    for name, found, _, _ in placed_rows:
+        if found in ("ptap", "ntap"):
+            continue
+        for key, _, _, origin, reflected in found:
+            dev = DEVICES[key]
+            ends = (origin - dev.right, origin - dev.left) if reflected else (origin + dev.left, origin + dev.right)
+            extent = [min(extent[0], ends[0]), max(extent[1], ends[1])]
+    right = extent[1]
+    y = 0.0
 
-    for name, devices, below, above in plan:
-        if devices in ("ptap", "ntap"):
-            height = 0.3 if devices == "ptap" else 1.0
+    for name, found, below, above in placed_rows:
+        if found in ("ptap", "ntap"):
+            height = 0.3 if found == "ptap" else 1.0
             y += 0.6
-            taps.append((devices, left - 0.5, y, right + 0.5, y + height))
-            track = Track(["vss" if devices == "ptap" else "vdd"], y + height / 2)
+            taps.append((found, left - 0.5, y, right + 0.5, y + height))
+            track = Track(["vss" if found == "ptap" else "vdd"], y + height / 2)
             track.points[track.nets[0]] += tap_vias(left - 0.5, right + 0.5)
             tracks.setdefault(track.nets[0], []).append(track)
             all_tracks.append(track)
             y += height + 0.6
             continue
 
-        # tracks below
+        keys = [entry[0] for entry in found]
         base = y + 0.5 + TRACK * (len(below) - 1)
-        row_tracks = []
-        for index, nets in enumerate(below):
-            track = Track(nets, base - TRACK * index)
-            row_tracks.append(track)
+        row_tracks = [Track(spec, base - TRACK * index) for index, spec in enumerate(below)]
         activ_bottom = base + 0.55
-        lowest = min(DEVICES[entry[0]].activ[0] for entry in devices)
-        highest = max(DEVICES[entry[0]].activ[1] for entry in devices)
+        lowest = min(DEVICES[key].activ[0] for key in keys)
+        highest = max(DEVICES[key].activ[1] for key in keys)
         origin_y = activ_bottom - lowest
         pad_y = origin_y + highest + PAD_RISE
         first_above = pad_y + 0.5
-        for index, nets in enumerate(above):
-            row_tracks.append(Track(nets, first_above + TRACK * index))
+        row_tracks += [Track(spec, first_above + TRACK * index) for index, spec in enumerate(above)]
         for track in row_tracks:
             for net in track.nets:
                 tracks.setdefault(net, []).append(track)
             all_tracks.append(track)
 
-        def find(net, upper):
-            found = [track for track in row_tracks if net in track.nets and (track.y > pad_y) == upper]
-            assert len(found) == 1, (name, net, upper)
-            return found[0]
+        def find(net, upper, x):
+            found_tracks = [track for track in row_tracks if (track.y > pad_y) == upper
+                            and (net in track.sides[side(x)] if track.split else net in track.nets)]
+            found_tracks.sort(key=lambda track: not track.split)
+            assert found_tracks, (name, net, upper)
+            return found_tracks[0]
 
-        x = left
-        for key, gate_nets, strip_nets in devices:
+        # A gate goes to the first split track of its net, which keeps the two sides alike; the
+        # plain tracks of a net that has split ones join the two sides.
+        for key, gate_nets, strip_nets, origin_x, reflected in found:
             dev = DEVICES[key]
-            origin_x = x - dev.left
-            half.add(gdstk.Reference(dev.cell, (snap(origin_x), snap(origin_y))))
-            devices_at.append((name, x, x + dev.right - dev.left, origin_y + dev.activ[0], origin_y + dev.activ[1], dev.kind))
+            at = (lambda local: origin_x - local) if reflected else (lambda local: origin_x + local)
+            if reflected:
+                half.add(gdstk.Reference(dev.cell, (snap(origin_x), snap(origin_y)), rotation=math.pi, x_reflection=True))
+            else:
+                half.add(gdstk.Reference(dev.cell, (snap(origin_x), snap(origin_y))))
+            x0, x1 = sorted((at(dev.left), at(dev.right)))
+            devices_at.append((name, x0, x1, origin_y + dev.activ[0], origin_y + dev.activ[1], dev.kind))
             for index, ((gate_x, poly_top), net) in enumerate(zip(dev.gates, gate_nets)):
-                gx = origin_x + gate_x
+                gx = at(gate_x)
                 gate_contact(half, gx, origin_y + poly_top, pad_y, dev.gate_length)
                 outer = {0: 0, len(dev.gates) - 1: len(dev.strips) - 1}.get(index)
                 if outer is not None and strip_nets[outer] == net and not any(net in t.nets for t in row_tracks if t.y > pad_y):
                     # a dummy at the end of a row: its gate is tied to its outer strip in Metal1
-                    sx = origin_x + dev.strips[outer]
+                    sx = at(dev.strips[outer])
                     rect(half, METAL1, min(gx, sx) - 0.08, pad_y - 0.13, max(gx, sx) + 0.08, pad_y + 0.13)
                     rect(half, METAL1, sx - 0.08, origin_y + dev.activ[1] - 0.2, sx + 0.08, pad_y + 0.08)
                     continue
-                track = find(net, True)
+                track = find(net, True, gx)
                 rect(half, METAL1, gx - 0.08, pad_y, gx + 0.08, track.y)
                 via1(half, gx, track.y)
                 track.points[net].append(gx)
             for strip_x, net in zip(dev.strips, strip_nets):
-                sx = origin_x + strip_x
+                sx = at(strip_x)
                 if net is None:
                     # an unwired strip keeps the Metal1 area rule
                     rect(half, METAL1, sx - 0.08, origin_y + dev.strip_bottom - 0.3, sx + 0.08, origin_y + dev.strip_bottom + 0.1)
                     continue
-                track = find(net, False)
+                track = find(net, False, sx)
                 rect(half, METAL1, sx - 0.08, origin_y + dev.strip_bottom + 0.05, sx + 0.08, track.y)
                 via1(half, sx, track.y)
                 track.points[net].append(sx)
-            x += dev.right - dev.left + GAP
         y = first_above + TRACK * (len(above) - 1) + 0.6
 
     return half, tracks, all_tracks, devices_at, taps, left, right, y
 
 
-def segments(track, columns):
-    """{net: (x0, x1)} of the track's pieces, each over its own points and columns."""
+def groups(track, net):
+    """The points of a net on a track, in one group, or one a side on a split track."""
+    points = track.points[net]
+    if not track.split:
+        return {None: points}
     found = {}
+    for x in points:
+        found.setdefault(side(x), []).append(x)
+    return found
+
+
+def joins(track, net, x):
+    """Whether a column of the net at x lands on this track."""
+    if not track.split:
+        return True
+    return side(x) in groups(track, net)
+
+
+def segments(track, columns):
+    """[(net, x0, x1)] of the track's pieces, each over its own points and the columns that land on it."""
+    found = []
     for net in track.nets:
-        xs = track.points[net] + [x for x, low, high in columns.get(net, []) if low - 0.01 <= track.y <= high + 0.01]
-        if net in CENTRE:
-            xs.append(0.0)
-        if xs:
-            middle, reach = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.2, 0.35)
-            found[net] = (middle - reach, middle + reach)
+        for where, xs in groups(track, net).items():
+            xs = xs + [x for x, low, high in columns.get(net, []) if low - 0.01 <= track.y <= high + 0.01
+                       and (where is None or side(x) == where)]
+            if net in CENTRE and not track.split:
+                xs.append(0.0)
+            if xs:
+                middle, reach = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.2, 0.35)
+                found.append((net, middle - reach, middle + reach))
     return found
 
 
 def clash(track, columns):
-    pieces = sorted(segments(track, columns).values())
-    return any(second[0] - first[1] < 0.3 for first, second in zip(pieces, pieces[1:]))
+    pieces = sorted(segments(track, columns), key=lambda piece: piece[1])
+    return any(second[1] - first[2] < 0.3 for first, second in zip(pieces, pieces[1:]))
 
 
 # Nets that run on to the mirror line, where both halves meet: the inputs and the supplies.
 CENTRE = {"inp", "inn", "vdd", "vss"}
 PORTS = ["inp", "inn", "clk", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "q", "qb", "vdd", "vss"]
 
+# Columns placed by hand: the inputs at the mirror line, where both halves take them.
+WANTED = {"inp": 0.6, "inn": 1.2}
 
-# Columns placed by hand: the inputs at the mirror line, and a vss column between the pair's
-# drain columns, which keeps them apart and gives both the same neighbours.
-# setn and resetn sit where the latch row is mirror-symmetric, and the clock keeps out of the way.
-WANTED = {"inp": 0.6, "inn": 1.2, "clk": 1.8, "setn": 5.2, "resetn": 7.9, "midp": 15.0, "vss": 16.2, "midn": 17.4, "tail": 21.0}
+
+def span(net, tracks, x):
+    landed = [track.y for track in tracks[net] if joins(track, net, x)]
+    if not landed:
+        return None
+    low, high = min(landed), max(landed)
+    if net in PORTS and net not in CENTRE:
+        high = max(high, TOP_Y)
+    return low, high
 
 
 def place_columns(tracks, left, right):
-    """One Metal3 column a net that has tracks in more rows than one, at a free place near its points."""
-    columns = {}
-    placed = []   # (x, low, high, net)
-    # Hand-placed columns first, then those held to a shared track, then the longest.
-    def order(net):
-        shared = any(len(track.nets) > 1 for track in tracks[net])
-        return (net not in WANTED, not shared, -(max(t.y for t in tracks[net]) - min(t.y for t in tracks[net])))
+    """Metal3 columns: one a side for a net that has split tracks, else one, and the twin of a net mirrored."""
+    columns, placed, done = {}, [], set()
 
-    nets = sorted(tracks, key=order)
-    for net in nets:
-        rows_of = tracks[net]
-        if len({track.y for track in rows_of}) < 2 and net not in PORTS:
+    def sides(net):
+        return {where for track in tracks[net] for where in groups(track, net) if where}
+
+    def free(x, low, high):
+        return not any(abs(x - other) < COLUMN - 0.01 and low < other_high + 0.5 and other_low < high + 0.5
+                       for other, other_low, other_high, _ in placed)
+
+    # Hand-placed columns first, then those held to split tracks, then the longest.
+    def order(net):
+        held = any(track.split for track in tracks[net] + tracks.get(swap(net), []))
+        return (net not in WANTED, not held, -(max(t.y for t in tracks[net]) - min(t.y for t in tracks[net])))
+
+    for net in sorted(tracks, key=order):
+        if net in done:
             continue
-        low, high = min(t.y for t in rows_of), max(t.y for t in rows_of)
-        if net in PORTS and net not in CENTRE:
-            high = max(high, TOP_Y)
-        held = [track for track in rows_of if len(track.nets) > 1]
-        points = sorted(x for track in (held or rows_of) for x in track.points[net])
-        wanted = points[len(points) // 2] if points else left
-        wanted = WANTED.get(net, wanted)
-        slots = sorted((snap(wanted + COLUMN * step) for step in range(-80, 81)), key=lambda x: abs(x - wanted))
-        for x in slots:
-            if x < 0.5 or x > right + 6:
+        twin = swap(net) if net not in WANTED and swap(net) != net and swap(net) in tracks else None
+        done.update({net, twin} - {None})
+        if len({id(track) for track in tracks[net]}) < 2 and net not in PORTS:
+            continue
+        wanted_sides = sides(net) | ({("left" if where == "right" else "right") for where in sides(twin)} if twin else set())
+        if not wanted_sides:
+            if len({track.y for track in tracks[net]}) < 2 and net not in PORTS:
                 continue
-            if any(abs(x - other) < COLUMN - 0.01 and low < other_high + 0.5 and other_low < high + 0.5
-                   for other, other_low, other_high, _ in placed):
-                continue
-            trial = dict(columns)
-            trial[net] = [(x, low, high)]
-            if any(clash(track, trial) for track in rows_of):
-                continue
-            columns[net] = [(x, low, high)]
-            placed.append((x, low, high, net))
-            if os.environ.get("SLICER_LAYOUT_COLUMNS"):
-                print(f"column {net}: x {x:.2f}, y {low:.2f} to {high:.2f}")
-            break
-        else:
-            raise SystemExit(f"no column for {net}")
+            wanted_sides = {None}
+        for where in sorted(wanted_sides, key=str):
+            points = sorted(x for track in tracks[net] for x in track.points[net] if where is None or side(x) == where)
+            if not points and twin:
+                points = sorted(2 * AXIS - x for track in tracks[twin] for x in track.points[twin])
+            wanted = WANTED.get(net, points[len(points) // 2] if points else AXIS)
+            slots = sorted((snap(wanted + COLUMN * step) for step in range(-100, 101)), key=lambda x: abs(x - wanted))
+            for x in slots:
+                if x < 0.5 or x > right + 6 or abs(x - AXIS) < 0.5 or (where and side(x) != where):
+                    continue
+                mirrored = [(net, x)] + ([(twin, snap(2 * AXIS - x))] if twin else [])
+                if not twin and where and len(wanted_sides) == 2:
+                    mirrored.append((net, snap(2 * AXIS - x)))
+                spans = [span(one, tracks, at) for one, at in mirrored]
+                if None in spans or not all(free(at, *extent) for (one, at), extent in zip(mirrored, spans)):
+                    continue
+                if len(mirrored) == 2 and abs(mirrored[0][1] - mirrored[1][1]) < COLUMN:
+                    continue
+                trial = {key: list(value) for key, value in columns.items()}
+                for (one, at), extent in zip(mirrored, spans):
+                    trial.setdefault(one, []).append((at, *extent))
+                if any(clash(track, trial) for one, _ in mirrored for track in tracks[one]):
+                    continue
+                columns = trial
+                for (one, at), extent in zip(mirrored, spans):
+                    placed.append((at, *extent, one))
+                    if os.environ.get("SLICER_LAYOUT_COLUMNS"):
+                        print(f"column {one}: x {at:.2f}, y {extent[0]:.2f} to {extent[1]:.2f}")
+                break
+            else:
+                raise SystemExit(f"no column for {net}")
+            if not twin and where and len(wanted_sides) == 2:
+                break
     return columns
+
+
+def check_joined(tracks, all_tracks, columns):
+    """Every net in one piece: track pieces joined by the columns that land on them."""
+    for net in tracks:
+        pieces = [(track, x0, x1) for track in all_tracks for one, x0, x1 in segments(track, columns) if one == net]
+        parent = list(range(len(pieces)))
+
+        def root(index):
+            while parent[index] != index:
+                index = parent[index]
+            return index
+
+        for x, low, high in columns.get(net, []):
+            hits = [n for n, (track, x0, x1) in enumerate(pieces) if x0 <= x <= x1 and low - 0.01 <= track.y <= high + 0.01]
+            for n in hits[1:]:
+                parent[root(n)] = root(hits[0])
+        if len({root(n) for n in range(len(pieces))}) > 1:
+            raise SystemExit(f"{net} is in {len({root(n) for n in range(len(pieces))})} pieces")
 
 
 def draw_wiring(half, tracks, all_tracks, columns):
     for track in all_tracks:
-        for net, (x0, x1) in segments(track, columns).items():
+        for net, x0, x1 in segments(track, columns):
             rect(half, METAL2, x0, track.y - TRACK_WIDTH / 2, x1, track.y + TRACK_WIDTH / 2)
+        pieces = sorted(segments(track, columns), key=lambda piece: piece[1])
+        for first, second in zip(pieces, pieces[1:]):
+            assert second[1] - first[2] >= 0.3, (first, second, track.y)
     for net, entries in columns.items():
         for x, low, high in entries:
-            rect(half, METAL3, x - COLUMN_WIDTH / 2, low - 0.145, x + COLUMN_WIDTH / 2, high + 0.145)
+            rect(half, METAL3, x - COLUMN_WIDTH / 2, low - 0.145, x + COLUMN_WIDTH / 2, max(high + 0.145, low + 0.5))
             for track in tracks[net]:
-                via2(half, x, track.y)
-    for track in all_tracks:
-        pieces = sorted(segments(track, columns).items(), key=lambda item: item[1])
-        for (net, first), (other, second) in zip(pieces, pieces[1:]):
-            assert second[0] - first[1] >= 0.3, (net, other, track.y)
+                if low - 0.01 <= track.y <= high + 0.01 and joins(track, net, x):
+                    via2(half, x, track.y)
 
 
 def draw_taps(half, taps, tap_cells):
@@ -394,54 +520,6 @@ def draw_well(half, devices_at, taps):
          max(b[2] for b in boxes) + 0.6, max(b[3] for b in boxes) + 0.6)
 
 
-TOP_Y = 0.0
-
-
-def main():
-    global OUT_DIR, TOP_Y
-    target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/slicer_pair.gds"
-    OUT_DIR = os.path.dirname(os.path.abspath(target))
-    os.makedirs(OUT_DIR, exist_ok=True)
-    rows()
-    library = build_devices(DEVICES)
-    half, tracks, all_tracks, devices_at, taps, left, right, top = draw_half()
-    TOP_Y = top + 0.8
-    width = right - left + 1.0
-    tap_library = build_taps(width)
-    tap_cells = {}
-    for kind in ("ptap", "ntap"):
-        tap_cells[kind] = tap_library[kind]
-        library.add(tap_cells[kind])
-    columns = place_columns(tracks, left, right)
-    draw_wiring(half, tracks, all_tracks, columns)
-    draw_taps(half, taps, tap_cells)
-    draw_well(half, devices_at, taps)
-    library.add(half)
-
-    # both slicers, mirrored about the input columns
-    top_cell = gdstk.Cell("slicer_pair")
-    top_cell.add(gdstk.Reference(half, (0, 0)))
-    top_cell.add(gdstk.Reference(half, (0, 0), rotation=3.141592653589793, x_reflection=True))
-    names = {"fall": {"clk": "clkb", "q": "fall_q", "qb": "fall_qb"}, "rise": {"clk": "clk", "q": "rise_q", "qb": "rise_qb"}}
-    for side, sign in (("fall", 1), ("rise", -1)):
-        for net in PORTS:
-            if net in CENTRE:
-                if side == "rise":
-                    continue
-                track = max(tracks[net], key=lambda t: t.y) if net != "vss" else min(tracks[net], key=lambda t: t.y)
-                top_cell.add(gdstk.Label(net, (0, snap(track.y)), layer=METAL2, texttype=LABEL))
-                continue
-            x, low, high = columns[net][0]
-            if net.startswith("trim"):
-                name = f"trim_{side[0]}{net[-1]}"
-            else:
-                name = names[side][net]
-            top_cell.add(gdstk.Label(name, (snap(sign * x), snap(high)), layer=METAL3, texttype=LABEL))
-    library.add(top_cell)
-    library.write_gds(target)
-    print(f"slicer_pair: {2 * (right + 0.5):.2f} x {top:.2f} um")
-
-
 def build_taps(width):
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -455,6 +533,48 @@ def build_taps(width):
     for cell in gdstk.read_gds(staged).cells:
         found[cell.name.split("_")[0]] = cell
     return found
+
+
+TOP_Y = 0.0
+
+
+def main():
+    global OUT_DIR, TOP_Y
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/slicer_pair.gds"
+    OUT_DIR = os.path.dirname(os.path.abspath(target))
+    os.makedirs(OUT_DIR, exist_ok=True)
+    rows()
+    library = build_devices(DEVICES)
+    half, tracks, all_tracks, devices_at, taps, left, right, top = draw_half()
+    TOP_Y = top + 0.8
+    tap_library = build_taps(right - left + 1.0)
+    for kind in ("ptap", "ntap"):
+        library.add(tap_library[kind])
+    columns = place_columns(tracks, left, right)
+    check_joined(tracks, all_tracks, columns)
+    draw_wiring(half, tracks, all_tracks, columns)
+    draw_taps(half, taps, tap_library)
+    draw_well(half, devices_at, taps)
+    library.add(half)
+
+    # both slicers, mirrored about the input columns
+    top_cell = gdstk.Cell("slicer_pair")
+    top_cell.add(gdstk.Reference(half, (0, 0)))
+    top_cell.add(gdstk.Reference(half, (0, 0), rotation=math.pi, x_reflection=True))
+    names = {"fall": {"clk": "clkb", "q": "fall_q", "qb": "fall_qb"}, "rise": {"clk": "clk", "q": "rise_q", "qb": "rise_qb"}}
+    for where, sign in (("fall", 1), ("rise", -1)):
+        for net in PORTS:
+            if net in CENTRE:
+                if where == "fall":
+                    track = max(tracks[net], key=lambda t: t.y) if net != "vss" else min(tracks[net], key=lambda t: t.y)
+                    top_cell.add(gdstk.Label(net, (0, snap(track.y)), layer=METAL2, texttype=LABEL))
+                continue
+            x, low, high = max(columns[net], key=lambda entry: entry[2])
+            name = f"trim_{where[0]}{net[-1]}" if net.startswith("trim") else names[where][net]
+            top_cell.add(gdstk.Label(name, (snap(sign * x), snap(high)), layer=METAL3, texttype=LABEL))
+    library.add(top_cell)
+    library.write_gds(target)
+    print(f"slicer_pair: {2 * (right + 0.5):.2f} x {top:.2f} um")
 
 
 if __name__ == "__main__":
