@@ -174,9 +174,9 @@ def rows():
             ("mirror", device("pmos", 0.6, 0.13, 1), ["resetn"], ["vdd", "setn"]),
         ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), ["vdd"]], [["clk"], split(["resetn"], ["setn"])]),
         ("output", [
-            ("centre", device("pmos", 2, 0.13, 1), ["trim5"], ["vdd", "signp"]),
-            ("centre", device("pmos", 0.3, 0.13, 1), ["trim5"], ["vdd", "signx"]),
-            ("centre", device("pmos", 2, 0.13, 1), ["signx"], ["vdd", "signn"]),
+            ("end", device("pmos", 2, 0.13, 1), ["trim5"], ["vdd", "signp"]),
+            ("end", device("pmos", 0.3, 0.13, 1), ["trim5"], ["vdd", "signx"]),
+            ("end", device("pmos", 2, 0.13, 1), ["signx"], ["vdd", "signn"]),
             ("mirror", device("pmos", 3, 0.13, 2), ["setn", "qb"], ["vdd", "q", "vdd"]),
         ], [split(["q"], ["qb"]), ["vdd"], ["signp"], ["signx"], ["signn"]],
             [split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["trim5"], ["signx"], ["vdd"], ["q"], ["qb"], ["vdd"]]),
@@ -229,6 +229,7 @@ def side(x):
 def placements(items, axis):
     """(key, gate nets, strip nets, origin x, reflected) of every device of a row."""
     centre = [item for item in items if item[0] in ("centre", "reflect")]
+    # "end" devices sit beyond the mirrored ones on the right, out of the way of the core
     widths = [DEVICES[item[1]].right - DEVICES[item[1]].left for item in centre]
     span = sum(widths) + GAP * (len(widths) - 1) if widths else 0.0
     found = []
@@ -248,6 +249,10 @@ def placements(items, axis):
         found.append((key, gates, strips, axis - edge - width - dev.left, False))
         found.append((key, [swap(net) for net in gates], [swap(net) for net in strips], axis + edge + width + dev.left, True))
         edge += width + GAP
+    for kind, key, gates, strips in (item for item in items if item[0] == "end"):
+        dev = DEVICES[key]
+        found.append((key, gates, strips, axis + edge + 1.0 - dev.left, False))
+        edge += dev.right - dev.left + GAP
     return found
 
 
@@ -394,15 +399,20 @@ PORTS = ["inp", "inn", "clk", "trim5", "trim4", "trim3", "trim2", "trim1", "trim
 # Columns placed by hand: the inputs at the mirror line, where both halves take them.
 WANTED = {"inp": 0.6, "inn": 1.2}
 
+# The clock runs up the axis and the tail and supplies in a column on each side, so that both
+# sides of a StrongARM see the same coupling to them. A clock column on one side alone put
+# 1.45 fF more of the clock on resetn than on setn.
+ON_AXIS = {"clk"}
+# Static nets keep their columns out of the core, whose nets are the ones that move.
+STATIC = {"trim5", "signx", "signp", "signn", "vdd", "vss"}
+TWINNED = {"tail", "vss", "vdd"}
+
 
 def span(net, tracks, x):
     landed = [track.y for track in tracks[net] if joins(track, net, x)]
     if not landed:
         return None
-    low, high = min(landed), max(landed)
-    if net in PORTS and net not in CENTRE:
-        high = max(high, TOP_Y)
-    return low, high
+    return min(landed), max(landed)
 
 
 def place_columns(tracks, left, right):
@@ -419,7 +429,7 @@ def place_columns(tracks, left, right):
     # Hand-placed columns first, then those held to split tracks, then the longest.
     def order(net):
         held = any(track.split for track in tracks[net] + tracks.get(swap(net), []))
-        return (net not in WANTED, not held, -(max(t.y for t in tracks[net]) - min(t.y for t in tracks[net])))
+        return (net not in WANTED and net not in ON_AXIS, not held, -(max(t.y for t in tracks[net]) - min(t.y for t in tracks[net])))
 
     for net in sorted(tracks, key=order):
         if net in done:
@@ -429,6 +439,14 @@ def place_columns(tracks, left, right):
         if len({id(track) for track in tracks[net]}) < 2 and net not in PORTS:
             continue
         wanted_sides = sides(net) | ({("left" if where == "right" else "right") for where in sides(twin)} if twin else set())
+        if net in TWINNED:
+            wanted_sides = {"left", "right"}
+        if net in ON_AXIS:
+            extent = span(net, tracks, AXIS)
+            assert free(AXIS, *extent), net
+            columns[net] = [(AXIS, *extent)]
+            placed.append((AXIS, *extent, net))
+            continue
         if not wanted_sides:
             if len({track.y for track in tracks[net]}) < 2 and net not in PORTS:
                 continue
@@ -438,9 +456,13 @@ def place_columns(tracks, left, right):
             if not points and twin:
                 points = sorted(2 * AXIS - x for track in tracks[twin] for x in track.points[twin])
             wanted = WANTED.get(net, points[len(points) // 2] if points else AXIS)
+            if net == "tail":
+                wanted = AXIS - 1.8 if where == "left" else AXIS + 1.8
             slots = sorted((snap(wanted + COLUMN * step) for step in range(-100, 101)), key=lambda x: abs(x - wanted))
             for x in slots:
                 if x < 0.5 or x > right + 6 or abs(x - AXIS) < 0.5 or (where and side(x) != where):
+                    continue
+                if net in STATIC and abs(x - AXIS) < 6:
                     continue
                 mirrored = [(net, x)] + ([(twin, snap(2 * AXIS - x))] if twin else [])
                 if not twin and where and len(wanted_sides) == 2:
