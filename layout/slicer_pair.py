@@ -120,7 +120,7 @@ def pair_row():
     return gates, strips
 
 
-# Each pair below names a net of the rise side of the StrongARM (p) and its twin on the other side (n).
+# Each pair names a net on the inp side of a StrongARM and its twin on the inn side.
 SWAP = {"midp": "midn", "setn": "resetn", "q": "qb", "inp": "inn", "signp": "signn"}
 SWAP.update({f"legp{bit}": f"legn{bit}" for bit in range(5)})
 SWAP.update({f"selp{bit}": f"seln{bit}" for bit in range(5)})
@@ -137,9 +137,10 @@ def split(left, right):
 
 
 # rows of the half, from the bottom up: (name, devices, tracks below, tracks above). A device is
-# ("centre", ...) on the axis, ("reflect", ...) on the axis mirrored with its twin nets, or
-# ("mirror", ...) with its copy left of the axis and the mirrored twin right of it. A track holds
-# one net or several whose pieces do not overlap. None leaves a strip unwired.
+# ("centre", ...) on the axis, ("reflect", ...) on the axis mirrored with its twin nets,
+# ("mirror", ...) with its copy left of the axis and the mirrored twin right of it, or ("end", ...)
+# right of everything else. A track holds one net or several whose pieces do not overlap.
+# None leaves a strip unwired.
 
 def rows():
     legs = device("nmos", 64 * 0.15, 0.2, 64)
@@ -229,7 +230,6 @@ def side(x):
 def placements(items, axis):
     """(key, gate nets, strip nets, origin x, reflected) of every device of a row."""
     centre = [item for item in items if item[0] in ("centre", "reflect")]
-    # "end" devices sit beyond the mirrored ones on the right, out of the way of the core
     widths = [DEVICES[item[1]].right - DEVICES[item[1]].left for item in centre]
     span = sum(widths) + GAP * (len(widths) - 1) if widths else 0.0
     found = []
@@ -557,18 +557,14 @@ def build_taps(width):
     return found
 
 
-TOP_Y = 0.0
-
-
 def main():
-    global OUT_DIR, TOP_Y
+    global OUT_DIR
     target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/slicer_pair.gds"
     OUT_DIR = os.path.dirname(os.path.abspath(target))
     os.makedirs(OUT_DIR, exist_ok=True)
     rows()
     library = build_devices(DEVICES)
     half, tracks, all_tracks, devices_at, taps, left, right, top = draw_half()
-    TOP_Y = top + 0.8
     tap_library = build_taps(right - left + 1.0)
     for kind in ("ptap", "ntap"):
         library.add(tap_library[kind])
