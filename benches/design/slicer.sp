@@ -186,10 +186,12 @@ foreach code $codes
     * A low output can read a fraction of a millivolt under ground, so only the unset -10 is a failed measure.
     if qr < -5
       echo "error: no rise decision at code $&n"
+      rusage all
       quit 1
     end
     if qf < -5
       echo "error: no fall decision at code $&n"
+      rusage all
       quit 1
     end
     if qr > half
@@ -299,6 +301,7 @@ foreach code 0 31 63
     end
     if t3 < 0
       echo "error: a slicer did not resolve 20 mV at code $&n"
+      rusage all
       quit 1
     end
     if tqb < tq
