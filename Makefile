@@ -36,8 +36,9 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/slicer_pair.py build/layout/slicer_pair.gds
 	grep -v '^cw_' analog/slicer_pair.spice > build/layout/slicer_pair.spice
 
+# every configuration runs, and the target fails if any of them failed
 signoff: build layout
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
