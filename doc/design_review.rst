@@ -270,7 +270,9 @@ names are given as printed.
        UI before the bit+2 eye at slow and L at full code 0.1 UI past it at fast.
      - Rows ``dqs_code0_margin`` and ``dqs_full_margin`` of the lane at every corner,
        and the design deck ``benches/design/dqs_delay.sp`` (code 0 takes 1092, 1526
-       and 799 ps at tt, slow and fast; range 2.05, 3.75 and 1.62 ns). Not met: the
+       and 799 ps at tt, slow and fast; range 2.05 and 1.62 ns at tt and fast, and
+       2.48 ns at slow from the delay bench, where the line also loses the
+       preamble pulse at full code, so the deck stops). Not met: the
        redesigns tried so far (failure notes, strobe path), a half-rate line among
        them (0.80 ns at slow code 0, 1.06 ns of range at fast in its own design
        deck), did not meet the range at fast and the code-0 latency at slow

@@ -94,16 +94,35 @@ integration moved delays by 5 and 28 ps. The bench runs by hand (``make delay
 CORNER=slow``) and is not part of CI, because its 5000 to 8000 CPU-s a corner do not
 fit beside the lane and model benches.
 
-**Delay bench at slow: the full-code burst of the latency run (open).** The whole
-delay bench at slow (``signoff sim benches/delay.toml delay --corner slow``,
-2026-12-20, schematic, 8060 CPU-s without its burst run) measured every code of both
-lines (DQS: code 0 1526 ps, range 2.48 ns, largest step 17.2 ps, no reversal; gate:
+**DQS line swallows the preamble pulse at slow full code (open).** The whole delay
+bench at slow (``signoff sim benches/delay.toml delay --corner slow``, 2026-12-20,
+schematic, 8060 CPU-s without its burst run) measured every code of both lines
+(DQS: code 0 1526 ps, range 2.48 ns, largest step 17.2 ps, no reversal; gate:
 range 4.73 ns, largest step 14.6 ps, no reversal), then stopped in its latency run
-with fewer than 9 edges on a slicer clock in the second read, the one at full DQS
-code. The cause is not found yet; the lane's own line table at slow gives 4.26 ns
-at full code through strobe_buf, so the line does pass a pulse there. The DQS
-design deck's full code at slow (5.4 ns) also disagrees with both tables by more
-than 1 ns, with a different driver and load; that is not explained either.
+with 8 rising edges on clk in the read at DQS code 255. The latency run alone
+(``DELAY_RUNS=latency``, same day) showed that the gate passes all 18 edges, but its
+first pulse (edge -2 to edge -1) is 587 ps against 612 ps for the others, because
+the first-edge hold delays edge -2 by 67 ps more than the other rising edges even
+at trim code 0. In the line that pulse narrowed at every node (563 ps after stage
+1, 520 after stage 4, 349 after stage 8) and vanished in stage 9. Cause: at slow
+full code a node does not settle within a UI, and the first pulse after an idle
+line starts from a settled node and ends from a partly settled one, so it narrows
+faster than the pulses behind it. Below about 615 to 640 ps at the line input it
+collapses (438 ps is lost at codes 160 and 224). The delay tables drive a clean 625
+ps pulse from 100 ohm, which leaves the line at 452 ps, so they pass. Not mended;
+the line redesign must carry the gate's narrowest first pulse at slow full code,
+587 ps less up to 362 ps of first-edge trim. The latency run passes at tt (2.233 UI
+at code 0, 5.564 UI at full code) and fast (1.708 and 4.334 UI).
+
+**DQS design deck paired edges across a lost pulse.** At slow full code the deck
+read 5.4 ns, because the first output pulse was lost and its third input rise was
+paired with an output rise one tCK later (5.376 ns against a true 4.140 ns rise and
+4.005 ns fall). Its slow range of 3.75 ns was therefore one tCK long; the delay
+bench's 2.48 ns stands. Fix: the deck requires six output rises and falls, so it now
+stops at slow code 255; tt and fast are unchanged (2.045 and 1.618 ns).
+
+**Delay bench lost its tables to a failed latency run.** Fix: the tables and the
+burst run are measured and printed before the latency run.
 
 **Gate line lost its pulse in the delay bench.** The tt delay bench drove the gate
 line with the DQS line's 625 ps pulse, which narrowed through gate codes 430 to 458
@@ -706,3 +725,35 @@ times that of plain FR-4, standing in for connectors, vias and packages.
 **DQS pair lossier than DQ.** A 36 ohm odd mode against the 40 ohm terminations
 added 0.35 dB. Fix: a 40 ohm odd mode, with the mutual capacitance split at both
 ends of each cell.
+
+Slicer pair layout
+------------------
+
+**Slicer layout, offset from unequal wiring.** The first drawn pair (rows by
+function) put the trip at code 0 between +20 and +30 mV at tt, with no decision
+below that inside the bench's window. Cause: midp and midn differed by 2.3 to 4.5
+fF, setn and resetn by 1 fF, and a clock column on one side put 1.45 fF more clock
+on resetn than on setn. The StrongARM moves its threshold by more than 20 mV for
+2.3 fF extra on midn or 1 fF extra on resetn (schematic at tt, one added
+capacitor). Fix: each StrongARM mirrored about its own axis, with split tracks,
+twin columns and the clock on the axis. The imbalance is now 0.23 fF at most, and
+the tt trip at code 0 is -3.5 mV.
+
+**Extracted slicer too slow (open).** The extracted slicer resolves 20 mV in 341
+ps at tt (schematic 192), and at slow 20 mV past zero takes 340 ps, so the trip
+search finds no decision inside its window (``signoff run
+signoff/slicer_pair.toml``, 2026-12-21). Cause: the extracted loads (midp 10.8
+fF, setn 10.3 fF, q 8.8 fF, tail 43 fF) are 7 to 10 times the schematic's
+estimates. A tighter layout alone would not bring slow under 300 ps; the latch or
+its SR latch load must change.
+
+**Trim reach on the extracted netlist (open).** At tt the reach toward code 31 is
+32.5 mV (schematic 61.1), under the 40 mV of trim_range. The wiring on the leg and
+select nodes is the likely cause; it was not isolated.
+
+**Fall slicer at fast, code 63 (open).** The fall slicer gave no new decision in
+the 20 mV resolution run, although its trip search had passed. Cause not found.
+
+**Slicer bench, low output under ground.** The extracted netlist leaves rise_q at
+-0.4 mV, which the deck's ``qr < 0`` check took as a failed measure, so the run
+quit. Fix: the unset value is -10, and only values under -5 count as failed.

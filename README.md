@@ -49,8 +49,8 @@ lane and the DRAM ranks; `model/README.md` gives its equations and inputs.
 
 ## Results
 
-Every figure below is from the schematic of every block (no layout is extracted
-yet) or from the link model, as its source column says. The runs that made them,
+Every figure below is from the schematic of every block (the lane runs no
+extracted layout yet) or from the link model, as its source column says. The runs that made them,
 all on 2026-12-20:
 
 - **tt lane (A):** the block runs of `signoff sim signoff/taprill.toml lane
@@ -113,7 +113,10 @@ The every-code delay bench runs by hand (`make delay`), outside CI. At slow
 (`signoff sim benches/delay.toml delay --corner slow`, 8060 CPU-s) the DQS line
 gave 1526 ps at code 0, 2.48 ns of range, a largest step of 17.2 ps and no
 reversal, and the gate line 4.73 ns, 14.6 ps and no reversal; its latency run then
-stopped (`doc/failure_notes.rst`). At tt an earlier version of the bench gave the
+stopped, because at slow and full code the DQS line loses the preamble's first
+pulse (`doc/failure_notes.rst`). The latency run alone (`DELAY_RUNS=latency make
+delay CORNER=...`) gives 2.23 and 5.56 UI at code 0 and full code at tt, and 1.71
+and 4.33 UI at fast. At tt an earlier version of the bench gave the
 DQS line 2.05 ns of range, a largest step of 11.2 ps and no reversal.
 
 At tt and slow the strobe latency at DQS code 0 (2.27 and 3.05 UI) lies past the
@@ -143,6 +146,20 @@ not met yet, with the reason for each, are listed in `signoff/pending` and print
 by CI; `doc/failure_notes.rst` keeps the design failures met so far, and
 `doc/crossed_corners.rst` the runs at the crossed corners.
 
+### Slicer pair layout
+
+The slicer pair is drawn by `layout/slicer_pair.py` (gdstk over the kit's
+PCells, run by `make layout` into `build/layout`), with its own configuration
+`signoff/slicer_pair.toml`. Each StrongARM is mirrored about its own axis with the
+clock on the axis, the input pair is a common centroid with dummies, and the trim
+legs are interdigitated. In `signoff run signoff/slicer_pair.toml` (2026-12-21,
+extracted layout) DRC and LVS pass, the cell takes 6444.5 um2 and 512.9 fF of
+wiring, and the resolution row misses: 20 mV resolves in 340.8 ps at tt against
+300 ps, and at slow and fast the bench finds no value. The extracted wiring on the
+latch nodes is 7 to 10 times the schematic's estimates (midp 10.8 fF, setn 10.3 fF,
+q 8.8 fF, tail 43 fF), so the latch must change before the extracted pair goes
+into the lane; the lane still runs the schematic slicers.
+
 ![Board loss](doc/plots/channel_loss.png)
 ![Far-rank eye at tt](doc/plots/far_eye.png)
 
@@ -159,6 +176,7 @@ lane (before the blocks were repaired, schematic); the loss plot is the ac run o
     benches/crossed_decks.sh DECK CORNER  # one design deck at one crossed corner, by hand
     make rtl-lint          # Verilator lint and a Yosys synthesis of taprill_top that must map no latch
     make rtl-test          # the logic's Verilator unit benches
+    make layout            # the slicer pair's GDS and LVS schematic under build/layout (needs gdstk and the klayout module in $PYTHON_EXE)
 
 `make test` is what CI runs (`.ci/run`, which first installs the Debian
 packages that the build uses).
