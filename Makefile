@@ -4,7 +4,7 @@ BUILD := build/cmake
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build unit lane delay crossed signoff pending test sizing clean rtl-lint rtl-test
+.PHONY: all build unit lane delay crossed signoff pending test sizing clean rtl-lint rtl-test flow
 
 all: build
 
@@ -56,3 +56,7 @@ rtl-lint:
 # the logic's unit benches under Verilator
 rtl-test:
 	tb/unit.sh
+
+# the logic through the stock ORFS flow, timed at slow and fast
+flow:
+	signoff sim signoff/taprill.toml flow
