@@ -1,4 +1,5 @@
 # Taprill logic constraints
+source /opt/signoff/sdc.tcl
 
 # clocks
 # clk_i is clk800 divided by 4 in the controller's own divider, so every clk_i edge meets a clk800 edge.
@@ -24,18 +25,29 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [delete_from_list [all_inputs] [get_ports {clk_i rise_wclk_i fall_wclk_i}]]
 set_load 0.010 [all_outputs]
 
+# Port budgets count from the mean arrival of clk_i at the registers, which is where the
+# controller is expected to align its own clock.
+set controller [at_mean_arrival clk_i]
+
+# clk800 at the gate is aligned with the same mean arrival. The flow holds both corners in one
+# session, and there the slow corner's arrival stands for both.
+if {[catch {mean_clock_arrival clk_i} clk800_latency]} {
+  set clk800_latency [mean_clock_arrival clk_i slow]
+}
+set_clock_latency $clk800_latency [get_clocks clk800]
+
 # register bus, reset and status on the controller's side
 set controller_inputs [get_ports {rst_ni reg_req_i reg_we_i reg_addr_i* reg_wdata_i*}]
 set controller_outputs [get_ports {reg_rdata_o* rdata_o* rdata_valid_o train_done_o train_fail_o}]
-set_input_delay -clock clk_i -max 1.0 $controller_inputs
-set_input_delay -clock clk_i -min 0.0 $controller_inputs
-set_output_delay -clock clk_i -max 1.0 $controller_outputs
-set_output_delay -clock clk_i -min 0.0 $controller_outputs
+set_input_delay {*}$controller -max 1.0 $controller_inputs
+set_input_delay {*}$controller -min 0.0 $controller_inputs
+set_output_delay {*}$controller -max 1.0 $controller_outputs
+set_output_delay {*}$controller -min 0.0 $controller_outputs
 
 # lane controls that change only between training steps or while the strobe is idle
 set lane_controls [get_ports {rd_rank_o* vref_code_o* trim_rise_o* trim_fall_o* odt_one_o cal_en_o gate_train_o frame_rst_o}]
-set_output_delay -clock clk_i -max 1.0 $lane_controls
-set_output_delay -clock clk_i -min 0.0 $lane_controls
+set_output_delay {*}$controller -max 1.0 $lane_controls
+set_output_delay {*}$controller -min 0.0 $lane_controls
 
 # read start into the gate's shift register
 # The gate captures rd_start on the first clk800 edge after the clk_i edge that launched it, and

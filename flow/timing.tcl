@@ -5,9 +5,11 @@ file mkdir $out
 
 read_liberty $::env(TAPRILL_LIBERTY)
 read_db $::env(TAPRILL_ODB)
+read_spef $::env(TAPRILL_SPEF)
+
+# The SDC measures the clock's mean arrival when it is read, so the parasitics come first.
 set ::clock_tree_built 1
 read_sdc $::env(TAPRILL_SDC)
-read_spef $::env(TAPRILL_SPEF)
 
 # The derates are read back from the session, so the figure is the one the slacks were timed with.
 write_sdc $out/session.sdc
