@@ -24,9 +24,11 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # both corners repaired
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN  = 0.05
+export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT    = 5
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
 
 # The bench prints its own timing, so the flow's per-stage metrics are skipped to save time.
 export SKIP_REPORT_METRICS = 1

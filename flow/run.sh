@@ -64,7 +64,9 @@ for corner in slow fast; do
     echo "# $corner: setup $(value setup_slack_ns) ns, hold $(value hold_slack_ns) ns"
 done
 
-read -r user system < <(times | tail -n 1 | awk '{ print $1, $2 }' | sed 's/m/ /g; s/s//g' | awk '{ print $1 * 60 + $2, $3 * 60 + $4 }')
+# The builtin runs in this shell, because a subshell would count only its own children.
+times > "$work/times.txt"
+read -r user system < <(tail -n 1 "$work/times.txt" | sed 's/m/ /g; s/s//g' | awk '{ print $1 * 60 + $2, $3 * 60 + $4 }')
 echo "# cpu: $user s user, $system s system (flow and timing)"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"

@@ -30,9 +30,11 @@ set_load 0.010 [all_outputs]
 set controller [at_mean_arrival clk_i]
 
 # clk800 at the gate is aligned with the same mean arrival. The flow holds both corners in one
-# session, and there the slow corner's arrival stands for both.
+# session, and there the fast corner's arrival stands for both. With the slow one, hold repair
+# at fast put about 1.5 ns of delay cells on the code outputs, which then left 0.08 ns of setup
+# slack at slow. The fast one only makes setup at slow stricter than it is.
 if {[catch {mean_clock_arrival clk_i} clk800_latency]} {
-  set clk800_latency [mean_clock_arrival clk_i slow]
+  set clk800_latency [mean_clock_arrival clk_i fast]
 }
 set_clock_latency $clk800_latency [get_clocks clk800]
 
