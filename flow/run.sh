@@ -52,6 +52,7 @@ derate=
 for corner in slow fast; do
     summary=$work/timing_$corner/summary.txt
     [ -s "$summary" ] || { echo "flow: $summary is missing" >&2; exit 1; }
+    grep -q '^end of check_setup$' "$work/timing_$corner/check_setup.rpt" || { echo "flow: check_setup did not finish at $corner" >&2; exit 1; }
     for key in setup_slack_ns hold_slack_ns derate_pct unconstrained_endpoints; do
         grep -Eq "^$key -?[0-9.]+(e-?[0-9]+)?$" "$summary" || { echo "flow: no $key at $corner" >&2; exit 1; }
     done
