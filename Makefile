@@ -4,7 +4,7 @@ BUILD := build/cmake
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build unit lane delay crossed signoff pending test sizing clean rtl-lint rtl-test layout
+.PHONY: all build unit lane delay crossed signoff pending test sizing clean rtl-lint rtl-test layout flow
 
 all: build
 
@@ -71,3 +71,7 @@ rtl-lint:
 # the logic's unit benches under Verilator
 rtl-test:
 	tb/unit.sh
+
+# the logic through the stock ORFS flow, timed at slow and fast (not in CI: routing takes over an hour)
+flow:
+	signoff sim flow/flow.toml flow
