@@ -757,3 +757,40 @@ the 20 mV resolution run, although its trip search had passed. Cause not found.
 **Slicer bench, low output under ground.** The extracted netlist leaves rise_q at
 -0.4 mV, which the deck's ``qr < 0`` check took as a failed measure, so the run
 quit. Fix: the unset value is -10, and only values under -5 count as failed.
+
+Logic flow
+----------
+
+**Logic misses setup at slow (open).** At 200 MHz, slow, 5% derate, after the
+clock tree with estimated parasitics (``flow/run.sh`` through ``signoff sim``,
+2026-12-21), the PRBS error and bit counters (``u_command.u_prbs.errors_o``,
+``bits_o``) and ``u_seq.u_r2r.covered_q`` miss setup by about 1.9 ns. Cause: too
+much logic in one cycle (a 16-bit compare, a population count and a 32-bit add,
+and mux4 chains on the rank tables). An unbounded repair pass moved the worst
+slack only from -2.04 to -1.85 ns in 810 moves. Fix to make: pipeline those
+counters and the coverage computation in the RTL.
+
+**Hold repair at fast put delay on the gate's outputs.** In the flow's two-corner
+session clk800 took the slow corner's mean clock arrival at both corners, so hold
+repair at fast inserted about 1.5 ns of delay cells on the code outputs, which left
+0.08 ns of setup at slow, and ``rd_start_o`` kept -0.67 ns of hold. Fix: that
+session uses the fast corner's arrival; not yet through a flow run.
+
+**Bounded setup repair left a buffer chain (open).** With ``-max_iterations 300``,
+39 rebuffer cells ended up in series from ``result_head_q`` to ``result_o[20]``,
+giving -3.65 ns at slow against -1.89 ns in the flow's own report. Cause not found.
+
+**Flow far over its CPU budget (open).** Synthesis gives 33,853 cells and 4,342
+flip-flops (1,973 in ``u_regs``, 1,198 in ``u_command``). Global routing took 1,469
+CPU-s (about 10 minutes of it pin access) and detailed routing was stopped at 80%
+of its first pass after 5,236 CPU-s, against the plan's 10 minutes for the flow.
+Fix to make: a smaller logic (register file, command queues); until then the bench
+runs by hand.
+
+**Word capture against wclk (open).** demux4 loads its word register on the rising
+wclk, and the logic writes the FIFO on the same rising edge, so the logic captures
+the previous word or races the new one; the link model assumes the word is ready
+0.25 tCK before wclk rises. The SDC follows the drawn demux4 (0.05 to 0.40 ns after
+the edge), so hold repair would lock in the previous word. One of demux4, the logic
+or the model must change; the transistor lane compares words through its own
+parser, so it does not show this.

@@ -176,6 +176,7 @@ lane (before the blocks were repaired, schematic); the loss plot is the ac run o
     benches/crossed_decks.sh DECK CORNER  # one design deck at one crossed corner, by hand
     make rtl-lint          # Verilator lint and a Yosys synthesis of taprill_top that must map no latch
     make rtl-test          # the logic's Verilator unit benches
+    make flow              # the logic through the stock OpenROAD flow, timed at slow and fast (over an hour, not in CI)
     make layout            # the slicer pair's GDS and LVS schematic under build/layout (needs gdstk and the klayout module in $PYTHON_EXE)
 
 `make test` is what CI runs (`.ci/run`, which first installs the Debian
