@@ -792,5 +792,5 @@ wclk, and the logic writes the FIFO on the same rising edge, so the logic captur
 the previous word or races the new one; the link model assumes the word is ready
 0.25 tCK before wclk rises. The SDC follows the drawn demux4 (0.05 to 0.40 ns after
 the edge), so hold repair would lock in the previous word. One of demux4, the logic
-or the model must change; the transistor lane compares words through its own
-parser, so it does not show this.
+or the model must change. This was found by reading demux4, the SDC and the model
+against each other while writing the SDC, not in a run.
