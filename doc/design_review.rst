@@ -190,8 +190,12 @@ names are given as printed.
      - serious
      - rd_start carries a 2-bit rd_phase.
      - Lane: reads at 10 tCK alternate between rd_phase 0 and 2. Logic bench cases
-       ``gap_9_tck``, ``gap_10_tck`` and ``gap_11_tck``. The flow timing of rd_start
-       is pending with the flow.
+       ``gap_9_tck``, ``gap_10_tck`` and ``gap_11_tck``. The flow's SDC times rd_start
+       into the gate's shift register (one tCK of setup, hold at the launching
+       edge) and rd_phase as a 2-tCK multicycle; after the clock tree with
+       estimated parasitics rd_start has 0.739 ns of setup and 0.049 ns of hold at
+       fast. The routed timing is pending with the flow bench, which does not
+       finish routing yet.
    * - 18
      - A one-LSB carry moves edges already in the delay line by 30 to 42 ps.
      - serious
