@@ -134,7 +134,11 @@ names are given as printed.
        ``rank*_data_phase_ui`` at every corner; the rows ``bit0_phase_rank0`` and
        ``bit0_phase_rank1`` hold bit 0 within 0.1 UI of its eye centre. The model
        takes the edge -2 offsets after idle and after the other rank from its
-       characterisation.
+       characterisation. The trim's hold also narrows the preamble pulse that
+       the DQS line must carry (587 ps out of the gate at trim code 0 at slow,
+       about 24 ps less a trim code); the delay bench's latency run at slow
+       covers it and fails today (failure notes, DQS line swallows the preamble
+       pulse).
    * - 12
      - Same-rank reads at tCCD + 1 make a continuous strobe; the next gate opens as
        the last closes.

@@ -115,8 +115,8 @@ gave 1526 ps at code 0, 2.48 ns of range, a largest step of 17.2 ps and no
 reversal, and the gate line 4.73 ns, 14.6 ps and no reversal; its latency run then
 stopped, because at slow and full code the DQS line loses the preamble's first
 pulse (`doc/failure_notes.rst`). The latency run alone (`DELAY_RUNS=latency make
-delay CORNER=...`) gives 2.23 and 5.56 UI at code 0 and full code at tt, and 1.71
-and 4.33 UI at fast. At tt an earlier version of the bench gave the
+delay CORNER=...`, schematic, run on 2026-12-20 and 21) gives 2.23 and 5.56 UI at
+code 0 and full code at tt, and 1.71 and 4.33 UI at fast. At tt an earlier version of the bench gave the
 DQS line 2.05 ns of range, a largest step of 11.2 ps and no reversal.
 
 At tt and slow the strobe latency at DQS code 0 (2.27 and 3.05 UI) lies past the
