@@ -111,6 +111,22 @@ Until the RTL builds, the program and the logic bench can run a C++ stand-in
 the lane, but takes the gate placement, first-edge trim and gap from the reference routine, so
 its figures say nothing about the logic.
 
+## Package
+
+`cmake --install build/cmake --prefix PREFIX` installs the libraries (`taprill_model`,
+`taprill_measure_lib` and, when Verilator built it, `taprill_rtl`), the headers under
+`include/taprill`, the programs `taprill_link`, `taprill_codes` and `taprill_measure`, the three
+synthetic characterisation files under `share/taprill/examples`, and `taprill.pc`. A program
+needs nothing else:
+
+    export PKG_CONFIG_PATH=PREFIX/lib/pkgconfig
+    g++ -std=c++17 my_link.cpp $(pkg-config --cflags --libs taprill) -o my_link
+
+`model/tests/consumer.cpp` is such a program. It loads a characterisation, trains the 2D1R1R
+case through the Verilated logic and reads 20,000 bits. The ctest `model_install` installs the
+build into an empty prefix, builds the consumer with pkg-config alone and runs it on the
+installed fast example, which must train with no error.
+
 ## Logic bench
 
 `benches/rtl.sh` runs `taprill_link_bench` on the three synthetic characterisation files in
