@@ -235,6 +235,7 @@ Stimulus make_stimulus(const LanePlan& plan, const Record& codes)
             odt[r].step(on, plan.vdd, plan.bus_edge_ps * 1e-12);
         }
     }
+    stimulus.prbs_state_end = prbs.state();
     const auto& last = schedule.back();
     stimulus.end_ps = (last.command_tck + plan.cl_tck + 1 + 8 + 4) * plan.tck_ps + plan.flyby_ps[last.rank];
 
@@ -454,6 +455,7 @@ Record Stimulus::record() const
     Record out;
     out.set("bursts", static_cast<double>(bursts.size()));
     out.set("end_ps", end_ps);
+    out.set("prbs_state_end", static_cast<double>(prbs_state_end));
     out.set("tck_ps", plan.tck_ps);
     out.set("cl_tck", plan.cl_tck);
     out.set("gap_tck", plan.gap_tck);

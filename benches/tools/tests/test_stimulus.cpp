@@ -1,4 +1,5 @@
 #include <string>
+#include <vector>
 
 #include "check.hpp"
 #include "taprill/prbs.hpp"
@@ -43,6 +44,41 @@ TEST_CASE("bursts alternate and carry PRBS7 running on")
     CHECK_NEAR(stimulus.bursts[1].open_late_ps, 34 * 1250 + 11900, 1e-6);
     CHECK(count(stimulus.spice, "v_dram1_dqst_pu ") == 1);
     CHECK(count(stimulus.spice, "v_gcode_in8 ") == 1 && count(stimulus.spice, "v_trim_f0 ") == 1);
+}
+
+TEST_CASE("two runs of four reads chained through prbs_state_end carry the bits of one run of eight")
+{
+    taprill::LanePlan whole;
+    whole.flyby_ps = {0, 800};
+    const auto eight = taprill::make_stimulus(whole, codes());
+    const auto first = taprill::make_stimulus(taprill::LanePlan::from(taprill::Record::parse("reads = 4\nflyby_ps = 0 800\n", "first")), codes());
+    const auto end = first.record().number("prbs_state_end");
+    const auto second = taprill::make_stimulus(
+        taprill::LanePlan::from(taprill::Record::parse("reads = 4\nflyby_ps = 0 800\nprbs_state = " + std::to_string(end) + "\n", "second")), codes());
+    CHECK(first.bursts.size() == 4 && second.bursts.size() == 4);
+    std::vector<int> chained, single;
+    for (const auto* run : {&first, &second})
+        for (const auto& burst : run->bursts)
+            chained.insert(chained.end(), burst.bits.begin(), burst.bits.end());
+    for (const auto& burst : eight.bursts)
+        single.insert(single.end(), burst.bits.begin(), burst.bits.end());
+    CHECK(chained.size() == 128 && chained == single);
+
+    // the state holds the last seven bits sent, the newest in bit 0
+    int last_seven = 0;
+    for (int k = 57; k < 64; ++k)
+        last_seven = 2 * last_seven + single[k];
+    CHECK_NEAR(end, last_seven, 0);
+    CHECK(first.bursts[0].bits != second.bursts[0].bits);
+
+    // PRBS7 repeats every 127 bits, so after 128 from all ones it stands one bit in
+    CHECK_NEAR(second.record().number("prbs_state_end"), 0x7e, 0);
+    CHECK_NEAR(eight.record().number("prbs_state_end"), 0x7e, 0);
+    CHECK(second.bursts[1].rank == 1 && second.bursts[1].edge0_ps == first.bursts[1].edge0_ps);
+
+    // a state of zero would send zeros for ever
+    whole.prbs_state = 0;
+    CHECK_THROWS(taprill::make_stimulus(whole, codes()), "zero");
 }
 
 TEST_CASE("reads of one rank 10 tCK apart keep its termination off throughout")

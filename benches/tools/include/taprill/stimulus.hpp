@@ -58,6 +58,7 @@ struct Stimulus {
     std::string spice;
     std::vector<Burst> bursts;
     double end_ps = 0;
+    unsigned prbs_state_end = 0;  // PRBS7 state after the last burst, the prbs_state of a run that continues this one
     LanePlan plan;
 
     Record record() const;
