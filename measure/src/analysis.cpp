@@ -503,100 +503,140 @@ StrobeReach strobe_reach(const Eye& eye, double phase_ui, double code0_shift_ui,
 
 Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& codes, const Record& characterisation)
 {
-    const Run run = reads_of(sent);
-    const double ui = run.ui, half = run.vdd / 2;
-    const std::size_t count = run.reads.size();
-    const auto diff = difference(waves["ctle_p"], waves["ctle_n"]);
-    const auto pad_strobe = difference(waves["dqs_t"], waves["dqs_c"]);
-    const auto& dq = waves["dq"];
-    const auto rise_words = read_words(waves, {"rwclk", "rfirst", {"rq0", "rq1", "rq2", "rq3"}}, half);
-    const auto fall_words = read_words(waves, {"fwclk", "ffirst", {"fq0", "fq1", "fq2", "fq3"}}, half);
+    return analyse_lane(std::vector<LanePiece>{{waves, sent}}, codes, characterisation);
+}
 
-    // strobe edges at the gate input, and the slicers' sampling edges, burst by burst
-    // The gate passes exactly 18 edges a burst, so the slicer clocks' edges fall into bursts in order.
-    const double from = run.first_arrival();
-    const auto strobe = strobe_bursts(waves["dqs_rx"], half, 0.64 * run.tck, from, count, "the gate input");
-    const auto rise_clock = groups_of(crossings(waves["clk"], half, Edge::rising, from), count, 9, "the rise slicer clock");
-    const auto fall_clock = groups_of(crossings(waves["clkb"], half, Edge::rising, from), count, 9, "the fall slicer clock");
+Record analyse_lane(const std::vector<LanePiece>& pieces, const Record& codes, const Record& characterisation)
+{
+    if (pieces.empty())
+        throw std::runtime_error("no lane run to analyse");
+    std::vector<Run> runs;
+    for (const auto& piece : pieces)
+        runs.push_back(reads_of(piece.sent));
+    for (std::size_t p = 1; p < pieces.size(); ++p)
+        for (const char* key : {"tck_ps", "vdd", "vddq"})
+            if (pieces[p].sent.number(key) != pieces[0].sent.number(key)) {
+                std::ostringstream text;
+                text << pieces[p].sent.origin() << ": " << key << " = " << pieces[p].sent.number(key) << ", but " << pieces[0].sent.origin()
+                     << " has " << pieces[0].sent.number(key) << ", and the runs of one lane must share tCK and supplies";
+                throw std::runtime_error(text.str());
+            }
+    const double ui = runs.front().ui, half = runs.front().vdd / 2;
+    int far = 0;
+    for (const auto& run : runs)
+        for (const auto& read : run.reads)
+            far = std::max(far, read.rank);
 
-    int errors = 0, bits = 0, lost_words = 0, flag_errors = 0, far = 0;
-    for (const auto& read : run.reads)
-        far = std::max(far, read.rank);
-    std::vector<EyeBit> far_bits;
-    std::map<int, std::vector<EyeBit>> data_bits, rank_bits;
+    // The eyes hold references to each run's slicer input, so these must not move.
+    std::vector<Waveform> diffs;
+    diffs.reserve(pieces.size());
+    std::vector<EyeGroup> far_groups;
+    std::map<int, std::vector<EyeGroup>> data_groups, rank_groups;
+    int errors = 0, bits = 0, lost_words = 0, flag_errors = 0;
+    double missing_events = 0, joules = 0;
     std::map<int, std::vector<double>> bit0, bit1, data, latency, path;
     std::vector<double> idle_bit0;
-    for (std::size_t i = 0; i < count; ++i) {
-        const auto& read = run.reads[i];
-        const auto& edge = strobe[i];
+    for (std::size_t p = 0; p < pieces.size(); ++p) {
+        const auto& waves = pieces[p].waves;
+        const auto& sent = pieces[p].sent;
+        const Run& run = runs[p];
+        const std::size_t count = run.reads.size();
+        const std::string where = pieces.size() > 1 ? sent.origin() + ", " : "";
+        diffs.push_back(difference(waves["ctle_p"], waves["ctle_n"]));
+        const auto& diff = diffs.back();
+        const auto pad_strobe = difference(waves["dqs_t"], waves["dqs_c"]);
+        const auto& dq = waves["dq"];
+        const auto rise_words = read_words(waves, {"rwclk", "rfirst", {"rq0", "rq1", "rq2", "rq3"}}, half);
+        const auto fall_words = read_words(waves, {"fwclk", "ffirst", {"fq0", "fq1", "fq2", "fq3"}}, half);
 
-        // A burst's words leave after its 5th and 9th sampling edges, so each lies between
-        // the burst's first sampling edge and the next burst's fifth.
-        auto words_of = [&](const std::vector<Word>& words, const std::vector<std::vector<double>>& clock) {
-            std::vector<Word> mine;
-            const double until = i + 1 < count ? clock[i + 1][4] : 1e300;
-            for (const auto& word : words)
-                if (word.time > clock[i][0] && word.time < until)
-                    mine.push_back(word);
-            return mine;
-        };
-        const auto check = check_burst(read.bits, words_of(rise_words, rise_clock), words_of(fall_words, fall_clock));
-        errors += check.errors;
-        bits += check.bits;
-        lost_words += check.missing_words;
-        flag_errors += check.flag_errors;
+        // strobe edges at the gate input, and the slicers' sampling edges, burst by burst
+        // The gate passes exactly 18 edges a burst, so the slicer clocks' edges fall into bursts in order.
+        const double from = run.first_arrival();
+        const auto strobe = strobe_bursts(waves["dqs_rx"], half, 0.64 * run.tck, from, count, where + "the gate input");
+        const auto rise_clock = groups_of(crossings(waves["clk"], half, Edge::rising, from), count, 9, where + "the rise slicer clock");
+        const auto fall_clock = groups_of(crossings(waves["clkb"], half, Edge::rising, from), count, 9, where + "the fall slicer clock");
 
-        // sampling phase against the bit grid at the slicer input; edge j samples bit j + 2
-        const double start = bit_grid(diff, edge[2], ui);
-        auto sample = [&](int bit) { return bit % 2 == 0 ? rise_clock[i][bit / 2] : fall_clock[i][bit / 2]; };
-        auto phase = [&](int bit) { return (sample(bit) - (start + (bit + 0.5) * ui)) / ui; };
-        bit0[read.rank].push_back(phase(0));
-        bit1[read.rank].push_back(phase(1));
-        if (i == 0)
-            idle_bit0.push_back(phase(0));
-        for (int bit = 2; bit < 16; ++bit) {
-            data[read.rank].push_back(phase(bit));
-            data_bits[read.rank].push_back({start + bit * ui, read.bits[bit]});
-        }
+        std::vector<EyeBit> far_bits;
+        std::map<int, std::vector<EyeBit>> data_bits, rank_bits;
+        for (std::size_t i = 0; i < count; ++i) {
+            const auto& read = run.reads[i];
+            const auto& edge = strobe[i];
 
-        // strobe latency from the DQS pad, less the DQ path from pad to slicer input
-        const auto pad_edges = crossings(pad_strobe, 0, Edge::both, edge[1] - 0.75 * ui, edge[17]);
-        if (pad_edges.size() < 17)
-            throw std::runtime_error("burst " + std::to_string(i) + ": fewer than 17 strobe crossings at the pad");
-        for (int j = 0; j < 14; ++j)
-            latency[read.rank].push_back(sample(j + 2) - pad_edges[j + 1]);
-        const auto slicer_side = crossings(diff, 0, Edge::both, start + 0.5 * ui, start + 15.5 * ui);
-        const auto pad_side = crossings(dq, waves["vref"].at(start), Edge::both, start - 0.5 * ui, start + 15.5 * ui);
-        for (double t : slicer_side) {
-            double nearest = -1;
-            for (double p : pad_side)
-                if (p <= t && t - p < 0.4 * ui)
-                    nearest = p;
-            if (nearest >= 0)
-                path[read.rank].push_back(t - nearest);
-        }
+            // A burst's words leave after its 5th and 9th sampling edges, so each lies between
+            // the burst's first sampling edge and the next burst's fifth.
+            auto words_of = [&](const std::vector<Word>& words, const std::vector<std::vector<double>>& clock) {
+                std::vector<Word> mine;
+                const double until = i + 1 < count ? clock[i + 1][4] : 1e300;
+                for (const auto& word : words)
+                    if (word.time > clock[i][0] && word.time < until)
+                        mine.push_back(word);
+                return mine;
+            };
+            const auto check = check_burst(read.bits, words_of(rise_words, rise_clock), words_of(fall_words, fall_clock));
+            errors += check.errors;
+            bits += check.bits;
+            lost_words += check.missing_words;
+            flag_errors += check.flag_errors;
 
-        for (int k = 0; k < 16; ++k)
-            rank_bits[read.rank].push_back({start + k * ui, read.bits[k]});
-        if (read.rank == far && far > 0)
+            // sampling phase against the bit grid at the slicer input; edge j samples bit j + 2
+            const double start = bit_grid(diff, edge[2], ui);
+            auto sample = [&](int bit) { return bit % 2 == 0 ? rise_clock[i][bit / 2] : fall_clock[i][bit / 2]; };
+            auto phase = [&](int bit) { return (sample(bit) - (start + (bit + 0.5) * ui)) / ui; };
+            bit0[read.rank].push_back(phase(0));
+            bit1[read.rank].push_back(phase(1));
+            if (i == 0)
+                idle_bit0.push_back(phase(0));
+            for (int bit = 2; bit < 16; ++bit) {
+                data[read.rank].push_back(phase(bit));
+                data_bits[read.rank].push_back({start + bit * ui, read.bits[bit]});
+            }
+
+            // strobe latency from the DQS pad, less the DQ path from pad to slicer input
+            const auto pad_edges = crossings(pad_strobe, 0, Edge::both, edge[1] - 0.75 * ui, edge[17]);
+            if (pad_edges.size() < 17)
+                throw std::runtime_error(where + "burst " + std::to_string(i) + ": fewer than 17 strobe crossings at the pad");
+            for (int j = 0; j < 14; ++j)
+                latency[read.rank].push_back(sample(j + 2) - pad_edges[j + 1]);
+            const auto slicer_side = crossings(diff, 0, Edge::both, start + 0.5 * ui, start + 15.5 * ui);
+            const auto pad_side = crossings(dq, waves["vref"].at(start), Edge::both, start - 0.5 * ui, start + 15.5 * ui);
+            for (double t : slicer_side) {
+                double nearest = -1;
+                for (double p : pad_side)
+                    if (p <= t && t - p < 0.4 * ui)
+                        nearest = p;
+                if (nearest >= 0)
+                    path[read.rank].push_back(t - nearest);
+            }
+
             for (int k = 0; k < 16; ++k)
-                far_bits.push_back({start + k * ui, read.bits[k]});
-    }
-    if (far_bits.empty())
-        throw std::runtime_error("no far-rank burst in the run");
-    const Eye eye = eye_opening(diff, far_bits, ui);
+                rank_bits[read.rank].push_back({start + k * ui, read.bits[k]});
+            if (read.rank == far && far > 0)
+                for (int k = 0; k < 16; ++k)
+                    far_bits.push_back({start + k * ui, read.bits[k]});
+        }
+        if (!far_bits.empty())
+            far_groups.push_back({diff, far_bits});
+        for (const auto& [rank, list] : data_bits)
+            data_groups[rank].push_back({diff, list});
+        for (const auto& [rank, list] : rank_bits)
+            rank_groups[rank].push_back({diff, list});
+        missing_events += static_cast<double>(crossings(waves["missing"], half, Edge::rising, from).size());
 
-    // energy of the PHY supplies from the first preamble to the end of the last burst
-    const double begin = run.reads.front().edge0 - 2 * run.tck;
-    const double end = run.reads.back().edge0 + 10 * run.tck;
-    const double joules = run.vdd * integral(waves["idd"], begin, end) + sent.number("vddq") * integral(waves["iref"], begin, end);
+        // energy of the PHY supplies from the first preamble to the end of the last burst
+        const double begin = run.reads.front().edge0 - 2 * run.tck;
+        const double end = run.reads.back().edge0 + 10 * run.tck;
+        joules += run.vdd * integral(waves["idd"], begin, end) + sent.number("vddq") * integral(waves["iref"], begin, end);
+    }
+    if (far_groups.empty())
+        throw std::runtime_error("no far-rank burst in the run");
+    const Eye eye = eye_opening(far_groups, ui);
 
     Record out;
     out.set("errors", errors);
     out.set("bits", bits);
     out.set("lost_words", lost_words);
     out.set("flag_errors", flag_errors);
-    out.set("missing_events", static_cast<double>(crossings(waves["missing"], half, Edge::rising, from).size()));
+    out.set("missing_events", missing_events);
     out.set("far_eye_mv", eye.height * 1e3);
     out.set("far_eye_ui", eye.width_ui);
     const double threshold = 0.5 * (codes.number("trip_rise_at_code_mv") + codes.number("trip_fall_at_code_mv"));
@@ -614,7 +654,7 @@ Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& co
     bool closed = false;
     for (const auto& [rank, phases] : data) {
         const std::string prefix = "rank" + std::to_string(rank) + "_";
-        out.set(prefix + "eye_mv", eye_opening(diff, rank_bits[rank], ui).height * 1e3);
+        out.set(prefix + "eye_mv", eye_opening(rank_groups.at(rank), ui).height * 1e3);
         out.set(prefix + "bit0_phase_ui", mean(bit0[rank]));
         out.set(prefix + "bit1_phase_ui", mean(bit1[rank]));
         out.set(prefix + "data_phase_ui", mean(phases));
@@ -629,7 +669,7 @@ Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& co
 
         // Reach of the line against this rank's own bit+2 eye (bits 2 to 15). A closed eye
         // leaves both margins out, so that their rows fail rather than the other figures.
-        const Eye own = eye_opening(diff, data_bits[rank], ui);
+        const Eye own = eye_opening(data_groups.at(rank), ui);
         if (!(own.width_ui > 0)) {
             closed = true;
             continue;

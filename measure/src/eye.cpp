@@ -9,23 +9,33 @@ namespace taprill {
 
 Eye eye_opening(const Waveform& wave, const std::vector<EyeBit>& bits, double ui, int phases)
 {
-    const bool ones = std::any_of(bits.begin(), bits.end(), [](const EyeBit& bit) { return bit.value == 1; });
-    const bool zeros = std::any_of(bits.begin(), bits.end(), [](const EyeBit& bit) { return bit.value == 0; });
+    return eye_opening({{wave, bits}}, ui, phases);
+}
+
+Eye eye_opening(const std::vector<EyeGroup>& groups, double ui, int phases)
+{
+    if (groups.empty())
+        throw std::runtime_error("an eye needs at least one waveform");
+    bool ones = false, zeros = false;
+    for (const auto& group : groups)
+        for (const auto& bit : group.bits)
+            (bit.value ? ones : zeros) = true;
     if (!ones || !zeros)
-        throw std::runtime_error(wave.name + ": an eye needs both ones and zeros");
+        throw std::runtime_error(groups.front().wave.name + ": an eye needs both ones and zeros");
     if (phases < 4 || !(ui > 0))
         throw std::invalid_argument("an eye needs a positive UI and four or more phases");
     std::vector<double> height(phases), middle(phases);
     for (int i = 0; i < phases; ++i) {
         const double phase = (i + 0.5) / phases * ui;
         double upper = std::numeric_limits<double>::infinity(), lower = -upper;
-        for (const auto& bit : bits) {
-            const double v = wave.at(bit.start + phase);
-            if (bit.value)
-                upper = std::min(upper, v);
-            else
-                lower = std::max(lower, v);
-        }
+        for (const auto& group : groups)
+            for (const auto& bit : group.bits) {
+                const double v = group.wave.at(bit.start + phase);
+                if (bit.value)
+                    upper = std::min(upper, v);
+                else
+                    lower = std::max(lower, v);
+            }
         height[i] = upper - lower;
         middle[i] = 0.5 * (upper + lower);
     }

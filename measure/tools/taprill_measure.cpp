@@ -3,6 +3,7 @@
 #include <fstream>
 #include <iostream>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -27,7 +28,7 @@ int usage()
                  "       taprill_measure vref LOG\n"
                  "       taprill_measure rusage NAME LOG\n"
                  "       taprill_measure combine PARTS\n"
-                 "       taprill_measure lane WAVES SENT CODES CHARACTERISATION\n"
+                 "       taprill_measure lane WAVES SENT CODES CHARACTERISATION [WAVES SENT]...\n"
                  "       taprill_measure pulse one_dimm|two_dimm WAVES SENT\n";
     return 2;
 }
@@ -81,8 +82,21 @@ int main(int argc, char** argv)
             out = analyse_table(WaveTable::read(argv[3]), Record::read(argv[4]), argv[2]);
         else if (what == "pulse" && argc == 5)
             out = analyse_pulse(WaveTable::read(argv[3]), Record::read(argv[4]), argv[2]);
-        else if (what == "lane" && argc == 6)
-            out = analyse_lane(WaveTable::read(argv[2]), Record::read(argv[3]), Record::read(argv[4]), Record::read(argv[5]));
+        else if (what == "lane" && argc >= 6) {
+            if (argc % 2 != 0)
+                throw std::runtime_error("an odd number of names (" + std::to_string(argc - 6)
+                                         + ") follows CHARACTERISATION, but each further run needs its WAVES and its SENT file");
+            std::vector<WaveTable> waves{WaveTable::read(argv[2])};
+            std::vector<Record> sent{Record::read(argv[3])};
+            for (int i = 6; i < argc; i += 2) {
+                waves.push_back(WaveTable::read(argv[i]));
+                sent.push_back(Record::read(argv[i + 1]));
+            }
+            std::vector<LanePiece> pieces;
+            for (std::size_t i = 0; i < waves.size(); ++i)
+                pieces.push_back({waves[i], sent[i]});
+            out = analyse_lane(pieces, Record::read(argv[4]), Record::read(argv[5]));
+        }
         else if (argc == 4 && (what == "front" || what == "gate")) {
             const auto waves = WaveTable::read(argv[2]);
             const auto record = Record::read(argv[3]);

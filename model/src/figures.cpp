@@ -102,62 +102,82 @@ struct Placed {
     SentRead read;
 };
 
-// slicer input of the two-DIMM channel over the reads, and each rank's bits on its own grid
-std::map<int, double> eyes_of(const LinkParameters& parameters, const std::vector<SentRead>& reads, const std::vector<int>& ranks)
+// Slicer input of the two-DIMM channel over each run's own reads, and each rank's bits on its
+// own grid. Every run starts from an idle bus, so the runs' waveforms are kept apart.
+std::map<int, double> eyes_of(const LinkParameters& parameters, const std::vector<std::vector<SentRead>>& runs, const std::vector<int>& ranks)
 {
     const double ui = parameters.measured.tck_ps / 2;
     const auto& channel = parameters.two_dimm;
-    if (reads.empty())
+    if (runs.empty())
         throw std::runtime_error("no reads to build a model eye from");
-    std::vector<Placed> placed;
-    for (const auto& read : reads) {
-        if (read.rank < 0 || read.rank > 1)
-            throw std::runtime_error("the two-DIMM channel has rank 0 (near) and rank 1 (far) only, not rank " + std::to_string(read.rank));
-        if (read.bits.size() != 16)
-            throw std::runtime_error("a read needs 16 bits");
-        placed.push_back({read.rank == 0 ? &channel.near : &channel.far, read});
+    std::vector<std::vector<Placed>> placed_runs;
+    for (const auto& reads : runs) {
+        if (reads.empty())
+            throw std::runtime_error("no reads to build a model eye from");
+        std::vector<Placed> placed;
+        for (const auto& read : reads) {
+            if (read.rank < 0 || read.rank > 1)
+                throw std::runtime_error("the two-DIMM channel has rank 0 (near) and rank 1 (far) only, not rank " + std::to_string(read.rank));
+            if (read.bits.size() != 16)
+                throw std::runtime_error("a read needs 16 bits");
+            placed.push_back({read.rank == 0 ? &channel.near : &channel.far, read});
+        }
+        placed_runs.push_back(placed);
     }
-    auto level = [&](double t) {
-        double v = channel.one_mv;
-        for (const auto& burst : placed)
-            for (int k = 0; k < 16; ++k)
-                if (!burst.read.bits[k])
-                    v -= burst.pulse->at(t - burst.read.edge0_ps - k * ui);
-        return v;
-    };
 
-    Waveform wave{"model", {}, {}};
-    double begin = placed.front().read.edge0_ps, end = begin;
-    for (const auto& burst : placed) {
-        begin = std::min(begin, burst.read.edge0_ps);
-        end = std::max(end, burst.read.edge0_ps + 16 * ui + burst.pulse->start_ps + burst.pulse->span_ps());
+    // The eye groups refer to these waveforms, so the list must not grow once they are taken.
+    std::vector<Waveform> waves;
+    waves.reserve(placed_runs.size());
+    std::map<int, std::vector<EyeGroup>> groups;
+    for (const auto& placed : placed_runs) {
+        auto level = [&](double t) {
+            double v = channel.one_mv;
+            for (const auto& burst : placed)
+                for (int k = 0; k < 16; ++k)
+                    if (!burst.read.bits[k])
+                        v -= burst.pulse->at(t - burst.read.edge0_ps - k * ui);
+            return v;
+        };
+
+        waves.push_back({"model", {}, {}});
+        auto& wave = waves.back();
+        double begin = placed.front().read.edge0_ps, end = begin;
+        for (const auto& burst : placed) {
+            begin = std::min(begin, burst.read.edge0_ps);
+            end = std::max(end, burst.read.edge0_ps + 16 * ui + burst.pulse->start_ps + burst.pulse->span_ps());
+        }
+        for (double t = begin; t <= end; t += ui / 64) {
+            wave.time.push_back(t * 1e-12);
+            wave.value.push_back(level(t) * 1e-3);
+        }
+        const double mid = 0.5 * (*std::max_element(wave.value.begin(), wave.value.end()) + *std::min_element(wave.value.begin(), wave.value.end()));
+
+        for (int rank : ranks) {
+            std::vector<EyeBit> bits;
+            for (const auto& burst : placed) {
+                if (burst.read.rank != rank)
+                    continue;
+                // The grid is fitted within half a UI of its guess, so the guess is a bit boundary:
+                // half a UI before the pulse response's peak, which comes later at slow.
+                const auto& taps = burst.pulse->mv;
+                const auto peak = std::max_element(taps.begin(), taps.end()) - taps.begin();
+                const double boundary_ps = burst.pulse->start_ps + peak * burst.pulse->step_ps - ui / 2;
+                const double guess = (burst.read.edge0_ps + boundary_ps) * 1e-12;
+                const auto found = crossings(wave, mid, Edge::both, guess + 0.5 * ui * 1e-12, guess + 15.5 * ui * 1e-12);
+                const double start = fit_grid(found, guess, ui * 1e-12);
+                for (int k = 0; k < 16; ++k)
+                    bits.push_back({start + k * ui * 1e-12, burst.read.bits[k]});
+            }
+            if (!bits.empty())
+                groups[rank].push_back({wave, bits});
+        }
     }
-    for (double t = begin; t <= end; t += ui / 64) {
-        wave.time.push_back(t * 1e-12);
-        wave.value.push_back(level(t) * 1e-3);
-    }
-    const double mid = 0.5 * (*std::max_element(wave.value.begin(), wave.value.end()) + *std::min_element(wave.value.begin(), wave.value.end()));
 
     std::map<int, double> out;
     for (int rank : ranks) {
-        std::vector<EyeBit> bits;
-        for (const auto& burst : placed) {
-            if (burst.read.rank != rank)
-                continue;
-            // The grid is fitted within half a UI of its guess, so the guess is a bit boundary:
-            // half a UI before the pulse response's peak, which comes later at slow.
-            const auto& taps = burst.pulse->mv;
-            const auto peak = std::max_element(taps.begin(), taps.end()) - taps.begin();
-            const double boundary_ps = burst.pulse->start_ps + peak * burst.pulse->step_ps - ui / 2;
-            const double guess = (burst.read.edge0_ps + boundary_ps) * 1e-12;
-            const auto found = crossings(wave, mid, Edge::both, guess + 0.5 * ui * 1e-12, guess + 15.5 * ui * 1e-12);
-            const double start = fit_grid(found, guess, ui * 1e-12);
-            for (int k = 0; k < 16; ++k)
-                bits.push_back({start + k * ui * 1e-12, burst.read.bits[k]});
-        }
-        if (bits.empty())
+        if (!groups.count(rank))
             throw std::runtime_error("rank " + std::to_string(rank) + " has no read");
-        out[rank] = eye_opening(wave, bits, ui * 1e-12).height * 1e3;
+        out[rank] = eye_opening(groups.at(rank), ui * 1e-12).height * 1e3;
     }
     return out;
 }
@@ -174,7 +194,7 @@ double model_eye_mv(const LinkParameters& parameters, int gap_tck, int start_tck
         const double command = (start_tck + i * gap_tck) * tck;
         sent.push_back({rank, command + parameters.dram_edge0_ps[rank], prbs.take(16)});
     }
-    return eyes_of(parameters, sent, {1}).at(1);
+    return eyes_of(parameters, {sent}, {1}).at(1);
 }
 
 std::vector<SentRead> sent_reads(const Record& sent)
@@ -197,12 +217,18 @@ std::vector<SentRead> sent_reads(const Record& sent)
 
 std::map<int, double> model_eyes_mv(const LinkParameters& parameters, const std::vector<SentRead>& reads)
 {
+    return model_eyes_of_runs_mv(parameters, {reads});
+}
+
+std::map<int, double> model_eyes_of_runs_mv(const LinkParameters& parameters, const std::vector<std::vector<SentRead>>& runs)
+{
     std::vector<int> ranks;
-    for (const auto& read : reads)
-        if (std::find(ranks.begin(), ranks.end(), read.rank) == ranks.end())
-            ranks.push_back(read.rank);
+    for (const auto& reads : runs)
+        for (const auto& read : reads)
+            if (std::find(ranks.begin(), ranks.end(), read.rank) == ranks.end())
+                ranks.push_back(read.rank);
     std::sort(ranks.begin(), ranks.end());
-    return eyes_of(parameters, reads, ranks);
+    return eyes_of(parameters, runs, ranks);
 }
 
 EyeAgreement eye_agreement(const std::map<int, double>& model_mv, const std::map<int, double>& lane_mv)

@@ -53,4 +53,16 @@ StrobeReach strobe_reach(const Eye& eye, double phase_ui, double code0_shift_ui,
 // fq0..fq3 fwclk ffirst missing idd iref. Errors, eyes, energy, phases and latency.
 Record analyse_lane(const WaveTable& waves, const Record& sent, const Record& codes, const Record& characterisation);
 
+// One run of the lane and the record of the reads it was sent.
+struct LanePiece {
+    const WaveTable& waves;
+    const Record& sent;
+};
+
+// The same figures over several runs, each starting from an idle bus: counts are summed, eyes
+// are taken over the bits of every run, phases and delays are averaged over every burst, and
+// idle_bit0_phase_ui over the first burst of each run. Energy is each run's own from its first
+// preamble to the end of its last burst, summed and shared over all bits.
+Record analyse_lane(const std::vector<LanePiece>& pieces, const Record& codes, const Record& characterisation);
+
 }  // namespace taprill

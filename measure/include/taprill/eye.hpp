@@ -21,8 +21,18 @@ struct Eye {
     double right_ui = 0;
 };
 
+// Bits on their own waveform, for an eye over several runs.
+struct EyeGroup {
+    const Waveform& wave;
+    std::vector<EyeBit> bits;
+};
+
 // Opening over `phases` points across one UI, from the bits' own intervals only.
 Eye eye_opening(const Waveform& wave, const std::vector<EyeBit>& bits, double ui, int phases = 64);
+
+// The same over the bits of every group, the lowest 1 and the highest 0 taken phase by phase
+// across all groups.
+Eye eye_opening(const std::vector<EyeGroup>& groups, double ui, int phases = 64);
 
 // Boundary phase of a bit grid: the start of bit 0 nearest guess that best fits the crossings.
 double fit_grid(const std::vector<double>& crossings, double guess, double ui);

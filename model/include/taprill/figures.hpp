@@ -38,6 +38,10 @@ std::vector<SentRead> sent_reads(const Record& sent);
 // every bit of each burst on a grid fitted to its own transitions, no noise.
 std::map<int, double> model_eyes_mv(const LinkParameters& parameters, const std::vector<SentRead>& reads);
 
+// The same over several lane runs, each from an idle bus on its own: each rank's eye is taken
+// over its bursts of every run.
+std::map<int, double> model_eyes_of_runs_mv(const LinkParameters& parameters, const std::vector<std::vector<SentRead>>& runs);
+
 // Model eye against the lane's, rank by rank: 100 |model - lane| / lane, and the worst rank.
 struct EyeAgreement {
     std::map<int, double> error_pct;
