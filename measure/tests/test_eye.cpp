@@ -1,4 +1,5 @@
 #include <cmath>
+#include <utility>
 #include <vector>
 
 #include "check.hpp"
@@ -109,6 +110,44 @@ TEST_CASE("an eye needs ones and zeros")
     const auto wave = nrz(pattern, 0.1, 0.0, 0.2 * ui, 1e-9);
     CHECK_THROWS(taprill::eye_opening(wave, {{1.7e-9, 1}, {2.4e-9, 1}}, ui), "both ones and zeros");
     CHECK_THROWS(taprill::eye_opening(wave, {{1e-6, 1}, {2e-6, 0}}, ui), "outside");
+}
+
+TEST_CASE("eye over two runs: the worst 1 from one, the worst 0 from the other, in either order")
+{
+    const double start = 1e-9;
+    const auto high = nrz(pattern, 0.1, 0.03, 0.2 * ui, start);
+    const auto low = nrz(pattern, 0.1, -0.03, 0.2 * ui, start);
+    for (const auto& [first, second] : {std::pair{&high, &low}, std::pair{&low, &high}}) {
+        const auto eye = taprill::eye_opening({{*first, grid(start)}, {*second, grid(start)}}, ui);
+        // ones as low as 0.07 V, zeros as high as -0.07 V, where each run alone opens 0.2 V
+        CHECK_NEAR(eye.height, 0.14, 1e-9);
+        CHECK_NEAR(eye.centre, 0.0, 1e-9);
+    }
+    CHECK_NEAR(taprill::eye_opening({{high, grid(start)}}, ui).height, 0.2, 1e-9);
+    CHECK_NEAR(taprill::eye_opening({{low, grid(start)}}, ui).centre, -0.03, 1e-9);
+}
+
+TEST_CASE("eye over two runs: open only where both are open")
+{
+    const double start = 1e-9;
+    const auto wave = nrz(pattern, 0.1, 0.0, 0.2 * ui, start);
+    const taprill::EyeGroup early{wave, grid(start)}, late{wave, grid(start + 0.2 * ui)};
+    for (const auto& groups : {std::vector<taprill::EyeGroup>{early, late}, std::vector<taprill::EyeGroup>{late, early}}) {
+        const auto eye = taprill::eye_opening(groups, ui);
+        // the early grid closes below 0.1 UI, the late one above 0.9 UI
+        CHECK_NEAR(eye.left_ui, 0.1, 1.0 / 64);
+        CHECK_NEAR(eye.right_ui, 0.9, 1.0 / 64);
+        CHECK_NEAR(eye.width_ui, 0.8, 2.0 / 64);
+        CHECK_NEAR(eye.height, 0.2, 1e-9);
+    }
+}
+
+TEST_CASE("eye over runs: none, or no zeros in any, fails")
+{
+    const auto wave = nrz(pattern, 0.1, 0.0, 0.2 * ui, 1e-9);
+    CHECK_THROWS(taprill::eye_opening(std::vector<taprill::EyeGroup>{}, ui), "at least one");
+    CHECK_THROWS(taprill::eye_opening({{wave, {{1.7e-9, 1}}}, {wave, {{2.4e-9, 1}}}}, ui), "both ones and zeros");
+    CHECK_NEAR(taprill::eye_opening({{wave, {{2.25e-9, 1}}}, {wave, {{3.5e-9, 0}}}}, ui).height, 0.2, 1e-9);
 }
 
 TEST_MAIN()
