@@ -86,6 +86,39 @@ TEST_CASE("model eyes: a rank the two-DIMM channel lacks, or a short burst, fail
     CHECK_THROWS(model_eyes_mv(channel(), {}), "no reads");
 }
 
+// A far pulse that rings back by 20 mV: a 1 after a 0 sits at 170 mV and a 0 after a 0 at 50 mV.
+// The first burst has 0s after 0s but no 1 after a 1, the second the other way round.
+TEST_CASE("model eyes over runs: the worst 1 and the worst 0 from different runs, in either order")
+{
+    auto parameters = channel();
+    parameters.two_dimm.far = shaped(120, -20);
+    const SentRead zeros{1, 20000, {0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0}};
+    const SentRead ones{1, 20000, {1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1}};
+    CHECK_NEAR(model_eyes_of_runs_mv(parameters, {{zeros}}).at(1), 120, 0.5);
+    CHECK_NEAR(model_eyes_of_runs_mv(parameters, {{ones}}).at(1), 120, 0.5);
+
+    // One run holding both bursts well apart gives the same eye. The flat levels alone would
+    // give 100 mV, and the ramps between bits open it by about 1.4 mV.
+    auto later = ones;
+    later.edge0_ps += 12500;
+    const double both = model_eyes_mv(parameters, {zeros, later}).at(1);
+    CHECK_NEAR(both, 100, 2);
+    CHECK_NEAR(model_eyes_of_runs_mv(parameters, {{zeros}, {ones}}).at(1), both, 1e-6);
+    CHECK_NEAR(model_eyes_of_runs_mv(parameters, {{ones}, {zeros}}).at(1), both, 1e-6);
+}
+
+TEST_CASE("model eyes over runs: each rank over every run, and an empty run fails")
+{
+    const auto all = reads();
+    const auto eyes = model_eyes_of_runs_mv(channel(), {{all[0], all[1]}, {all[2], all[3]}});
+    CHECK(eyes.size() == 2);
+    CHECK_NEAR(eyes.at(0), 200, 0.5);
+    CHECK_NEAR(eyes.at(1), 100, 0.5);
+    CHECK(model_eyes_of_runs_mv(channel(), {{all[0]}, {all[1]}}).size() == 2);
+    CHECK_THROWS(model_eyes_of_runs_mv(channel(), {all, {}}), "no reads");
+    CHECK_THROWS(model_eyes_of_runs_mv(channel(), {}), "no reads");
+}
+
 TEST_CASE("sent reads: from the lane's record, and refused when garbled")
 {
     const std::string text = "bursts = 2\n"
