@@ -6,23 +6,7 @@ measure=$1
 agreement=$2
 runs=$3
 cases=$4
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-failures=0
-
-check() {
-    local name=$1
-    shift
-    if "$@"; then
-        echo "pass $name"
-    else
-        echo "FAIL $name"
-        failures=$(( failures + 1 ))
-    fi
-}
-figure() {
-    awk -F' = ' -v key="$1" '$1 == key { print $2 }' "$2"
-}
+source "$(dirname "$0")/check.sh"
 lane() {
     "$measure" lane "$@" > "$work/out.txt" 2> "$work/err.txt"
 }
@@ -59,8 +43,10 @@ check cut_output [ ! -s "$work/out.txt" ]
 # the model eye over the bursts of both runs, and a sent record missing
 "$agreement" "$cases/measured_tt.txt" "$work/first_sent.txt" "$work/figures.txt" "$work/second_sent.txt" > "$work/out.txt" 2> "$work/err.txt"
 check agreement_exit [ $? = 0 ]
-check agreement_ranks [ -n "$(figure model_rank0_eye_mv "$work/out.txt")" ] && [ -n "$(figure model_rank1_eye_mv "$work/out.txt")" ]
+check agreement_rank0 [ -n "$(figure model_rank0_eye_mv "$work/out.txt")" ]
+check agreement_rank1 [ -n "$(figure model_rank1_eye_mv "$work/out.txt")" ]
 "$agreement" "$cases/measured_tt.txt" "$work/first_sent.txt" "$work/figures.txt" "$work/none_sent.txt" > "$work/out.txt" 2> "$work/err.txt"
-check agreement_missing [ $? = 1 ] && grep -q 'none_sent.txt: cannot open' "$work/err.txt"
+check agreement_missing_exit [ $? = 1 ]
+check agreement_missing_message grep -q 'none_sent.txt: cannot open' "$work/err.txt"
 
 [ "$failures" = 0 ]

@@ -4,23 +4,7 @@ set -uo pipefail
 
 link=$1
 cases=$2
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-failures=0
-
-check() {
-    local name=$1
-    shift
-    if "$@"; then
-        echo "pass $name"
-    else
-        echo "FAIL $name"
-        failures=$(( failures + 1 ))
-    fi
-}
-figure() {
-    awk -F' = ' -v key="$1" '$1 == key { print $2 }' "$2"
-}
+source "$(dirname "$0")/../../measure/tests/check.sh"
 run() {
     "$link" "$@" > "$work/out.txt" 2> "$work/err.txt"
 }
