@@ -125,7 +125,7 @@ counts as a failure, so the list stays exact.
 
 ## Agreement with the lane
 
-    taprill_agreement CHARACTERISATION SENT LANE_FIGURES
+    taprill_agreement CHARACTERISATION SENT LANE_FIGURES [SENT]...
 
 The lane bench trains the 2D1R1R case at the rank spread of its own front-end run and prints the
 logic's codes, but runs the transistor lane with the reference routine's codes while the logic
@@ -133,6 +133,11 @@ cannot train at every corner. `taprill_agreement` then builds the model's slicer
 two-DIMM pulse responses on exactly the reads the lane sent (its PRBS7 bits, ranks and DRAM edges),
 takes each rank's eye height as the lane does, and prints `eye_model_error_pct`, the worst rank's
 100 |model - lane| / lane against the lane's `rank<r>_eye_mv`.
+
+When the lane is split into several runs, each run's sent record is given, the first before
+LANE_FIGURES and the others after it. Every run starts from an idle bus, so the model builds one
+slicer input for each run and takes each rank's eye over its bursts of every run, the lowest 1 and
+the highest 0 phase by phase, as `taprill_measure lane` does over the same runs.
 
 | case | passes when |
 |---|---|
