@@ -582,10 +582,12 @@ Record analyse_lane(const std::vector<LanePiece>& pieces, const Record& codes, c
             const double start = bit_grid(diff, edge[2], ui);
             auto sample = [&](int bit) { return bit % 2 == 0 ? rise_clock[i][bit / 2] : fall_clock[i][bit / 2]; };
             auto phase = [&](int bit) { return (sample(bit) - (start + (bit + 0.5) * ui)) / ui; };
-            bit0[read.rank].push_back(phase(0));
-            bit1[read.rank].push_back(phase(1));
+            // Bit 0 is judged apart after an idle bus and after the other rank's burst.
             if (i == 0)
                 idle_bit0.push_back(phase(0));
+            else if (run.reads[i - 1].rank != read.rank)
+                bit0[read.rank].push_back(phase(0));
+            bit1[read.rank].push_back(phase(1));
             for (int bit = 2; bit < 16; ++bit) {
                 data[read.rank].push_back(phase(bit));
                 data_bits[read.rank].push_back({start + bit * ui, read.bits[bit]});
@@ -655,7 +657,8 @@ Record analyse_lane(const std::vector<LanePiece>& pieces, const Record& codes, c
     for (const auto& [rank, phases] : data) {
         const std::string prefix = "rank" + std::to_string(rank) + "_";
         out.set(prefix + "eye_mv", eye_opening(rank_groups.at(rank), ui).height * 1e3);
-        out.set(prefix + "bit0_phase_ui", mean(bit0[rank]));
+        if (!bit0[rank].empty())
+            out.set(prefix + "bit0_phase_ui", mean(bit0[rank]));
         out.set(prefix + "bit1_phase_ui", mean(bit1[rank]));
         out.set(prefix + "data_phase_ui", mean(phases));
         out.set(prefix + "data_phase_min_ui", *std::min_element(phases.begin(), phases.end()));

@@ -236,7 +236,6 @@ void check_common(const Record& out)
     CHECK_NEAR(out.number("rank0_eye_mv"), 370, 1e-6);
     CHECK_NEAR(out.number("rank1_eye_mv"), 160, 1e-6);
     CHECK_NEAR(out.number("gap_over_base_tck"), 6, 0);
-    CHECK_NEAR(out.number("rank0_bit0_phase_ui"), 0.06, 1e-9);
     CHECK_NEAR(out.number("rank1_bit0_phase_ui"), -0.06, 1e-9);
     CHECK_NEAR(out.number("rank0_bit1_phase_ui"), -0.02, 1e-9);
     CHECK_NEAR(out.number("rank1_bit1_phase_ui"), 0.035, 1e-9);
@@ -275,6 +274,9 @@ TEST_CASE("lane figures of one run of eight reads")
     check_common(out);
     CHECK_NEAR(out.number("idle_bit0_phase_ui"), 0.10, 1e-9);
 
+    // rank 0 at a switch: bursts 2, 4 and 6, the first burst follows the idle bus
+    CHECK_NEAR(out.number("rank0_bit0_phase_ui"), (0.04 + 0.06 + 0.04) / 3, 1e-9);
+
     // 1.2 V on 2 mA and 1 mA over 103.3 ns from the first preamble, and 5 mA over 8 bursts of 10 ns
     CHECK_NEAR(out.number("energy_pj"), (1.2 * (2e-3 * 103.3e-9 + 8 * 5e-3 * 10e-9) + 1.2 * 1e-3 * 103.3e-9) / 128 * 1e12, 1e-9);
     CHECK_NEAR(out.number("energy_pj"), 6.6553125, 1e-9);
@@ -292,11 +294,14 @@ TEST_CASE("lane figures of two runs of four reads match one run of eight, in eit
         auto out = analyse_lane(pieces, codes(), characterisation());
         check_common(out);
 
-        // each run opens after an idle bus, and has its own 53.3 ns window of bias
+        // Each run opens after an idle bus and has its own 53.3 ns window of bias, so
+        // bursts 0 and 4 count after idle and rank 0 switches only in bursts 2 and 6.
         CHECK_NEAR(out.number("idle_bit0_phase_ui"), 0.08, 1e-9);
+        CHECK_NEAR(out.number("rank0_bit0_phase_ui"), 0.04, 1e-9);
         CHECK_NEAR(out.number("energy_pj"), 6.748125, 1e-9);
         for (auto* figures : {&out, &single}) {
             figures->set("idle_bit0_phase_ui", 0.0);
+            figures->set("rank0_bit0_phase_ui", 0.0);
             figures->set("energy_pj", 0.0);
         }
         CHECK(out.text() == single.text());

@@ -1,0 +1,220 @@
+Taprill read-path PHY slice
+===========================
+
+Taprill receives one DQ bit and its DQS pair at 1.6 Gb/s from two or more DRAM
+ranks on a shared multi-drop bus, in the style of a DDR5 read path, on IHP SG13G2
+1.2 V CMOS (sg13_lv devices). Reads of different ranks follow each other back to
+back. Each rank keeps its own trained DQS delay, gate position and first-edge
+trim, and the gap between reads of different ranks is the programmed CAS-to-CAS
+baseline plus the spread of the first and last rank rounded up to whole tCK, plus
+a guard. No compliance with any standard is claimed.
+
+The analog lane (``analog/rx_top.spice``) terminates and equalises DQ, slices it on
+both strobe edges with two trimmed StrongARM slicers and deserialises each half
+1:4. The strobe path receives DQS, gates it over exactly 18 edges of a burst at a
+trained position, delays it by the rank's DQS code and buffers it into the slicer
+clocks. The logic (``rtl/``, ``taprill_top``) runs offset calibration, gate, DQS,
+VREF and rank-to-rank training, widens the demux words to 16 bits and checks
+mission traffic against its own PRBS7.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Data rate
+     - 1.6 Gb/s a DQ (tCK 1.25 ns, BL16)
+   * - VDD, VDDQ
+     - 1.2 V ±5%
+   * - Temperature
+     - -40 to 125 °C
+   * - Corners judged
+     - tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors worst),
+       fast (ff, 1.26 V, -40 °C, resistors and capacitors best)
+   * - Ranks
+     - one or two DIMMs of one or two ranks (six mode cases)
+   * - Controller clock
+     - 200 MHz ``clk_i``, derived from the 800 MHz ``clk800``
+
+Analog ports
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Function
+   * - ``dq``, ``dqs_t``, ``dqs_c``
+     - in
+     - pads (200 fF each at the controller)
+   * - ``clk800``
+     - in
+     - 800 MHz clock for the gate's coarse placement
+   * - ``rd_start``, ``rd_phase1..0``
+     - in
+     - read start and its phase within ``clk_i``, from the logic
+   * - ``coarse3..0``, ``gcode_in8..0``, ``dcode_in7..0``, ``fcode_in3..0``
+     - in
+     - gate coarse position, gate fine code, DQS delay code, first-edge trim
+   * - ``vref_code5..0``, ``trim_r5..0``, ``trim_f5..0``
+     - in
+     - VREF code and the sign-magnitude trim codes of both slicers
+   * - ``odt_en``, ``odt_one``, ``cal_en``, ``gate_train``, ``frame_rst``
+     - in
+     - termination, one-rank leg, calibration input, gate training, frame reset
+   * - ``rq3..0``, ``rwclk``, ``rfirst``
+     - out
+     - rise-slicer demux word, word clock and first-of-burst flag
+   * - ``fq3..0``, ``fwclk``, ``ffirst``
+     - out
+     - the same for the fall slicer
+   * - ``gate_sample``, ``missing``
+     - out
+     - strobe level at the gate's sampling instant, missing-strobe flag
+   * - ``vddq``, ``vdd_ref``, ``vdd``, ``vss``
+     - supply
+     - termination and VREF supplies, core supply, ground
+
+The logic's ports and register map are in ``doc/registers.rst``. A demux word is
+valid from its wclk rising edge plus the demux's clock-to-output until the next
+word clock, and the logic takes it on the falling edge of wclk.
+
+Performance
+-----------
+
+Every figure comes from the schematic of every block (estimated wire loads) or
+from the link model, as the source column says. Unless the column names another
+run, the figures come from ``.ci/run`` on a clean clone of commit 84a01a9
+(2026-12-21), in which the lane ran as one transistor run of 8 reads. The lane
+runs with the codes of the C++ reference routine, computed from the blocks' own
+characterisation at the corner. 128 bits are compared at each corner, which
+proves no error rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - PRBS7 errors in 128 bits, alternating ranks
+     - 0
+     - 0
+     - 59
+     - 0
+     - schematic, lane
+   * - far-rank eye height (mV, differential)
+     - at least 70 at slow
+     - 423
+     - 343
+     - 425
+     - schematic, lane
+   * - far-rank eye width (UI)
+     - at least 0.45 at slow
+     - 0.84
+     - 0.84
+     - 0.84
+     - schematic, lane
+   * - energy (pJ/bit, idle gaps included)
+     - at most 15 at tt
+     - 5.26
+     - 4.31
+     - 6.81
+     - schematic, lane
+   * - CTLE boost at 0.8 GHz (dB)
+     - at least 6
+     - 8.54
+     - 7.18
+     - 9.30
+     - schematic, ctle bench
+   * - slicer offset after trim, 20 mismatch samples (mV)
+     - at most 12
+     - 1.80
+     -
+     -
+     - schematic, slicer bench
+   * - slicer trim reach (mV)
+     - at least 40
+     - 61.1
+     - 53.6
+     - 65.8
+     - schematic, slicer bench
+   * - slicer resolution of 20 mV (ps)
+     - at most 300
+     - 192
+     - 243
+     - 160
+     - schematic, slicer bench
+   * - DQS line range, largest step (ns, ps)
+     - at least 1.25, at most 20
+     -
+     - 2.48, 17.2
+     -
+     - schematic, delay bench by hand at slow
+   * - gate line range, largest step (ns, ps)
+     - at least 1.25, at most 20
+     -
+     - 4.73, 14.6
+     -
+     - schematic, delay bench by hand at slow
+   * - training time, worst mode case (µs)
+     - at most 400
+     - no case trains
+     - no case trains
+     - 174.7
+     - model (commit 65ac81c at fast)
+   * - trained gap over the baseline (tCK)
+     - at most 2
+     -
+     -
+     - 2
+     - model
+   * - errors in 10^6 bits a mode case, six cases
+     - 0
+     -
+     -
+     - 0
+     - model
+   * - model eye against the lane (%)
+     - at most 20
+     - 3.1
+     - 5.1
+     - 2.2
+     - model and schematic
+   * - sampling margin at 1e-12, estimate (UI)
+     - stretch, at least 0.3
+     -
+     -
+     - 0.625
+     - model, 3 ps rms jitter and 1.5 mV rms noise assumed
+
+The delay-line figures come from ``signoff sim benches/delay.toml delay --corner
+slow`` (schematic, 2026-12-20), run by hand because the every-code bench costs
+5000 to 8000 CPU-s a corner.
+
+Known limitations
+-----------------
+
+At tt and slow the strobe latency at DQS code 0 lies past the left edge of the
+bit+2 eye (by 0.23 UI at tt and 1.00 UI at slow), so DQS training finds no left
+edge there, no mode case trains on the model at those corners, and at slow every
+bit is sampled about 0.5 UI late (59 errors). The drawn slicer pair misses its
+resolution on the extracted netlist, so the lane still simulates the schematic
+slicers. The logic has not yet been routed through the OpenROAD flow within its
+time. Every row not met, with its reason, is listed in ``signoff/pending``, and
+``doc/failure_notes.rst`` keeps the designs tried.
+
+Link model package
+------------------
+
+The link model installs with CMake (``cmake --install``) as libraries, headers,
+the ``taprill_link`` program and a pkg-config file. ``model/README.md`` gives its
+equations, inputs and the program's options.
