@@ -20,9 +20,11 @@ module taprill_word_fifo (
 
   // word clock side
   // The write side is held in reset by the flush, which is applied only while the strobe is idle.
+  // Words are written on the falling edge of wclk_i because demux4 loads its word register on
+  // the rising edge, and its outputs settle within the pulse.
   assign write_bin_next = write_bin_q + 3'd1;
 
-  always_ff @(posedge wclk_i or negedge wrst_ni) begin
+  always_ff @(negedge wclk_i or negedge wrst_ni) begin
     if (!wrst_ni) begin
       write_bin_q  <= '0;
       write_gray_q <= '0;
@@ -32,7 +34,7 @@ module taprill_word_fifo (
     end
   end
 
-  always_ff @(posedge wclk_i) begin
+  always_ff @(negedge wclk_i) begin
     memory_q[write_bin_q[1:0]] <= wdata_i;
   end
 
