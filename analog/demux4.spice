@@ -114,7 +114,10 @@ Xep4 loadb c3b ey vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u p
 Xein load loadb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one flop input
 Xeip load loadb vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x NMOS, equal rise and fall
 * The pulse flop is cleared by its own delayed output, so wclk ends without a further
-* strobe edge. The clear may outlast the next edge, where load is always low.
+* strobe edge. Inside a burst the next edge, where load is always low, ends it first at tt
+* and slow. The clear may outlast that edge.
+* Only the devices that delay the clear (r1 falling, wreset rising) have the long channel, so
+* the flop is released soon after wclk falls.
 Xpulse load ckp ckn wreset wresetb p vdd vss demux4_dffr
 Xpan p1 p vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; delay stage, places wclk after the register settles
 Xpap p1 p vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x NMOS, equal rise and fall
@@ -124,14 +127,14 @@ Xpcn p3 p2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 Xpcp p3 p2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; 1.5x NMOS, equal rise and fall
 Xpdn wclk p3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives 20 fF of logic clock and the word register
 Xpdp wclk p3 vdd vdd sg13_lv_pmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u ; 1.5x NMOS, equal rise and fall
-Xran r1 wclk vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L 0.5u, about 150 ps a stage at tt (long-channel sweep), sets the wclk width
-Xrap r1 wclk vdd vdd sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; long channel, as the NMOS
+Xran r1 wclk vss vss sg13_lv_nmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L 1.5u, with Xrbp1 holds wclk 0.99 ns at fast for the logic's falling-edge capture (L sweep 0.5 to 2u)
+Xrap r1 wclk vdd vdd sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; L 0.5u, release path, frees the pulse flop 2.4 ns before the next word at slow
 * frame also clears the pulse flop, so no word is written at power-up
 Xfin frameb frame vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one gate load
 Xfip frameb frame vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x NMOS, equal rise and fall
-Xrbn1 wreset r1 rx vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel, second width stage
+Xrbn1 wreset r1 rx vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L 0.5u, release path as Xrap
 Xrbn2 rx frameb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series with the width stage, as wide
-Xrbp1 wreset r1 vdd vdd sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; long channel, as the NMOS
+Xrbp1 wreset r1 vdd vdd sg13_lv_pmos w=0.45u l=1.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; L 1.5u, second stage of the width path with Xran
 Xrbp2 wreset frameb vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; frame pull-up, small
 Xrcn wresetb wreset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one flop load
 Xrcp wresetb wreset vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; 1.5x NMOS, equal rise and fall

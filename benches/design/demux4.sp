@@ -162,8 +162,11 @@ compose word_edge values 5 9 14 18 23 28 32
 let cw_max = 0
 let cw_min = 1
 let width_min = 1
+let width_max = 0
 let wq_max = 0
 let wq_min = 1
+let next_min = 1
+let release_min = 1
 foreach s r f
   let n = 1
   while n le 7
@@ -175,8 +178,37 @@ foreach s r f
     let t = 0
     meas tran t trig v(wclk$s) val=$&vh rise=$&n targ v(wclk$s) val=$&vh fall=$&n
     let width_min = min(width_min, t)
+    let width_max = max(width_max, t)
     let n = n + 1
   end
+end
+
+* wclk fall and pulse flop release against the clk edge of the next word, bursts 1 and 2
+* The first fall of wreset is the end of frame at 1 ns, so pulse n releases on fall n + 1.
+let xs = 0
+foreach s r f
+  let n = 1
+  while n le 3
+    let e = word_edge[n]
+    let te = -1
+    meas tran te when v(clk$s)=$&vh rise=$&e
+    let tf = 1
+    meas tran tf when v(wclk$s)=$&vh fall=$&n
+    let next_min = min(next_min, te - tf)
+    let m = n + 1
+    let tr = 1
+    if xs eq 0
+      meas tran tr when v(xrise.wreset)=$&vh fall=$&m
+    else
+      meas tran tr when v(xfall.wreset)=$&vh fall=$&m
+    end
+    let release_min = min(release_min, te - tr)
+    let n = n + 1
+  end
+  let xs = xs + 1
+end
+
+foreach s r f
   * every output toggles between the two words of burst 1
   let tw = 1
   meas tran tw when v(wclk$s)=$&vh rise=2
@@ -238,11 +270,19 @@ let v2 = cw_max*1e12
 echo "clk_to_wclk_min_ps = $&v1"
 echo "clk_to_wclk_max_ps = $&v2"
 let v1 = width_min*1e12
+let v2 = width_max*1e12
 echo "wclk_width_min_ps = $&v1"
+echo "wclk_width_max_ps = $&v2"
 let v1 = wq_min*1e12
 let v2 = wq_max*1e12
 echo "wclk_to_q_min_ps = $&v1"
 echo "wclk_to_q_max_ps = $&v2"
+let v1 = (width_min - wq_max)*1e12
+echo "word_setup_ps = $&v1"
+let v1 = next_min*1e12
+let v2 = release_min*1e12
+echo "wclk_fall_to_next_word_ps = $&v1"
+echo "pulse_release_to_next_word_ps = $&v2"
 let v1 = settle_max*1e12
 let v2 = (cw_min - settle_max)*1e12
 echo "clk_to_register_ps = $&v1"
