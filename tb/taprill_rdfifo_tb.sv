@@ -1,4 +1,4 @@
-// Unit bench of taprill_rdfifo: word order, pairing by first-of-burst flag, flush on frame_rst and cal_en
+// Unit bench of taprill_rdfifo: word order and capture on the falling word clock, pairing by first-of-burst flag, flush on frame_rst and cal_en
 `timescale 1ps / 1ps
 module taprill_rdfifo_tb;
 
@@ -39,23 +39,43 @@ module taprill_rdfifo_tb;
     end
   endtask
 
-  // one demux word on each side; the fall word comes 313 ps after the rise word
-  task automatic word(input logic [3:0] rise, input logic [3:0] fall, input logic first);
-    rise_word = rise;
-    rise_first = first;
-    #300 rise_wclk = 1'b1;
-    #13 fall_word = fall;
-    fall_first = first;
-    #300 fall_wclk = 1'b1;
-    #1200 rise_wclk = 1'b0;
-    #313 fall_wclk = 1'b0;
-    #2500;
+  // demux4 word timing, from its design deck at fast and slow: the word follows the rising wclk by
+  // the register's clock-to-q, and the FIFO takes it on the falling wclk
+  localparam int WclkToQMin = 123;
+  localparam int WclkToQMax = 345;
+  localparam int WclkWidth = 988;
+  localparam int WordPeriod = 5000;
+
+  // one word clock pulse of one demux, the word at the slowest or the fastest clock-to-q
+  task automatic pulse(ref logic wclk, ref logic [3:0] word, ref logic first,
+                       input logic [3:0] value, input logic value_first, input logic early);
+    wclk = 1'b1;
+    if (early) #(WclkToQMin);
+    else #(WclkToQMax);
+    word = value;
+    first = value_first;
+    if (early) #(WclkWidth - WclkToQMin);
+    else #(WclkWidth - WclkToQMax);
+    wclk = 1'b0;
+  endtask
+
+  // one demux word on each side; the fall demux follows the rise demux by 313 ps
+  task automatic word(input logic [3:0] rise, input logic [3:0] fall, input logic first,
+                      input logic early = 1'b0);
+    fork
+      pulse(rise_wclk, rise_word, rise_first, rise, first, early);
+      begin
+        #313;
+        pulse(fall_wclk, fall_word, fall_first, fall, first, early);
+      end
+    join
+    #(WordPeriod - 313 - WclkWidth);
   endtask
 
   // a burst in the demuxes' order: rise bits 0, 2, 4, 6 then 8 to 14, fall bits 1, 3, 5, 7 then 9 to 15
-  task automatic send(input logic [15:0] bits);
-    word({bits[6], bits[4], bits[2], bits[0]}, {bits[7], bits[5], bits[3], bits[1]}, 1'b1);
-    word({bits[14], bits[12], bits[10], bits[8]}, {bits[15], bits[13], bits[11], bits[9]}, 1'b0);
+  task automatic send(input logic [15:0] bits, input logic early = 1'b0);
+    word({bits[6], bits[4], bits[2], bits[0]}, {bits[7], bits[5], bits[3], bits[1]}, 1'b1, early);
+    word({bits[14], bits[12], bits[10], bits[8]}, {bits[15], bits[13], bits[11], bits[9]}, 1'b0, early);
   endtask
 
   task automatic frame_reset();
@@ -75,7 +95,7 @@ module taprill_rdfifo_tb;
     // bursts back to back, 12.5 ns apart as at a 10 tCK gap
     for (int k = 0; k < 6; k++) begin
       send(pattern[k]);
-      #1000;
+      #2500;
     end
     #50000;
     check("bursts", received.size(), 6);
@@ -84,9 +104,10 @@ module taprill_rdfifo_tb;
 
     // flags that disagree are reported and drop the pair
     received.delete();
-    rise_word = 4'h5; rise_first = 1'b1; fall_word = 4'ha; fall_first = 1'b0;
-    #300 rise_wclk = 1'b1; fall_wclk = 1'b1;
-    #1200 rise_wclk = 1'b0; fall_wclk = 1'b0;
+    fork
+      pulse(rise_wclk, rise_word, rise_first, 4'h5, 1'b1, 1'b0);
+      pulse(fall_wclk, fall_word, fall_first, 4'ha, 1'b0, 1'b0);
+    join
     #50000;
     check("pair error on disagreeing flags", pair_errors, 1);
     check("no burst from a bad pair", received.size(), 0);
@@ -115,6 +136,19 @@ module taprill_rdfifo_tb;
     check("burst after cal_en fall", received.size(), 1);
     if (received.size() > 0) check("burst after cal_en fall bits", int'(received[0]), 32'hbeef);
     check("no pair error after cal_en fall", pair_errors, 0);
+
+    // Words that change just after the rising wclk, each over lines that hold its complement: a FIFO
+    // written on the rising edge would take every bit wrong.
+    word(4'ha, 4'h9, 1'b0);
+    #50000;
+    frame_reset();
+    received.delete();
+    pair_errors = 0;
+    send(16'hc639, 1'b1);
+    #50000;
+    check("burst from early words", received.size(), 1);
+    if (received.size() > 0) check("burst from early words bits", int'(received[0]), 32'hc639);
+    check("no pair error from early words", pair_errors, 0);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
