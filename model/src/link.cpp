@@ -11,6 +11,12 @@ namespace {
 constexpr double bus_delay_ps = 150;   // logic clock to output
 constexpr double word_delay_ps = 50;   // slicer clock to the word register
 
+// demux4 word clock
+// The word leaves the register after the rising wclk and the logic takes it on the falling one.
+// Both figures are the worst of the demux4 design deck run at tt, slow and fast on 2026-12-21.
+constexpr double wclk_to_q_ps = 345;    // slowest wclk to q, slow run (344.5 ps)
+constexpr double wclk_width_ps = 988;   // narrowest wclk pulse, fast run (988.6 ps)
+
 PulseResponse pulse_from(const Record& record, const std::string& prefix, double step)
 {
     PulseResponse pulse;
@@ -518,9 +524,10 @@ void Lane::slicer_edge(double time, bool rising, bool calibration, long burst_re
         word.first = demux.state == 5;
         words_[side].push_back({time, word});
         const long id = word_base_[side] + static_cast<long>(words_[side].size()) - 1;
-        push(time + word_delay_ps, Kind::word, id, side);
-        push(time + word_delay_ps + 0.25 * tck_, Kind::wclk_rise, id, side);
-        push(time + word_delay_ps + 0.75 * tck_, Kind::wclk_fall, id, side);
+        const double wclk_rise = time + word_delay_ps + 0.25 * tck_;
+        push(wclk_rise, Kind::wclk_rise, id, side);
+        push(wclk_rise + wclk_to_q_ps, Kind::word, id, side);
+        push(wclk_rise + wclk_width_ps, Kind::wclk_fall, id, side);
     }
 }
 

@@ -36,10 +36,10 @@ void StandInLogic::reset()
 
 void StandInLogic::lane(const LaneOutputs& inputs)
 {
-    // words are taken on the rising edge of their word clocks
-    if (inputs.rise_wclk && !in_.rise_wclk)
+    // words are taken on the falling edge of their word clocks
+    if (!inputs.rise_wclk && in_.rise_wclk)
         words_[0].push_back({inputs.rise_word, inputs.rise_first});
-    if (inputs.fall_wclk && !in_.fall_wclk)
+    if (!inputs.fall_wclk && in_.fall_wclk)
         words_[1].push_back({inputs.fall_word, inputs.fall_first});
     in_ = inputs;
 }
