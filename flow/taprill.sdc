@@ -6,10 +6,12 @@ source /opt/signoff/sdc.tcl
 create_clock -name clk_i -period 5.0 [get_ports clk_i]
 create_clock -name clk800 -period 1.25
 
-# Each demux raises its word clock once for each four strobe periods of a burst. The strobe comes
-# from the DRAM, so the word clocks are asynchronous to clk_i and to each other.
-create_clock -name wclk_rise -period 5.0 [get_ports rise_wclk_i]
-create_clock -name wclk_fall -period 5.0 [get_ports fall_wclk_i]
+# Each demux raises its word clock once for each four strobe periods of a burst, and the pulse ends
+# on its own or at the next strobe edge. The strobe comes from the DRAM, so the word clocks are
+# asynchronous to clk_i and to each other. The high time is the narrowest pulse of the demux4
+# design deck (0.989 ns at fast), and the word FIFOs write on the fall.
+create_clock -name wclk_rise -period 5.0 -waveform {0.0 0.98} [get_ports rise_wclk_i]
+create_clock -name wclk_fall -period 5.0 -waveform {0.0 0.98} [get_ports fall_wclk_i]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [get_clocks {clk_i wclk_rise wclk_fall}]
@@ -71,12 +73,13 @@ set_multicycle_path -setup -end 2 -to $placement_outputs
 set_multicycle_path -hold -end 1 -to $placement_outputs
 
 # demux words
-# Each demux loads its word register on the rising word clock, so a word changes just after the
-# edge and holds until the next one (estimated register delay).
-set_input_delay -clock wclk_rise -max 0.40 [get_ports {rise_word_i* rise_first_i}]
-set_input_delay -clock wclk_rise -min 0.05 [get_ports {rise_word_i* rise_first_i}]
-set_input_delay -clock wclk_fall -max 0.40 [get_ports {fall_word_i* fall_first_i}]
-set_input_delay -clock wclk_fall -min 0.05 [get_ports {fall_word_i* fall_first_i}]
+# Each demux loads its word register on the rising word clock, and in the demux4 design deck the
+# word changes 0.123 ns (fast) to 0.345 ns (slow) after that edge and holds until the next rise.
+# The delays count from the rise, so setup and hold are checked at the falling-edge flops.
+set_input_delay -clock wclk_rise -max 0.35 [get_ports {rise_word_i* rise_first_i}]
+set_input_delay -clock wclk_rise -min 0.12 [get_ports {rise_word_i* rise_first_i}]
+set_input_delay -clock wclk_fall -max 0.35 [get_ports {fall_word_i* fall_first_i}]
+set_input_delay -clock wclk_fall -min 0.12 [get_ports {fall_word_i* fall_first_i}]
 
 # word FIFO crossing
 # The Gray write pointer reaches clk_i through two flops, and a word is read only after its pointer
