@@ -264,7 +264,7 @@ cpu_report() {
         cpu=$(cat "$work/$run/cpu_seconds")
         echo "cpu_${run}_s = $cpu"
         measure rusage "$run" "$work/$run/run.log"
-        [ "$run" = lane ] || blocks=$(awk -v a="$blocks" -v b="$cpu" 'BEGIN { print a + b }')
+        [ "${run#lane_}" != "$run" ] || blocks=$(awk -v a="$blocks" -v b="$cpu" 'BEGIN { print a + b }')
     done
     echo "cpu_blocks_s = $blocks"
     total_cpu
@@ -293,26 +293,42 @@ spread=$(awk -F' = ' '$1 ~ /^rank[01]_edge_ps$/ { split($2, edges, " "); first[$
 echo "model_lane_spread_ps = $spread"
 echo "logic_trained_lane_case = $(optional_value case_2D1R1R_trained "$work/lane_case.txt")"
 
-# the whole transistor lane with the reference routine's codes
-plan_head > "$work/lane.plan"
-cat >> "$work/lane.plan" <<END
+# The transistor lane with the reference routine's codes, as two runs side by side of four
+# reads each, each from its own idle lead-in. The second continues the PRBS7 sequence where the
+# first stopped, so the eight bursts carry 128 consecutive bits, and its jitter has its own seed.
+# The first run opens with rank 0 and the second with rank 1, so that each rank is read once
+# after an idle bus and three times after the other rank.
+lane_plan() {
+    plan_head | sed "s/^jitter_seed = .*/jitter_seed = $1/"
+    cat <<END
 start_tck = 24
 frame_reset_tck = $frame_reset_tck
 frame_reset_width_tck = $frame_reset_width_tck
-reads = 8
+reads = 4
 gap_tck = $gap
-rank_order = 0 1
+rank_order = $2
 flyby_ps = $flyby_ps
 END
-prepare lane lane.cir 10p 10p "$work/lane.plan" "$work/codes.txt"
-simulate lane
-measure lane "$work/lane/waves.txt" "$work/lane/sent.txt" "$work/codes.txt" "$work/characterisation.txt" > "$work/figures.txt"
-"$bin/taprill_agreement" "$characterisation" "$work/lane/sent.txt" "$work/figures.txt" > "$work/agreement.txt"
+}
+lane_plan 11 "0 1" > "$work/lane_first.plan"
+prepare lane_first lane.cir 10p 10p "$work/lane_first.plan" "$work/codes.txt"
+{
+    lane_plan 12 "1 0"
+    echo "prbs_state = $(required_value prbs_state_end "$work/lane_first/sent.txt")"
+} > "$work/lane_second.plan"
+prepare lane_second lane.cir 10p 10p "$work/lane_second.plan" "$work/codes.txt"
+simulate lane_first lane_second
+measure lane "$work/lane_first/waves.txt" "$work/lane_first/sent.txt" "$work/codes.txt" "$work/characterisation.txt" \
+    "$work/lane_second/waves.txt" "$work/lane_second/sent.txt" > "$work/figures.txt"
+"$bin/taprill_agreement" "$characterisation" "$work/lane_first/sent.txt" "$work/figures.txt" "$work/lane_second/sent.txt" \
+    > "$work/agreement.txt"
 
 # figures, the codes used beside the logic's, and the CPU time of every run
 cat "$work/figures.txt" "$work/agreement.txt"
 reference_codes "$work/codes.txt" code_
 reference_codes "$work/logic_codes.txt" logic_code_
-runs="$runs lane"
+runs="$runs lane_first lane_second"
 cpu_report
-awk -F' = ' -v cpu="$(cat "$work/lane/cpu_seconds")" '$1 == "end_ps" { printf "lane_ui = %.0f\nlane_cpu_s_per_ui = %.2f\n", $2 / 625, cpu / ($2 / 625) }' "$work/lane/sent.txt"
+cat "$work/lane_first/cpu_seconds" "$work/lane_second/cpu_seconds" "$work/lane_first/sent.txt" "$work/lane_second/sent.txt" |
+    awk -F' = ' 'NF == 1 { cpu += $1 } $1 == "end_ps" { ui += $2 / 625 }
+        END { printf "lane_ui = %.0f\nlane_cpu_s_per_ui = %.2f\n", ui, cpu / ui }'

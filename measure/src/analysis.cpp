@@ -645,7 +645,12 @@ Record analyse_lane(const std::vector<LanePiece>& pieces, const Record& codes, c
     out.set("far_eye_centre_offset_mv", eye.centre * 1e3 - threshold);
     out.set("energy_pj", joules / bits * 1e12);
     out.set("gap_over_base_tck", codes.number("gap_tck") - codes.number("tccd"));
-    out.set("idle_bit0_phase_ui", mean(idle_bit0));
+    // Each run opens after an idle bus, so the worst of their first bursts is taken.
+    double idle_worst = idle_bit0.front();
+    for (double phase : idle_bit0)
+        if (std::fabs(phase) > std::fabs(idle_worst))
+            idle_worst = phase;
+    out.set("idle_bit0_phase_ui", idle_worst);
     const auto& strobe_codes = characterisation.numbers("strobe_code");
     auto table = [&](double code) {
         return 0.5 * (interpolate(strobe_codes, characterisation.numbers("strobe_rise_ps"), code)

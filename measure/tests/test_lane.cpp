@@ -295,8 +295,9 @@ TEST_CASE("lane figures of two runs of four reads match one run of eight, in eit
         check_common(out);
 
         // Each run opens after an idle bus and has its own 53.3 ns window of bias, so
-        // bursts 0 and 4 count after idle and rank 0 switches only in bursts 2 and 6.
-        CHECK_NEAR(out.number("idle_bit0_phase_ui"), 0.08, 1e-9);
+        // bursts 0 and 4 count after idle (the worst, 0.10 against 0.06, in either order)
+        // and rank 0 switches only in bursts 2 and 6.
+        CHECK_NEAR(out.number("idle_bit0_phase_ui"), 0.10, 1e-9);
         CHECK_NEAR(out.number("rank0_bit0_phase_ui"), 0.04, 1e-9);
         CHECK_NEAR(out.number("energy_pj"), 6.748125, 1e-9);
         for (auto* figures : {&out, &single}) {
@@ -348,4 +349,15 @@ int main(int argc, char** argv)
     codes().write(folder + "/codes.txt");
     characterisation().write(folder + "/characterisation.txt");
     return 0;
+}
+
+TEST_CASE("the idle figure of two runs keeps the sign of the worse first burst")
+{
+    auto reads = eight();
+    reads[4].rise_phase = -0.12;
+    const auto first = lane_run({reads.begin(), reads.begin() + 4}, 0, "first");
+    const auto second = lane_run({reads.begin() + 4, reads.end()}, 64, "second");
+    for (const auto& pieces : {std::vector<LanePiece>{{first.waves, first.sent}, {second.waves, second.sent}},
+                               std::vector<LanePiece>{{second.waves, second.sent}, {first.waves, first.sent}}})
+        CHECK_NEAR(analyse_lane(pieces, codes(), characterisation()).number("idle_bit0_phase_ui"), -0.12, 1e-9);
 }

@@ -24,7 +24,7 @@ lane "$work/first_waves.txt" "$work/first_sent.txt" "${fixed[@]}" "$work/second_
 check pieces_exit [ $? = 0 ]
 check pieces_eye [ "$(figure far_eye_mv "$work/out.txt")" = 160 ]
 check pieces_errors [ "$(figure errors "$work/out.txt")/$(figure bits "$work/out.txt")" = 9/128 ]
-check pieces_idle [ "$(figure idle_bit0_phase_ui "$work/out.txt")" = 0.08 ]
+check pieces_idle [ "$(figure idle_bit0_phase_ui "$work/out.txt")" = 0.1 ]
 check pieces_rest [ "$(grep -v -e '^idle_bit0' -e '^rank0_bit0' -e '^energy' "$work/out.txt")" = "$(grep -v -e '^idle_bit0' -e '^rank0_bit0' -e '^energy' "$work/whole.txt")" ]
 cp "$work/out.txt" "$work/figures.txt"
 
