@@ -36,10 +36,16 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/slicer_pair.py build/layout/slicer_pair.gds
 	grep -v '^cw_' analog/slicer_pair.spice > build/layout/slicer_pair.spice
 
-# every configuration runs, one after the other, so that the lanes' wall-time limits do not
-# depend on what else shares the machine; the target fails if any run failed
+# every configuration runs, side by side, each into its own log; the target prints the logs
+# and fails if any run failed
 signoff: build layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -787,10 +787,39 @@ of its first pass after 5,236 CPU-s, against the plan's 10 minutes for the flow.
 Fix to make: a smaller logic (register file, command queues); until then the bench
 runs by hand.
 
-**Word capture against wclk (open).** demux4 loads its word register on the rising
-wclk, and the logic writes the FIFO on the same rising edge, so the logic captures
-the previous word or races the new one; the link model assumes the word is ready
-0.25 tCK before wclk rises. The SDC follows the drawn demux4 (0.05 to 0.40 ns after
-the edge), so hold repair would lock in the previous word. One of demux4, the logic
-or the model must change. This was found by reading demux4, the SDC and the model
-against each other while writing the SDC, not in a run.
+**Word capture against wclk.** demux4 loads its word register on the rising wclk,
+and the logic wrote its word FIFO on the same rising edge, so it would have taken the
+previous word or raced the new one. The link model hid it by presenting the word
+0.25 tCK before wclk rose. Found by reading demux4, the SDC and the model against each
+other while writing the SDC. Fix: the FIFO writes on the falling wclk, as the demux4
+design deck and the lane's word measurement already assumed. With the pulse as drawn
+(0.44 ns at fast, words settled 0.12 to 0.34 ns after the rise) an SDC written from
+the demux4 deck's figures left -0.39 ns of setup on every word input at slow (OpenSTA
+on the Yosys netlist, ideal clocks), because the write-enable mux (0.17 ns), the
+flop's setup (0.20 ns) and 0.1 ns of uncertainty take more than the pulse leaves. Only
+the devices that delay the pulse flop's clear (Xran, Xrbp1) now have a 1.5 um channel,
+which makes wclk 0.99 ns wide at fast while the flop is still free at least 2.47 ns
+before the next word. The same check then leaves 0.148 ns at slow and 0.382 ns at
+fast. The model places the word 345 ps after the rise and the fall 988 ps after it.
+The lane and the routed flow have not run with the wider pulse yet.
+
+**Bit 0 at a rank switch averaged with the read after idle.** The lane's
+``rank0_bit0_phase_ui`` was the mean over every burst of rank 0, so the first read of
+the run, which follows an idle bus, went into the figure of the rank switch, and the
+after-idle burst's early edge (-0.07 UI at tt) pulled the mean from about 0.11 to
+0.07 UI. Found while splitting the lane into two runs, where the same mean would have
+taken two after-idle bursts of four. Fix: a rank's bit-0 figure takes only the bursts
+that follow the other rank's, and the idle figure takes the worse of the runs' first
+bursts. On that figure rank 0 at tt is about 0.11 UI late (the lane split run of
+2026-12-21 at tt), because one first-edge trim a rank cannot centre both cases: after
+idle the first edge crosses about 0.18 UI earlier than after the other rank, and the
+reference routine splits that spread while its estimate of the switch case was 24 ps
+early. Fix to make: a first-edge trim chosen by the read's history (after idle or
+after the other rank), in the logic and the model.
+
+**One lane run on CI's longest path.** The whole transistor lane ran as one ngspice
+run of 8 reads (231 UI, about 3500 CPU-s) after the block runs, so the lane bench took
+93 minutes of wall time in a clean-clone CI run against its 100-minute limit. Fix: two runs of four reads side by side, each with its
+own idle lead-in, the second continuing the PRBS7 sequence and opening with the other
+rank. The lead-in is paid twice (302 UI in all, about 15 CPU-s a UI, unchanged), so
+the lane costs about 30% more CPU and takes about 40% less wall time.
