@@ -165,22 +165,22 @@ def rows():
          [["vss"], ["tail"]], [["clk"]]),
         ("pair", [("centre", device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["inn"]]),
         ("latch", [
-            ("mirror", device("nmos", 2, 0.13, 2), ["resetn", "resetn"], ["midp", "setn", "midp"]),
-            ("mirror", device("nmos", 1, 0.13, 2), ["qb", "setn"], ["q", None, "vss"]),
-        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["q"], ["qb"]), ["vss"]],
-            [split(["resetn"], ["setn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vss"], ["setn"], ["resetn"], ["vss"]]),
+            ("mirror", device("nmos", 3, 0.13, 2), ["resetn", "resetn"], ["midp", "setn", "midp"]),
+            ("mirror", device("nmos", 1.4, 0.13, 2), ["q", "resetn"], ["qb", None, "vss"]),
+        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vss"]],
+            [split(["resetn"], ["setn"]), split(["q"], ["qb"]), ["vss"], ["setn"], ["resetn"], ["vss"]]),
         ("precharge", [
             ("mirror", device("pmos", 2, 0.13, 2), ["clk", "clk"], ["vdd", "midp", "vdd"]),
             ("mirror", device("pmos", 0.5, 0.13, 1), ["clk"], ["vdd", "setn"]),
-            ("mirror", device("pmos", 0.6, 0.13, 1), ["resetn"], ["vdd", "setn"]),
-        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), ["vdd"]], [["clk"], split(["resetn"], ["setn"])]),
+            ("mirror", device("pmos", 1.5, 0.13, 1), ["resetn"], ["vdd", "setn"]),
+            ("mirror", device("pmos", 4.4, 0.13, 2), ["resetn", "q"], ["vdd", "qb", "vdd"]),
+        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vdd"]],
+            [["clk"], split(["resetn"], ["setn"]), split(["q"], ["qb"]), ["q"], ["qb"]]),
         ("output", [
             ("end", device("pmos", 2, 0.13, 1), ["trim5"], ["vdd", "signp"]),
             ("end", device("pmos", 0.3, 0.13, 1), ["trim5"], ["vdd", "signx"]),
             ("end", device("pmos", 2, 0.13, 1), ["signx"], ["vdd", "signn"]),
-            ("mirror", device("pmos", 3, 0.13, 2), ["setn", "qb"], ["vdd", "q", "vdd"]),
-        ], [split(["q"], ["qb"]), ["vdd"], ["signp"], ["signx"], ["signn"]],
-            [split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["trim5"], ["signx"], ["vdd"], ["q"], ["qb"], ["vdd"]]),
+        ], [["vdd"], ["signp"], ["signx"], ["signn"]], [["trim5"], ["signx"], ["vdd"]]),
         ("tap", "ntap", [], []),
     ]
 

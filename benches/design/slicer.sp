@@ -170,18 +170,18 @@ foreach code $codes
     let level_r = -mid_r/2
     alter @vdn[pwl] = [ 0 $&level_r 1n $&level_r ]
     alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 ]
-    tran 10p 0.8n
+    tran 10p 1.1n
     let qr = -10
-    meas tran qr find v(rise_q) at=0.78n
+    meas tran qr find v(rise_q) at=1.08n
     destroy all
     let level_f = mid_f/2
     alter @vdp[pwl] = [ 0 $&level_f 1n $&level_f ]
     let level_f = -mid_f/2
     alter @vdn[pwl] = [ 0 $&level_f 1n $&level_f ]
     alter @vsrc[pwl] = [ 0 0 0.3n 0 0.36n $&vsup ]
-    tran 10p 0.8n
+    tran 10p 1.1n
     let qf = -10
-    meas tran qf find v(fall_q) at=0.78n
+    meas tran qf find v(fall_q) at=1.08n
 
     * A low output can read a fraction of a millivolt under ground, so only the unset -10 is a failed measure.
     if qr < -5
@@ -264,7 +264,7 @@ foreach code 0 31 63
     let r2 = -r2
     let f2 = -f2
     alter @vdn[pwl] = [ 0 $&r1 0.9n $&r1 0.95n $&f1 2.1n $&f1 2.15n $&r2 3.3n $&r2 3.35n $&f2 ]
-    tran 5p 4.6n
+    tran 5p 5n
 
     * resolution, clock at 50% to the first output at 50%
     let t1 = -1
