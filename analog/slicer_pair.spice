@@ -94,25 +94,23 @@ xsignnn signn signx vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * setn and resetn drive the bottom device of each stack, whose channel is the same in both
 * held states. The PMOS gates still see the held state through their drains, which moves
 * the threshold by about 0.8 mV against the previous decision.
-xsetp q setn vdd vdd sg13_lv_pmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u ; 2.2u against 0.7u NMOS, drives the drawn q (8 fF of wire) and the demux, trip point below the dip of the losing side
-xholdp q qb vdd vdd sg13_lv_pmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u ; matches xsetp
-xholdn q qb qstack vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; 0.7u, weak pull-down keeps the trip point low
-xsetn qstack setn vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; same
-xresetp qb resetn vdd vdd sg13_lv_pmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u ; as xsetp
-xholdbp qb q vdd vdd sg13_lv_pmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u ; as xholdp
-xholdbn qb q qbstack vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; as xholdn
-xresetn qbstack resetn vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; as xsetn
+xsetp q setn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u against 0.5u NMOS, fast rise of q, trip point below the 0.7 V dip of the losing side
+xholdp q qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches xsetp
+xholdn q qb qstack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u, weak pull-down keeps the trip point low
+xsetn qstack setn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same
+xresetp qb resetn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as xsetp
+xholdbp qb q vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as xholdp
+xholdbn qb q qbstack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xholdn
+xresetn qbstack resetn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xsetn
 
-* wire loads, extracted from the drawn pair
-cw_tail tail vss 42.8f ; strap under the pair and along both leg rows
-cw_midp midp vss 10.9f ; pair drain to the latch and the trim columns
-cw_midn midn vss 11.1f ; same
-cw_setn setn vss 8.9f ; latch to the precharge row and the SR latch
-cw_resetn resetn vss 8.9f ; same
-cw_q q vss 8.8f ; SR latch, both rows
-cw_qb qb vss 9f ; same
-cw_signp signp vss 12.4f ; along the trim columns
-cw_signn signn vss 11.5f ; same
+* wire estimates
+cw_tail tail vss 1f ; strap under the pair
+cw_midp midp vss 1f ; pair drain to the latch and the trim columns
+cw_midn midn vss 1f ; same
+cw_setn setn vss 1.5f ; latch to the SR latch
+cw_resetn resetn vss 1.5f ; same
+cw_signp signp vss 1f ; along the trim columns
+cw_signn signn vss 1f ; same
 
 .ends slicer_pair_half
 

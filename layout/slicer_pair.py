@@ -166,14 +166,14 @@ def rows():
         ("pair", [("centre", device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["inn"]]),
         ("latch", [
             ("mirror", device("nmos", 3, 0.13, 2), ["resetn", "resetn"], ["midp", "setn", "midp"]),
-            ("mirror", device("nmos", 1.4, 0.13, 2), ["q", "resetn"], ["qb", None, "vss"]),
+            ("mirror", device("nmos", 1, 0.13, 2), ["q", "resetn"], ["qb", None, "vss"]),
         ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vss"]],
             [split(["resetn"], ["setn"]), split(["q"], ["qb"]), ["vss"], ["setn"], ["resetn"], ["vss"]]),
         ("precharge", [
             ("mirror", device("pmos", 2, 0.13, 2), ["clk", "clk"], ["vdd", "midp", "vdd"]),
             ("mirror", device("pmos", 0.5, 0.13, 1), ["clk"], ["vdd", "setn"]),
             ("mirror", device("pmos", 1.5, 0.13, 1), ["resetn"], ["vdd", "setn"]),
-            ("mirror", device("pmos", 4.4, 0.13, 2), ["resetn", "q"], ["vdd", "qb", "vdd"]),
+            ("mirror", device("pmos", 3, 0.13, 2), ["resetn", "q"], ["vdd", "qb", "vdd"]),
         ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vdd"]],
             [["clk"], split(["resetn"], ["setn"]), split(["q"], ["qb"]), ["q"], ["qb"]]),
         ("output", [

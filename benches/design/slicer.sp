@@ -109,6 +109,8 @@ echo "common_mode_v = $&common_v"
 * the rise slicer on a clk edge, then the fall slicer on a clkb edge with the strobe inverted.
 * Code 0 is searched over +-40 mV, the full codes over 160 mV on their own side and the codes
 * between over +-10 mV around the line through code 0 and the full code, each to 0.16 mV.
+* The output is read 0.55 ns after the clock edge at slow. At 0.26 ns the extracted pair at slow
+* had often not decided yet, and the search put the trip point at code 0 31 mV off.
 foreach code $codes
   let n = $code
   let sgn = floor(n/32)
@@ -230,6 +232,7 @@ end
 
 * resolution of 20 mV, at code 0 and both full codes
 * Two cycles a run: the first decides the opposite way, so the second moves q and qb.
+* The run ends 0.9 ns after the last clkb edge, so the slower output of the fall slicer has crossed too.
 alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 1.5n 0 1.56n $&vsup 2.7n $&vsup 2.76n 0 3.9n 0 3.96n $&vsup ]
 let resolution_ps = 0
 foreach name t1 t2 t3 tq tqb r1 r2 f1 f2
