@@ -166,6 +166,8 @@ def rows():
         ("pair", [("centre", device("nmos", 18, 0.2, 18), *pair_row())], [["midp"], ["tail"], ["midn"]], [["inp"], ["inn"]]),
         ("latch", [
             ("mirror", device("nmos", 3, 0.13, 2), ["resetn", "resetn"], ["midp", "setn", "midp"]),
+            # The SR latch is drawn with its resetn side left of the axis, where the latch has
+            # its resetn gates, so that setn reaches both on one track.
             ("mirror", device("nmos", 1, 0.13, 2), ["q", "resetn"], ["qb", None, "vss"]),
         ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vss"]],
             [split(["resetn"], ["setn"]), split(["q"], ["qb"]), ["vss"], ["setn"], ["resetn"], ["vss"]]),
@@ -176,7 +178,7 @@ def rows():
             ("mirror", device("pmos", 3, 0.13, 2), ["resetn", "q"], ["vdd", "qb", "vdd"]),
         ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vdd"]],
             [["clk"], split(["resetn"], ["setn"]), split(["q"], ["qb"]), ["q"], ["qb"]]),
-        ("output", [
+        ("drivers", [
             ("end", device("pmos", 2, 0.13, 1), ["trim5"], ["vdd", "signp"]),
             ("end", device("pmos", 0.3, 0.13, 1), ["trim5"], ["vdd", "signx"]),
             ("end", device("pmos", 2, 0.13, 1), ["signx"], ["vdd", "signn"]),
