@@ -8,9 +8,9 @@ xinp midp inp tail vss sg13_lv_nmos w=8u l=0.2u ng=8 as=1.7p ad=1.36p ps=13.4u p
 xinn midn inn tail vss sg13_lv_nmos w=8u l=0.2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u ; matches xinp
 
 * regenerative latch
-xlatnp setn resetn midp vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; 2 x 1.5u, the drawn setn carries 8 fF of wire, so the gm outweighs the gate load
+xlatnp setn resetn midp vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; 2 x 1.5u, 34 ps faster at tt than 2u on the extracted netlist, where setn carries 8.7 fF of wire
 xlatnn resetn setn midn vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; matches xlatnp
-xlatpp setn resetn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u, with 0.6u the drawn outputs sat near 0.55 V at slow, where the latch has little gain
+xlatpp setn resetn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u, 18 ps faster at slow than 0.6u on the extracted netlist
 xlatpn resetn setn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches xlatpp
 
 * precharge
