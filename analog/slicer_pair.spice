@@ -8,10 +8,10 @@ xinp midp inp tail vss sg13_lv_nmos w=8u l=0.2u ng=8 as=1.7p ad=1.36p ps=13.4u p
 xinn midn inn tail vss sg13_lv_nmos w=8u l=0.2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u ; matches xinp
 
 * regenerative latch
-xlatnp setn resetn midp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2u, 3u and 4u were slower at slow, their gate load outweighs the gm
-xlatnn resetn setn midn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xlatnp
-xlatpp setn resetn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.6u, only restores the losing side, small to keep the output light
-xlatpn resetn setn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xlatpp
+xlatnp setn resetn midp vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; 2 x 1.5u, 34 ps faster at tt than 2u on the extracted netlist, where setn carries 8.7 fF of wire
+xlatnn resetn setn midn vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; matches xlatnp
+xlatpp setn resetn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5u, 18 ps faster at slow than 0.6u on the extracted netlist
+xlatpn resetn setn vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matches xlatpp
 
 * precharge
 xpreset setn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u, output node back at vdd well inside the low half at slow

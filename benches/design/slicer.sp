@@ -109,6 +109,8 @@ echo "common_mode_v = $&common_v"
 * the rise slicer on a clk edge, then the fall slicer on a clkb edge with the strobe inverted.
 * Code 0 is searched over +-40 mV, the full codes over 160 mV on their own side and the codes
 * between over +-10 mV around the line through code 0 and the full code, each to 0.16 mV.
+* The output is read 0.55 ns after the clock edge at slow. At 0.26 ns the extracted pair at slow
+* had often not decided yet, and the search put the trip point at code 0 31 mV off.
 foreach code $codes
   let n = $code
   let sgn = floor(n/32)
@@ -170,18 +172,18 @@ foreach code $codes
     let level_r = -mid_r/2
     alter @vdn[pwl] = [ 0 $&level_r 1n $&level_r ]
     alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 ]
-    tran 10p 0.8n
+    tran 10p 1.1n
     let qr = -10
-    meas tran qr find v(rise_q) at=0.78n
+    meas tran qr find v(rise_q) at=1.08n
     destroy all
     let level_f = mid_f/2
     alter @vdp[pwl] = [ 0 $&level_f 1n $&level_f ]
     let level_f = -mid_f/2
     alter @vdn[pwl] = [ 0 $&level_f 1n $&level_f ]
     alter @vsrc[pwl] = [ 0 0 0.3n 0 0.36n $&vsup ]
-    tran 10p 0.8n
+    tran 10p 1.1n
     let qf = -10
-    meas tran qf find v(fall_q) at=0.78n
+    meas tran qf find v(fall_q) at=1.08n
 
     * A low output can read a fraction of a millivolt under ground, so only the unset -10 is a failed measure.
     if qr < -5
@@ -230,6 +232,7 @@ end
 
 * resolution of 20 mV, at code 0 and both full codes
 * Two cycles a run: the first decides the opposite way, so the second moves q and qb.
+* The run ends 0.9 ns after the last clkb edge, so the slower output of the fall slicer has crossed too.
 alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 1.5n 0 1.56n $&vsup 2.7n $&vsup 2.76n 0 3.9n 0 3.96n $&vsup ]
 let resolution_ps = 0
 foreach name t1 t2 t3 tq tqb r1 r2 f1 f2
@@ -264,7 +267,7 @@ foreach code 0 31 63
     let r2 = -r2
     let f2 = -f2
     alter @vdn[pwl] = [ 0 $&r1 0.9n $&r1 0.95n $&f1 2.1n $&f1 2.15n $&r2 3.3n $&r2 3.35n $&f2 ]
-    tran 5p 4.6n
+    tran 5p 5n
 
     * resolution, clock at 50% to the first output at 50%
     let t1 = -1
