@@ -739,7 +739,7 @@ capacitor). Fix: each StrongARM mirrored about its own axis, with split tracks,
 twin columns and the clock on the axis. The imbalance is now 0.23 fF at most, and
 the tt trip at code 0 is -3.5 mV.
 
-**Extracted slicer too slow (open).** The extracted slicer resolves 20 mV in 341
+**Extracted slicer too slow.** The first drawn slicer resolved 20 mV in 341
 ps at tt (schematic 192), and at slow 20 mV past zero takes 340 ps, so the trip
 search finds no decision inside its window (``signoff run
 signoff/slicer_pair.toml``, 2026-12-21). Cause: the extracted loads (midp 10.8
@@ -748,11 +748,49 @@ estimates. A tighter layout alone would not bring slow under 300 ps; the latch o
 its SR latch load must change.
 
 **Trim reach on the extracted netlist (open).** At tt the reach toward code 31 is
-32.5 mV (schematic 61.1), under the 40 mV of trim_range. The wiring on the leg and
-select nodes is the likely cause; it was not isolated.
+32.5 mV (schematic 61.1), under the 40 mV of trim_range, and 32.7, 32.3 and 34.4 mV at
+tt, slow and fast with the present latch. The wiring on the leg and select nodes (11 fF
+on each leg node) is the likely cause, and 50.7 fF lies between inp and inn; it was
+not isolated.
 
-**Fall slicer at fast, code 63 (open).** The fall slicer gave no new decision in
-the 20 mV resolution run, although its trip search had passed. Cause not found.
+**Fall slicer at fast, code 63.** The fall slicer gave no new decision in the 20 mV
+resolution run, although its trip search had passed. Cause: the search read the
+outputs 0.78 ns into its run, before the extracted pair had decided, so it placed
+the trip points wrongly (code 0 at +20.9 mV against -10.2 mV with a later read). Fix:
+the outputs are read at 1.08 ns and the resolution run ends at 5 ns. The schematic's
+trim reach moved from 61.1, 53.6 and 65.8 mV to 63.6, 57.8 and 68.9 mV at tt, slow
+and fast, from this change and the new latch together.
+
+**Extracted slicer too slow, where the time goes.** On the extracted pair at slow
+(code 31, 20 mV past the trip point) the pair's drains and the tail reach ground about
+80 ps after the clock while setn and resetn are still at 0.75 V. Both then sit near
+0.55 V, where the latch devices have little gain, and their difference grows with a
+time constant of about 60 ps; the SR latch turns only once the winning side is under
+about 0.35 V. Taking the extracted wiring off setn and resetn gave 224 ps against
+about 400 ps, and off q and qb as well 200 ps, while the tail's wiring was worth only
+21 ps. The wiring on setn and q sets the delay, not the devices.
+
+**Extracted slicer too slow, first fixes (open at slow).** The SR latch PMOS now sit
+in the precharge row beside the latch PMOS and the SR latch is drawn mirrored, so
+its setn gate shares the latch's gate track (setn 10.3 to 8.7 fF, q 8.8 to 8.5 fF).
+The latch NMOS went from 2u to 3u (34 ps at tt, extracted) and the latch PMOS from
+0.6u to 1.5u (18 ps at slow). ``signoff run signoff/slicer_pair.toml`` (2026-12-21,
+extracted) then gives 256.0, 358.8 and 185.7 ps at tt, slow and fast. At slow, code
+31, a 4u latch NMOS gave about 400 ps, a 2.4u latch PMOS 325 ps and a doubled SR
+latch NMOS 336 ps. An SR latch at 2.2u and 0.7u gave 247.0, 347.7 and 178.5 ps
+extracted, but on the schematic at fast the fall slicer then made no new decision at
+code 63 (trip points 62.6 and 74.8 mV), so it went back to 1.5u and 0.5u. The
+schematic keeps its cw_ estimates, because with the extracted values it misses
+slicer_resolution at slow (322.0 ps).
+
+**Clocked trip point against the operating point's (open).** Each search step starts
+from an operating point with the clock low, where the tail floats to 0.90 V and the
+enabled legs to 0.94 V (schematic with drawn loads, slow, code 63). After one
+decision and 1.2 ns of precharge they are only at 0.64 and 0.66 V, so on the extracted
+pair at slow and code 63 the trip point of the resolution run lies about 15 mV above
+the searched one (no decision 15 mV past it, 416 ps at 20 mV, 318 ps at 30 mV). In
+the lane, the first decision after the clock rests sees another threshold than the
+ones after it.
 
 **Slicer bench, low output under ground.** The extracted netlist leaves rise_q at
 -0.4 mV, which the deck's ``qr < 0`` check took as a failed measure, so the run

@@ -153,12 +153,19 @@ PCells, run by `make layout` into `build/layout`), with its own configuration
 `signoff/slicer_pair.toml`. Each StrongARM is mirrored about its own axis with the
 clock on the axis, the input pair is a common centroid with dummies, and the trim
 legs are interdigitated. In `signoff run signoff/slicer_pair.toml` (2026-12-21,
-extracted layout) DRC and LVS pass, the cell takes 6444.5 um2 and 512.9 fF of
-wiring, and the resolution row misses: 20 mV resolves in 340.8 ps at tt against
-300 ps, and at slow and fast the bench finds no value. The extracted wiring on the
-latch nodes is 7 to 10 times the schematic's estimates (midp 10.8 fF, setn 10.3 fF,
-q 8.8 fF, tail 43 fF), so the latch must change before the extracted pair goes
-into the lane; the lane still runs the schematic slicers.
+extracted layout) DRC and LVS pass, the cell takes 6383.7 um2 and 513.1 fF of
+wiring, and 20 mV resolves in 256.0 ps at tt and 185.7 ps at fast but 358.8 ps at
+slow, against 300 ps. The extracted wiring on the latch nodes is several times the
+schematic's estimates (tail 42.8 fF, midp 10.9 fF, setn 8.7 fF, q 8.5 fF), and the
+wiring on setn and q sets the delay at slow. The schematic keeps its estimates, with
+which it meets its own rows, so the lane still runs the schematic slicers. The
+layout's planted fault (bit 3's stacked trim switch drawn with its strips swapped,
+`tests/faults/slicer_switch_order.patch`) fails LVS.
+
+![Slicer pair layout](doc/plots/slicer_pair_layout.png)
+
+The layout picture is made by `doc/plots/layout_png.py` (KLayout, with the kit's layer
+colours) from the GDS that `make layout` builds.
 
 ![Board loss](doc/plots/channel_loss.png)
 ![Far-rank eye at tt](doc/plots/far_eye.png)
