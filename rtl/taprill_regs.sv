@@ -86,23 +86,75 @@ module taprill_regs
     endcase
   endfunction
 
+  // Only these bits have flops. The read-only fields are written by training alone.
+  function automatic logic [31:0] stored_mask(input logic [7:0] address);
+    stored_mask = bus_mask(address);
+    case (address[7:2])
+      RegRankWindow[7:2]: stored_mask = 32'h1fff_1fff;
+      RegRankEye[7:2]:    stored_mask = 32'h3f3f_ffff;
+      RegRankEdge[7:2]:   stored_mask = 32'h03ff_1fff;
+      RegRankFirst[7:2]:  stored_mask = 32'h1f1f_1f1f;
+      default: ;
+    endcase
+  endfunction
+
+  function automatic int unsigned ones(input logic [31:0] value);
+    ones = 0;
+    for (int i = 0; i < 32; i++) ones += 32'(value[i]);
+  endfunction
+
+  // stored bits packed to the low end, and back
+  function automatic logic [31:0] compress(input logic [31:0] value, input logic [31:0] mask);
+    int unsigned position;
+    compress = '0;
+    position = 0;
+    for (int i = 0; i < 32; i++) begin
+      if (mask[i]) begin
+        compress[position] = value[i];
+        position++;
+      end
+    end
+  endfunction
+
+  function automatic logic [31:0] expand(input logic [31:0] value, input logic [31:0] mask);
+    int unsigned position;
+    expand = '0;
+    position = 0;
+    for (int i = 0; i < 32; i++) begin
+      if (mask[i]) begin
+        expand[i] = value[position];
+        position++;
+      end
+    end
+  endfunction
+
   // storage
-  logic [31:0] word_q [Words];
-  logic        bus_write;
+  logic [Words-1:0][31:0] word;
+  logic                   bus_write;
 
   assign bus_write = reg_req_i && reg_we_i && reg_addr_i < 8'(Words);
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      for (int i = 0; i < Words; i++) word_q[i] <= reset_value(6'(i));
-    end else begin
-      for (int i = 0; i < Words; i++) begin
-        if (update_i && update_addr_i == 8'(i)) begin
-          word_q[i] <= (word_q[i] & ~update_mask_i) | (update_data_i & update_mask_i);
-        end else if (bus_write && reg_addr_i == 8'(i)) begin
-          word_q[i] <= (word_q[i] & ~bus_mask(8'(i))) | (reg_wdata_i & bus_mask(8'(i)));
+  for (genvar w = 0; w < Words; w++) begin : g_word
+    localparam logic [31:0] Stored = stored_mask(8'(w));
+    localparam logic [31:0] Bus = bus_mask(8'(w));
+    localparam int unsigned Width = ones(Stored);
+
+    if (Width == 0) begin : g_empty
+      assign word[w] = '0;
+    end else begin : g_stored
+      logic [Width-1:0] field_q;
+
+      always_ff @(posedge clk_i or negedge rst_ni) begin
+        if (!rst_ni) begin
+          field_q <= Width'(compress(reset_value(6'(w)), Stored));
+        end else if (update_i && update_addr_i == 8'(w)) begin
+          field_q <= Width'(compress((word[w] & ~update_mask_i) | (update_data_i & update_mask_i), Stored));
+        end else if (bus_write && reg_addr_i == 8'(w)) begin
+          field_q <= Width'(compress((word[w] & ~Bus) | (reg_wdata_i & Bus), Stored));
         end
       end
+
+      assign word[w] = expand(32'(field_q), Stored);
     end
   end
 
@@ -131,37 +183,37 @@ module taprill_regs
         RegErrors:    reg_rdata_o <= errors_i;
         RegBits:      reg_rdata_o <= bits_i;
         RegReadsDone: reg_rdata_o <= reads_done_i;
-        default:      reg_rdata_o <= reg_addr_i < 8'(Words) ? word_q[reg_addr_i[5:0]] : '0;
+        default:      reg_rdata_o <= reg_addr_i < 8'(Words) ? word[reg_addr_i[5:0]] : '0;
       endcase
     end
   end
 
   // fields to the logic
-  assign mode_o          = word_q[RegConfig[5:0]][2:0];
-  assign tccd_o          = word_q[RegConfig[5:0]][7:4];
-  assign guard_o         = word_q[RegConfig[5:0]][11:8];
-  assign raises_o        = word_q[RegConfig[5:0]][13:12];
-  assign step_timeout_o  = word_q[RegStepTimeout[5:0]];
-  assign read_timeout_o  = word_q[RegReadTimeout[5:0]][13:0];
-  assign vref_start_o    = {word_q[RegVrefStartB[5:0]][13:8], word_q[RegVrefStartB[5:0]][5:0],
-                            word_q[RegVrefStartA[5:0]][29:24], word_q[RegVrefStartA[5:0]][21:16],
-                            word_q[RegVrefStartA[5:0]][13:8], word_q[RegVrefStartA[5:0]][5:0]};
-  assign vref_o          = word_q[RegVref[5:0]][5:0];
-  assign trim_rise_o     = word_q[RegTrim[5:0]][5:0];
-  assign trim_fall_o     = word_q[RegTrim[5:0]][13:8];
-  assign gap_o           = word_q[RegGap[5:0]][4:0];
-  assign cpt_o           = word_q[RegCpt[5:0]][9:0];
-  assign hold_o          = word_q[RegHold[5:0]][3:0];
-  assign mission_o       = {word_q[RegMission[5:0]][12:8], word_q[RegMission[5:0]][4:0]};
-  assign mission_reads_o = word_q[RegMissionReads[5:0]];
+  assign mode_o          = word[RegConfig[5:0]][2:0];
+  assign tccd_o          = word[RegConfig[5:0]][7:4];
+  assign guard_o         = word[RegConfig[5:0]][11:8];
+  assign raises_o        = word[RegConfig[5:0]][13:12];
+  assign step_timeout_o  = word[RegStepTimeout[5:0]];
+  assign read_timeout_o  = word[RegReadTimeout[5:0]][13:0];
+  assign vref_start_o    = {word[RegVrefStartB[5:0]][13:8], word[RegVrefStartB[5:0]][5:0],
+                            word[RegVrefStartA[5:0]][29:24], word[RegVrefStartA[5:0]][21:16],
+                            word[RegVrefStartA[5:0]][13:8], word[RegVrefStartA[5:0]][5:0]};
+  assign vref_o          = word[RegVref[5:0]][5:0];
+  assign trim_rise_o     = word[RegTrim[5:0]][5:0];
+  assign trim_fall_o     = word[RegTrim[5:0]][13:8];
+  assign gap_o           = word[RegGap[5:0]][4:0];
+  assign cpt_o           = word[RegCpt[5:0]][9:0];
+  assign hold_o          = word[RegHold[5:0]][3:0];
+  assign mission_o       = {word[RegMission[5:0]][12:8], word[RegMission[5:0]][4:0]};
+  assign mission_reads_o = word[RegMissionReads[5:0]];
 
   for (genvar r = 0; r < Ranks; r++) begin : g_rank
-    assign rank_codes_o[r].coarse     = word_q[RegRankGate[5:0] + 6'(r)][3:0];
-    assign rank_codes_o[r].gate_code  = word_q[RegRankGate[5:0] + 6'(r)][16:8];
-    assign rank_codes_o[r].dqs_code   = word_q[RegRankStrobe[5:0] + 6'(r)][7:0];
-    assign rank_codes_o[r].first_code = word_q[RegRankStrobe[5:0] + 6'(r)][11:8];
-    assign rank_edge_o[r*13 +: 13]    = word_q[RegRankEdge[5:0] + 6'(r)][12:0];
-    assign rank_eye_o[r*16 +: 16]     = word_q[RegRankEye[5:0] + 6'(r)][15:0];
+    assign rank_codes_o[r].coarse     = word[RegRankGate[5:0] + 6'(r)][3:0];
+    assign rank_codes_o[r].gate_code  = word[RegRankGate[5:0] + 6'(r)][16:8];
+    assign rank_codes_o[r].dqs_code   = word[RegRankStrobe[5:0] + 6'(r)][7:0];
+    assign rank_codes_o[r].first_code = word[RegRankStrobe[5:0] + 6'(r)][11:8];
+    assign rank_edge_o[r*13 +: 13]    = word[RegRankEdge[5:0] + 6'(r)][12:0];
+    assign rank_eye_o[r*16 +: 16]     = word[RegRankEye[5:0] + 6'(r)][15:0];
   end
 
 endmodule
