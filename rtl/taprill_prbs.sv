@@ -37,7 +37,11 @@ module taprill_prbs
   assign error_bits_o = received_i ^ compare_i;
 
   // counters
-  logic [4:0] burst_errors;
+  // The popcount is registered first and added a cycle later, with the clear and the count
+  // enables delayed alike, so both counts reach their values exactly one cycle after the burst.
+  logic [4:0] burst_errors, burst_errors_q;
+  logic       clear_q, count_q, lost_q;
+  logic [27:0] bursts_q;
 
   always_comb begin
     burst_errors = '0;
@@ -46,18 +50,35 @@ module taprill_prbs
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      errors_o <= '0;
-      bits_o   <= '0;
-    end else if (count_clear_i) begin
-      errors_o <= '0;
-      bits_o   <= '0;
-    end else if (count_lost_i) begin
-      errors_o <= errors_o + 32'd16;
-      bits_o   <= bits_o + 32'd16;
-    end else if (count_i) begin
-      errors_o <= errors_o + 32'(burst_errors);
-      bits_o   <= bits_o + 32'd16;
+      burst_errors_q <= '0;
+      clear_q        <= 1'b0;
+      count_q        <= 1'b0;
+      lost_q         <= 1'b0;
+    end else begin
+      burst_errors_q <= burst_errors;
+      clear_q        <= count_clear_i;
+      count_q        <= count_i;
+      lost_q         <= count_lost_i;
     end
   end
+
+  // Every burst counts 16 bits, so the bit count is kept in bursts.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      errors_o <= '0;
+      bursts_q <= '0;
+    end else if (clear_q) begin
+      errors_o <= '0;
+      bursts_q <= '0;
+    end else if (lost_q) begin
+      errors_o <= errors_o + 32'd16;
+      bursts_q <= bursts_q + 28'd1;
+    end else if (count_q) begin
+      errors_o <= errors_o + 32'(burst_errors_q);
+      bursts_q <= bursts_q + 28'd1;
+    end
+  end
+
+  assign bits_o = {bursts_q, 4'h0};
 
 endmodule

@@ -74,7 +74,7 @@ module taprill_prbs_tb;
     received = 16'h3040 ^ 16'h0002;
     #1 check("error bit 1", 32'(error_bits), 32'h0002);
 
-    // counters: two bursts with 3 and 0 errors, then a lost burst, then clear
+    // counters: two bursts with 3 and 0 errors, then a lost burst, then clear, each a cycle late
     @(negedge clk);
     count_clear = 1'b1;
     @(negedge clk);
@@ -88,11 +88,16 @@ module taprill_prbs_tb;
     count_lost = 1'b1;
     @(negedge clk);
     count_lost = 1'b0;
+    check("errors a cycle late", errors, 32'd3);
+    check("bits a cycle late", bits, 32'd32);
+    @(negedge clk);
     check("errors", errors, 32'd19);
     check("bits", bits, 32'd48);
     count_clear = 1'b1;
     @(negedge clk);
     count_clear = 1'b0;
+    check("errors before the clear", errors, 32'd19);
+    @(negedge clk);
     check("errors cleared", errors, 32'd0);
     check("bits cleared", bits, 32'd0);
 
