@@ -44,12 +44,13 @@ module taprill_r2r
   localparam int unsigned PairReads = 32;
   localparam int unsigned CycleReads = 32;
 
-  typedef enum logic [2:0] {Idle, Round, Gap, Verify, Judge, Compress} state_e;
+  typedef enum logic [2:0] {Idle, Edges, Spread, Round, Gap, Verify, Judge, Compress} state_e;
 
   state_e      state_q;
   logic [2:0]  ranks_q;
   logic [1:0]  last_rank;
-  logic [12:0] delta_q, covered_q;
+  logic [12:0] delta_q, covered_q, edge_low_q, edge_high_q;
+  logic        middle_outside_q;
   logic [3:0]  spread_q;
   logic [6:0]  sent_q, received_q;
   logic        pass_q;
@@ -61,6 +62,8 @@ module taprill_r2r
   assign total_reads = ranks_q > 3'd2 ? 7'(PairReads + CycleReads) : 7'(PairReads);
 
   // edge positions in fine codes
+  // The gap step takes three cycles to reach the spread (the first and last edge, their span,
+  // then the rounding loop), which keeps the rank mux, the compares and the subtraction apart.
   logic [12:0] edge_first, edge_last, edge_low, edge_high;
   logic        middle_outside;
   logic [3:0]  base_coarse;
@@ -75,7 +78,7 @@ module taprill_r2r
     for (int r = 0; r < Ranks; r++) begin
       if (3'(r) < ranks_q) begin
         if (r != 0 && 2'(r) != last_rank
-            && (rank_edge_i[r*13 +: 13] < edge_low || rank_edge_i[r*13 +: 13] > edge_high))
+            && (rank_edge_i[r*13 +: 13] < edge_low_q || rank_edge_i[r*13 +: 13] > edge_high_q))
           middle_outside = 1'b1;
         if (rank_codes_i[r].coarse < base_coarse) base_coarse = rank_codes_i[r].coarse;
       end
@@ -105,6 +108,9 @@ module taprill_r2r
       ranks_q      <= 3'd1;
       delta_q      <= '0;
       covered_q    <= '0;
+      edge_low_q   <= '0;
+      edge_high_q  <= '0;
+      middle_outside_q <= 1'b0;
       spread_q     <= '0;
       sent_q       <= '0;
       received_q   <= '0;
@@ -139,17 +145,28 @@ module taprill_r2r
               spread_q     <= '0;
               covered_q    <= '0;
               case (operation_i)
-                2'd0:    state_q <= Round;
+                2'd0:    state_q <= Edges;
                 2'd1:    state_q <= Verify;
                 default: state_q <= Compress;
               endcase
             end
           end
 
+          Edges: begin
+            edge_low_q  <= edge_low;
+            edge_high_q <= edge_high;
+            state_q     <= Spread;
+          end
+
+          Spread: begin
+            delta_q          <= edge_high_q - edge_low_q;
+            middle_outside_q <= middle_outside;
+            state_q          <= Round;
+          end
+
           // spread in whole tCK, rounded up
           Round: begin
-            delta_q <= edge_high - edge_low;
-            if (covered_q < edge_high - edge_low && spread_q != 4'hf && cpt_i != '0) begin
+            if (covered_q < delta_q && spread_q != 4'hf && cpt_i != '0) begin
               covered_q <= covered_q + 13'(cpt_i);
               spread_q  <= spread_q + 4'd1;
             end else begin
@@ -168,7 +185,7 @@ module taprill_r2r
               update_addr_o <= RegCpt;
               update_data_o <= {3'h0, delta_q, 16'h0};
               update_mask_o <= 32'h1fff_0000;
-              if (middle_outside) flag_o <= Flags'(1) << FlagMiddleRank;
+              if (middle_outside_q) flag_o <= Flags'(1) << FlagMiddleRank;
               else                done_o <= 1'b1;
               state_q <= Idle;
             end
