@@ -63,22 +63,38 @@ module taprill_prbs
   end
 
   // Every burst counts 16 bits, so the bit count is kept in bursts.
+  // The upper half of the error count takes a precomputed upper + 1 on a carry out of the
+  // lower half. A burst adds at most 16, so two carries are more than 4000 bursts apart and
+  // the increment has always settled.
+  logic [4:0]  increment;
+  logic [16:0] errors_low_sum;
+  logic [15:0] errors_low_q, errors_high_q, errors_high_next_q;
+
+  assign increment      = lost_q ? 5'd16 : burst_errors_q;
+  assign errors_low_sum = {1'b0, errors_low_q} + 17'(increment);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) errors_high_next_q <= 16'd1;
+    else         errors_high_next_q <= errors_high_q + 16'd1;
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      errors_o <= '0;
-      bursts_q <= '0;
+      errors_low_q  <= '0;
+      errors_high_q <= '0;
+      bursts_q      <= '0;
     end else if (clear_q) begin
-      errors_o <= '0;
-      bursts_q <= '0;
-    end else if (lost_q) begin
-      errors_o <= errors_o + 32'd16;
-      bursts_q <= bursts_q + 28'd1;
-    end else if (count_q) begin
-      errors_o <= errors_o + 32'(burst_errors_q);
+      errors_low_q  <= '0;
+      errors_high_q <= '0;
+      bursts_q      <= '0;
+    end else if (lost_q || count_q) begin
+      errors_low_q <= errors_low_sum[15:0];
+      if (errors_low_sum[16]) errors_high_q <= errors_high_next_q;
       bursts_q <= bursts_q + 28'd1;
     end
   end
 
-  assign bits_o = {bursts_q, 4'h0};
+  assign errors_o = {errors_high_q, errors_low_q};
+  assign bits_o   = {bursts_q, 4'h0};
 
 endmodule
