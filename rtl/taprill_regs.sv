@@ -103,26 +103,17 @@ module taprill_regs
     for (int i = 0; i < 32; i++) ones += 32'(value[i]);
   endfunction
 
-  // stored bits packed to the low end, and back
-  function automatic logic [31:0] compress(input logic [31:0] value, input logic [31:0] mask);
+  // Moves the bits under the mask to the low end of the result (a word to its stored field),
+  // or the other way round (a stored field to its word).
+  function automatic logic [31:0] repack(input logic [31:0] value, input logic [31:0] mask,
+                                         input logic to_field);
     int unsigned position;
-    compress = '0;
+    repack = '0;
     position = 0;
     for (int i = 0; i < 32; i++) begin
       if (mask[i]) begin
-        compress[position] = value[i];
-        position++;
-      end
-    end
-  endfunction
-
-  function automatic logic [31:0] expand(input logic [31:0] value, input logic [31:0] mask);
-    int unsigned position;
-    expand = '0;
-    position = 0;
-    for (int i = 0; i < 32; i++) begin
-      if (mask[i]) begin
-        expand[i] = value[position];
+        if (to_field) repack[position] = value[i];
+        else          repack[i] = value[position];
         position++;
       end
     end
@@ -146,15 +137,15 @@ module taprill_regs
 
       always_ff @(posedge clk_i or negedge rst_ni) begin
         if (!rst_ni) begin
-          field_q <= Width'(compress(reset_value(6'(w)), Stored));
+          field_q <= Width'(repack(reset_value(6'(w)), Stored, 1'b1));
         end else if (update_i && update_addr_i == 8'(w)) begin
-          field_q <= Width'(compress((word[w] & ~update_mask_i) | (update_data_i & update_mask_i), Stored));
+          field_q <= Width'(repack((word[w] & ~update_mask_i) | (update_data_i & update_mask_i), Stored, 1'b1));
         end else if (bus_write && reg_addr_i == 8'(w)) begin
-          field_q <= Width'(compress((word[w] & ~Bus) | (reg_wdata_i & Bus), Stored));
+          field_q <= Width'(repack((word[w] & ~Bus) | (reg_wdata_i & Bus), Stored, 1'b1));
         end
       end
 
-      assign word[w] = expand(32'(field_q), Stored);
+      assign word[w] = repack(32'(field_q), Stored, 1'b0);
     end
   end
 
