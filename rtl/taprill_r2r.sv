@@ -49,8 +49,8 @@ module taprill_r2r
   state_e      state_q;
   logic [2:0]  ranks_q;
   logic [1:0]  last_rank;
-  logic [12:0] delta_q, covered_q, edge_low_q, edge_high_q;
-  logic        middle_outside_q;
+  logic [12:0] delta_q, covered_q, edge_first_q, edge_last_q;
+  logic        first_lower_q;
   logic [3:0]  spread_q;
   logic [6:0]  sent_q, received_q;
   logic        pass_q;
@@ -62,23 +62,23 @@ module taprill_r2r
   assign total_reads = ranks_q > 3'd2 ? 7'(PairReads + CycleReads) : 7'(PairReads);
 
   // edge positions in fine codes
-  // The gap step takes three cycles to reach the spread (the first and last edge, their span,
-  // then the rounding loop), which keeps the rank mux, the compares and the subtraction apart.
-  logic [12:0] edge_first, edge_last, edge_low, edge_high;
+  // The gap step takes two cycles before its rounding loop, one to take the first and last
+  // rank's edges from the rank mux and one to order them and subtract, so that no cycle holds
+  // more than one of these steps.
+  logic [12:0] edge_low, edge_high;
   logic        middle_outside;
   logic [3:0]  base_coarse;
 
+  assign edge_low  = first_lower_q ? edge_first_q : edge_last_q;
+  assign edge_high = first_lower_q ? edge_last_q : edge_first_q;
+
   always_comb begin
-    edge_first = rank_edge_i[0 +: 13];
-    edge_last  = rank_edge_i[last_rank*13 +: 13];
-    edge_low   = edge_first < edge_last ? edge_first : edge_last;
-    edge_high  = edge_first < edge_last ? edge_last : edge_first;
     middle_outside = 1'b0;
     base_coarse    = 4'(CoarseMax);
     for (int r = 0; r < Ranks; r++) begin
       if (3'(r) < ranks_q) begin
         if (r != 0 && 2'(r) != last_rank
-            && (rank_edge_i[r*13 +: 13] < edge_low_q || rank_edge_i[r*13 +: 13] > edge_high_q))
+            && (rank_edge_i[r*13 +: 13] < edge_low || rank_edge_i[r*13 +: 13] > edge_high))
           middle_outside = 1'b1;
         if (rank_codes_i[r].coarse < base_coarse) base_coarse = rank_codes_i[r].coarse;
       end
@@ -108,9 +108,9 @@ module taprill_r2r
       ranks_q      <= 3'd1;
       delta_q      <= '0;
       covered_q    <= '0;
-      edge_low_q   <= '0;
-      edge_high_q  <= '0;
-      middle_outside_q <= 1'b0;
+      edge_first_q <= '0;
+      edge_last_q  <= '0;
+      first_lower_q <= 1'b0;
       spread_q     <= '0;
       sent_q       <= '0;
       received_q   <= '0;
@@ -153,15 +153,16 @@ module taprill_r2r
           end
 
           Edges: begin
-            edge_low_q  <= edge_low;
-            edge_high_q <= edge_high;
-            state_q     <= Spread;
+            edge_first_q <= rank_edge_i[0 +: 13];
+            edge_last_q  <= rank_edge_i[last_rank*13 +: 13];
+            state_q      <= Spread;
           end
 
           Spread: begin
-            delta_q          <= edge_high_q - edge_low_q;
-            middle_outside_q <= middle_outside;
-            state_q          <= Round;
+            first_lower_q <= edge_first_q < edge_last_q;
+            delta_q       <= edge_first_q < edge_last_q ? edge_last_q - edge_first_q
+                                                        : edge_first_q - edge_last_q;
+            state_q       <= Round;
           end
 
           // spread in whole tCK, rounded up
@@ -185,7 +186,7 @@ module taprill_r2r
               update_addr_o <= RegCpt;
               update_data_o <= {3'h0, delta_q, 16'h0};
               update_mask_o <= 32'h1fff_0000;
-              if (middle_outside_q) flag_o <= Flags'(1) << FlagMiddleRank;
+              if (middle_outside) flag_o <= Flags'(1) << FlagMiddleRank;
               else                done_o <= 1'b1;
               state_q <= Idle;
             end
