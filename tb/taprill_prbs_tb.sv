@@ -101,6 +101,14 @@ module taprill_prbs_tb;
     check("errors cleared", errors, 32'd0);
     check("bits cleared", bits, 32'd0);
 
+    // carries out of the lower half of the error count: 8193 lost bursts pass 65536 twice
+    count_lost = 1'b1;
+    repeat (8193) @(negedge clk);
+    count_lost = 1'b0;
+    @(negedge clk);
+    check("errors past two carries", errors, 32'd131088);
+    check("bits past two carries", bits, 32'd131088);
+
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
