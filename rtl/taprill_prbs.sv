@@ -37,28 +37,32 @@ module taprill_prbs
   assign error_bits_o = received_i ^ compare_i;
 
   // counters
-  // The popcount is registered first and added a cycle later, with the clear and the count
-  // enables delayed alike, so both counts reach their values exactly one cycle after the burst.
-  logic [4:0] burst_errors, burst_errors_q;
-  logic       clear_q, count_q, lost_q;
+  // The error bits are registered, their popcount is registered a cycle later and added in
+  // the next, with the clear and the count enables delayed alike, so both counts reach their
+  // values exactly two cycles after the burst.
+  logic [15:0] error_bits_q;
+  logic [4:0]  burst_errors, burst_errors_q;
+  logic [1:0]  clear_q, count_q, lost_q;
   logic [27:0] bursts_q;
 
   always_comb begin
     burst_errors = '0;
-    for (int i = 0; i < 16; i++) burst_errors = burst_errors + 5'(error_bits_o[i]);
+    for (int i = 0; i < 16; i++) burst_errors = burst_errors + 5'(error_bits_q[i]);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      error_bits_q   <= '0;
       burst_errors_q <= '0;
-      clear_q        <= 1'b0;
-      count_q        <= 1'b0;
-      lost_q         <= 1'b0;
+      clear_q        <= '0;
+      count_q        <= '0;
+      lost_q         <= '0;
     end else begin
+      error_bits_q   <= error_bits_o;
       burst_errors_q <= burst_errors;
-      clear_q        <= count_clear_i;
-      count_q        <= count_i;
-      lost_q         <= count_lost_i;
+      clear_q        <= {clear_q[0], count_clear_i};
+      count_q        <= {count_q[0], count_i};
+      lost_q         <= {lost_q[0], count_lost_i};
     end
   end
 
@@ -70,7 +74,7 @@ module taprill_prbs
   logic [16:0] errors_low_sum;
   logic [15:0] errors_low_q, errors_high_q, errors_high_next_q;
 
-  assign increment      = lost_q ? 5'd16 : burst_errors_q;
+  assign increment      = lost_q[1] ? 5'd16 : burst_errors_q;
   assign errors_low_sum = {1'b0, errors_low_q} + 17'(increment);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -83,11 +87,11 @@ module taprill_prbs
       errors_low_q  <= '0;
       errors_high_q <= '0;
       bursts_q      <= '0;
-    end else if (clear_q) begin
+    end else if (clear_q[1]) begin
       errors_low_q  <= '0;
       errors_high_q <= '0;
       bursts_q      <= '0;
-    end else if (lost_q || count_q) begin
+    end else if (lost_q[1] || count_q[1]) begin
       errors_low_q <= errors_low_sum[15:0];
       if (errors_low_sum[16]) errors_high_q <= errors_high_next_q;
       bursts_q <= bursts_q + 28'd1;

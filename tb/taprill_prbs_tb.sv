@@ -74,7 +74,7 @@ module taprill_prbs_tb;
     received = 16'h3040 ^ 16'h0002;
     #1 check("error bit 1", 32'(error_bits), 32'h0002);
 
-    // counters: two bursts with 3 and 0 errors, then a lost burst, then clear, each a cycle late
+    // counters: two bursts with 3 and 0 errors, then a lost burst, then clear, each two cycles late
     @(negedge clk);
     count_clear = 1'b1;
     @(negedge clk);
@@ -88,14 +88,15 @@ module taprill_prbs_tb;
     count_lost = 1'b1;
     @(negedge clk);
     count_lost = 1'b0;
-    check("errors a cycle late", errors, 32'd3);
-    check("bits a cycle late", bits, 32'd32);
-    @(negedge clk);
+    check("errors two cycles late", errors, 32'd3);
+    check("bits two cycles late", bits, 32'd16);
+    repeat (2) @(negedge clk);
     check("errors", errors, 32'd19);
     check("bits", bits, 32'd48);
     count_clear = 1'b1;
     @(negedge clk);
     count_clear = 1'b0;
+    @(negedge clk);
     check("errors before the clear", errors, 32'd19);
     @(negedge clk);
     check("errors cleared", errors, 32'd0);
@@ -105,7 +106,7 @@ module taprill_prbs_tb;
     count_lost = 1'b1;
     repeat (8193) @(negedge clk);
     count_lost = 1'b0;
-    @(negedge clk);
+    repeat (2) @(negedge clk);
     check("errors past two carries", errors, 32'd131088);
     check("bits past two carries", bits, 32'd131088);
 
