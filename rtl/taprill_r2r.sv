@@ -44,12 +44,13 @@ module taprill_r2r
   localparam int unsigned PairReads = 32;
   localparam int unsigned CycleReads = 32;
 
-  typedef enum logic [2:0] {Idle, Round, Gap, Verify, Judge, Compress} state_e;
+  typedef enum logic [2:0] {Idle, Edges, Spread, Round, Gap, Verify, Judge, Compress} state_e;
 
   state_e      state_q;
   logic [2:0]  ranks_q;
   logic [1:0]  last_rank;
-  logic [12:0] delta_q, covered_q;
+  logic [12:0] delta_q, covered_q, edge_first_q, edge_last_q;
+  logic        first_lower_q;
   logic [3:0]  spread_q;
   logic [6:0]  sent_q, received_q;
   logic        pass_q;
@@ -61,15 +62,17 @@ module taprill_r2r
   assign total_reads = ranks_q > 3'd2 ? 7'(PairReads + CycleReads) : 7'(PairReads);
 
   // edge positions in fine codes
-  logic [12:0] edge_first, edge_last, edge_low, edge_high;
+  // The gap step takes two cycles before its rounding loop, one to take the first and last
+  // rank's edges from the rank mux and one to order them and subtract, so that no cycle holds
+  // more than one of these steps.
+  logic [12:0] edge_low, edge_high;
   logic        middle_outside;
   logic [3:0]  base_coarse;
 
+  assign edge_low  = first_lower_q ? edge_first_q : edge_last_q;
+  assign edge_high = first_lower_q ? edge_last_q : edge_first_q;
+
   always_comb begin
-    edge_first = rank_edge_i[0 +: 13];
-    edge_last  = rank_edge_i[last_rank*13 +: 13];
-    edge_low   = edge_first < edge_last ? edge_first : edge_last;
-    edge_high  = edge_first < edge_last ? edge_last : edge_first;
     middle_outside = 1'b0;
     base_coarse    = 4'(CoarseMax);
     for (int r = 0; r < Ranks; r++) begin
@@ -105,6 +108,9 @@ module taprill_r2r
       ranks_q      <= 3'd1;
       delta_q      <= '0;
       covered_q    <= '0;
+      edge_first_q <= '0;
+      edge_last_q  <= '0;
+      first_lower_q <= 1'b0;
       spread_q     <= '0;
       sent_q       <= '0;
       received_q   <= '0;
@@ -139,17 +145,29 @@ module taprill_r2r
               spread_q     <= '0;
               covered_q    <= '0;
               case (operation_i)
-                2'd0:    state_q <= Round;
+                2'd0:    state_q <= Edges;
                 2'd1:    state_q <= Verify;
                 default: state_q <= Compress;
               endcase
             end
           end
 
+          Edges: begin
+            edge_first_q <= rank_edge_i[0 +: 13];
+            edge_last_q  <= rank_edge_i[last_rank*13 +: 13];
+            state_q      <= Spread;
+          end
+
+          Spread: begin
+            first_lower_q <= edge_first_q < edge_last_q;
+            delta_q       <= edge_first_q < edge_last_q ? edge_last_q - edge_first_q
+                                                        : edge_first_q - edge_last_q;
+            state_q       <= Round;
+          end
+
           // spread in whole tCK, rounded up
           Round: begin
-            delta_q <= edge_high - edge_low;
-            if (covered_q < edge_high - edge_low && spread_q != 4'hf && cpt_i != '0) begin
+            if (covered_q < delta_q && spread_q != 4'hf && cpt_i != '0) begin
               covered_q <= covered_q + 13'(cpt_i);
               spread_q  <= spread_q + 4'd1;
             end else begin
