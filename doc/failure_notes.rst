@@ -805,8 +805,25 @@ clock tree with estimated parasitics (``flow/run.sh`` through ``signoff sim``,
 ``bits_o``) and ``u_seq.u_r2r.covered_q`` miss setup by about 1.9 ns. Cause: too
 much logic in one cycle (a 16-bit compare, a population count and a 32-bit add,
 and mux4 chains on the rank tables). An unbounded repair pass moved the worst
-slack only from -2.04 to -1.85 ns in 810 moves. Fix to make: pipeline those
-counters and the coverage computation in the RTL.
+slack only from -2.04 to -1.85 ns in 810 moves. Fix: the error bits are registered,
+then their population count, then the add, so ERRORS and BITS settle two cycles after
+the burst; the upper 16 bits of ERRORS take a registered upper + 1 when the lower half
+carries, because a burst adds at most 16 and two carries are more than 4000 bursts
+apart; the rank-to-rank gap step takes the rank mux, then the order and span, each in
+its own cycle. In OpenSTA on the Yosys netlist after OpenROAD's repair_design and
+repair_timing without placement (ideal clocks, 2026-12-21) these endpoints keep +0.51,
++0.51 and +0.34 ns at slow, and the worst clk_i path is now u_command's launch logic
+(``next_cycle`` to ``release_q``, -1.88 ns), which has not been through a flow run.
+
+**Error count still long after the first pipeline step.** With only the population
+count registered, the 32-bit add still missed setup by 0.67 ns at slow in the same
+estimate, because a 5-bit increment rippled through all 32 bits. Fix: the carry
+split above.
+
+**Population count behind the result queue's head mux.** When the count read the
+checker's error bits directly, its register kept only +0.016 ns at slow, because the
+bits came through the result queue's 16-entry head mux and the XOR first. Fix: the
+error bits are registered before the count.
 
 **Hold repair at fast put delay on the gate's outputs.** In the flow's two-corner
 session clk800 took the slow corner's mean clock arrival at both corners, so hold
@@ -823,7 +840,17 @@ flip-flops (1,973 in ``u_regs``, 1,198 in ``u_command``). Global routing took 1,
 CPU-s (about 10 minutes of it pin access) and detailed routing was stopped at 80%
 of its first pass after 5,236 CPU-s, against the plan's 10 minutes for the flow.
 Fix to make: a smaller logic (register file, command queues); until then the bench
-runs by hand.
+runs by hand. The register file now keeps flops only for the fields that the register
+map defines, which takes Yosys from 4,342 to 3,189 flip-flops (u_regs 2,097 to 748)
+and 24,729 to 20,580 cells; the flow has not been run again.
+
+**Incremental build does not link after an RTL change (open).** After a change in
+rtl/, ``make build`` failed to link ``taprill_link`` with undefined
+``Vtaprill_top___024root___eval`` and similar symbols, and a second ``make build`` did
+not help, because Verilator split the new model into other files than the list CMake
+kept from its last configure. Deleting
+``build/cmake/model/CMakeFiles/taprill_rtl.dir/Vtaprill_top.dir`` and building again
+works; a clean build (as in CI) is not affected.
 
 **Word capture against wclk.** demux4 loads its word register on the rising wclk,
 and the logic wrote its word FIFO on the same rising edge, so it would have taken the
