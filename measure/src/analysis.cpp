@@ -562,13 +562,15 @@ Record analyse_lane(const std::vector<LanePiece>& pieces, const Record& codes, c
             const auto& read = run.reads[i];
             const auto& edge = strobe[i];
 
-            // A burst's words leave after its 5th and 9th sampling edges, so each lies between
-            // the burst's first sampling edge and the next burst's fifth.
+            // A burst's words are loaded after its 5th and 9th sampling edges, so each rises
+            // between the burst's first sampling edge and the next burst's fifth. Their falls
+            // cannot place them, because at the far-to-near switch the last word's wclk can
+            // still be high at the next burst's first edge.
             auto words_of = [&](const std::vector<Word>& words, const std::vector<std::vector<double>>& clock) {
                 std::vector<Word> mine;
                 const double until = i + 1 < count ? clock[i + 1][4] : 1e300;
                 for (const auto& word : words)
-                    if (word.time > clock[i][0] && word.time < until)
+                    if (word.rise > clock[i][0] && word.rise < until)
                         mine.push_back(word);
                 return mine;
             };

@@ -20,6 +20,7 @@ std::vector<Word> read_words(const WaveTable& table, const WordPins& pins, doubl
         const double sample = fall - 0.25 * (fall - rise);
         Word word;
         word.time = fall;
+        word.rise = rise;
         word.first = table[pins.first].at(sample) > threshold;
         for (int i = 0; i < 4; ++i)
             word.bits[i] = table[pins.q[i]].at(sample) > threshold;

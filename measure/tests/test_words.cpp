@@ -39,6 +39,8 @@ TEST_CASE("words are read at the falling edge of wclk, q0 first")
     CHECK((words[0].bits == std::array<int, 4>{1, 0, 1, 1}));
     CHECK((words[1].bits == std::array<int, 4>{0, 0, 1, 0}));
     CHECK_NEAR(words[0].time, 2.35e-9, 1e-12);
+    CHECK_NEAR(words[0].rise, 1.95e-9, 1e-12);
+    CHECK_NEAR(words[1].rise, 6.95e-9, 1e-12);
 }
 
 TEST_CASE("burst check places rise and fall bits")

@@ -13,6 +13,7 @@ struct Word {
     double time = 0;              // falling edge of wclk, where the logic writes it
     int first = 0;
     std::array<int, 4> bits{};    // bits[0] from q0, the oldest decision
+    double rise = 0;              // rising edge of wclk, where demux4 loads it
 };
 
 struct WordPins {
