@@ -14,7 +14,8 @@ in ``signoff/pending``.
 
 "Lane" below is the ``lane`` bench of ``signoff/taprill.toml``: block
 characterisation at the corner, the reference codes, then the transistor lane
-with 8 alternating bursts, at tt, slow and fast. "Logic bench" is its ``rtl``
+with 8 alternating bursts in two runs of four, one opening with each rank, at tt,
+slow and fast. "Logic bench" is its ``rtl``
 bench: the Verilated logic trained and run on the C++ link model over the
 characterisation files in ``tests/cases`` (synthetic for now). Figure and case
 names are given as printed.
@@ -75,7 +76,9 @@ names are given as printed.
      - The gate and demux4 clear on frame_rst and the lane applies it before the
        first read. The read FIFO pairs words by their first-of-burst flags and is
        flushed when cal_en falls and on frame_rst (tb/unit.sh, read FIFO bench, run
-       by hand); logic bench case ``burst_cut_to_5_edges``. A cal_en drop in each
+       by hand); logic bench case ``burst_cut_to_5_edges``. The FIFO writes each
+       word on the falling wclk, after demux4 has loaded it on the rising one, and
+       the read FIFO bench has a case with words that change just after the rise. A cal_en drop in each
        framing state and a reset mid-burst are not covered yet.
    * - 6
      - A fixed VREF does not track the DRAM driver against the terminations, so
@@ -132,9 +135,14 @@ names are given as printed.
      - A per-rank first-edge trim in the gate delays only the first rising edge.
      - Lane: ``rank*_bit0_phase_ui``, ``rank*_bit1_phase_ui`` and
        ``rank*_data_phase_ui`` at every corner; the rows ``bit0_phase_rank0`` and
-       ``bit0_phase_rank1`` hold bit 0 within 0.1 UI of its eye centre. The model
-       takes the edge -2 offsets after idle and after the other rank from its
-       characterisation. The trim's hold also narrows the preamble pulse that
+       ``bit0_phase_rank1`` hold bit 0 within 0.1 UI of its eye centre, a rank's
+       figure taken only from its bursts that follow the other rank's, and
+       ``bit0_phase_idle`` holds the worse of the two reads after an idle bus. On
+       these figures bit 0 of rank 0 at a switch is 0.117 UI late at tt (lane at
+       tt in two runs, 2026-12-21), because one trim a rank is centred between the
+       read after idle (-0.058 UI) and the switch: pending, with a trim chosen by
+       the read's history as the fix to make. The model takes the edge -2 offsets
+       after idle and after the other rank from its characterisation. The trim's hold also narrows the preamble pulse that
        the DQS line must carry (587 ps out of the gate at trim code 0 at slow,
        about 24 ps less a trim code); the delay bench's latency run at slow
        covers it and fails today (failure notes, DQS line swallows the preamble
@@ -328,7 +336,10 @@ names are given as printed.
      - Every run of the lane bench logs its CPU seconds and its time points and
        iterations (``cpu_*_s``, ``points_*``, ``iterations_*``). The gate and front-
        end runs take 15 and 20 ps; larger steps moved the delay lines (failure
-       notes). The lane is still near 9 CPU-s a UI: pending.
+       notes). The lane runs as two runs of four reads side by side, each from its
+       own idle lead-in, which takes about 40% off the lane bench's wall time and adds
+       about 30% of CPU (301 UI, 4261 CPU-s, 14.2 CPU-s a UI at tt, 2026-12-21). The
+       lane is still far above 4 CPU-s a UI: pending.
    * - 25
      - At slow the far-to-near switch leaves the gate a window under 0.1 tCK, and the
        gap rises to tCCD + 3.
