@@ -89,8 +89,12 @@ Performance
 
 Every figure comes from the schematic of every block (estimated wire loads) or
 from the link model, as the source column says. Unless the column names another
-run, the figures come from ``.ci/run`` on a clean clone of commit 84a01a9
-(2026-12-21), in which the lane ran as one transistor run of 8 reads. The lane
+run, the figures at slow and fast come from ``.ci/run`` on a clean clone of commit
+84a01a9 (2026-12-21), in which the lane ran as one transistor run of 8 reads, and the
+lane figures at tt from ``signoff sim signoff/taprill.toml lane --corner tt`` at commit
+48fca53 (2026-12-21), in which it ran as two runs of four reads with the present
+demux4 and slicer latch. The slicer figures come from the slicer bench after the
+latch change (2026-12-21). The lane
 runs with the codes of the C++ reference routine, computed from the blocks' own
 characterisation at the corner. 128 bits are compared at each corner, which
 proves no error rate.
@@ -113,7 +117,7 @@ proves no error rate.
      - schematic, lane
    * - far-rank eye height (mV, differential)
      - at least 70 at slow
-     - 423
+     - 406
      - 343
      - 425
      - schematic, lane
@@ -125,7 +129,7 @@ proves no error rate.
      - schematic, lane
    * - energy (pJ/bit, idle gaps included)
      - at most 15 at tt
-     - 5.26
+     - 5.31
      - 4.31
      - 6.81
      - schematic, lane
@@ -137,21 +141,21 @@ proves no error rate.
      - schematic, ctle bench
    * - slicer offset after trim, 20 mismatch samples (mV)
      - at most 12
-     - 1.80
+     - 1.95
      -
      -
      - schematic, slicer bench
    * - slicer trim reach (mV)
      - at least 40
-     - 61.1
-     - 53.6
-     - 65.8
+     - 63.6
+     - 57.8
+     - 68.9
      - schematic, slicer bench
    * - slicer resolution of 20 mV (ps)
      - at most 300
-     - 192
-     - 243
-     - 160
+     - 183
+     - 246
+     - 159
      - schematic, slicer bench
    * - DQS line range, largest step (ns, ps)
      - at least 1.25, at most 20
@@ -185,7 +189,7 @@ proves no error rate.
      - model
    * - model eye against the lane (%)
      - at most 20
-     - 3.1
+     - 3.8
      - 5.1
      - 2.2
      - model and schematic
@@ -204,9 +208,11 @@ Known limitations
 -----------------
 
 At tt and slow the strobe latency at DQS code 0 lies past the left edge of the
-bit+2 eye (by 0.23 UI at tt and 1.00 UI at slow), so DQS training finds no left
+bit+2 eye (by 0.22 UI at tt and 1.00 UI at slow), so DQS training finds no left
 edge there, no mode case trains on the model at those corners, and at slow every
-bit is sampled about 0.5 UI late (59 errors). The drawn slicer pair misses its
+bit is sampled about 0.5 UI late (59 errors). At tt bit 0 of rank 0 after the other
+rank's burst is sampled 0.117 UI late, because one first-edge trim a rank is
+centred between that case and the read after an idle bus (-0.058 UI). The drawn slicer pair misses its
 resolution on the extracted netlist, so the lane still simulates the schematic
 slicers. The logic has not yet been routed through the OpenROAD flow within its
 time. Every row not met, with its reason, is listed in ``signoff/pending``, and

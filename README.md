@@ -9,7 +9,8 @@ different ranks is the CAS-to-CAS baseline, plus the spread of the first and
 last rank rounded up to whole tCK, plus a guard. No compliance with any standard
 is claimed.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, sized from
+The datasheet (`doc/datasheet.rst`) gives the product's ports, operating conditions
+and figures. Every block is a hand-written SPICE subcircuit on the kit's devices, sized from
 gm/ID and inverter-delay tables built here from ngspice sweeps (`sizing/`).
 The board and the DRAM drivers are the project's own bench models (`channel/`).
 
@@ -72,29 +73,42 @@ all on 2026-12-20:
 - **model at fast (F):** `signoff sim signoff/taprill.toml model --corner fast` at
   commit 65ac81c, after the logic's VREF search took the rail code for an upper
   limit past the DAC (2482 CPU-s, 2464 of them in the block runs).
+- **tt lane in two runs (G, 2026-12-21):** `signoff sim signoff/taprill.toml lane
+  --corner tt` at commit 48fca53, its lane measured by `taprill_measure` of commit 091cd97 (a
+  word placed by its wclk rise): the lane as two runs of four reads, demux4's wider
+  wclk pulse with the logic's capture on its fall, and the slicer pair's stronger
+  latch. Its figures stand in the tt column of the lane rows below.
+- **slicer (H, 2026-12-21):** the slicer bench at tt, slow and fast and its 20
+  mismatch samples at tt, after the latch change, and the ctle bench at slow.
 
 The lane runs with the codes of the C++ reference routine
 (`model/src/reference.cpp`), computed from the blocks' own characterisation at
 the corner, and prints the logic's codes beside them. Each lane reads 8 bursts of
 BL16, alternating rank 0 (near) and rank 1 (far), with PRBS7 running on across the
-bursts, so 128 bits are compared. A run of 128 bits proves no error rate.
+bursts, so 128 bits are compared. A run of 128 bits proves no error rate. Since run G
+the 8 bursts are two transistor runs of four, side by side, the first opening with
+rank 0 and the second with rank 1 after an idle bus, the second continuing the
+PRBS7 sequence. A rank's bit-0 figure then takes only its bursts that follow the
+other rank's, and the idle figure the worse of the two reads after idle. In runs A
+to C a rank's bit-0 figure averaged all its bursts, so rank 0's included its read
+after idle.
 
 | figure | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors | prbs, prbs_typical | 0 | 0 | 59 | 0 | schematic, lane (A, B, C) |
+| PRBS7 errors | prbs, prbs_typical | 0 | 0 | 59 | 0 | schematic, lane (G, B, C) |
 | bits compared | prbs_bits, prbs_bits_typical | at least 127 | 128 | 128 | 128 | schematic, lane |
-| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | 423 | 343 | 425 | schematic, lane |
+| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | 406 | 343 | 425 | schematic, lane |
 | far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | 0.84 | 0.84 | 0.84 | schematic, lane |
-| energy per bit (pJ) | energy | at most 15 at tt | 5.26 | 4.31 | 6.81 | schematic, lane |
-| model eye against the lane's on the same bits (%) | model_agreement | at most 20 | 3.1 | 5.1 | 3.6 | model and schematic (A, B with `taprill_agreement` of c18940a; D) |
+| energy per bit (pJ) | energy | at most 15 at tt | 5.31 | 4.31 | 6.81 | schematic, lane |
+| model eye against the lane's on the same bits (%) | model_agreement | at most 20 | 3.8 | 5.1 | 3.6 | model and schematic (G; B with `taprill_agreement` of c18940a; D) |
 | rank-to-rank gap over the tCCD baseline (tCK) | | | 2 | 2 | 2 | reference routine on the schematic's timing |
-| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | 2.56 / 2.51 | 3.05 / 3.08 | 2.52 / 2.48 | schematic, lane |
-| DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | -0.23 | -1.00 | 0.27 | schematic, lane |
-| DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | 2.66 | 4.25 | 1.46 | schematic, lane |
-| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.07 / 0.08 / -0.06 | 0.55 / 0.43 / 0.45 | 0.05 / 0.07 / -0.04 | schematic, lane |
+| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | 2.54 / 2.52 | 3.05 / 3.08 | 2.52 / 2.48 | schematic, lane |
+| DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | -0.22 | -1.00 | 0.27 | schematic, lane |
+| DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | 2.68 | 4.25 | 1.46 | schematic, lane |
+| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.117 / 0.074 / -0.058 | 0.55 / 0.43 / 0.45 | 0.05 / 0.07 / -0.04 | schematic, lane |
 | missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, lane |
-| lane CPU time (CPU-s for 231 UI) | | | 3309 (14.3 a UI) | 3111 (13.5 a UI) | 3133 (13.6 a UI) | ngspice, one thread, loaded machine |
-| lane time points, iterations | | | 17062, 65548 | 16965, 61536 | | ngspice `rusage all` |
+| lane CPU time (CPU-s; 301 UI in two runs at tt, 231 UI in one at slow and fast) | | | 4475 (14.9 a UI) | 3111 (13.5 a UI) | 3133 (13.6 a UI) | ngspice, one thread, loaded machine |
+| lane time points, iterations | | | 10940 + 10895, 40862 + 40601 | 16965, 61536 | | ngspice `rusage all` |
 | training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 174.7 | model with the Verilated logic (A, B, F) |
 | trained gap over the baseline (tCK) | trained_gap | at most 2 | | | 2 | model |
 | errors, fewest bits a case, cases run | model_errors, model_bits, model_cases | 0, 10^6, 6 | 6 untrained | 6 untrained | 0, 10^6, 6 | model |
@@ -102,9 +116,9 @@ bursts, so 128 bits are compared. A run of 128 bits proves no error rate.
 | CTLE boost at 0.8 GHz, worst of the pad's three levels (dB) | ctle_boost | at least 6 | 8.54 | 7.18 | 9.30 | schematic, ctle bench |
 | CTLE DC gain spread over the pad's levels | ctle_gain_spread | at most 0.2 | 0.128 | 0.066 | 0.181 | schematic, ctle bench |
 | CTLE headroom above Vdsat (mV) | ctle_headroom | at least 50 | 79.9 | 60.5 | 75.6 | schematic, ctle bench |
-| slicer offset after the trim rule, worst of 20 mismatch samples (mV) | slicer_offset | at most 12 | 1.80 | | | schematic, slicer bench |
-| slicer trim reach before trim (mV) | trim_range | at least 40 | 61.1 | 53.6 | 65.8 | schematic, slicer bench |
-| slicer resolution of 20 mV (ps) | slicer_resolution | at most 300 | 192 | 243 | 160 | schematic, slicer bench |
+| slicer offset after the trim rule, worst of 20 mismatch samples (mV) | slicer_offset | at most 12 | 1.95 | | | schematic, slicer bench (H) |
+| slicer trim reach before trim (mV) | trim_range | at least 40 | 63.6 | 57.8 | 68.9 | schematic, slicer bench (H) |
+| slicer resolution of 20 mV (ps) | slicer_resolution | at most 300 | 183 | 246 | 159 | schematic, slicer bench (H) |
 | clk and clkb edge spread, skew (ps) | clock_edge_mismatch, clock_skew | at most 15, 10 | 9.7, 1.9 | 11.8, 4.1 | 7.5, 1.4 | schematic, strobe_buf bench |
 | logic bench failures, listed misses, cases | logic_bench, logic_cases | 0, -, at least 8 | 0, 19, 120 | | | model with the Verilated logic (E) |
 | unknown output bits after reset, bits checked | reset_unknown, reset_outputs | 0, at least 1 | 0, 103 | | | Icarus |
@@ -139,8 +153,9 @@ the cases that fail there, all from the DQS line's latency but one, are listed i
 `tests/cases/known_misses.txt` with their reasons. Error rates and margins from the
 model are estimates that assume 3 ps rms random jitter and 1.5 mV rms of noise.
 
-CPU time: the lane bench costs about 5300 CPU-s a corner (about 2000 of them in its
-block runs), and the model bench repeats the block runs. Each run's time points
+CPU time: the lane bench costs about 6600 CPU-s a corner (2129 of them in its block
+runs and 4475 in its two lane runs at tt, run G), and the model bench repeats the
+block runs. Each run's time points
 and iterations are in the bench log (`points_*`, `iterations_*`). Rows
 not met yet, with the reason for each, are listed in `signoff/pending` and printed
 by CI; `doc/failure_notes.rst` keeps the design failures met so far, and
