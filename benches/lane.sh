@@ -49,14 +49,15 @@ jitter_seed = 11
 END
 }
 
-# prepare NAME TEMPLATE STEP MAXSTEP PLAN CODES: stimulus and deck in a run folder of its own
+# prepare NAME TEMPLATE STEP MAXSTEP PLAN CODES [TAIL_PS]: stimulus and deck in a run folder of
+# its own, running TAIL_PS past the stimulus's end
 prepare() {
-    local name=$1 template=$2 step=$3 maxstep=$4 plan=$5 codes=$6
+    local name=$1 template=$2 step=$3 maxstep=$4 plan=$5 codes=$6 tail=${7:-0}
     local folder=$work/$name stop
     mkdir -p "$folder"
     cp "$plan" "$folder/plan.txt"
     "$bin/taprill_stimulus" "$folder/plan.txt" "$codes" "$folder/sources.spice" "$folder/sent.txt"
-    stop=$(awk -F' = ' '$1 == "end_ps" { print $2 "p" }' "$folder/sent.txt")
+    stop=$(awk -F' = ' -v tail="$tail" '$1 == "end_ps" { print $2 + tail "p" }' "$folder/sent.txt")
     {
         echo "* taprill $name at corner $corner"
         echo ".include \"$SIGNOFF_HEADER\""
@@ -310,13 +311,16 @@ rank_order = $2
 flyby_ps = $flyby_ps
 END
 }
+# The last word's wclk is up to 2.1 ns wide at slow and must fall inside the run, which the
+# stimulus's own end does not leave room for.
+lane_tail_ps=3000
 lane_plan 11 "0 1" > "$work/lane_first.plan"
-prepare lane_first lane.cir 10p 10p "$work/lane_first.plan" "$work/codes.txt"
+prepare lane_first lane.cir 10p 10p "$work/lane_first.plan" "$work/codes.txt" $lane_tail_ps
 {
     lane_plan 12 "1 0"
     echo "prbs_state = $(required_value prbs_state_end "$work/lane_first/sent.txt")"
 } > "$work/lane_second.plan"
-prepare lane_second lane.cir 10p 10p "$work/lane_second.plan" "$work/codes.txt"
+prepare lane_second lane.cir 10p 10p "$work/lane_second.plan" "$work/codes.txt" $lane_tail_ps
 simulate lane_first lane_second
 measure lane "$work/lane_first/waves.txt" "$work/lane_first/sent.txt" "$work/codes.txt" "$work/characterisation.txt" \
     "$work/lane_second/waves.txt" "$work/lane_second/sent.txt" > "$work/figures.txt"

@@ -882,6 +882,12 @@ reference routine splits that spread while its estimate of the switch case was 2
 early. Fix to make: a first-edge trim chosen by the read's history (after idle or
 after the other rank), in the logic and the model.
 
+**Last word cut off at slow.** In the clean-clone CI run of 3385301 the slow lane
+lost one word: the fall demux's last wclk of the first run rose at 92.26 ns and, at up
+to 2.1 ns wide at slow since the pulse was widened, had not fallen when the run
+stopped at the stimulus's end (94.23 ns), so the word was never written. Fix: the lane
+runs go on 3 ns past the stimulus's end.
+
 **One lane run on CI's longest path.** The whole transistor lane ran as one ngspice
 run of 8 reads (231 UI, about 3500 CPU-s) after the block runs, so the lane bench took
 93 minutes of wall time in a clean-clone CI run against its 100-minute limit. Fix: two runs of four reads side by side, each with its
