@@ -89,12 +89,10 @@ Performance
 
 Every figure comes from the schematic of every block (estimated wire loads) or
 from the link model, as the source column says. Unless the column names another
-run, the figures at slow and fast come from ``.ci/run`` on a clean clone of commit
-84a01a9 (2026-12-21), in which the lane ran as one transistor run of 8 reads, and the
-lane figures at tt from ``signoff sim signoff/taprill.toml lane --corner tt`` at commit
-48fca53 (2026-12-21), in which it ran as two runs of four reads with the present
-demux4 and slicer latch. The slicer figures come from the slicer bench after the
-latch change (2026-12-21). The lane
+run, the figures come from ``.ci/run`` on a clean clone of commit 3385301
+(2026-12-21), in which the lane ran as two transistor runs of four reads. That run
+lost one word at slow because the lane run stopped before the last word's wclk fell;
+the lane runs now go on 3 ns longer. The lane
 runs with the codes of the C++ reference routine, computed from the blocks' own
 characterisation at the corner. 128 bits are compared at each corner, which
 proves no error rate.
@@ -112,26 +110,26 @@ proves no error rate.
    * - PRBS7 errors in 128 bits, alternating ranks
      - 0
      - 0
-     - 59
+     - 63
      - 0
      - schematic, lane
    * - far-rank eye height (mV, differential)
      - at least 70 at slow
      - 406
-     - 343
-     - 425
+     - 335
+     - 433
      - schematic, lane
    * - far-rank eye width (UI)
      - at least 0.45 at slow
      - 0.84
-     - 0.84
+     - 0.86
      - 0.84
      - schematic, lane
    * - energy (pJ/bit, idle gaps included)
      - at most 15 at tt
      - 5.31
-     - 4.31
-     - 6.81
+     - 4.35
+     - 6.89
      - schematic, lane
    * - CTLE boost at 0.8 GHz (dB)
      - at least 6
@@ -190,8 +188,8 @@ proves no error rate.
    * - model eye against the lane (%)
      - at most 20
      - 3.8
-     - 5.1
-     - 2.2
+     - 3.3
+     - 1.6
      - model and schematic
    * - sampling margin at 1e-12, estimate (UI)
      - stretch, at least 0.3
@@ -208,10 +206,10 @@ Known limitations
 -----------------
 
 At tt and slow the strobe latency at DQS code 0 lies past the left edge of the
-bit+2 eye (by 0.22 UI at tt and 1.00 UI at slow), so DQS training finds no left
+bit+2 eye (by 0.22 UI at tt and 0.99 UI at slow), so DQS training finds no left
 edge there, no mode case trains on the model at those corners, and at slow every
-bit is sampled about 0.5 UI late (59 errors). At tt bit 0 of rank 0 after the other
-rank's burst is sampled 0.117 UI late, because one first-edge trim a rank is
+bit is sampled about 0.5 UI late (63 errors). At tt bit 0 of rank 0 after the other
+rank's burst is sampled 0.117 UI late (0.101 UI at fast), because one first-edge trim a rank is
 centred between that case and the read after an idle bus (-0.058 UI). The drawn slicer pair misses its
 resolution on the extracted netlist, so the lane still simulates the schematic
 slicers. The logic has not yet been routed through the OpenROAD flow within its

@@ -80,6 +80,12 @@ all on 2026-12-20:
   latch. Its figures stand in the tt column of the lane rows below.
 - **slicer (H, 2026-12-21):** the slicer bench at tt, slow and fast and its 20
   mismatch samples at tt, after the latch change, and the ctle bench at slow.
+- **clean-clone CI (I, 2026-12-21):** `.ci/run` on a clean clone of commit 3385301,
+  the same circuits and benches as run G, which took 79 minutes on 8 cores. Its
+  figures stand in the slow and fast columns of the lane rows below. It failed one
+  row that is not pending, lost_words at slow: the fall demux's last wclk of the
+  first lane run had not fallen when the run stopped at the stimulus's end. The lane
+  runs now go on 3 ns longer (`doc/failure_notes.rst`, last word cut off at slow).
 
 The lane runs with the codes of the C++ reference routine
 (`model/src/reference.cpp`), computed from the blocks' own characterisation at
@@ -95,20 +101,20 @@ after idle.
 
 | figure | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors | prbs, prbs_typical | 0 | 0 | 59 | 0 | schematic, lane (G, B, C) |
+| PRBS7 errors | prbs, prbs_typical | 0 | 0 | 63 | 0 | schematic, lane (G, I) |
 | bits compared | prbs_bits, prbs_bits_typical | at least 127 | 128 | 128 | 128 | schematic, lane |
-| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | 406 | 343 | 425 | schematic, lane |
-| far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | 0.84 | 0.84 | 0.84 | schematic, lane |
-| energy per bit (pJ) | energy | at most 15 at tt | 5.31 | 4.31 | 6.81 | schematic, lane |
-| model eye against the lane's on the same bits (%) | model_agreement | at most 20 | 3.8 | 5.1 | 3.6 | model and schematic (G; B with `taprill_agreement` of c18940a; D) |
+| far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | 406 | 335 | 433 | schematic, lane |
+| far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | 0.84 | 0.86 | 0.84 | schematic, lane |
+| energy per bit (pJ) | energy | at most 15 at tt | 5.31 | 4.35 | 6.89 | schematic, lane |
+| model eye against the lane's on the same bits (%) | model_agreement | at most 20 | 3.8 | 3.3 | 1.6 | model and schematic (G, I) |
 | rank-to-rank gap over the tCCD baseline (tCK) | | | 2 | 2 | 2 | reference routine on the schematic's timing |
-| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | 2.54 / 2.52 | 3.05 / 3.08 | 2.52 / 2.48 | schematic, lane |
-| DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | -0.22 | -1.00 | 0.27 | schematic, lane |
-| DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | 2.68 | 4.25 | 1.46 | schematic, lane |
-| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.117 / 0.074 / -0.058 | 0.55 / 0.43 / 0.45 | 0.05 / 0.07 / -0.04 | schematic, lane |
-| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, lane |
-| lane CPU time (CPU-s; 301 UI in two runs at tt, 231 UI in one at slow and fast) | | | 4475 (14.9 a UI) | 3111 (13.5 a UI) | 3133 (13.6 a UI) | ngspice, one thread, loaded machine |
-| lane time points, iterations | | | 10940 + 10895, 40862 + 40601 | 16965, 61536 | | ngspice `rusage all` |
+| strobe latency at the trained code, rank 0 / rank 1 (UI) | | 2.5 | 2.54 / 2.52 | 3.04 / 3.09 | 2.52 / 2.50 | schematic, lane |
+| DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | -0.22 | -0.99 | 0.28 | schematic, lane |
+| DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | 2.68 | 4.27 | 1.47 | schematic, lane |
+| bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.117 / 0.074 / -0.058 | 0.60 / 0.43 / 0.45 | 0.101 / 0.075 / -0.040 | schematic, lane |
+| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 1, 0 | 0, 0, 0 | schematic, lane (the lost word at slow was cut off by the run's end, see below) |
+| lane CPU time (CPU-s for 301 UI in two runs) | | | 4475 (14.9 a UI) | 4071 (13.5 a UI) | 4280 (14.2 a UI) | ngspice, one thread, loaded machine |
+| lane time points, iterations (both runs) | | | 10940 + 10895, 40862 + 40601 | 10885 + 10854, 38164 + 38037 | 10890 + 10868, 40033 + 39825 | ngspice `rusage all` |
 | training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 174.7 | model with the Verilated logic (A, B, F) |
 | trained gap over the baseline (tCK) | trained_gap | at most 2 | | | 2 | model |
 | errors, fewest bits a case, cases run | model_errors, model_bits, model_cases | 0, 10^6, 6 | 6 untrained | 6 untrained | 0, 10^6, 6 | model |
@@ -153,9 +159,9 @@ the cases that fail there, all from the DQS line's latency but one, are listed i
 `tests/cases/known_misses.txt` with their reasons. Error rates and margins from the
 model are estimates that assume 3 ps rms random jitter and 1.5 mV rms of noise.
 
-CPU time: the lane bench costs about 6600 CPU-s a corner (2129 of them in its block
-runs and 4475 in its two lane runs at tt, run G), and the model bench repeats the
-block runs. Each run's time points
+CPU time: the lane bench costs about 6300 to 6600 CPU-s a corner (about 2100 of them
+in its block runs and 4100 to 4500 in its two lane runs, runs G and I), and the model
+bench repeats the block runs. The whole clean-clone CI run I took 79 minutes. Each run's time points
 and iterations are in the bench log (`points_*`, `iterations_*`). Rows
 not met yet, with the reason for each, are listed in `signoff/pending` and printed
 by CI; `doc/failure_notes.rst` keeps the design failures met so far, and
