@@ -64,8 +64,10 @@ names are given as printed.
      - The gate passes 18 edges, data edges 14 and 15 only flush, and the demux
        sequencer counts 9 edges and loads word 2 after the 8th sample.
      - Lane: ``bits`` counts all 128 bits of 8 bursts; ``lost_words`` and
-       ``flag_errors`` are held to 0 by the rows ``lost_words`` and ``first_flag``.
-       Logic bench case ``isolated_read``.
+       ``flag_errors`` are held to 0 by the rows ``lost_words`` and ``first_flag``;
+       the lane runs go on 3 ns past their stimulus so that the last word's wclk,
+       up to 2.1 ns wide at slow, falls inside the run. Logic bench case
+       ``isolated_read``.
    * - 5
      - Calibration, gate sweeps or a reset mid-burst leave the word clock and the
        edge counter out of step, and every later word mixes two bursts.
