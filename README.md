@@ -86,6 +86,10 @@ all on 2026-12-20:
   row that is not pending, lost_words at slow: the fall demux's last wclk of the
   first lane run had not fallen when the run stopped at the stimulus's end. The lane
   runs now go on 3 ns longer (`doc/failure_notes.rst`, last word cut off at slow).
+  The first lane run at slow, run again by hand from run I's folder with the 3 ns
+  tail (ngspice, 1838 s, 11190 time points) and measured with run I's second run,
+  gives 0 lost words, 0 flag errors and 61 errors (the slow corner's late sampling);
+  the whole CI has not run since.
 
 The lane runs with the codes of the C++ reference routine
 (`model/src/reference.cpp`), computed from the blocks' own characterisation at
@@ -112,7 +116,7 @@ after idle.
 | DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | -0.22 | -0.99 | 0.28 | schematic, lane |
 | DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | 2.68 | 4.27 | 1.47 | schematic, lane |
 | bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.117 / 0.074 / -0.058 | 0.60 / 0.43 / 0.45 | 0.101 / 0.075 / -0.040 | schematic, lane |
-| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 1, 0 | 0, 0, 0 | schematic, lane (the lost word at slow was cut off by the run's end, see below) |
+| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 1, 0 | 0, 0, 0 | schematic, lane (I; at slow 0 lost words and 61 errors with the 3 ns tail, see run I) |
 | lane CPU time (CPU-s for 301 UI in two runs) | | | 4475 (14.9 a UI) | 4071 (13.5 a UI) | 4280 (14.2 a UI) | ngspice, one thread, loaded machine |
 | lane time points, iterations (both runs) | | | 10940 + 10895, 40862 + 40601 | 10885 + 10854, 38164 + 38037 | 10890 + 10868, 40033 + 39825 | ngspice `rusage all` |
 | training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 174.7 | model with the Verilated logic (A, B, F) |
