@@ -57,7 +57,7 @@ prepare() {
     mkdir -p "$folder"
     cp "$plan" "$folder/plan.txt"
     "$bin/taprill_stimulus" "$folder/plan.txt" "$codes" "$folder/sources.spice" "$folder/sent.txt"
-    stop=$(awk -F' = ' -v tail="$tail" '$1 == "end_ps" { print $2 + tail "p" }' "$folder/sent.txt")
+    stop=$(awk -F' = ' -v tail="$tail" '$1 == "end_ps" { printf "%.3fp\n", $2 + tail }' "$folder/sent.txt")
     {
         echo "* taprill $name at corner $corner"
         echo ".include \"$SIGNOFF_HEADER\""

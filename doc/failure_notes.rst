@@ -886,7 +886,8 @@ after the other rank), in the logic and the model.
 lost one word: the fall demux's last wclk of the first run rose at 92.26 ns and, at up
 to 2.1 ns wide at slow since the pulse was widened, had not fallen when the run
 stopped at the stimulus's end (94.23 ns), so the word was never written. Fix: the lane
-runs go on 3 ns past the stimulus's end.
+runs go on 3 ns past the stimulus's end. That first run at slow, run again by hand
+with the tail and measured with the CI run's second run, gives 0 lost words.
 
 **One lane run on CI's longest path.** The whole transistor lane ran as one ngspice
 run of 8 reads (231 UI, about 3500 CPU-s) after the block runs, so the lane bench took
