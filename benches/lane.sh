@@ -333,6 +333,7 @@ reference_codes "$work/codes.txt" code_
 reference_codes "$work/logic_codes.txt" logic_code_
 runs="$runs lane_first lane_second"
 cpu_report
-cat "$work/lane_first/cpu_seconds" "$work/lane_second/cpu_seconds" "$work/lane_first/sent.txt" "$work/lane_second/sent.txt" |
-    awk -F' = ' 'NF == 1 { cpu += $1 } $1 == "end_ps" { ui += $2 / 625 }
-        END { printf "lane_ui = %.0f\nlane_cpu_s_per_ui = %.2f\n", ui, cpu / ui }'
+# UI simulated, the tail included
+lane_cpu=$(awk '{ sum += $1 } END { print sum }' "$work/lane_first/cpu_seconds" "$work/lane_second/cpu_seconds")
+awk -F' = ' -v cpu="$lane_cpu" -v tail=$lane_tail_ps '$1 == "end_ps" { ui += ($2 + tail) / 625 }
+    END { printf "lane_ui = %.0f\nlane_cpu_s_per_ui = %.2f\n", ui, cpu / ui }' "$work/lane_first/sent.txt" "$work/lane_second/sent.txt"
