@@ -313,7 +313,8 @@ xrun2 rb2 rb1 runclr r2 rb2 rs2 vdd vss gate_dffr
 xrun3 rb3 rb2 runclr r3 rb3 rs3 vdd vss gate_dffr
 xrun4 rb4 rb3 runclr r4 rb4 rs4 vdd vss gate_dffr
 xrunt r4 r3 run vdd vss gate_nand2
-* frame_rst also clears the counter, so that the clock runs long enough to flush whatever the register held at power-up
+* frame_rst also clears the counter, so that the clock runs long enough to flush whatever the register held at power-up,
+* and the logic holds frame_rst until that pulse's open_late has passed, so the latch stays closed
 xrunc st1 st2b frame_rst runclrb vdd vss gate_aoi21
 xrunci runclrb runclr vdd vss gate_inv wn=1u wp=1.5u ; five flip-flop clears, about 15 fF
 

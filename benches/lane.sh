@@ -28,9 +28,10 @@ cl_tck=8
 flyby_ps="0 480"     # command fly-by to rank 0 and rank 1; with the board this puts the ranks 0.9 ns apart
 gate_n0=2            # open_early latency of the gate in tCK, checked by the gate run
 
-# The gate's placement clock runs only while a read is in flight or frame_rst holds its run
-# counter clear, so frame_rst is held from power-up until the register has flushed whatever
-# the operating point left in it (21 edges); the first read follows 1.5 tCK later.
+# The lane starts from the operating point, not from a supply ramp. frame_rst is held from
+# the start for 22 tCK, which clears the gate's run counter, latch and demux framing, and the
+# first read follows 1.5 tCK later. A power-up pulse against the logic's own frame reset
+# (32 tCK) is the gate_flush bench's case.
 frame_reset_tck=0.5
 frame_reset_width_tck=22
 

@@ -522,6 +522,19 @@ together made the skew worse (-24 ps at slow). Cause: it loads the later edge
 while fighting it. Fix: no pair; the one-stage clkb path is sized against the
 two-stage clk path.
 
+**Frame reset shorter than the gate's flush.** After power-up the placement register
+and its run counter hold whatever the supply ramp left. The logic's frame_rst (16 tCK)
+cleared the counter, so clk800 ran, but a pulse left in coarse stage 0 needs 16 edges
+to reach the end stage and then the fine line's delay. Its open_late came after
+frame_rst had fallen and set the latch with no read, so the first mission read raised
+missing. The lane did not show it, because it starts from the operating point and
+holds frame_rst for 22 tCK. The gate_flush bench (pulse in stage 0, placement clock
+stopped, gate code 511) gave open_late 5.0, 6.8 and 3.8 ns after frame_rst fell at
+tt, slow and fast, with the latch left open at all three. Fix: the logic holds
+frame_rst for 32 tCK, which covers the longest placement (21 edges) and the fine line
+at full code. The same bench then puts open_late 15.0, 13.2 and 16.2 ns before the end
+of frame_rst, and the latch stays closed.
+
 Receivers and DQ path
 ---------------------
 

@@ -46,7 +46,9 @@ module taprill_command
   localparam int unsigned CodeDepth = 8;
   localparam int unsigned ResultDepth = 16;
   localparam int unsigned QuietCycles = 16;
-  localparam int unsigned FrameCycles = 4;
+  // frame_rst lasts 32 tCK: the gate's placement register can take 21 clk800 edges to flush a
+  // power-up pulse, and its fine line up to 6.4 ns more at full code and slow
+  localparam int unsigned FrameCycles = 8;
 
   // time base in clk_i cycles and tCK
   logic [13:0] cycle_q, next_cycle;

@@ -6,7 +6,7 @@
 .include ../../analog/gate_delay.spice
 
 * frame_rst width in tCK: FrameCycles of taprill_command times four clk800 cycles
-.param frame_tck=16
+.param frame_tck=32
 .param tck=1.25n
 .param t_frame={2.05n}
 

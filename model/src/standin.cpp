@@ -13,6 +13,9 @@ namespace {
 
 constexpr int reads_per_code = 2;
 
+// frame_rst length in logic cycles, as taprill_command holds it
+constexpr long frame_reset_cycles = 8;
+
 int ranks_of(int mode)
 {
     static const int count[] = {1, 2, 2, 3, 3, 4};
@@ -204,7 +207,7 @@ void StandInLogic::clock(const RegisterAccess& access)
             if (access.data & reg::flags_clear)
                 flags_ = 0;
             if (access.data & reg::frame_reset)
-                frame_cycles_ = 4;
+                frame_cycles_ = frame_reset_cycles;
             if (access.data & reg::train)
                 start_training();
             if (access.data & reg::start_mission)
@@ -307,7 +310,7 @@ void StandInLogic::start_training()
         return fail(reg::window);
     }
     dqs_code_.assign(ranks_, 128);
-    frame_cycles_ = 4;
+    frame_cycles_ = frame_reset_cycles;
     step_ = 1;
     calibrate(0);
 }
@@ -349,7 +352,7 @@ void StandInLogic::calibrate_decide(const std::array<int, 2>& decisions)
     out_.trim_fall = cal_sign_[1] * 32 + cal_magnitude_[1];
     out_.cal_en = false;
     cal_step_ = 0;
-    frame_cycles_ = 4;
+    frame_cycles_ = frame_reset_cycles;
     if (cal_magnitude_[0] == 31)
         flags_ |= 1u << reg::trim_rise;
     if (cal_magnitude_[1] == 31)
@@ -390,7 +393,7 @@ void StandInLogic::sweep_dqs(int rank, bool again)
         if (best_start < 0)
             return fail(reg::dqs_eye);
         dqs_code_[rank] = best_start + (best_length - 4) / 2;
-        frame_cycles_ = 4;
+        frame_cycles_ = frame_reset_cycles;
         if (rank + 1 < ranks_)
             return sweep_dqs(rank + 1, again);
         if (!again)
@@ -426,7 +429,7 @@ void StandInLogic::sweep_vref()
                 }
                 walk->pass[rank][walk->code] = pass;
             }
-            frame_cycles_ = 4;
+            frame_cycles_ = frame_reset_cycles;
             if (++walk->code < 64)
                 return (*step)();
             int best = -1, best_margin = -1;
@@ -466,7 +469,7 @@ void StandInLogic::start_mission()
     mission_rank_ = 0;
     mission_ = true;
     step_ = reg::step_mission;
-    frame_cycles_ = 4;
+    frame_cycles_ = frame_reset_cycles;
     flags_ &= ~(1u << reg::missing);
 }
 
