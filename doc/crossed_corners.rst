@@ -285,6 +285,15 @@ vref_gen's runs print the kit's warning that an rppd terminal is above its vmax,
 fast_slow_passives. The same deck was not run at tt here to see whether it warns
 there too.
 
+The gate_flush bench (the gate and its fine line from a power-up pulse in the first
+coarse stage, gate code 511, the logic's frame reset of 32 tCK) was run at slow_cold
+and fast_hot (``signoff sim benches/crossed.toml gate_flush``, 2026-12-22, 363 and
+350 CPU-s). At both no open_late came after the reset and the latch stayed closed;
+the pulse's open_late came 13.1 and 15.4 ns before the end of frame_rst, against
+13.2 ns at the locked slow corner. It was not run at the two crossings of the
+passives. The fine line's only passive is its rppd bias resistor, whose wcs value
+(at slow_cold and slow) gives the least current and the longest delay.
+
 Run cost
 --------
 

@@ -167,12 +167,19 @@ proves no error rate.
      - 4.73, 14.6
      -
      - schematic, delay bench by hand at slow
+   * - open_late pulses after one frame reset (32 tCK), from a power-up pulse in
+       the first coarse stage at gate code 511
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, gate_flush bench (2026-12-22)
    * - training time, worst mode case (µs)
      - at most 400
      - no case trains
      - no case trains
-     - 174.7
-     - model (commit 65ac81c at fast)
+     - 177.3
+     - model (2026-12-22, at fast)
    * - trained gap over the baseline (tCK)
      - at most 2
      -

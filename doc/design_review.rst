@@ -95,11 +95,11 @@ names are given as printed.
      - serious
      - Training bursts are issued back to back and consumed by tag.
      - The logic issues training bursts back to back and consumes results by tag.
-       ``taprill_link`` gives 168, 176 and 168 us of training in the worst mode
-       (2D2R2R) on the synthetic characterisations of tt, slow and fast. The
+       The logic bench gives 169.9, 178.4 and 170.3 us of training in the worst
+       mode (2D2R2R) on the synthetic characterisations of tt, slow and fast. The
        ``model`` bench runs it on the characterisation measured at the corner:
-       174.7 us in 2D2R2R at fast (``signoff sim signoff/taprill.toml lane --corner
-       fast``, 2026-12-20). At tt no mode case trains (finding 20), so the
+       177.3 us in 2D2R2R at fast (``signoff sim signoff/taprill.toml model --corner
+       fast``, 2026-12-22). At tt no mode case trains (finding 20), so the
        ``training_time`` row stands in ``signoff/pending``.
    * - 8
      - Every-code delay sweeps in several benches put CI near its limit.
@@ -280,6 +280,12 @@ names are given as printed.
      - frame_rst must also flush the FIFO and its pairing state.
      - The logic's frame_rst flushes the read FIFO and its pairing state; logic bench
        case ``missing_strobe`` reads 100 bursts correctly after frame_rst.
+   * - F
+     - After power-up a pulse in coarse stage 0 leaves after the logic's 16 tCK
+       frame_rst, and its open_late opens the latch with no read.
+     - serious
+     - frame_rst held 32 tCK.
+     - Rows ``gate_flush_open_late`` and ``gate_flush_latch`` at every corner.
    * - 20
      - Lane at slow: the strobe latency at DQS code 0 is 3.01 UI, above the 2.5 UI of
        the bit+2 rule, so every bit is sampled 0.5 UI late.

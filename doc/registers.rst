@@ -161,8 +161,9 @@ errors and 16 bits in ``ERRORS`` and ``BITS``.
    * - ``CONTROL``
      - 3
      - 0
-     - ``frame_reset``: apply frame_rst once the strobe is idle; it releases
-       mission traffic stopped by a missing strobe or a bad word pair
+     - ``frame_reset``: apply frame_rst for 32 tCK once the strobe is idle; it
+       flushes the gate's placement register after power-up and releases mission
+       traffic stopped by a missing strobe or a bad word pair
    * - ``CONTROL``
      - 4
      - 0

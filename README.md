@@ -90,6 +90,14 @@ all on 2026-12-20:
   tail (ngspice, 1838 s, 11190 time points) and measured with run I's second run,
   gives 0 lost words, 0 flag errors and 61 errors (the slow corner's late sampling);
   the whole CI has not run since.
+- **gate flush (J, 2026-12-22):** `signoff sim signoff/taprill.toml gate_flush
+  --corner tt,slow,fast` on the circuits and logic of commit 8d41e0a, with the
+  logic's frame reset of 32 tCK, and the same deck at the crossed corners slow_cold
+  and fast_hot (`signoff sim benches/crossed.toml gate_flush`).
+- **model at fast (K, 2026-12-22):** `signoff sim signoff/taprill.toml model --corner
+  fast` at commit 8d41e0a, with the longer frame reset (1849 CPU-s, 1832 of them in
+  the block runs). Every case trains, 177.3 us at worst, tCCD + 2, 0 errors in 10^6
+  bits a case and a margin of 0.625 UI, as in run F but for the training time.
 
 The lane runs with the codes of the C++ reference routine
 (`model/src/reference.cpp`), computed from the blocks' own characterisation at
@@ -116,10 +124,13 @@ after idle.
 | DQS line's reach before the bit+2 eye at code 0, worst rank (UI) | dqs_code0_margin | at least 0.1 | -0.22 | -0.99 | 0.28 | schematic, lane |
 | DQS line's reach past the bit+2 eye at full code, worst rank (UI) | dqs_full_margin | at least 0.1 | 2.68 | 4.27 | 1.47 | schematic, lane |
 | bit 0 sampling phase from its eye centre, rank 0 / rank 1 / after idle (UI) | bit0_phase_* | within 0.1 | 0.117 / 0.074 / -0.058 | 0.60 / 0.43 / 0.45 | 0.101 / 0.075 / -0.040 | schematic, lane |
+| open_late pulses after the logic's frame reset, from a power-up pulse in coarse stage 0 at gate code 511 | gate_flush_open_late | 0 | 0 | 0 | 0 | schematic, gate_flush bench (J) |
+| gate latch left open after that frame reset | gate_flush_latch | 0 | 0 | 0 | 0 | schematic, gate_flush bench (J) |
+| that pulse's open_late before the end of frame_rst (ns) | | | 15.0 | 13.2 | 16.2 | schematic, gate_flush bench (J) |
 | missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 1, 0 | 0, 0, 0 | schematic, lane (I; at slow 0 lost words and 61 errors with the 3 ns tail, see run I) |
 | lane CPU time (CPU-s for 301 UI in two runs) | | | 4475 (14.9 a UI) | 4071 (13.5 a UI) | 4280 (14.2 a UI) | ngspice, one thread, loaded machine |
 | lane time points, iterations (both runs) | | | 10940 + 10895, 40862 + 40601 | 10885 + 10854, 38164 + 38037 | 10890 + 10868, 40033 + 39825 | ngspice `rusage all` |
-| training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 174.7 | model with the Verilated logic (A, B, F) |
+| training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 177.3 | model with the Verilated logic (A, B, K) |
 | trained gap over the baseline (tCK) | trained_gap | at most 2 | | | 2 | model |
 | errors, fewest bits a case, cases run | model_errors, model_bits, model_cases | 0, 10^6, 6 | 6 untrained | 6 untrained | 0, 10^6, 6 | model |
 | sampling margin at 1e-12, estimate (UI) | sampling_margin (stretch) | at least 0.3 | | | 0.625 | model (F), 3 ps rms jitter and 1.5 mV rms noise assumed |
@@ -165,7 +176,8 @@ model are estimates that assume 3 ps rms random jitter and 1.5 mV rms of noise.
 
 CPU time: the lane bench costs about 6300 to 6600 CPU-s a corner (about 2100 of them
 in its block runs and 4100 to 4500 in its two lane runs, runs G and I), and the model
-bench repeats the block runs. The whole clean-clone CI run I took 79 minutes. Each run's time points
+bench repeats the block runs. The gate_flush bench costs 350 to 420 CPU-s a corner (run J).
+The whole clean-clone CI run I took 79 minutes. Each run's time points
 and iterations are in the bench log (`points_*`, `iterations_*`). Rows
 not met yet, with the reason for each, are listed in `signoff/pending` and printed
 by CI; `doc/failure_notes.rst` keeps the design failures met so far, and
