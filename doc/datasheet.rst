@@ -89,10 +89,8 @@ Performance
 
 Every figure comes from the schematic of every block (estimated wire loads) or
 from the link model, as the source column says. Unless the column names another
-run, the figures come from ``.ci/run`` on a clean clone of commit 3385301
-(2026-12-21), in which the lane ran as two transistor runs of four reads. That run
-lost one word at slow because the lane run stopped before the last word's wclk fell;
-the lane runs now go on 3 ns longer. The lane
+run, the figures come from ``.ci/run`` on a clean clone of commit 9f57de2
+(2026-12-22), in which the lane ran as two transistor runs of four reads. The lane
 runs with the codes of the C++ reference routine, computed from the blocks' own
 characterisation at the corner. 128 bits are compared at each corner, which
 proves no error rate.
@@ -110,7 +108,7 @@ proves no error rate.
    * - PRBS7 errors in 128 bits, alternating ranks
      - 0
      - 0
-     - 63
+     - 61
      - 0
      - schematic, lane
    * - far-rank eye height (mV, differential)
@@ -215,7 +213,7 @@ Known limitations
 At tt and slow the strobe latency at DQS code 0 lies past the left edge of the
 bit+2 eye (by 0.22 UI at tt and 0.99 UI at slow), so DQS training finds no left
 edge there, no mode case trains on the model at those corners, and at slow every
-bit is sampled about 0.5 UI late (63 errors). At tt bit 0 of rank 0 after the other
+bit is sampled about 0.5 UI late (61 errors). At tt bit 0 of rank 0 after the other
 rank's burst is sampled 0.117 UI late (0.101 UI at fast), because one first-edge trim a rank is
 centred between that case and the read after an idle bus (-0.058 UI). The drawn slicer pair misses its
 resolution on the extracted netlist, so the lane still simulates the schematic

@@ -89,7 +89,7 @@ all on 2026-12-20:
   The first lane run at slow, run again by hand from run I's folder with the 3 ns
   tail (ngspice, 1838 s, 11190 time points) and measured with run I's second run,
   gives 0 lost words, 0 flag errors and 61 errors (the slow corner's late sampling);
-  the whole CI has not run since.
+  the whole CI did not run again until run L.
 - **gate flush (J, 2026-12-22):** `signoff sim signoff/taprill.toml gate_flush
   --corner tt,slow,fast` on the circuits and logic of commit 8d41e0a, with the
   logic's frame reset of 32 tCK, and the same deck at the crossed corners slow_cold
@@ -98,6 +98,11 @@ all on 2026-12-20:
   fast` at commit 8d41e0a, with the longer frame reset (1849 CPU-s, 1832 of them in
   the block runs). Every case trains, 177.3 us at worst, tCCD + 2, 0 errors in 10^6
   bits a case and a margin of 0.625 UI, as in run F but for the training time.
+- **clean-clone CI (L, 2026-12-22):** `.ci/run` on a clean clone of commit 9f57de2,
+  which took 66 minutes on 8 cores and passed (SIGNOFF OPEN, every failure on the
+  pending list). Its lane figures are those of runs G and I, except at slow, where
+  the 3 ns tail gives 0 lost words and 61 errors (63 in run I); its model bench gives
+  the training time of run K.
 
 The lane runs with the codes of the C++ reference routine
 (`model/src/reference.cpp`), computed from the blocks' own characterisation at
@@ -113,7 +118,7 @@ after idle.
 
 | figure | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors | prbs, prbs_typical | 0 | 0 | 63 | 0 | schematic, lane (G, I) |
+| PRBS7 errors | prbs, prbs_typical | 0 | 0 | 61 | 0 | schematic, lane (G, L) |
 | bits compared | prbs_bits, prbs_bits_typical | at least 127 | 128 | 128 | 128 | schematic, lane |
 | far-rank eye height at the slicer input (mV, differential) | far_eye_height | at least 70 at slow | 406 | 335 | 433 | schematic, lane |
 | far-rank eye width (UI) | far_eye_width | at least 0.45 at slow | 0.84 | 0.86 | 0.84 | schematic, lane |
@@ -127,7 +132,7 @@ after idle.
 | open_late pulses after the logic's frame reset, from a power-up pulse in coarse stage 0 at gate code 511 | gate_flush_open_late | 0 | 0 | 0 | 0 | schematic, gate_flush bench (J) |
 | gate latch left open after that frame reset | gate_flush_latch | 0 | 0 | 0 | 0 | schematic, gate_flush bench (J) |
 | that pulse's open_late before the end of frame_rst (ns) | | | 15.0 | 13.2 | 16.2 | schematic, gate_flush bench (J) |
-| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 1, 0 | 0, 0, 0 | schematic, lane (I; at slow 0 lost words and 61 errors with the 3 ns tail, see run I) |
+| missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, lane (G, L) |
 | lane CPU time (CPU-s for 301 UI in two runs) | | | 4475 (14.9 a UI) | 4071 (13.5 a UI) | 4280 (14.2 a UI) | ngspice, one thread, loaded machine |
 | lane time points, iterations (both runs) | | | 10940 + 10895, 40862 + 40601 | 10885 + 10854, 38164 + 38037 | 10890 + 10868, 40033 + 39825 | ngspice `rusage all` |
 | training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 177.3 | model with the Verilated logic (A, B, K) |
