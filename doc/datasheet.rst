@@ -171,13 +171,13 @@ proves no error rate.
      - 0
      - 0
      - 0
-     - schematic, gate_flush bench (2026-12-22)
+     - schematic, gate_flush bench in the clean-clone CI run of 9f57de2
    * - training time, worst mode case (µs)
      - at most 400
      - no case trains
      - no case trains
      - 177.3
-     - model (2026-12-22, at fast)
+     - model, clean-clone CI run of 9f57de2 (at fast)
    * - trained gap over the baseline (tCK)
      - at most 2
      -

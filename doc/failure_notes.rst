@@ -77,6 +77,15 @@ it out. Fix: frame_rst clears the run counter, so the clock runs for 25 edges an
 flushes the register, and the lane bench holds frame_rst from power-up for 22 tCK,
 before its first read.
 
+**Power-up state set on names that were no nodes.** The first gate_flush deck set the
+run counter's state with .ic on each flip-flop's inner slave node, but gate_dffr brings
+that node out as a port (rs0 to rs4 in the gate), so the names matched nothing. ngspice
+ignored them without a word, and the placement clock ran from the start. Fix: .ic on
+the port nets, and the deck quits unless the pulse, the stopped clock and the closed
+latch are all there at 0.2 ns. Its first version also measured the latch at the run's
+last time point with meas, which fails as out of interval and voided the runs; it now
+reads the last sample of the vector.
+
 **Delay bench far above its CPU plan (open).** Every code of both lines at a 20 ps
 maximum step cost 450 to 700 CPU-s for 43 to 64 codes, about 2.5 CPU-hours a corner
 against the 15 CPU-minutes of the plan. The line switches for most of each code's

@@ -6,7 +6,8 @@ clock. A write takes effect at the clock edge that samples ``reg_req_i`` with
 ``reg_we_i`` high, and read data appears on ``reg_rdata_o`` in the cycle after
 ``reg_req_i``. Every code that training finds is written back into these
 registers, so the host can read it, and the codes of each rank can also be
-written by the host to run mission traffic without training. Training writes
+written by the host to run mission traffic without training, after one
+``CONTROL.frame_reset`` that clears what power-up left in the gate. Training writes
 win over a host write to the same word in the same cycle. Bits not listed read
 as zero and ignore writes. Addresses 0x40 and above read as zero.
 

@@ -8,7 +8,7 @@
 * frame_rst width in tCK: FrameCycles of taprill_command times four clk800 cycles
 .param frame_tck=32
 .param tck=1.25n
-.param t_frame={2.05n}
+.param t_frame=2.05n
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -77,16 +77,16 @@ cw_open_early open_early 0 3f
 cw_open_late open_late 0 3f
 cw_dqs_gated dqs_gated 0 4f
 
-* loads: dqs_delay input and code inputs, logic inputs
+* loads: dqs_delay input and code inputs as in the lane's loads.inc, logic inputs
 cl_dqs_gated dqs_gated 0 10f
-cl_dcode7 dcode7 0 5f
-cl_dcode6 dcode6 0 5f
-cl_dcode5 dcode5 0 5f
-cl_dcode4 dcode4 0 5f
-cl_dcode3 dcode3 0 5f
-cl_dcode2 dcode2 0 5f
-cl_dcode1 dcode1 0 5f
-cl_dcode0 dcode0 0 5f
+cl_dcode7 dcode7 0 3f
+cl_dcode6 dcode6 0 3f
+cl_dcode5 dcode5 0 3f
+cl_dcode4 dcode4 0 3f
+cl_dcode3 dcode3 0 3f
+cl_dcode2 dcode2 0 3f
+cl_dcode1 dcode1 0 3f
+cl_dcode0 dcode0 0 3f
 cl_gate_sample gate_sample 0 3f
 cl_missing missing 0 3f
 
@@ -148,6 +148,10 @@ let after = rises and (t gt frame_fall)
 let late = mean(after)*length(after)
 let early = mean(rises)*length(rises) - late
 let last_rise = vecmax(t*rises)
+if last_rise <= 0
+  echo "error: the power-up pulse never reached open_late"
+  quit 1
+end
 
 * latch and missing at the end of the run
 let closed_end = v(xdut.closed)[n-1]
@@ -167,10 +171,8 @@ echo "open_late_in_reset = $&early"
 echo "open_late_after_reset = $&late"
 echo "latch_open_after_reset = $&latch_open"
 echo "missing_after_reset = $&missing_set"
-if last_rise > 0
-  let lead = (frame_fall - last_rise)*1e9
-  echo "flush_lead_ns = $&lead"
-end
+let lead = (frame_fall - last_rise)*1e9
+echo "flush_lead_ns = $&lead"
 rusage all
 .endc
 .end

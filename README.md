@@ -93,7 +93,9 @@ all on 2026-12-20:
 - **gate flush (J, 2026-12-22):** `signoff sim signoff/taprill.toml gate_flush
   --corner tt,slow,fast` on the circuits and logic of commit 8d41e0a, with the
   logic's frame reset of 32 tCK, and the same deck at the crossed corners slow_cold
-  and fast_hot (`signoff sim benches/crossed.toml gate_flush`).
+  and fast_hot (`signoff sim benches/crossed.toml gate_flush`). The deck's 20 ps
+  maximum step, run again at 10 ps at slow, moved the pulse's lead by 18 ps (13.21
+  against 13.23 ns) and left both flags as they were.
 - **model at fast (K, 2026-12-22):** `signoff sim signoff/taprill.toml model --corner
   fast` at commit 8d41e0a, with the longer frame reset (1849 CPU-s, 1832 of them in
   the block runs). Every case trains, 177.3 us at worst, tCCD + 2, 0 errors in 10^6
