@@ -2,7 +2,7 @@
 # First-edge trim at all sixteen codes, run by hand:
 #   benches/trim_table.sh [CORNERS] [CONFIG] [signoff sim options]
 #   e.g. benches/trim_table.sh slow_cold benches/crossed.toml --at vdd=1.14,1.26
-# (without options, at -40 and 125 C).
+# (without options, at the corners as they stand).
 # The gate_trim deck with its code list widened, in a configuration of its own under build/;
 # each run prints strobe_edges_code*, first_edge_ps_code*, trim_range_ps and the smallest and
 # largest step. It costs about 16 times a code of the gate_trim bench, so CI runs codes 0 and 15.
@@ -27,5 +27,4 @@ minutes = 90
 TOML
 rm -rf $dir/out
 options=("${@:3}")
-[ ${#options[@]} -gt 0 ] || options=(--at temp=-40,125)
-signoff sim $dir/trim_table.toml trim_table --corner "$corners" -j 8 --out $dir/out "${options[@]}"
+signoff sim $dir/trim_table.toml trim_table --corner "$corners" -j 8 --out $dir/out ${options[@]+"${options[@]}"}

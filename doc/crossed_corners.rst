@@ -294,6 +294,16 @@ the pulse's open_late came 13.1 and 15.4 ns before the end of frame_rst, against
 passives. The fine line's only passive is its rppd bias resistor, whose wcs value
 (at slow_cold and slow) gives the least current and the longest delay.
 
+The gate_trim bench (one read burst from dqs_rx to the slicer clock at first-edge
+codes 0 and 15) was run at fast_hot, slow_fast_passives and fast_slow_passives at
+-40 and 125 C, and at tt and slow at 1.14 and 1.26 V (``signoff sim
+benches/crossed.toml gate_trim`` and ``signoff sim signoff/taprill.toml gate_trim
+--at vdd=...``, 2026-12-22), only with the trim loads at 0.75 of their size, a
+change that was not kept (failure notes, first-edge trim at code 15); every one of
+those runs passed all 18 edges at both codes. The gate as it stands loses the
+preamble pulse at code 15 at the locked slow corner and was not run at the
+crossings.
+
 Run cost
 --------
 

@@ -172,6 +172,13 @@ proves no error rate.
      - 0
      - 0
      - schematic, gate_flush bench in the clean-clone CI run of 9f57de2
+   * - DQS edges of one read burst at the slicer clock, first-edge code 15, worst
+       of -40 and 125 C (code 0: 18 at every corner)
+     - 18
+     - 18
+     - 16
+     - 18
+     - schematic, gate_trim bench, 2026-12-22
    * - training time, worst mode case (µs)
      - at most 400
      - no case trains
@@ -215,7 +222,9 @@ bit+2 eye (by 0.22 UI at tt and 0.99 UI at slow), so DQS training finds no left
 edge there, no mode case trains on the model at those corners, and at slow every
 bit is sampled about 0.5 UI late (61 errors). At tt bit 0 of rank 0 after the other
 rank's burst is sampled 0.117 UI late (0.101 UI at fast), because one first-edge trim a rank is
-centred between that case and the read after an idle bus (-0.058 UI). The drawn slicer pair misses its
+centred between that case and the read after an idle bus (-0.058 UI). At slow the
+first-edge trim at code 15 loses the preamble pulse (codes 1 to 14 were not run
+there). The drawn slicer pair misses its
 resolution on the extracted netlist, so the lane still simulates the schematic
 slicers. The logic has not yet been routed through the OpenROAD flow within its
 time. Every row not met, with its reason, is listed in ``signoff/pending``, and

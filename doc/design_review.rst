@@ -6,7 +6,7 @@ requirements, the plan and the locked limits. They worked cases through it by
 reading and arithmetic, and one of them checked device questions with small
 stand-in circuits of its own in ngspice. Findings 1 to 19 came from those
 readings and were fixed in the plan before any block was designed. A second
-reading of the plan added cases A to E. Findings 20 to 28 came from a review of the
+reading of the plan added cases A to E, and the gate's benches cases F and G. Findings 20 to 28 came from a review of the
 first transistor lane and a reading of the revised plan. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it now. Where the covering
 test belongs to a part that is not built yet, the row says so and the part stands
@@ -286,6 +286,13 @@ names are given as printed.
      - serious
      - frame_rst held 32 tCK.
      - Rows ``gate_flush_open_late`` and ``gate_flush_latch`` at every corner.
+   * - G
+     - At first-edge code 15 and slow, the trimmed first pulse leaves the gate as a
+       runt.
+     - serious
+     - Open; smaller trim loads cut fast's range.
+     - Rows ``strobe_edges_code0`` and ``strobe_edges_code15`` (gate_trim bench) at
+       -40 and 125 C; pending at slow.
    * - 20
      - Lane at slow: the strobe latency at DQS code 0 is 3.01 UI, above the 2.5 UI of
        the bit+2 rule, so every bit is sampled 0.5 UI late.

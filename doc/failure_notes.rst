@@ -499,9 +499,48 @@ and gate_sample were moved to small loads. dqs_in presents about 30 fF. Open.
 came 50 ps after the clock phase, leaving master and slave open together on the
 rising edge. Nothing raced at tt. Fix: a local inverter makes the complement.
 
-**First-edge trim short at fast (open).** The trim covers 207 ps at fast against
-the plan's 240 ps (gate_trim design deck, schematic). It is monotonic at every
-corner, 262 ps at tt and 362 ps at slow.
+**First-edge trim at code 15 loses the preamble at slow (open).** Driven from
+dqs_rx as rx_top wires it, with dqs_delay at code 0, strobe_buf, the slicer pair
+and both demuxes as loads, code 15 passes 16 of 18 edges to the slicer clock at
+slow, at 125 and at -40 C, and its first clock edge comes 1.18 ns later than at
+code 0 (gate_trim bench, schematic, 2026-12-22). Cause: before the first edge n1a
+falls only through the 1u footer into the trim loads, and the output PMOS and nd
+turn on only once n1a is a PMOS threshold below vdd (about 0.5 V at slow and
+-40 C, where dqs_rx's own edge takes about 280 ps from 20 to 80%). At slow code 15
+holds the first edge about 450 ps behind a steady edge, so the first pulse on
+dqs_gated is a 130 to 170 ps runt that dqs_delay drops. The earlier design deck
+drove dqs_in from a bench inverter and read only dqs_gated, so it passed. Three
+attempts, none kept (runs of 2026-12-22, schematic):
+
+1. An NMOS from nd that pulls n1a down once nd trips (the gate alone from
+   dqs_rx): nothing moved at any corner, because the delay is spent before nd
+   trips.
+2. The trim loads at 0.75 of their size: code 15 passed all 18 edges at tt, slow
+   and fast at -40 and 125 C, at 1.14 and 1.26 V at tt and slow, and at fast_hot,
+   slow_fast_passives and fast_slow_passives (gate_trim bench), with a 264 ps first
+   pulse on dqs_gated at slow. It cut the trim at fast to 171 ps in the bench and
+   to 158 ps in the model's characterisation (216 ps before), and the logic bench's
+   listed miss ``measured_logic_codes_fast`` went from a rank-1 first-edge code of
+   8 against the reference routine's 11 to 8 against 15, so it was left out.
+3. The weak footer's gate held by an NMOS and a PMOS diode in series, so that its
+   drive falls at tt and fast and not at slow (the gate alone from dqs_rx): the
+   stack follows the thresholds, which by estimate are close at slow and 125 C and
+   at fast and -40 C, so the spread did not move (code 15's added delay at fast
+   and -40 C against tt's went from 0.79 to 0.78), and code 15 lost edges at slow
+   and at fast and 125 C.
+
+The range from code 0 to 15 is 1.8 times larger at slow and 125 C than at fast and
+-40 C (389 against 218 ps, the gate alone), by estimate mostly from the footer's
+current (mobility and supply). Keeping fast's range leaves 389 ps of trim at slow
+against a first pulse of 551 ps on dqs_gated at code 0, so the range at fast and
+the first pulse at slow trade against each other until the footer's current is
+held over temperature and supply. Open.
+
+**First-edge trim short at fast (open).** From dqs_rx, code 15 less code 0 is 230
+ps at fast and -40 C and 255 ps at 125 C against the plan's 240 ps, and 280 and
+313 ps at tt (gate_trim bench, schematic, 2026-12-22). The earlier design deck,
+driven from a bench inverter, gave 207, 262 and 362 ps at fast, tt and slow, with
+every step monotonic at every corner.
 
 **Gate clock power.** The gate code flip-flops drew 418 uA of clock current at
 tt. Fix: a latch-based clock gate, so they switch only on the load edge (319 uA

@@ -10,7 +10,7 @@
 .include ../../analog/demux4.spice
 
 * The strobe path as rx_top wires it, at DQS code 0: dqs_rx, the gate, dqs_delay, strobe_buf,
-* and as loads the slicer pair and both demuxes. For each first-edge code the gate opens
+* and as loads the slicer pair (its schematic, as in the lane) and both demuxes. For each first-edge code the gate opens
 * 0.45 tCK before edge -2 of one DRAM read burst, and the bench counts the edges that reach clk.
 
 * first-edge code of the run, set by alterparam in the loop below

@@ -105,6 +105,12 @@ all on 2026-12-20:
   pending list). Its lane figures are those of runs G and I, except at slow, where
   the 3 ns tail gives 0 lost words and 61 errors (63 in run I); its model bench gives
   the training time of run K.
+- **gate trim (M, 2026-12-22):** `signoff sim signoff/taprill.toml gate_trim --corner
+  tt,slow,fast` at commit 1f4a704: one read burst from dqs_rx through the gate,
+  dqs_delay at code 0 and strobe_buf into the slicer pair and both demuxes, at
+  first-edge codes 0 and 15, at -40 and 125 C (about 290 s of ngspice a run). At
+  slow code 15 loses the preamble pulse; the attempts to mend it, none kept, are in
+  `doc/failure_notes.rst`.
 
 The lane runs with the codes of the C++ reference routine
 (`model/src/reference.cpp`), computed from the blocks' own characterisation at
@@ -134,6 +140,8 @@ after idle.
 | open_late pulses after the logic's frame reset, from a power-up pulse in coarse stage 0 at gate code 511 | gate_flush_open_late | 0 | 0 | 0 | 0 | schematic, gate_flush bench (J) |
 | gate latch left open after that frame reset | gate_flush_latch | 0 | 0 | 0 | 0 | schematic, gate_flush bench (J) |
 | that pulse's open_late before the end of frame_rst (ns) | | | 15.0 | 13.2 | 16.2 | schematic, gate_flush bench (J) |
+| DQS edges of one read burst at the slicer clock, first-edge code 0 / 15, worst of -40 and 125 C | strobe_edges_code0, strobe_edges_code15 | 18 | 18 / 18 | 18 / 16 | 18 / 18 | schematic, gate_trim bench (M) |
+| first-edge trim, first clock edge at code 15 less code 0, at -40 / 125 C (ps) | | | 280 / 313 | preamble lost | 230 / 255 | schematic, gate_trim bench (M) |
 | missing-strobe events, lost words, flag errors | missing_strobe, lost_words, first_flag | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, lane (G, L) |
 | lane CPU time (CPU-s for 301 UI in two runs) | | | 4475 (14.9 a UI) | 4071 (13.5 a UI) | 4280 (14.2 a UI) | ngspice, one thread, loaded machine |
 | lane time points, iterations (both runs) | | | 10940 + 10895, 40862 + 40601 | 10885 + 10854, 38164 + 38037 | 10890 + 10868, 40033 + 39825 | ngspice `rusage all` |
@@ -225,6 +233,7 @@ lane (before the blocks were repaired, schematic); the loss plot is the ac run o
     make delay CORNER=slow # every code of both fine delay lines at one corner (5000 to 8000 CPU-s, not in CI)
     make crossed           # ctle, slicer and strobe_buf benches at the crossed corners (not in CI)
     benches/crossed_decks.sh DECK CORNER  # one design deck at one crossed corner, by hand
+    benches/trim_table.sh [CORNERS] [CONFIG]  # the gate_trim bench at all sixteen first-edge codes, by hand
     make rtl-lint          # Verilator lint and a Yosys synthesis of taprill_top that must map no latch
     make rtl-test          # the logic's Verilator unit benches
     make flow              # the logic through the stock OpenROAD flow, timed at slow and fast (over an hour, not in CI)
