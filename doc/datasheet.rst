@@ -178,7 +178,7 @@ proves no error rate.
      - 18
      - 16
      - 18
-     - schematic, gate_trim bench, 2026-12-22
+     - schematic, gate_trim bench in the clean-clone CI run of 7bd05f2
    * - training time, worst mode case (µs)
      - at most 400
      - no case trains

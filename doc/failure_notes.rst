@@ -508,7 +508,7 @@ falls only through the 1u footer into the trim loads, and the output PMOS and nd
 turn on only once n1a is a PMOS threshold below vdd (about 0.5 V at slow and
 -40 C, where dqs_rx's own edge takes about 280 ps from 20 to 80%). At slow code 15
 holds the first edge about 450 ps behind a steady edge, so the first pulse on
-dqs_gated is a 130 to 170 ps runt that dqs_delay drops. The earlier design deck
+dqs_gated is a 130 to 170 ps runt that never reaches clk. The earlier design deck
 drove dqs_in from a bench inverter and read only dqs_gated, so it passed. Three
 attempts, none kept (runs of 2026-12-22, schematic):
 
@@ -541,6 +541,13 @@ ps at fast and -40 C and 255 ps at 125 C against the plan's 240 ps, and 280 and
 313 ps at tt (gate_trim bench, schematic, 2026-12-22). The earlier design deck,
 driven from a bench inverter, gave 207, 262 and 362 ps at fast, tt and slow, with
 every step monotonic at every corner.
+
+**Trim bench at every code over its time.** The gate_trim bench with all sixteen
+codes did not finish within its 30 minutes at tt (12 and 14 codes done at -40 and 125
+C, 2026-12-22). Cause: a burst through the gate, dqs_delay, strobe_buf, the slicer
+pair and both demuxes costs about 130 s of ngspice a code, against the gate alone in
+the earlier deck. Fix: the bench in CI runs codes 0 and 15, the ends of the trim,
+and ``benches/trim_table.sh`` runs all sixteen by hand.
 
 **Gate clock power.** The gate code flip-flops drew 418 uA of clock current at
 tt. Fix: a latch-based clock gate, so they switch only on the load edge (319 uA

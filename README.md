@@ -110,7 +110,9 @@ all on 2026-12-20:
   dqs_delay at code 0 and strobe_buf into the slicer pair and both demuxes, at
   first-edge codes 0 and 15, at -40 and 125 C (about 290 s of ngspice a run). At
   slow code 15 loses the preamble pulse; the attempts to mend it, none kept, are in
-  `doc/failure_notes.rst`.
+  `doc/failure_notes.rst`. The clean-clone CI run of 7bd05f2 (`.ci/run`, about 46
+  minutes on 8 cores, SIGNOFF OPEN with every failure pending) gave the same edge
+  counts, and its lane and model figures are those of the runs above.
 
 The lane runs with the codes of the C++ reference routine
 (`model/src/reference.cpp`), computed from the blocks' own characterisation at
