@@ -179,7 +179,7 @@ at typical, the row says so and the figure is not judged.
      - 102
      - 95
    * - dqs_rx, rising trip point at input common mode 0.75, 0.8, 0.9 and 1.0 VDDQ, mV (trip_rise_mv_*)
-     - above 0, so that zero differential reads low
+     - above 0, so that zero differential never turns it high
      - 9.5, 9.5, 9.5, 9.5
      - 25.2, 25.4, 28.0, 46.2
      - 14.9, 14.9, 15.2, 15.6
@@ -273,13 +273,13 @@ dq_term, vref_gen and dqs_rx met their limits at every crossing, and demux4 capt
 every word at every crossing. Its capture margin is smallest at fast_slow_passives
 (114 ps against 206 ps at slow_cold), because it is the difference of two delays
 that both shrink there (strobe edge to word clock 293 ps, to the settled register
-179 ps). dqs_rx keeps zero differential low over the whole input common-mode range,
-but at slow_cold its hysteresis all but disappears: the rising trip point is 9.5 mV
-and the falling one falls from 2.2 mV at 0.75 VDDQ to 0.4 mV at VDDQ, so the
-receiver relies on its offset there rather than on hysteresis. Its supply current at
-fast_hot (1.34 mA) is above the 1.2 mA that the plan budgets at typical. The
-termination legs stay inside the spread of the locked corners, and the one-rank low
-level at slow_cold (0.556 x VDDQ) is close to the 0.559 of the locked slow corner.
+179 ps). dqs_rx's rising trip point stays above zero over the whole input common-mode
+range, so an idle bus never turns it high, but at slow_cold its hysteresis all but
+disappears: the rising trip point is 9.5 mV and the falling one falls from 2.2 mV
+at 0.75 VDDQ to 0.4 mV at VDDQ, so the receiver relies on its offset there rather
+than on hysteresis. Its supply current at fast_hot (1.34 mA) is above the 1.2 mA
+that the plan budgets at typical. The termination legs stay inside the spread of
+the locked corners, and the one-rank low level at slow_cold (0.556 x VDDQ) is close to the 0.559 of the locked slow corner.
 vref_gen's runs print the kit's warning that an rppd terminal is above its vmax,
 3722, 756 and 240 times at slow_cold, fast_hot and slow_fast_passives and never at
 fast_slow_passives. The same deck was not run at tt here to see whether it warns

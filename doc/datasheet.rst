@@ -38,6 +38,13 @@ Operating conditions
      - one or two DIMMs of one or two ranks (six mode cases)
    * - Controller clock
      - 200 MHz ``clk_i``, derived from the 800 MHz ``clk800``
+   * - DQS read burst
+     - a 1 tCK toggle preamble (DQS_t high, then low, 0.5 tCK each: edges -2 and
+       -1), 16 edges edge-aligned with DQ, DQS_t driven low for 0.5 tCK after
+       edge 15, then Hi-Z. Before edge -2 DQS is driven low or Hi-Z on the
+       terminated bus, where dqs_rx holds the low left by an earlier burst's
+       postamble. The gate passes exactly 18 edges, so a preamble of two or more
+       pulses is not supported
 
 Analog ports
 ------------
@@ -135,7 +142,9 @@ proves no error rate.
      - 7.18
      - 9.30
      - schematic, ctle bench
-   * - slicer offset after trim, 20 mismatch samples (mV)
+   * - slicer offset after trim, 20 mismatch samples (mV), estimated by the trim
+       rule from trip points at trim codes 0, 16, 31, 48 and 63, interpolated
+       between them
      - at most 12
      - 1.95
      -

@@ -192,13 +192,14 @@ names are given as printed.
    * - 16
      - At idle the DQS common mode is VDDQ, where a mirror-loaded pair reads high.
      - serious
-     - dqs_rx reads low at zero differential from 0.75 x VDDQ to VDDQ.
-     - dqs_rx design deck, run at tt, slow and fast on 2026-12-20: it powers up
-       low (peak 0.45, 0.43 and 0.49 V against a 0.6 V threshold) and stays low
-       after the postamble. Lane: every burst must show exactly 18 strobe edges
-       at the gate input after the idle bus, or the run fails. The lane starts
-       the receiver low by ``.ic``, so its power-up state is shown by the design
-       deck alone.
+     - dqs_rx's rising trip point lies above zero differential from 0.75 x VDDQ
+       to VDDQ, so the idle bus holds it low after a driven-low postamble.
+     - dqs_rx design deck, run at tt, slow and fast on 2026-12-20: with its 1 ns
+       supply ramp and no mismatch it powers up low (peak 0.45, 0.43 and 0.49 V
+       against a 0.6 V threshold), and it stays low after the postamble. Lane:
+       every burst must show exactly 18 strobe edges at the gate input after the
+       idle bus, or the run fails. The lane starts the receiver low by ``.ic``,
+       so its power-up state is shown by the design deck alone.
    * - 17
      - A 200 MHz logic clock cannot issue a gap of 10 tCK.
      - serious

@@ -20,6 +20,15 @@ raised in mission traffic (a missing strobe or a bad word pair) shows in
 ``FLAGS`` and in ``STATUS`` bit 8, and leaves ``train_fail_o`` as training set
 it. Traffic then waits for ``CONTROL.frame_reset``.
 
+The training sequence starts with offset calibration, whose reads of rank 0
+must be DRAM reads like the others: the read commands go to the DRAM, so that
+bursts with their driven-low postamble reach the strobe bus before gate
+training. dqs_rx holds its state at zero differential, so until a burst has
+come the idle strobe reads as power-up left it (low in the dqs_rx design deck,
+for its one 1 ns supply ramp and without mismatch). Gate training's coarse sweep
+samples the idle strobe and raises ``FLAGS`` bit 2 on a high sample at coarse
+slot 0 and fine code 0.
+
 Register map
 ------------
 

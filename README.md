@@ -34,7 +34,7 @@ The board and the DRAM drivers are the project's own bench models (`channel/`).
 | vref_gen | `analog/vref_gen.spice` | 64-step rppd-string DAC, 0.64 to 0.88 x VDDQ |
 | ctle | `analog/ctle.spice` | source-degenerated CTLE with a PMOS current bleed and a calibration input switch |
 | slicer_pair | `analog/slicer_pair.spice` | two StrongARM slicers (rise and fall) with SR latches and 6-bit sign-magnitude trim DACs |
-| dqs_rx | `analog/dqs_rx.spice` | differential strobe receiver that reads low on the idle bus |
+| dqs_rx | `analog/dqs_rx.spice` | differential strobe receiver with hysteresis, which holds low on the idle bus after a driven-low postamble |
 | gate | `analog/gate.spice` | read placement in whole tCK on a clock that rests between reads, gate latch over 18 edges, first-edge trim, code registers |
 | gate_delay, dqs_delay | `analog/gate_delay.spice`, `analog/dqs_delay.spice` | 9-bit and 8-bit delay lines of switched loads |
 | strobe_buf | `analog/strobe_buf.spice` | clock and inverted clock to the slicers and demuxes, two stages each |
@@ -154,7 +154,7 @@ after idle.
 | CTLE boost at 0.8 GHz, worst of the pad's three levels (dB) | ctle_boost | at least 6 | 8.54 | 7.18 | 9.30 | schematic, ctle bench |
 | CTLE DC gain spread over the pad's levels | ctle_gain_spread | at most 0.2 | 0.128 | 0.066 | 0.181 | schematic, ctle bench |
 | CTLE headroom above Vdsat (mV) | ctle_headroom | at least 50 | 79.9 | 60.5 | 75.6 | schematic, ctle bench |
-| slicer offset after the trim rule, worst of 20 mismatch samples (mV) | slicer_offset | at most 12 | 1.95 | | | schematic, slicer bench (H) |
+| slicer offset after the trim rule, worst of 20 mismatch samples, estimated from trip points at trim codes 0, 16, 31, 48 and 63, interpolated (mV) | slicer_offset | at most 12 | 1.95 | | | schematic, slicer bench (H) |
 | slicer trim reach before trim (mV) | trim_range | at least 40 | 63.6 | 57.8 | 68.9 | schematic, slicer bench (H) |
 | slicer resolution of 20 mV (ps) | slicer_resolution | at most 300 | 183 | 246 | 159 | schematic, slicer bench (H) |
 | clk and clkb edge spread, skew (ps) | clock_edge_mismatch, clock_skew | at most 15, 10 | 9.7, 1.9 | 11.8, 4.1 | 7.5, 1.4 | schematic, strobe_buf bench |
