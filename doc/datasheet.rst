@@ -196,8 +196,8 @@ proves no error rate.
      - model, clean-clone CI run of 9f57de2 (at fast)
    * - trained gap over the baseline (tCK)
      - at most 2
-     -
-     -
+     - no case trains
+     - no case trains
      - 2
      - model
    * - errors in 10^6 bits a mode case, six cases
@@ -214,8 +214,8 @@ proves no error rate.
      - model and schematic
    * - sampling margin at 1e-12, estimate (UI)
      - stretch, at least 0.3
-     -
-     -
+     - 0, no case trains
+     - 0, no case trains
      - 0.625
      - model, 3 ps rms jitter and 1.5 mV rms noise assumed
 

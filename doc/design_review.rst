@@ -6,9 +6,10 @@ requirements, the plan and the locked limits. They worked cases through it by
 reading and arithmetic, and one of them checked device questions with small
 stand-in circuits of its own in ngspice. Findings 1 to 19 came from those
 readings and were fixed in the plan before any block was designed. A second
-reading of the plan added cases A to E, and the gate's benches cases F and G. Findings 20 to 28 came from a review of the
-first transistor lane and a reading of the revised plan. The table keeps each failing case, its
-severity, the fix, and the test or run that covers it now. Where the covering
+reading of the plan added cases A to E, and the gate's benches added cases F and
+G. Findings 20 to 28 came from a review of the first transistor lane and a
+reading of the revised plan. The table keeps each failing case, its severity, the
+fix, and the test or run that covers it now. Where the covering
 test belongs to a part that is not built yet, the row says so and the part stands
 in ``signoff/pending``.
 

@@ -163,7 +163,12 @@ cl_fwclk fwclk 0 20f
 * The receiver holds its state at zero differential; every postamble leaves it low, so each
 * run starts it low.
 .ic v(dqs_rx)=0.2
+* 1 Gohm from every node, as in the lane: without it, at slow (-40 and 125 C), the edge counts
+* were the same and the first clock edges moved by at most 0.4 ps
 .option rshunt=1e9
+* KLU: with the default sparse solver, at slow (-40 and 125 C), the edge counts and first clock
+* edges were the same to 0.01 ps, and a code took 141 to 191 s of analysis against 112 to 132 s
+* with KLU (the two run side by side, the KLU run without rshunt)
 .options klu trtol=1
 
 .control

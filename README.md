@@ -148,9 +148,9 @@ after idle.
 | lane CPU time (CPU-s for 301 UI in two runs) | | | 4475 (14.9 a UI) | 4071 (13.5 a UI) | 4280 (14.2 a UI) | ngspice, one thread, loaded machine |
 | lane time points, iterations (both runs) | | | 10940 + 10895, 40862 + 40601 | 10885 + 10854, 38164 + 38037 | 10890 + 10868, 40033 + 39825 | ngspice `rusage all` |
 | training time, worst mode case (us) | training_time | at most 400 | no case trains | no case trains | 177.3 | model with the Verilated logic (A, B, K) |
-| trained gap over the baseline (tCK) | trained_gap | at most 2 | | | 2 | model |
+| trained gap over the baseline (tCK) | trained_gap | at most 2 | no case trains | no case trains | 2 | model |
 | errors, fewest bits a case, cases run | model_errors, model_bits, model_cases | 0, 10^6, 6 | 6 untrained | 6 untrained | 0, 10^6, 6 | model |
-| sampling margin at 1e-12, estimate (UI) | sampling_margin (stretch) | at least 0.3 | | | 0.625 | model (F), 3 ps rms jitter and 1.5 mV rms noise assumed |
+| sampling margin at 1e-12, estimate (UI) | sampling_margin (stretch) | at least 0.3 | 0, no case trains | 0, no case trains | 0.625 | model (F, L), 3 ps rms jitter and 1.5 mV rms noise assumed |
 | CTLE boost at 0.8 GHz, worst of the pad's three levels (dB) | ctle_boost | at least 6 | 8.54 | 7.18 | 9.30 | schematic, ctle bench |
 | CTLE DC gain spread over the pad's levels | ctle_gain_spread | at most 0.2 | 0.128 | 0.066 | 0.181 | schematic, ctle bench |
 | CTLE headroom above Vdsat (mV) | ctle_headroom | at least 50 | 79.9 | 60.5 | 75.6 | schematic, ctle bench |
