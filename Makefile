@@ -25,9 +25,15 @@ delay: build
 	signoff sim benches/delay.toml delay --corner $(CORNER)
 
 # the blocks' shortest benches at the crossed corners, outside CI; table in doc/crossed_corners.rst
-CROSSED := slow_cold,fast_hot,slow_fast_passives,fast_slow_passives
+CROSSED := slow_cold fast_hot slow_fast_passives fast_slow_passives
+CROSSED_DECKS := dq_term vref_gen dqs_rx gate_switch gate gate_missing dqs_delay demux4
+comma := ,
+empty :=
+space := $(empty) $(empty)
 crossed: build
-	signoff sim benches/crossed.toml ctle slicer strobe_buf --corner $(CROSSED) --samples 0 -j 4 --out build/signoff/crossed
+	signoff sim benches/crossed.toml ctle slicer strobe_buf gate_trim gate_flush --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j $(JOBS) --out build/signoff/crossed
+	(for deck in $(CROSSED_DECKS); do for corner in $(CROSSED); do echo $$deck $$corner; done; done; \
+	 echo dqs_delay fast_hot_high) | xargs -P $(JOBS) -L 1 benches/crossed_decks.sh
 
 # the slicer pair's GDS, and the schematic that LVS reads (analog/slicer_pair.spice less its cw_ wire estimates)
 PYTHON_EXE ?= python3

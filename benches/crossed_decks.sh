@@ -15,9 +15,13 @@ print(c["process"], c["res"], c["cap"], c["temp"], c["vdd"])' $corner) || { echo
 case $corner in
   slow_cold) legs=8 ;;
   fast_hot|slow_fast_passives|fast_slow_passives) legs=7 ;;
-  *) echo "no DRAM leg count for $corner" >&2; exit 2 ;;
+  *) legs=none ;;
 esac
 [ -f benches/design/$deck.sp ] || { echo "no deck benches/design/$deck.sp" >&2; exit 2; }
+if [ $legs = none ] && grep -q '^\.param dram_legs=' benches/design/$deck.sp; then
+  echo "no DRAM leg count for $corner" >&2
+  exit 2
+fi
 
 # the deck's own corner lines replaced
 folder=build/crossed_${deck}_${corner}
@@ -29,6 +33,7 @@ sed -e "s/^\.lib cornerMOSlv.lib mos_tt$/.lib cornerMOSlv.lib mos_$mos/" \
     -e "s/^\.temp 25$/.temp $temp/" \
     -e "s/^\.param \(vsup\|vs\|vq\)=1\.2$/.param \1=$supply/" \
     -e "s/^\.param dram_legs=7$/.param dram_legs=$legs/" \
+    -e "s#^\.include \.\./\([a-z]*\)/#.include ../../benches/\1/#" \
     benches/design/$deck.sp > $folder/$deck.sp
 
 # A deck whose corner lines did not all change must not run at a mixed corner.
