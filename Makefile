@@ -26,7 +26,7 @@ delay: build
 
 # the blocks' shortest benches at the crossed corners, outside CI; table in doc/crossed_corners.rst
 CROSSED := slow_cold fast_hot slow_fast_passives fast_slow_passives
-CROSSED_DECKS := dq_term vref_gen dqs_rx gate_switch gate gate_missing dqs_delay demux4
+CROSSED_DECKS := dq_term vref_gen dqs_rx ctle_step gate_switch gate gate_missing dqs_delay demux4
 comma := ,
 empty :=
 space := $(empty) $(empty)

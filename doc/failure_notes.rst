@@ -719,6 +719,46 @@ VREF training takes up.
 at fast, more than the rppd alone, because of the PMOS switch. A wider switch
 costs pad capacitance, so it was left.
 
+**CTLE at the crossed corners, level shift not taken.** At slow_cold the input
+switch costs the boost (5.80 dB), and at fast_hot the DQ-side pair leaves
+saturation with the pad at VDDQ (-22.3 mV of headroom). A first mend put an rppd
+divider in front of each gate, so that both gates see 0.7 of their input's
+distance from 0.8 x VDD, with a 1.2 pF MIM across the DQ-side resistor, a bleed
+held by a replica loop and longer tails. It met every row of the ctle bench at tt,
+slow, fast and the four crossings (``signoff sim benches/crossed.toml ctle``,
+2026-12-23, schematic: boost 8.07 dB at slow_cold, headroom 54.2 mV at fast_hot).
+It was not taken. Cause: the MIM makes a shelf near 8 MHz, so about 2 dB of the
+boost is gain that the data's low-frequency content sees as well. A 100 mV pad
+step was still settling 30 ns later (0.123 V at 6 ns, 0.107 V at 30 ns), which after
+an idle bus moves the first bits of a burst, and with a flat divider the boost at tt
+fell to 5.8 dB. The replica loop's amplifier also sat at the edge of triode, and the
+bleed stayed out of saturation at every corner. Fix: boost from the degeneration
+zero alone and the input switch mended on its own (next note). The pair's headroom
+at fast_hot (-22.3 mV) is still open and needs another means.
+
+**CTLE input switch cold and slow.** The pass pmos sat in a well at vdd, so at the
+pad's low level (slow, -40 C) it carried about 0.5 V of back bias and lost 2.38 dB at
+0.8 GHz. Fix: the pmos has its own well, tied to the pad through a small pmos in
+mission mode and pulled to vdd in calibration, and the switch shrank to 24 um and
+4 um. The ctle bench gives 7.44 dB at slow_cold (7.32 dB one-rank) and a switch loss
+of 0.74 dB there, with the operating point unchanged at every corner and 15 to 19 fF
+less at the pad (``signoff sim benches/crossed.toml ctle`` and ``signoff sim
+signoff/taprill.toml ctle``, 2026-12-23, schematic). A first edit dropped the two
+calibration shorts with the old switch, so in calibration gate_dq floated 0.27 V off
+VREF and the calibration offset read -297 to +131 mV; the shorts were put back.
+With the well tied straight to the pad, the pad reached gate_dq through the drain
+junction in calibration and the isolation fell to -22.5 dB, which is why the well is
+switched to vdd there.
+
+**CTLE gain spread at fast transistors and slow passives (open).** At
+fast_slow_passives the gain spread is 0.211 against 0.2, because the pad-side bleed
+drops into triode at the top of the output swing at the low level (59 mV across
+it). A narrower bleed (0.8 of its W/L) gave 0.186 but cut the headroom there to 50.3
+mV, 0.85 of it gave 0.193 and took fast_hot to -25.8 mV, and a 2.6% higher mirror
+ratio gave 0.159 but a DC gain of 0.779 at slow (scratch runs of the ctle bench,
+2026-12-23). Lowering the output common mode would mend it, but the high level's
+headroom forbids it, so it waits for the headroom fix above.
+
 Deserialiser
 ------------
 
