@@ -319,7 +319,7 @@ xrunc st1 st2b frame_rst runclrb vdd vss gate_aoi21
 xrunci runclrb runclr vdd vss gate_inv wn=1u wp=1.5u ; five flip-flop clears, about 15 fF
 
 * open_late buffers
-xolf1 open_late olfb vdd vss gate_inv wn=2u wp=3u ; enable pull-up and the second stage, opening path
+xolf1 open_late olfb vdd vss gate_inv wn=3u wp=4.5u ; opening path, 9u enable pull-up and the second stage, about 40 fF
 xolf2 olfb olf vdd vss gate_inv wn=3u wp=4.5u ; latch, sample and first-edge code flip-flops
 cw_olf olf vss 3f ; short net, six flip-flops and the latch
 xolfc olf olfc vdd vss gate_inv wn=1u wp=1.5u ; second phase of the four first-edge code flip-flops, about 10 fF
@@ -472,13 +472,13 @@ xdr s8 sqb s8b rsn dr vdd vss gate_aoi22 wn=0.5u wp=0.75u ; light on r's slave n
 * r clock inverter, while r's slave follows. Before that the master holds r and the second term adds nothing.
 xgsts sq rsp sqb rsn gsts vdd vss gate_aoi22 wn=0.8u wp=1u ; s xor r from the slave nodes
 xnext rck rm sq rmb sqb nextb vdd vss gate_aoai wn=2u wp=1u ; stack of three at 4x unit, the edge next to the output
-xclosed gsts nextb closed vdd vss gate_nand2 wn=1u wp=3u ; pull-up at 3x unit, about 15 fF
+xclosed gsts nextb closed vdd vss gate_nand2 wn=1u wp=3u ; pull-up at 3x unit, about 18 fF
 cw_closed closed vss 2f ; short net
-xgst closed gst vdd vss gate_inv wn=1u wp=1.5u ; strobe flag and the clear driver
+xgst closed gst vdd vss gate_inv wn=2u wp=1.5u ; closing fall at 4x unit into the strobe flag and the clear driver, about 15 fF
 xcr gst crst vdd vss gate_inv wn=1.5u wp=2.25u ; five counter clears, about 20 fF
 cw_crst crst vss 3f ; runs to five flip-flops
 * missing check: dm = m + (s xor r)
-xdm closed mqb dm vdd vss gate_nand2 wn=1u wp=0.75u ; one flip-flop input
+xdm closed mqb dm vdd vss gate_nand2 wn=1.5u wp=0.75u ; one flip-flop input, series pair at 3x unit so dm falls with gst
 
 * While open_late is high the enable shows the state the latch is about to take: opened if it was closed at the edge
 * (held by the latch below) and neither missing, frame_rst nor gate_train is set; otherwise it shows the latch state.
@@ -486,7 +486,7 @@ xdm closed mqb dm vdd vss gate_nand2 wn=1u wp=0.75u ; one flip-flop input
 xgold closed olf olfb closedb vdd vss gate_latch_inv
 xgok missing rsr gok vdd vss gate_nor2
 xnextg gok gnextb vdd vss gate_inv wn=1u wp=1.5u ; fan-out 3 into the enable gate, static during open_late
-xgc olfb gnextb closedb open_late closed gc vdd vss gate_oai32 wn=2u wpa=7u wpc=0.5u ; about 25 fF of enables
+xgc olfb gnextb closedb open_late closed gc vdd vss gate_oai32 wn=2u wpa=9u wpc=0.5u ; about 25 fF of enables behind a stack of three
 cw_gc gc vss 3f ; runs to the strobe path and counter clocks
 
 * falling-edge counter on the gated, undelayed strobe (Johnson, five stages, cleared while the latch is closed)
