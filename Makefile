@@ -26,14 +26,18 @@ delay: build
 
 # the blocks' shortest benches at the crossed corners, outside CI; table in doc/crossed_corners.rst
 CROSSED := slow_cold fast_hot slow_fast_passives fast_slow_passives
-CROSSED_DECKS := dq_term vref_gen dqs_rx ctle_step gate_switch gate gate_missing dqs_delay demux4
+CROSSED_DECKS := dq_term vref_gen dqs_rx ctle_step gate gate_missing dqs_delay demux4
 comma := ,
 empty :=
 space := $(empty) $(empty)
+# A row missed at a crossing is a result to record, so the decks still run after it; the target
+# then fails.
 crossed: build
-	signoff sim benches/crossed.toml ctle slicer strobe_buf gate_trim gate_flush --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j $(JOBS) --out build/signoff/crossed
+	status=0; \
+	signoff sim benches/crossed.toml ctle slicer strobe_buf gate_switch gate_trim gate_flush --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j $(JOBS) --out build/signoff/crossed || status=1; \
 	(for deck in $(CROSSED_DECKS); do for corner in $(CROSSED); do echo $$deck $$corner; done; done; \
-	 echo dqs_delay fast_hot_high) | xargs -P $(JOBS) -L 1 benches/crossed_decks.sh
+	 echo dqs_delay fast_hot_high) | xargs -P $(JOBS) -L 1 benches/crossed_decks.sh || status=1; \
+	exit $$status
 
 # the slicer pair's GDS, and the schematic that LVS reads (analog/slicer_pair.spice less its cw_ wire estimates)
 PYTHON_EXE ?= python3

@@ -2,8 +2,8 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 25
-.param vsup=1.2
+* The corner sets vdd and the temperature.
+.param vsup={vdd}
 .include ../../analog/dqs_rx.spice
 .include ../../analog/gate.spice
 
