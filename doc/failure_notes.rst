@@ -395,16 +395,24 @@ scaled by their width, as the half-rate line's were.
 2.5 ps against 5 ps at tt. Fix: the deck runs at 5 ps, and its half-step check moves
 them by 0.67, 0.46 and 0.90 ps at tt, slow and fast.
 
-**Gate window under 0.15 tCK at slow transistors and -40 C (open).** The gate_switch
+**Gate window under 0.15 tCK at slow transistors and -40 C.** The gate_switch
 design deck at the crossed corner slow_cold (``benches/crossed_decks.sh gate_switch
 slow_cold``, 2026-12-20, schematic) gives a window of 0.137 tCK at the far-to-near
 switch. The gate closes 381 ps after the 9th falling edge and opens 168 ps after
 open_late, against 333 and 177 ps with the same transistors at 125 C. Cause: the
 close path is slower cold than hot at the low supply, and the receiver's falling
 edge (271 ps against 247 ps rising) brings A's last edge late to the gate. The
-locked slow corner (0.19 tCK) therefore does not bound the gate. Not mended; the
-fix to try is two gate latches used in turn, so that B's opening does not wait for
-A's close.
+locked slow corner (0.19 tCK) therefore does not bound the gate. Fix: the latch
+state inverter (xgst) and the missing-check nand (xdm) pull down harder, and the
+enable's opening pull-up (xgc) is wider behind a stronger open_late inverter, so the
+close takes 366 ps and the open 148 ps there. The gate_switch bench, which now takes
+its corner from signoff and holds the window in the row gate_window at -40 and 125
+C, gives 0.165 tCK at slow and -40 C and at least 0.234 tCK at the other locked
+corners and temperatures (``signoff sim signoff/taprill.toml gate_switch``,
+2026-12-23, schematic), and the design deck at least 0.251 tCK at the other three
+crossings. Doubling
+the r clock inverter (xrck) as well gave 0.209 tCK but slowed dqs_in's falling edge
+from 247 to 262 ps, so it was left; xrck is still the largest term of the close.
 
 **DQS line not monotonic with scaled LSB capacitors.** A line with smaller
 capacitors for bits 2 to 0 reversed at every carry into bit 3 (127 to 128 moved
