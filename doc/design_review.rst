@@ -8,10 +8,12 @@ stand-in circuits of its own in ngspice. Findings 1 to 19 came from those
 readings and were fixed in the plan before any block was designed. A second
 reading of the plan added cases A to E, and the gate's benches added cases F and
 G. Findings 20 to 28 came from a review of the first transistor lane and a
-reading of the revised plan. The table keeps each failing case, its severity, the
-fix, and the test or run that covers it now. Where the covering
-test belongs to a part that is not built yet, the row says so and the part stands
-in ``signoff/pending``.
+reading of the revised plan, and findings 29 to 42 from a review of the trained
+lane's first round (netlists, a clean-clone CI run, single-block decks at the
+locked and crossed corners) and a reading of the plan revised after it. The
+table keeps each failing case, its severity, the fix, and the test or run that
+covers it now. Where the covering test belongs to a part that is not built yet,
+the row says so and the part stands in ``signoff/pending``.
 
 "Lane" below is the ``lane`` bench of ``signoff/taprill.toml``: block
 characterisation at the corner, the reference codes, then the transistor lane
@@ -364,13 +366,13 @@ names are given as printed.
      - Shorter close and open latencies in the gate; the logic places each rank's
        gate in its window found with alternating reads at the trained gap, the
        window's late end taken from reads after an idle bus.
-     - gate_switch design deck (far then near rank at 10 tCK through the real
-       dqs_rx): a window of 0.28, 0.19 and 0.36 tCK at tt, slow and fast. Logic bench
+     - Rows ``gate_window`` and ``gate_switch_edges`` of the gate_switch bench (far
+       then near rank at 10 tCK through the real dqs_rx) at every corner at -40 and
+       125 C: 0.292/0.338, 0.165/0.234 and 0.376/0.422 tCK at tt, slow and fast
+       (2026-12-23, schematic). Slow at -40 C is the slow_cold crossing, which gave
+       0.137 tCK before the gate's close and open were shortened. Logic bench
        mode cases check every rank's gate margin at each corner, and case
-       ``guard_raise_slow_close`` raises the guard for a slow close. At the crossed
-       corners the window is 0.137 tCK at slow and -40 C, under the 0.15 of the
-       plan (0.360, 0.216 and 0.338 at the other three; ``doc/crossed_corners.rst``),
-       which stays open.
+       ``guard_raise_slow_close`` raises the guard for a slow close.
    * - 26
      - CI budget: an every-code delay bench and a slicer mismatch run that simulates
        the logic's search are each thousands of CPU-s.
@@ -400,6 +402,125 @@ names are given as printed.
        working; ctle bench: the 1D1R low level at every corner. The lane and model
        benches run a one-DIMM front end (slot 1 empty, odt_one on) and fit its pulse
        response, on which the model's 1D1R case trains and runs clean at fast.
+   * - 29
+     - Slow corner still cannot train: the strobe latency at DQS code 0 is 3.05 UI at
+       slow and 2.27 UI at tt, past the left edge of the bit+2 eye, so DQS training
+       stops with dqs_eye on every mode case at tt and slow. An uncompensated line
+       spreads 1.6 to 2.3 times from fast to slow.
+     - blocking
+     - A short line whose starving current is calibrated against clk800 at start-up
+       (``line_sample`` flip-flops in strobe_buf, ``taprill_line_cal`` in the logic).
+     - Pending: the calibrated line is not built. The present line at the crossed
+       corners is in ``doc/crossed_corners.rst`` (``dqs_delay`` design deck,
+       2026-12-23); rows ``dqs_code0_margin``, ``training_time`` and ``prbs`` at slow
+       stay in ``signoff/pending``.
+   * - 30
+     - Bit 0 of rank 0 after the other rank's burst is 0.117 UI late at tt, while the
+       read after an idle bus is 0.058 UI early. One first-edge trim a rank serves
+       neither history.
+     - serious
+     - A first-edge code for each read history, chosen per read by the logic (see
+       42 for the bins).
+     - Pending: ``bit0_phase_rank0`` and ``bit0_phase_rank0_typical``.
+   * - 31
+     - The lane runs on the reference routine's codes at every corner, so the
+       acceptance run with the logic's codes is met nowhere.
+     - blocking
+     - The lane takes the logic's codes from the model at its corner and has no
+       other source.
+     - Pending: ``codes_from_logic``. The lane prints the logic's codes beside the
+       reference's.
+   * - 32
+     - The slicer bench takes the earlier of q and qb, which is always the output
+       rising through the SR latch. A falling q crosses at 356 to 376 ps at slow and
+       up to 448 ps at slow transistors and -40 C, against 300 ps.
+     - serious
+     - Resolution judged on q in both polarities, the falling side made faster.
+     - SLICER32
+   * - 33
+     - Slicer trim reach at slow transistors, 1.14 V and -40 C is 33.0 mV against
+       40 mV, because each leg's offset follows the pair's overdrive.
+     - serious
+     - Leg weights about 1.45 times, or legs biased apart from the overdrive.
+     - SLICER33
+   * - 34
+     - CTLE at slow transistors and -40 C at the pad's low level: the cal_en series
+       switch loses 2.38 dB at 0.8 GHz, so boost is 5.80 dB (5.35 dB in one-rank
+       mode) and the gain spread 0.199.
+     - serious
+     - The switch sized at slow and -40 C, or moved out of the mission path.
+     - The pass pmos sits in its own well, tied to the pad in mission mode. Row
+       ``ctle_boost_slow_cold`` holds the boost at slow transistors and -40 C (7.44
+       dB, one-rank 7.32 dB, ``signoff sim signoff/taprill.toml ctle``, 2026-12-23).
+       The gain spread there is 0.199.
+   * - 35
+     - CTLE at fast transistors, 125 C and 1.14 V with the pad at VDDQ: the DQ-side
+       pair is 22 to 30 mV below Vdsat, and the bleed devices are out of saturation
+       at every corner.
+     - serious
+     - Common-mode feedback on the bleed, bleed devices with a Vdsat under 0.1 V.
+     - Pending: the ctle bench's headroom at fast transistors, 125 C and 1.14 V is
+       -22.3 mV (``doc/crossed_corners.rst``), and the bleed is still a fixed
+       mirror. A level shift in front of the pair met the row but made a shelf near
+       8 MHz and was not taken (failure notes).
+   * - 36
+     - The drawn slicer pair is 88 x 72 um with 513 fF of wiring, and 20 mV resolves
+       in 358.8 ps at slow on the extracted netlist.
+     - blocking for the extracted rows
+     - A compact cell with the latch and SR latch abutted and the trim legs beside
+       the pair.
+     - Pending: ``slicer_pair:spec:slicer_resolution_drawn`` and ``slicer_layout``.
+   * - 37
+     - CI cost: the lane costs 14 CPU-s a UI, block runs about 1550 CPU-s a corner
+       and run again in the model bench, and the every-code delay bench stays
+       outside CI.
+     - serious
+     - A CPU budget for each bench, a shorter DQS line and the delay bench in CI.
+     - Every bench logs its CPU seconds, time points and iterations. The
+       clean-clone CI run of 838c901 took 42 minutes on 8 cores without the delay
+       bench. Pending: ``lane_cpu`` and the delay rows.
+   * - 38
+     - Flow: detailed routing needed about 60 minutes on two threads, and setup
+       slack was -1.34 ns at slow. The flow's own track and global-routing files
+       are the first suspect.
+     - serious
+     - The stock platform's tracks and routing settings, logic timed before the
+       flow, the flow within 20 minutes on two threads.
+     - Pending: ``flow``, ``setup_slack``, ``hold_slack``, ``route_violations`` and
+       ``flow_derate``.
+   * - 39
+     - Line calibration at slow: two flips fit any span from 1 to 3 UI, and adjacent
+       flips carry the duty-cycle error, so a trim can pass with a falling range
+       under 1.25 ns.
+     - serious
+     - Edge type read from the flip's direction, two samplers half a clk800 period
+       apart, the smaller of the rising and falling spans judged.
+     - Pending: the calibration is not built (see 29).
+   * - 40
+     - Line calibration link time: a full sweep takes 21.8 us a trim code, so
+       calibration takes 330 to 630 us against the 400 us training row.
+     - serious
+     - Each flip found by bisection, the trim predicted from the span at the
+       fastest code and confirmed at two codes.
+     - Pending: the calibration is not built (see 29).
+   * - 41
+     - Fast transistors at 125 C and 1.26 V: the reference gives more current hot,
+       so the calibrated line needs 0.33 of the top current, below the trim's
+       planned end.
+     - serious
+     - Trim down to about 0.28 of the top current in steps of about 4%, and
+       fast_hot_high in the line's crossed runs.
+     - The present line at fast_hot_high is in ``doc/crossed_corners.rst``
+       (``dqs_delay`` design deck, 2026-12-23). Pending: the calibrated line and its
+       trim (see 29).
+   * - 42
+     - In 2D2R2R rank 0 sees 0.28 tCK of idle bus after rank 3, about 0.95 tCK after
+       rank 1 and about 1.0 tCK after its own read, so two codes a rank leave one
+       history about 0.1 UI off.
+     - serious
+     - A first-edge code a rank for each idle-time bin that the mode uses (under
+       0.5, 0.5 to 1.5, over 1.5 tCK), the idle time computed by the logic.
+     - Pending: ``bit0_phase_rank0``; the logic still trains one code a rank.
 
 Current-mode DQS line (not built)
 ---------------------------------
