@@ -233,7 +233,7 @@ lane (before the blocks were repaired, schematic); the loss plot is the ac run o
     make lane              # builds the tools, then runs the lane bench at the typical corner
     make test              # unit tests, signoff run on every configuration in signoff/, the open items
     make delay CORNER=slow # every code of both fine delay lines at one corner (5000 to 8000 CPU-s, not in CI)
-    make crossed           # ctle, slicer and strobe_buf benches at the crossed corners (not in CI)
+    make crossed           # every block's shortest bench and design deck at the crossed corners (about 2.5 CPU-hours, not in CI)
     benches/crossed_decks.sh DECK CORNER  # one design deck at one crossed corner, by hand
     benches/trim_table.sh [CORNERS] [CONFIG]  # the gate_trim bench at all sixteen first-edge codes, by hand
     make rtl-lint          # Verilator lint and a Yosys synthesis of taprill_top that must map no latch
