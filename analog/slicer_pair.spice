@@ -22,53 +22,46 @@ xpreres resetn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xpremidp midp clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u ; 2 x 1u, see above
 xpremidn midn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u ; matches xpremidp
 
-* Each trim unit is a leg on inp and a leg on inn in parallel, so it adds a current that
-* follows the input common mode and no differential gain. The legs have the pair's length
-* so that the step tracks the pair current over process and common mode. The bit and sign
-* switches sit above the legs as cascodes. Below the legs they delayed the leg current at
-* slow until their own nodes had discharged, and the reach fell to 42 mV at slow.
+* Each trim unit is a leg with its gate at vdd, so it adds a current on one drain and no
+* differential gain. With the gates on inp and inn the step followed the pair's overdrive,
+* which is smallest at slow and -40 C, and the reach there was 33 mV. From vdd the legs
+* have 0.15 V more overdrive than the pair at the CTLE's common mode, so their current
+* falls less when the threshold rises. The legs keep the pair's length, and the inputs no
+* longer carry their gates. The bit and sign switches sit above the legs as cascodes. Below
+* the legs they delayed the leg current at slow until their own nodes had discharged, and
+* the reach fell to 42 mV at slow.
 * trim5 low, threshold down
 xbitp4 midp trim4 selp4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x 0.15u unit, minimum width keeps the drain node light
 xsignp4 selp4 signp legp4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit switch
-xlegpp4 legp4 inp tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
-xlegnp4 legp4 inn tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
+xlegp4 legp4 vdd tail vss sg13_lv_nmos w=4.8u l=0.2u ng=32 as=0.867p ad=0.816p ps=16.66u pd=15.68u ; 32 x 0.15u, two unit legs a step; minimum width, gate at vdd
 xbitp3 midp trim3 selp3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit switch
 xsignp3 selp3 signp legp3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit switch
-xlegpp3 legp3 inp tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
-xlegnp3 legp3 inn tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
+xlegp3 legp3 vdd tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
 xbitp2 midp trim2 selp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit switch
 xsignp2 selp2 signp legp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit switch
-xlegpp2 legp2 inp tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
-xlegnp2 legp2 inn tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
+xlegp2 legp2 vdd tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
 xbitp1 midp trim1 selp1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit switch
 xsignp1 selp1 signp legp1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit switch
-xlegpp1 legp1 inp tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit leg
-xlegnp1 legp1 inn tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit leg
+xlegp1 legp1 vdd tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
 xbitp0 midp trim0 selp0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
 xsignp0 selp0 signp legp0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
-xlegpp0 legp0 inp tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x 0.15u unit leg, minimum width, two legs a step of 1.8 mV at slow with the 8u pair
-xlegnp0 legp0 inn tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit leg
+xlegp0 legp0 vdd tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x 0.15u unit leg, minimum width, a step of 1.9 mV at slow and -40 C
 * trim5 high, threshold up
 xbitn4 midn trim4 seln4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x 0.15u unit, minimum width keeps the drain node light
 xsignn4 seln4 signn legn4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit switch
-xlegpn4 legn4 inp tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
-xlegnn4 legn4 inn tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
+xlegn4 legn4 vdd tail vss sg13_lv_nmos w=4.8u l=0.2u ng=32 as=0.867p ad=0.816p ps=16.66u pd=15.68u ; 32 x 0.15u, two unit legs a step; minimum width, gate at vdd
 xbitn3 midn trim3 seln3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit switch
 xsignn3 seln3 signn legn3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit switch
-xlegpn3 legn3 inp tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
-xlegnn3 legn3 inn tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
+xlegn3 legn3 vdd tail vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u ; 16 x unit leg
 xbitn2 midn trim2 seln2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit switch
 xsignn2 seln2 signn legn2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit switch
-xlegpn2 legn2 inp tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
-xlegnn2 legn2 inn tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
+xlegn2 legn2 vdd tail vss sg13_lv_nmos w=1.2u l=0.2u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u ; 8 x unit leg
 xbitn1 midn trim1 seln1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit switch
 xsignn1 seln1 signn legn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit switch
-xlegpn1 legn1 inp tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit leg
-xlegnn1 legn1 inn tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x unit leg
+xlegn1 legn1 vdd tail vss sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u ; 4 x unit leg
 xbitn0 midn trim0 seln0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
 xsignn0 seln0 signn legn0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit switch
-xlegpn0 legn0 inp tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit leg
-xlegnn0 legn0 inn tail vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 1 x unit leg
+xlegn0 legn0 vdd tail vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u ; 2 x 0.15u unit leg, minimum width, a step of 1.9 mV at slow and -40 C
 
 * trim line decoupling
 * The bit switch channels kick their gate line by up to 160 mV through a 2 kohm driver while

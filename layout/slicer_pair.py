@@ -84,11 +84,11 @@ def device(kind, width, length, fingers):
 # trim rows
 
 def leg_row(leg):
-    """Legs on inp (A) and inn (B) in ABBA order around each leg node, tail between, a dummy at each end."""
+    """Two legs around each leg node, gates at vdd, tail between, a dummy at each end."""
     gates, strips = ["tail"], ["tail", "tail"]
     for bit, units in zip(range(4, -1, -1), UNITS):
         for unit in range(units):
-            gates += ["inp", "inn"] if unit % 2 == 0 else ["inn", "inp"]
+            gates += ["vdd", "vdd"]
             strips += [f"{leg}{bit}", "tail"]
     gates.append("tail")
     strips.append("tail")
@@ -153,8 +153,8 @@ def rows():
             ("centre", device("nmos", 0.15, 0.13, 1), ["trim5"], ["vss", "signx"]),
             ("centre", device("nmos", 1, 0.13, 1), ["signx"], ["vss", "signn"]),
         ], [["vss"], ["signp"], ["signx"], ["signn"]], [["trim5"], ["signx"]]),
-        ("legs_p", [("centre", legs, *leg_row("legp"))], [["tail"], [f"legp{bit}" for bit in range(5)]], [["inp"], ["inn"]]),
-        ("legs_n", [("reflect", legs, *leg_row("legp"))], [["tail"], [f"legn{bit}" for bit in range(5)]], [["inp"], ["inn"]]),
+        ("legs_p", [("centre", legs, *leg_row("legp"))], [["tail"], [f"legp{bit}" for bit in range(5)]], [["vdd"]]),
+        ("legs_n", [("reflect", legs, *leg_row("legp"))], [["tail"], [f"legn{bit}" for bit in range(5)]], [["vdd"]]),
         ("tap", "ptap", [], []),
         ("switches", [("mirror", *switches(bit, "midp", "selp", "legp", "signp")) for bit in range(4, -1, -1)],
          [split(["midp"], ["midn"]), split([f"selp{bit}" for bit in range(5)], [f"seln{bit}" for bit in range(5)])]

@@ -235,7 +235,8 @@ end
 * The run ends 0.9 ns after the last clkb edge, so the slower output of the fall slicer has crossed too.
 alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 1.5n 0 1.56n $&vsup 2.7n $&vsup 2.76n 0 3.9n 0 3.96n $&vsup ]
 let resolution_ps = 0
-foreach name t1 t2 t3 tq tqb r1 r2 f1 f2
+let resolution_later_ps = 0
+foreach name t1 t2 t3 t4 tx tq tqb r1 r2 f1 f2
   let $name = 0
 end
 foreach code 0 31 63
@@ -270,6 +271,7 @@ foreach code 0 31 63
     tran 5p 5n
 
     * resolution, clock at 50% to the first output at 50%
+    * The later output, a falling q or qb, is printed beside it as resolution_later_ps.
     let t1 = -1
     let tq = -1
     let tqb = -1
@@ -280,13 +282,17 @@ foreach code 0 31 63
     end
     let t2 = -1
     let t3 = -1
+    let t4 = -1
     if tq > 0
       if tqb > 0
         let t3 = tq
+        let t4 = tqb
         if tqb < tq
           let t3 = tqb
+          let t4 = tq
         end
         let t3 = (t3 - t1)*1e12
+        let t4 = (t4 - t1)*1e12
       end
     end
     let tq = -1
@@ -307,21 +313,31 @@ foreach code 0 31 63
       rusage all
       quit 1
     end
-    if tqb < tq
-      let tq = tqb
-    end
+    let tqb = (tqb - t2)*1e12
     let tq = (tq - t2)*1e12
-    if t3 > tq
-      let tq = t3
+    let tx = tq
+    if tqb > tq
+      let tq = tqb
+      let tqb = tx
     end
-    if tq > resolution_ps
-      let resolution_ps = tq
+    if t4 > tq
+      let tq = t4
+    end
+    if tq > resolution_later_ps
+      let resolution_later_ps = tq
+    end
+    if t3 > tqb
+      let tqb = t3
+    end
+    if tqb > resolution_ps
+      let resolution_ps = tqb
     end
 
     destroy all
   end
 end
 echo "resolution_ps = $&resolution_ps"
+echo "resolution_later_ps = $&resolution_later_ps"
 rusage all
 .endc
 .end
