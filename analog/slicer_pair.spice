@@ -96,12 +96,26 @@ xholdbp qb q vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3
 xholdbn qb q qbstack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xholdn
 xresetn qbstack resetn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xsetn
 
+* direct pull-downs
+* Through the NAND stack a falling q waits for qb to rise, 130 ps after the rising side at
+* slow. An inverter on resetn pulls q down as resetn falls, and one on setn pulls qb down.
+* The inverters are skewed toward their NMOS so that they trip only below the point where
+* setn and resetn hang together while the latch resolves, near 0.55 V at slow and -40 C.
+xresetinvp reset resetn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u, trip point below the latch's balance point
+xresetinvn reset resetn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5u, same
+xpulldown q reset vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u ; 2 x 1u, falling q 85 ps sooner at slow against the 1.5u hold PMOS
+xsetinvp set setn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xresetinvp
+xsetinvn set setn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xresetinvn
+xpulldownb qb set vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u ; as xpulldown
+
 * wire estimates
 cw_tail tail vss 1f ; strap under the pair
 cw_midp midp vss 1f ; pair drain to the latch and the trim columns
 cw_midn midn vss 1f ; same
 cw_setn setn vss 1.5f ; latch to the SR latch
 cw_resetn resetn vss 1.5f ; same
+cw_set set vss 1f ; inverter to its pull-down, two rows
+cw_reset reset vss 1f ; same
 cw_signp signp vss 1f ; along the trim columns
 cw_signn signn vss 1f ; same
 

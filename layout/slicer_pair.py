@@ -121,7 +121,7 @@ def pair_row():
 
 
 # Each pair names a net on the inp side of a StrongARM and its twin on the inn side.
-SWAP = {"midp": "midn", "setn": "resetn", "q": "qb", "inp": "inn", "signp": "signn"}
+SWAP = {"midp": "midn", "setn": "resetn", "set": "reset", "q": "qb", "inp": "inn", "signp": "signn"}
 SWAP.update({f"legp{bit}": f"legn{bit}" for bit in range(5)})
 SWAP.update({f"selp{bit}": f"seln{bit}" for bit in range(5)})
 SWAP.update({value: key for key, value in list(SWAP.items())})
@@ -169,14 +169,18 @@ def rows():
             # The SR latch is drawn with its resetn side left of the axis, where the latch has
             # its resetn gates, so that setn reaches both on one track.
             ("mirror", device("nmos", 1, 0.13, 2), ["q", "resetn"], ["qb", None, "vss"]),
-        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vss"]],
-            [split(["resetn"], ["setn"]), split(["q"], ["qb"]), ["vss"], ["setn"], ["resetn"], ["vss"]]),
+            ("mirror", device("nmos", 0.5, 0.13, 1), ["resetn"], ["reset", "vss"]),
+            ("mirror", device("nmos", 2, 0.13, 2), ["reset", "reset"], ["vss", "q", "vss"]),
+        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), split(["q"], ["qb"]),
+            split(["reset"], ["set"]), ["vss"]],
+            [split(["resetn"], ["setn"]), split(["q"], ["qb"]), split(["reset"], ["set"]), ["vss"], ["setn"], ["resetn"], ["vss"]]),
         ("precharge", [
             ("mirror", device("pmos", 2, 0.13, 2), ["clk", "clk"], ["vdd", "midp", "vdd"]),
             ("mirror", device("pmos", 0.5, 0.13, 1), ["clk"], ["vdd", "setn"]),
             ("mirror", device("pmos", 1.5, 0.13, 1), ["resetn"], ["vdd", "setn"]),
             ("mirror", device("pmos", 3, 0.13, 2), ["resetn", "q"], ["vdd", "qb", "vdd"]),
-        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), ["vdd"]],
+            ("mirror", device("pmos", 0.5, 0.13, 1), ["resetn"], ["vdd", "reset"]),
+        ], [split(["midp"], ["midn"]), split(["setn"], ["resetn"]), split(["qb"], ["q"]), split(["reset"], ["set"]), ["vdd"]],
             [["clk"], split(["resetn"], ["setn"]), split(["q"], ["qb"]), ["q"], ["qb"]]),
         ("drivers", [
             ("end", device("pmos", 2, 0.13, 1), ["trim5"], ["vdd", "signp"]),

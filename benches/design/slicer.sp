@@ -235,8 +235,8 @@ end
 * The run ends 0.9 ns after the last clkb edge, so the slower output of the fall slicer has crossed too.
 alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 1.5n 0 1.56n $&vsup 2.7n $&vsup 2.76n 0 3.9n 0 3.96n $&vsup ]
 let resolution_ps = 0
-let resolution_later_ps = 0
-foreach name t1 t2 t3 t4 tx tq tqb r1 r2 f1 f2
+let resolution_earlier_ps = 0
+foreach name t1 t2 t3 t4 early late tq tqb r1 r2 f1 f2
   let $name = 0
 end
 foreach code 0 31 63
@@ -270,8 +270,9 @@ foreach code 0 31 63
     alter @vdn[pwl] = [ 0 $&r1 0.9n $&r1 0.95n $&f1 2.1n $&f1 2.15n $&r2 3.3n $&r2 3.35n $&f2 ]
     tran 5p 5n
 
-    * resolution, clock at 50% to the first output at 50%
-    * The later output, a falling q or qb, is printed beside it as resolution_later_ps.
+    * resolution, clock at 50% to the later of q and qb at 50%
+    * The demux takes q, and a falling q or qb is the later one. The earlier output is printed
+    * beside it as resolution_earlier_ps.
     let t1 = -1
     let tq = -1
     let tqb = -1
@@ -313,31 +314,32 @@ foreach code 0 31 63
       rusage all
       quit 1
     end
-    let tqb = (tqb - t2)*1e12
     let tq = (tq - t2)*1e12
-    let tx = tq
-    if tqb > tq
-      let tq = tqb
-      let tqb = tx
+    let tqb = (tqb - t2)*1e12
+    let early = tq
+    let late = tqb
+    if tqb < tq
+      let early = tqb
+      let late = tq
     end
-    if t4 > tq
-      let tq = t4
+    if t3 > early
+      let early = t3
     end
-    if tq > resolution_later_ps
-      let resolution_later_ps = tq
+    if t4 > late
+      let late = t4
     end
-    if t3 > tqb
-      let tqb = t3
+    if late > resolution_ps
+      let resolution_ps = late
     end
-    if tqb > resolution_ps
-      let resolution_ps = tqb
+    if early > resolution_earlier_ps
+      let resolution_earlier_ps = early
     end
 
     destroy all
   end
 end
 echo "resolution_ps = $&resolution_ps"
-echo "resolution_later_ps = $&resolution_later_ps"
+echo "resolution_earlier_ps = $&resolution_earlier_ps"
 rusage all
 .endc
 .end
