@@ -146,22 +146,22 @@ proves no error rate.
        rule from trip points at trim codes 0, 16, 31, 48 and 63, interpolated
        between them
      - at most 12
-     - 1.95
-     -
-     -
-     - schematic, slicer bench
+     - 2.95
+     - 2.61
+     - 3.33
+     - schematic, slicer bench (signoff sim, 2026-12-23)
    * - slicer trim reach (mV)
      - at least 40
-     - 63.6
-     - 57.8
-     - 68.9
-     - schematic, slicer bench
-   * - slicer resolution of 20 mV (ps)
+     - 88.0
+     - 85.0
+     - 95.0
+     - schematic, slicer bench (signoff sim, 2026-12-23)
+   * - slicer resolution of 20 mV, later of q and qb (ps)
      - at most 300
-     - 183
-     - 246
-     - 159
-     - schematic, slicer bench
+     - 229
+     - 300
+     - 182
+     - schematic, slicer bench (signoff sim, 2026-12-23)
    * - DQS line range, largest step (ns, ps)
      - at least 1.25, at most 20
      -

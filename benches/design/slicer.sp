@@ -107,8 +107,10 @@ echo "common_mode_v = $&common_v"
 * trip points, both slicers on the same code
 * Each step is one evaluation of each slicer from an operating point in which it precharges:
 * the rise slicer on a clk edge, then the fall slicer on a clkb edge with the strobe inverted.
-* Code 0 is searched over +-40 mV, the full codes over 160 mV on their own side and the codes
+* Code 0 is searched over +-80 mV, the full codes over 320 mV on their own side and the codes
 * between over +-10 mV around the line through code 0 and the full code, each to 0.16 mV.
+* The wide searches cover a fall slicer whose untrimmed offset reached -52 mV in a mismatch
+* sample at fast, with its trip point at code 31 at -166 mV.
 * The output is read 0.55 ns after the clock edge at slow. At 0.26 ns the extracted pair at slow
 * had often not decided yet, and the search put the trip point at code 0 31 mV off.
 foreach code $codes
@@ -130,11 +132,11 @@ foreach code $codes
     alter vtrim_{$side}0 dc = $&b0
   end
   if n = 0
-    let low_r = -0.04
-    let high_r = 0.04
-    let low_f = -0.04
-    let high_f = 0.04
-    let steps = 9
+    let low_r = -0.08
+    let high_r = 0.08
+    let low_f = -0.08
+    let high_f = 0.08
+    let steps = 10
     if measured[0] = 1
       let low_r = trips_r[0]/1000 - 0.0025
       let high_r = trips_r[0]/1000 + 0.0025
@@ -144,11 +146,11 @@ foreach code $codes
     end
   else
     if mag = 31
-      let low_r = -0.16*(1 - sgn)
-      let high_r = 0.16*sgn
+      let low_r = -0.32*(1 - sgn)
+      let high_r = 0.32*sgn
       let low_f = low_r
       let high_f = high_r
-      let steps = 10
+      let steps = 11
     else
       let mid_r = (trips_r[0] + (trips_r[31 + 32*sgn] - trips_r[0])*mag/31)/1000
       let mid_f = (trips_f[0] + (trips_f[31 + 32*sgn] - trips_f[0])*mag/31)/1000

@@ -205,14 +205,16 @@ by CI; `doc/failure_notes.rst` keeps the design failures met so far, and
 The slicer pair is drawn by `layout/slicer_pair.py` (gdstk over the kit's
 PCells, run by `make layout` into `build/layout`), with its own configuration
 `signoff/slicer_pair.toml`. Each StrongARM is mirrored about its own axis with the
-clock on the axis, the input pair is a common centroid with dummies, and the trim
-legs are interdigitated. In `signoff run signoff/slicer_pair.toml` (2026-12-21,
-extracted layout) DRC and LVS pass, the cell takes 6383.7 um2 and 513.1 fF of
-wiring, and 20 mV resolves in 256.0 ps at tt and 185.7 ps at fast but 358.8 ps at
-slow, against 300 ps. The extracted wiring on the latch nodes is several times the
-schematic's estimates (tail 42.8 fF, midp 10.9 fF, setn 8.7 fF, q 8.5 fF), and the
-wiring on setn and q sets the delay at slow. The schematic keeps its estimates, with
-which it meets its own rows, so the lane still runs the schematic slicers. The
+clock on the axis, the input pair is a common centroid with dummies, and each side's
+trim legs fill one row with dummies at its ends. In `signoff run signoff/slicer_pair.toml` (2026-12-23,
+extracted layout) DRC and LVS pass, the cell takes 6483.9 um2 and 487.4 fF of
+wiring, and the later of q and qb, which the slicer bench judges, crosses 303.5 ps
+after the clock at tt, 429.8 ps at slow and 217.6 ps at fast for 20 mV, against
+300 ps (the earlier output 251.5, 356.1 and 180.8 ps). The extracted wiring on the
+latch nodes is several times the schematic's estimates (tail 42.5 fF, midp 11.1 fF,
+setn 9.7 fF, q 9.8 fF), and the wiring on setn and q sets the delay at slow. The
+schematic keeps its estimates, with which it meets its own rows, so the lane still
+runs the schematic slicers. The
 layout's planted fault (bit 3's stacked trim switch drawn with its strips swapped,
 `tests/faults/slicer_switch_order.patch`) fails LVS.
 
