@@ -107,8 +107,10 @@ echo "common_mode_v = $&common_v"
 * trip points, both slicers on the same code
 * Each step is one evaluation of each slicer from an operating point in which it precharges:
 * the rise slicer on a clk edge, then the fall slicer on a clkb edge with the strobe inverted.
-* Code 0 is searched over +-40 mV, the full codes over 160 mV on their own side and the codes
+* Code 0 is searched over +-80 mV, the full codes over 320 mV on their own side and the codes
 * between over +-10 mV around the line through code 0 and the full code, each to 0.16 mV.
+* The wide searches cover a fall slicer whose untrimmed offset reached -52 mV in a mismatch
+* sample at fast, with its trip point at code 31 at -166 mV.
 * The output is read 0.55 ns after the clock edge at slow. At 0.26 ns the extracted pair at slow
 * had often not decided yet, and the search put the trip point at code 0 31 mV off.
 foreach code $codes
@@ -130,11 +132,11 @@ foreach code $codes
     alter vtrim_{$side}0 dc = $&b0
   end
   if n = 0
-    let low_r = -0.04
-    let high_r = 0.04
-    let low_f = -0.04
-    let high_f = 0.04
-    let steps = 9
+    let low_r = -0.08
+    let high_r = 0.08
+    let low_f = -0.08
+    let high_f = 0.08
+    let steps = 10
     if measured[0] = 1
       let low_r = trips_r[0]/1000 - 0.0025
       let high_r = trips_r[0]/1000 + 0.0025
@@ -144,11 +146,11 @@ foreach code $codes
     end
   else
     if mag = 31
-      let low_r = -0.16*(1 - sgn)
-      let high_r = 0.16*sgn
+      let low_r = -0.32*(1 - sgn)
+      let high_r = 0.32*sgn
       let low_f = low_r
       let high_f = high_r
-      let steps = 10
+      let steps = 11
     else
       let mid_r = (trips_r[0] + (trips_r[31 + 32*sgn] - trips_r[0])*mag/31)/1000
       let mid_f = (trips_f[0] + (trips_f[31 + 32*sgn] - trips_f[0])*mag/31)/1000
@@ -235,7 +237,8 @@ end
 * The run ends 0.9 ns after the last clkb edge, so the slower output of the fall slicer has crossed too.
 alter @vsrc[pwl] = [ 0 $&vsup 0.3n $&vsup 0.36n 0 1.5n 0 1.56n $&vsup 2.7n $&vsup 2.76n 0 3.9n 0 3.96n $&vsup ]
 let resolution_ps = 0
-foreach name t1 t2 t3 tq tqb r1 r2 f1 f2
+let resolution_earlier_ps = 0
+foreach name t1 t2 t3 t4 early late tq tqb r1 r2 f1 f2
   let $name = 0
 end
 foreach code 0 31 63
@@ -269,7 +272,9 @@ foreach code 0 31 63
     alter @vdn[pwl] = [ 0 $&r1 0.9n $&r1 0.95n $&f1 2.1n $&f1 2.15n $&r2 3.3n $&r2 3.35n $&f2 ]
     tran 5p 5n
 
-    * resolution, clock at 50% to the first output at 50%
+    * resolution, clock at 50% to the later of q and qb at 50%
+    * The demux takes q, and a falling q or qb is the later one. The earlier output is printed
+    * beside it as resolution_earlier_ps.
     let t1 = -1
     let tq = -1
     let tqb = -1
@@ -280,13 +285,17 @@ foreach code 0 31 63
     end
     let t2 = -1
     let t3 = -1
+    let t4 = -1
     if tq > 0
       if tqb > 0
         let t3 = tq
+        let t4 = tqb
         if tqb < tq
           let t3 = tqb
+          let t4 = tq
         end
         let t3 = (t3 - t1)*1e12
+        let t4 = (t4 - t1)*1e12
       end
     end
     let tq = -1
@@ -307,21 +316,32 @@ foreach code 0 31 63
       rusage all
       quit 1
     end
-    if tqb < tq
-      let tq = tqb
-    end
     let tq = (tq - t2)*1e12
-    if t3 > tq
-      let tq = t3
+    let tqb = (tqb - t2)*1e12
+    let early = tq
+    let late = tqb
+    if tqb < tq
+      let early = tqb
+      let late = tq
     end
-    if tq > resolution_ps
-      let resolution_ps = tq
+    if t3 > early
+      let early = t3
+    end
+    if t4 > late
+      let late = t4
+    end
+    if late > resolution_ps
+      let resolution_ps = late
+    end
+    if early > resolution_earlier_ps
+      let resolution_earlier_ps = early
     end
 
     destroy all
   end
 end
 echo "resolution_ps = $&resolution_ps"
+echo "resolution_earlier_ps = $&resolution_earlier_ps"
 rusage all
 .endc
 .end
