@@ -159,7 +159,7 @@ proves no error rate.
    * - slicer resolution of 20 mV, later of q and qb (ps)
      - at most 300
      - 229
-     - 300
+     - 299.7
      - 182
      - schematic, slicer bench (signoff sim, 2026-12-23)
    * - DQS line range, largest step (ns, ps)

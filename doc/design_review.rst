@@ -436,13 +436,20 @@ names are given as printed.
        up to 448 ps at slow transistors and -40 C, against 300 ps.
      - serious
      - Resolution judged on q in both polarities, the falling side made faster.
-     - SLICER32
+     - Each slicer's setn and resetn drive a skewed inverter and a pull-down on q
+       and qb, and the slicer bench judges the later of q and qb in both polarities:
+       228.9, 299.7 and 182.1 ps at tt, slow and fast (``signoff sim
+       signoff/taprill.toml slicer``, 2026-12-23, schematic). At slow transistors
+       and -40 C it is 426.1 ps (373.3 ps on the earlier output), still missed
+       after three attempts (failure notes, ``doc/crossed_corners.rst``); pending.
    * - 33
      - Slicer trim reach at slow transistors, 1.14 V and -40 C is 33.0 mV against
        40 mV, because each leg's offset follows the pair's overdrive.
      - serious
      - Leg weights about 1.45 times, or legs biased apart from the overdrive.
-     - SLICER33
+     - The trim legs take their gates from vdd, so their current no longer follows
+       the input's overdrive: 58.9 mV at slow transistors and -40 C, 85.0 to 95.0
+       mV at the locked corners (row ``trim_range``, crossed-corner table).
    * - 34
      - CTLE at slow transistors and -40 C at the pad's low level: the cal_en series
        switch loses 2.38 dB at 0.8 GHz, so boost is 5.80 dB (5.35 dB in one-rank
