@@ -688,6 +688,39 @@ worse, likely from the capacitance that each enabled leg adds to the pair's drai
 Fix: an 8 um pair, 53.6, 61.1 and 65.8 mV at slow, tt and fast, with 243 ps for
 20 mV at slow.
 
+**Slicer trim reach at slow transistors and -40 C.** At slow_cold the trim reached
+33.0 mV, because each leg's offset scales with the pair's overdrive, which is
+smallest there. Legs and switches 1.47 times wider (a 0.22 um unit) cut the reach to
+28.1 mV, because each enabled leg adds capacitance to its drain node as fast as it
+adds current. A 6 um pair reached 58 mV, but at slow_cold 20 mV at code 31 did not
+resolve and code 63 took 494 ps, because the trim current swamps the narrower pair's
+at full code. Fix: the legs take their gates from vdd, so their current no longer
+follows the input's common mode: 58.9 mV at slow_cold and 85.0 to 95.0 mV at the
+locked corners (``signoff sim benches/crossed.toml slicer`` and ``signoff sim
+signoff/taprill.toml slicer``, 2026-12-23, schematic), with an LSB of 2.8 to 3.5 mV
+at the locked corners (1.9 to 4.2 mV at the crossings) and at most 3.33 mV of offset
+after trim over 20 mismatch samples at each locked corner.
+
+**Slicer's falling q at slow.** The slicer bench took the earlier of q and qb, which
+is always the output rising through the SR latch, while the demux takes q and a
+falling q crossed 381 ps after the clock at slow. Fix: setn and resetn each drive a
+skewed inverter and a pull-down on q and qb, and the bench judges the later output:
+228.9, 299.7 and 182.1 ps at tt, slow and fast (same runs). The margin at slow is
+0.3 ps, and the 1 fF estimates on the new set and reset nets are about a quarter of
+the extracted 3.6 to 4.1 fF, so the drawn pair misses there (303.5 ps at tt and
+429.8 ps at slow extracted).
+
+**Slicer resolution at slow transistors and -40 C (open).** At slow_cold 20 mV
+resolves in 373.3 ps on the earlier output and 426.1 ps on q falling, against 300
+ps. An SR latch of 2.5 um and 0.35 um gave 357 ps, latch devices of 2 um and 2 um
+385 ps, and the skewed pull-downs above 373 ps, each at code 63 where it is worst.
+Cause: at -40 C and 1.14 V setn and resetn hang near 0.55 V, where both latch device
+types are barely on, so the latch grows its difference with a time constant of about
+85 ps, and at the full codes the trim current and the input act at different times,
+so the latch starts that phase with about a quarter of the imbalance it has at code
+0. Sizing moved the result by only 5%, so the fix needs another latch or another
+trim mechanism.
+
 **Untrimmed slicer offset above the plan's sigma.** Over the 20 tt mismatch samples
 the fall slicer's untrimmed offset has a sigma of 13.3 mV (the rise slicer 9.6 mV),
 against the 8 mV of the plan's trim budget and 4.4 mV for the input pair alone; at
