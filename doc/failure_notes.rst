@@ -721,6 +721,17 @@ so the latch starts that phase with about a quarter of the imbalance it has at c
 0. Sizing moved the result by only 5%, so the fix needs another latch or another
 trim mechanism.
 
+**DQS line's block run stopped at slow with the new slicer output stage.** In the
+clean-clone CI run of e3b7c2e the lane and model benches stopped at slow in the DQS
+line's table run (``timestep too small`` at 47.5 ns, on the supply branch), after 376
+CPU-s for a quarter of the run. That run loads the line with both slicers, whose
+inputs were tied together. Cause: with equal inputs and no mismatch each latch stays
+balanced through its whole evaluation, and with the skewed pull-downs on q and qb both
+sides then fight at slow. Fix: the loading slicers' inputs sit 20 mV apart in the
+lane's line run, the DQS line's design deck and the delay bench's burst run. The slow
+line run of that CI folder, rerun by hand with the split (ngspice, 2026-12-23), ran to
+the end in 251 CPU-s and 18596 time points.
+
 **Untrimmed slicer offset above the plan's sigma.** Over the 20 tt mismatch samples
 the fall slicer's untrimmed offset has a sigma of 13.3 mV (the rise slicer 9.6 mV),
 against the 8 mV of the plan's trim budget and 4.4 mV for the input pair alone; at

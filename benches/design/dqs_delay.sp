@@ -51,8 +51,11 @@ rcode0 code0_src code0 100
 * the line on its own supply, loaded by strobe_buf, both slicers and the demux clocks
 xdqs_delay in strobe code7 code6 code5 code4 code3 code2 code1 code0 vdd_line 0 dqs_delay
 xstrobe_buf strobe clk clkb vdd 0 strobe_buf
+* The slicer inputs sit 20 mV apart. With equal inputs and no mismatch both latches stay
+* balanced through every evaluation, and at slow the transient stops (timestep too small).
 v_common common 0 {vdd-0.15}
-xslicer_pair common common clk clkb 0 0 0 0 0 0 0 0 0 0 0 0 rise_q rise_qb fall_q fall_qb vdd 0 slicer_pair
+v_common_n common_n 0 {vdd-0.17}
+xslicer_pair common common_n clk clkb 0 0 0 0 0 0 0 0 0 0 0 0 rise_q rise_qb fall_q fall_qb vdd 0 slicer_pair
 c_demux_r clk 0 {load_demux_clk}
 c_demux_f clkb 0 {load_demux_clk}
 cw_strobe strobe 0 4f
