@@ -138,10 +138,10 @@ proves no error rate.
      - schematic, lane
    * - CTLE boost at 0.8 GHz (dB)
      - at least 6
-     - 8.54
-     - 7.18
-     - 9.30
-     - schematic, ctle bench
+     - 8.78
+     - 7.56
+     - 9.46
+     - schematic, ctle bench (clean-clone CI, 2026-12-23)
    * - slicer offset after trim, 20 mismatch samples (mV), estimated by the trim
        rule from trip points at trim codes 0, 16, 31, 48 and 63, interpolated
        between them
@@ -188,6 +188,12 @@ proves no error rate.
      - 16
      - 18
      - schematic, gate_trim bench in the clean-clone CI run of 7bd05f2
+   * - gate window at the tightest rank switch, worst of -40 and 125 C (tCK)
+     - at least 0.15
+     - 0.292
+     - 0.165
+     - 0.376
+     - schematic, gate_switch bench (clean-clone CI, 2026-12-23)
    * - training time, worst mode case (µs)
      - at most 400
      - no case trains

@@ -726,8 +726,8 @@ clean-clone CI run of e3b7c2e the lane and model benches stopped at slow in the 
 line's table run (``timestep too small`` at 47.5 ns, on the supply branch), after 376
 CPU-s for a quarter of the run. That run loads the line with both slicers, whose
 inputs were tied together. Cause: with equal inputs and no mismatch each latch stays
-balanced through its whole evaluation, and with the skewed pull-downs on q and qb both
-sides then fight at slow. Fix: the loading slicers' inputs sit 20 mV apart in the
+balanced through its whole evaluation, and the new pull-downs on q and qb are the
+only change in that run's circuit since it last passed at slow. Fix: the loading slicers' inputs sit 20 mV apart in the
 lane's line run, the DQS line's design deck and the delay bench's burst run. The slow
 line run of that CI folder, rerun by hand with the split (ngspice, 2026-12-23), ran to
 the end in 251 CPU-s and 18596 time points.

@@ -151,13 +151,15 @@ after idle.
 | trained gap over the baseline (tCK) | trained_gap | at most 2 | no case trains | no case trains | 2 | model |
 | errors, fewest bits a case, cases run | model_errors, model_bits, model_cases | 0, 10^6, 6 | 6 untrained | 6 untrained | 0, 10^6, 6 | model |
 | sampling margin at 1e-12, estimate (UI) | sampling_margin (stretch) | at least 0.3 | 0, no case trains | 0, no case trains | 0.625 | model (F, L), 3 ps rms jitter and 1.5 mV rms noise assumed |
-| CTLE boost at 0.8 GHz, worst of the pad's three levels (dB) | ctle_boost | at least 6 | 8.54 | 7.18 | 9.30 | schematic, ctle bench |
-| CTLE DC gain spread over the pad's levels | ctle_gain_spread | at most 0.2 | 0.128 | 0.066 | 0.181 | schematic, ctle bench |
-| CTLE headroom above Vdsat (mV) | ctle_headroom | at least 50 | 79.9 | 60.5 | 75.6 | schematic, ctle bench |
-| slicer offset after the trim rule, worst of 20 mismatch samples, estimated from trip points at trim codes 0, 16, 31, 48 and 63, interpolated (mV) | slicer_offset | at most 12 | 1.95 | | | schematic, slicer bench (H) |
-| slicer trim reach before trim (mV) | trim_range | at least 40 | 63.6 | 57.8 | 68.9 | schematic, slicer bench (H) |
-| slicer resolution of 20 mV (ps) | slicer_resolution | at most 300 | 183 | 246 | 159 | schematic, slicer bench (H) |
-| clk and clkb edge spread, skew (ps) | clock_edge_mismatch, clock_skew | at most 15, 10 | 9.7, 1.9 | 11.8, 4.1 | 7.5, 1.4 | schematic, strobe_buf bench |
+| CTLE boost at 0.8 GHz, worst of the pad's three levels (dB) | ctle_boost | at least 6 | 8.78 | 7.56 | 9.46 | schematic, ctle bench (N) |
+| CTLE boost at slow transistors, 1.14 V and -40 C (dB) | ctle_boost_slow_cold | at least 6 | | 7.66 | | schematic, ctle bench (N) |
+| CTLE DC gain spread over the pad's levels | ctle_gain_spread | at most 0.2 | 0.128 | 0.066 | 0.181 | schematic, ctle bench (N) |
+| CTLE headroom above Vdsat (mV) | ctle_headroom | at least 50 | 79.9 | 60.5 | 75.6 | schematic, ctle bench (N) |
+| slicer offset after the trim rule, worst of 20 mismatch samples, estimated from trip points at trim codes 0, 16, 31, 48 and 63, interpolated (mV) | slicer_offset | at most 12 | 2.95 | | | schematic, slicer bench (N) |
+| slicer trim reach before trim (mV) | trim_range | at least 40 | 88.0 | 85.0 | 95.0 | schematic, slicer bench (N) |
+| slicer resolution of 20 mV, later of q and qb (ps) | slicer_resolution | at most 300 | 228.9 | 299.7 | 182.1 | schematic, slicer bench (N) |
+| clk and clkb edge spread, skew (ps) | clock_edge_mismatch, clock_skew | at most 15, 10 | 9.2, 1.7 | 11.6, 4.3 | 7.1, 1.6 | schematic, strobe_buf bench (N) |
+| gate window at the tightest switch, -40 / 125 C (tCK) | gate_window | at least 0.15 | 0.292 / 0.338 | 0.165 / 0.234 | 0.376 / 0.422 | schematic, gate_switch bench (N) |
 | logic bench failures, listed misses, cases | logic_bench, logic_cases | 0, -, at least 8 | 0, 19, 120 | | | model with the Verilated logic (E) |
 | unknown output bits after reset, bits checked | reset_unknown, reset_outputs | 0, at least 1 | 0, 103 | | | Icarus |
 
