@@ -198,7 +198,9 @@ decks were then stopped to leave the machine to CI, so the demux4 and DQS line
 figures are from the same script earlier the same day (commit 36893e3, one run each,
 six at a time). Neither demux4 nor its deck has changed since. The DQS line and its
 deck have not either, but its loads have: the slicer pair now has its new output
-stage and its inputs sit 20 mV apart (failure notes, DQS line's block run). The
+stage and its inputs sit 20 mV apart (failure notes, DQS line's block run). Run
+again with them at slow_cold, where the line is slowest, the deck gave the same
+figures to 0.01 ps. The
 dq_term, vref_gen and dqs_rx figures repeat those of the first crossed runs
 (2026-12-20) to the digits given. Every figure below is from the schematic. A figure
 outside its limit is marked "missed". Limits are the plan's for each block. Where the
@@ -545,6 +547,6 @@ Not run
 
 The lane was not run at the crossed corners, and neither was the every-code delay
 bench, which costs 5000 to 8000 CPU-s a corner. The DQS line's deck with the present
-slicer pair as its load was not run to the end at the crossings (see above). The DQS line was run only through
+slicer pair as its load was run again only at slow_cold (see above). The DQS line was run only through
 its design deck at code 0, full code and the major carries, and the gate's fine line
 only inside the gate's decks and the gate_flush bench.
