@@ -113,6 +113,17 @@ all on 2026-12-20:
   `doc/failure_notes.rst`. The clean-clone CI run of 7bd05f2 (`.ci/run`, about 46
   minutes on 8 cores, SIGNOFF OPEN with every failure pending) gave the same edge
   counts, and its lane and model figures are those of the runs above.
+- **clean-clone CI (N, 2026-12-23):** `.ci/run` with `CI=true` on a clean clone of
+  commit 9ca1cf6, with the CTLE's input switch on its own well, the slicer's trim
+  legs on vdd and its pull-downs on q and qb, and the gate's faster close and open,
+  run on 8 cores beside the crossed-corner runs. The rows marked N are its ctle,
+  slicer, strobe_buf and gate_switch figures, which the clean-clone run of e3b7c2e
+  before it gave alike; that run stopped at slow in the lane's DQS line run
+  (`doc/failure_notes.rst`). Run N took about 58 minutes and passed (SIGNOFF OPEN,
+  every failure on the pending list). Its lane gives 0, 64 and 0 PRBS7 errors at tt,
+  slow and fast, a far-rank eye at slow of 346 mV and 0.84 UI, 5.25 pJ/bit at tt and
+  a model agreement of 4.2, 2.0 and 1.4%; the table's lane figures are still those of
+  the earlier runs named beside them.
 
 The lane runs with the codes of the C++ reference routine
 (`model/src/reference.cpp`), computed from the blocks' own characterisation at
