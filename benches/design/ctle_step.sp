@@ -54,7 +54,6 @@ xslicers_mid outp_mid outn_mid clk clkb 0 0 0 0 0 0 0 0 0 0 0 0 rise_q_mid rise_
 
 .control
 set num_threads=1
-set failures = 0
 tran 10p 90n
 
 * settling error 6 ns after the step, against the output's change at 80 ns
@@ -67,8 +66,8 @@ foreach level low mid
   meas tran after find out at=16n
   meas tran final find out at=90n
   if before < -900 | after < -900 | final < -900
-    let count = $failures + 1
-    set failures = "$&count"
+    echo "error: no output level around the step at the $level level"
+    quit 1
   end
   let error = abs(after - final)/abs(final - before)*100
   set error_$level = "$&error"
@@ -80,16 +79,10 @@ let settle_error_low_pct = $error_low
 let settle_error_mid_pct = $error_mid
 let output_step_low_mv = $change_low
 let output_step_mid_mv = $change_mid
-let failures = $failures
-if failures > 0
-  let settle_error_low_pct = 999
-  let settle_error_mid_pct = 999
-end
 
 echo
 print output_step_low_mv output_step_mid_mv
 print settle_error_low_pct settle_error_mid_pct
-print failures
 rusage all
 .endc
 .end
